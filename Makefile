@@ -1,0 +1,28 @@
+# the venv's python; a fault's copy of the project inherits it from the environment
+PYTHON ?= $(firstword $(wildcard $(CURDIR)/.venv/bin/python) python3)
+export PYTHON
+RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: venv gds cells signoff test
+
+venv:
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e '.[test]'
+
+gds:
+	$(RUN) -m runmatch.build --out build
+
+# committed schematics, written from the same circuit description as the layouts
+cells: gds
+	cp build/spice/*.spice cells/
+
+signoff:
+	signoff run signoff/$(CELL).toml
+
+test:
+	$(RUN) -m pytest -q
+	$(MAKE) gds
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; grep -v '^#' signoff/pending | sed '/^$$/d'; exit $$status

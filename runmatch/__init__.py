@@ -1,0 +1,5 @@
+from .cells.guard_ring import GuardRing
+from .cells.pair import Pair
+from .layout import Cell
+
+__all__ = ["Cell", "GuardRing", "Pair"]

@@ -1,0 +1,265 @@
+import klayout.db as kdb
+
+from .. import tech
+from ..errors import OptionError
+from ..devices import CONTACT, GATE_TRACK, STRIP, TRACK, TRACK_PITCH, VIA_PAD, VIA_PAD_LONG, Frame, Row, via1
+from ..layout import Cell
+from ..netlist import Subckt
+from ..place import check
+from .guard_ring import CLEARANCE, draw_ring, ring_width
+
+R = tech.RULES
+
+PORTS = ["ga", "gb", "da", "db", "s", "b"]
+BULK_RING = {"nfet_01v8": "p", "pfet_01v8": "n"}
+
+
+def _size(name, value, least):
+    allowed = f"a length in um on the {tech.GRID / 1000} um grid, at least {least / 1000}"
+    try:
+        size = tech.nm(value)
+    except (TypeError, ValueError):
+        raise OptionError(name, f"{value!r} is not a length on the grid", allowed) from None
+    if size < least:
+        raise OptionError(name, f"{value} um is under the least {least / 1000} um", allowed)
+    return size
+
+
+class _Array:
+    """Rows of a matched array with their track plan, in row-local frames."""
+
+    def __init__(self, device, w, l, rows, per_unit, dummies, nets):
+        self.device = device
+        self.w, self.l = w, l
+        self.rows = []
+        for index, pattern in enumerate(rows):
+            gates, columns, bars, outward = [], [nets["s"]], [], {}
+            for _ in range(dummies):
+                gates.append(nets["b"])
+                columns.append(nets["s"])
+            if dummies:
+                bars.append((0, dummies - 1))
+                outward[(0, dummies - 1)] = -1
+            units = []
+            for letter in pattern:
+                first = len(gates)
+                for finger in range(per_unit):
+                    gates.append(nets["g" + letter.lower()])
+                    columns.append(nets["d" + letter.lower()] if finger % 2 == 0 else nets["s"])
+                bars.append((first, len(gates) - 1))
+                units.append((letter, first, len(gates) - 1))
+            for _ in range(dummies):
+                gates.append(nets["b"])
+                columns.append(nets["s"])
+            if dummies:
+                last = (len(gates) - dummies, len(gates) - 1)
+                bars.append(last)
+                outward[last] = 1
+            row = Row(device, w, l, columns, gates, bars, sources=[nets["s"]])
+            row.units = units
+            row.outward = outward
+            order = ["da", "s", "db"] if index % 2 == 0 else ["db", "s", "da"]
+            present = set(columns)
+            row.tracks = [nets[key] for key in order if nets[key] in present]
+            row.gate_near = nets["ga"] if index % 2 == 0 else nets["gb"]
+            row.gate_far = nets["gb"] if index % 2 == 0 else nets["ga"]
+            self.rows.append(row)
+
+    @staticmethod
+    def track_y(row, net):
+        # the first track keeps its via pad clear of the near gate track
+        first = row.w - TRACK_PITCH // 2
+        return first - TRACK_PITCH * row.tracks.index(net)
+
+    def strip_low(self, row):
+        low = row.strip_y()[0]
+        for net in row.tracks:
+            low = min(low, self.track_y(row, net) - VIA_PAD_LONG // 2)
+        return low
+
+    def facing_gap(self, first, second):
+        """Distance between two rows whose source-drain sides face each other."""
+        li_first = R["li.5"] - first.contacts_y()[0]
+        li_second = R["li.5"] - second.contacts_y()[0]
+        metal = -self.strip_low(first) - self.strip_low(second) + R["met1.2"]
+        return max(2 * R["poly.8"] + R["poly.2"], li_first + li_second + R["li.3"], metal, R["difftap.3"])
+
+
+def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies=1, ring="p",
+         name=None, ring_width_um=0.34):
+    """A matched pair: devices A (ga, da) and B (gb, db) on a common source s, body b."""
+    if type not in tech.MOS:
+        raise OptionError("type", f"'{type}' is not a device of this library", ", ".join(tech.MOS))
+    spec = tech.MOS[type]
+    width = _size("w", w, spec["wmin"])
+    length = _size("l", l, spec["lmin"])
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2:
+        raise OptionError("fingers", f"{fingers!r} fingers", "a whole number of at least 2")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
+        raise OptionError("dummies", f"{dummies!r} dummies", "a whole number, 0 or more")
+    if ring != BULK_RING[type]:
+        raise OptionError("ring", f"ring '{ring}' cannot hold the body of {type}", BULK_RING[type])
+    rows, per_unit = check(pattern, fingers)
+    try:
+        ring_nm = ring_width(ring_width_um)
+    except ValueError as error:
+        raise OptionError("ring-width", str(error), "a width in um on the grid, at least 0.25") from None
+
+    name = name or "pair"
+    subckt = Subckt(name, PORTS)
+    cell = Cell(name, subckt)
+    nets = {net: net for net in PORTS}
+    array = _Array(type, width, length, rows, per_unit, dummies, nets)
+    length_x = array.rows[0].length
+
+    # row placement, top row first; odd rows turn their gates downwards
+    frames = []
+    if len(array.rows) == 1:
+        frames.append(Frame(cell, 0, 0, flip=False))
+    else:
+        gap = array.facing_gap(array.rows[0], array.rows[1])
+        frames.append(Frame(cell, 0, gap, flip=False))
+        frames.append(Frame(cell, 0, 0, flip=True))
+
+    pads = []
+    for row, frame in zip(array.rows, frames):
+        pads.append(row.draw(frame, outward=row.outward))
+        row.add_devices(subckt, nets["b"])
+
+    # source-drain tracks on met2 over each row, joined across the rows by met1 at both ends
+    step = STRIP + R["met1.2"]
+    near_x = array.rows[0].column_x(0) - step
+    left_verticals = {nets["da"]: near_x, nets["s"]: near_x - step}
+    right_verticals = {nets["db"]: length_x - near_x, nets["s"]: length_x - near_x + step}
+    two_rows = len(array.rows) == 2
+    for row, frame in zip(array.rows, frames):
+        for index, net in enumerate(row.columns):
+            x = row.column_x(index)
+            y = array.track_y(row, net)
+            low, high = row.strip_y()
+            frame.box("met1", x - STRIP // 2, min(low, y - VIA_PAD_LONG // 2),
+                      x + STRIP // 2, max(high, y + VIA_PAD_LONG // 2))
+            via1(cell, x, frame.y(y))
+        for net in row.tracks:
+            xs = [row.column_x(i) for i, column in enumerate(row.columns) if column == net]
+            left, right = min(xs), max(xs)
+            if two_rows and net in left_verticals:
+                left = left_verticals[net]
+            if two_rows and net in right_verticals:
+                right = right_verticals[net]
+            y = array.track_y(row, net)
+            frame.box("met2", left - VIA_PAD_LONG // 2, y - TRACK // 2, right + VIA_PAD_LONG // 2, y + TRACK // 2)
+
+    if two_rows:
+        for verticals in (left_verticals, right_verticals):
+            for net, x in verticals.items():
+                top = frames[0].y(array.track_y(array.rows[0], net))
+                bottom = frames[1].y(array.track_y(array.rows[1], net))
+                cell.box("met1", x - STRIP // 2, bottom - VIA_PAD_LONG // 2, x + STRIP // 2, top + VIA_PAD_LONG // 2)
+                via1(cell, x, top)
+                via1(cell, x, bottom)
+
+    # gate tracks on met1 beside the bars, reached by mcon on the bar or by an li stub
+    reach = step - near_x + VIA_PAD_LONG // 2 + R["met2.2"] + VIA_PAD // 2
+    gate_left = -reach if two_rows else None
+    gate_right = length_x + reach if two_rows else None
+    gate_ends = {}
+    for row, frame, row_pads in zip(array.rows, frames, pads):
+        spans = {row.gate_near: [], row.gate_far: []}
+        for letter, first, last in row.units:
+            net = nets["g" + letter.lower()]
+            left, right = row.bar_x(first, last)
+            centre = (left + right) // 2
+            half = CONTACT // 2
+            if net == row.gate_near:
+                y = row.w + row.near_track
+            else:
+                y = row.w + row.far_track
+                frame.box("li", centre - half, row.w + row.pad_contact, centre + half, y + half)
+            frame.box("mcon", centre - half, y - half, centre + half, y + half)
+            spans[net].append(centre)
+        for net, track in ((row.gate_near, row.near_track), (row.gate_far, row.far_track)):
+            xs = spans[net]
+            left, right = min(xs) - VIA_PAD_LONG // 2, max(xs) + VIA_PAD_LONG // 2
+            end = None
+            if two_rows:
+                end = gate_left if net == nets["ga"] else gate_right
+                left, right = min(left, end - VIA_PAD_LONG // 2), max(right, end + VIA_PAD_LONG // 2)
+            y = row.w + track
+            frame.box("met1", left, y - GATE_TRACK // 2, right, y + GATE_TRACK // 2)
+            if end is not None:
+                gate_ends.setdefault(net, []).append((end, frame.y(y)))
+    for net, ends in gate_ends.items():
+        x = ends[0][0]
+        ys = [y for _, y in ends]
+        for y in ys:
+            via1(cell, x, y, metal1="horizontal", metal2="vertical")
+        cell.box("met2", x - VIA_PAD // 2, min(ys) - VIA_PAD_LONG // 2, x + VIA_PAD // 2, max(ys) + VIA_PAD_LONG // 2)
+
+    # dummy rows, all nets on the body, outside the gate channels
+    dummy_rows = []
+    if dummies:
+        outer = [(array.rows[0], frames[0])]
+        outer.append((array.rows[-1], frames[-1]) if two_rows else (array.rows[0], None))
+        for side, (row, frame) in enumerate(outer):
+            count = len(row.gates)
+            dummy = Row(type, width, length, [nets["b"]] * (count + 1), [nets["b"]] * count, [(0, count - 1)])
+            li_facing = R["li.5"] - dummy.contacts_y()[0]
+            if frame is not None:
+                gap = max(row.pad_top + R["poly.2"] + R["poly.8"],
+                          row.far_track + CONTACT // 2 + R["li.3"] + li_facing)
+                start = frame.y(row.w + gap)
+                dummy_frame = Frame(cell, 0, start, flip=frame.sign < 0)
+            else:
+                gap = max(2 * R["poly.8"] + R["poly.2"], R["difftap.3"],
+                          R["li.5"] - row.contacts_y()[0] + li_facing + R["li.3"])
+                dummy_frame = Frame(cell, 0, frames[0].y(-gap), flip=True)
+            dummy.draw(dummy_frame, comb=True)
+            dummy.add_devices(subckt, nets["b"])
+            dummy_rows.append((dummy, dummy_frame))
+
+    # implant and well over the devices, then the ring
+    diffusion = cell.region("diff").bbox()
+    grow = R["nsd.5a"]
+    cell.box(spec["implant"], diffusion.left - grow, diffusion.bottom - grow,
+             diffusion.right + grow, diffusion.top + grow)
+    content = cell.bbox()
+    inner = content.enlarged(CLEARANCE, CLEARANCE)
+    outer = draw_ring(cell, inner, BULK_RING[type], ring_nm, nets["b"])
+    if spec["well"]:
+        well = outer.enlarged(R["difftap.10"], R["difftap.10"])
+        cell.box(spec["well"], well.left, well.bottom, well.right, well.top)
+    ring_left = inner.left - ring_nm // 2
+    ring_right = inner.right + ring_nm // 2
+
+    # body ties: end-dummy bars and dummy-row combs join the ring's li
+    for row, frame, row_pads in zip(array.rows, frames, pads):
+        if not dummies:
+            break
+        low, high = row.w + row.pad_contact, row.w + row.pad_contact + CONTACT
+        frame.box("li", ring_left, low, row_pads[0][1], high)
+        frame.box("li", row_pads[-1][0], low, ring_right, high)
+    for dummy, frame in dummy_rows:
+        low, high = dummy.w + dummy.pad_contact, dummy.w + dummy.pad_contact + CONTACT
+        frame.box("li", ring_left, low, ring_right, high)
+
+    # pins on the top row's tracks
+    top_row, top_frame = array.rows[0], frames[0]
+    for key in ("da", "db", "s"):
+        net = nets[key]
+        if net in top_row.tracks:
+            y = top_frame.y(array.track_y(top_row, net))
+            x = top_row.column_x(top_row.columns.index(net))
+            cell.pin(net, "met2", x - VIA_PAD // 2, y - TRACK // 2, x + VIA_PAD // 2, y + TRACK // 2)
+    for key in ("ga", "gb"):
+        net = nets[key]
+        track = top_row.near_track if net == top_row.gate_near else top_row.far_track
+        y = top_frame.y(top_row.w + track)
+        letter = key[1].upper()
+        first, last = next((f, t) for name_, f, t in top_row.units if name_ == letter)
+        left, right = top_row.bar_x(first, last)
+        centre = (left + right) // 2
+        cell.pin(net, "met1", centre - VIA_PAD // 2, y - GATE_TRACK // 2, centre + VIA_PAD // 2, y + GATE_TRACK // 2)
+
+    cell.merge()
+    return cell

@@ -1,0 +1,100 @@
+import argparse
+import os
+import sys
+
+from . import tech
+from .cells.pair import Pair
+from .errors import OptionError
+
+
+class _Parser(argparse.ArgumentParser):
+    """Argument errors end in one line and exit status 2."""
+
+    def error(self, message):
+        message = message.replace("argument ", "").replace("expected one argument", "expects one value")
+        self.exit(2, f"{self.prog}: {message}\n")
+
+
+def _number(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number (allowed: a length in um)") from None
+
+
+def _whole(least):
+    def parse(text):
+        try:
+            return int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(
+                f"'{text}' is not a whole number (allowed: a whole number, {least} or more)") from None
+    return parse
+
+
+def _token(value):
+    text = f"{value:g}".replace(".", "p").replace("-", "m")
+    return text
+
+
+def pair_name(args):
+    pattern = args.pattern.lower().replace("/", "_")
+    return (f"pair_{args.type}_w{_token(args.w)}_l{_token(args.l)}_f{args.fingers}_{pattern}"
+            f"_d{args.dummies}_r{args.ring}")
+
+
+def _pair(args):
+    return Pair(type=args.type, w=args.w, l=args.l, fingers=args.fingers, pattern=args.pattern,
+                dummies=args.dummies, ring=args.ring, name=args.name or pair_name(args))
+
+
+def _write(cell, folder, prog):
+    gds = os.path.join(folder, f"{cell.name}.gds")
+    spice = os.path.join(folder, f"{cell.name}.spice")
+    cell.write_gds(gds)
+    cell.subckt.write(spice, generator=prog)
+    print(gds)
+    print(spice)
+
+
+def parser():
+    top = _Parser(prog="runmatch", description="Matched analog primitives on sky130A.")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=_Parser)
+
+    pair = commands.add_parser("pair", help="a matched MOS pair in a common-centroid pattern",
+                               description="Draw a matched pair and write build/pair/NAME.gds and NAME.spice. "
+                               "NAME is pair_TYPE_wW_lL_fFINGERS_PATTERN_dDUMMIES_rRING, with '.' written "
+                               "as 'p' and '/' as '_', unless --name gives it.")
+    pair.add_argument("--type", required=True, choices=list(tech.MOS), metavar="DEVICE",
+                      help=f"kit device: {', '.join(tech.MOS)}")
+    pair.add_argument("--w", required=True, type=_number, help="width of one finger, um")
+    pair.add_argument("--l", required=True, type=_number, help="gate length, um")
+    pair.add_argument("--fingers", required=True, type=_whole(2),
+                      help="fingers of each device, an even number in every unit")
+    pair.add_argument("--pattern", required=True,
+                      help="units top row first, such as ABBA/BAAB; at most two rows")
+    pair.add_argument("--dummies", type=_whole(0), default=1,
+                      help="dummy fingers at each row end, and dummy rows above and below when not 0 (default 1)")
+    pair.add_argument("--ring", required=True, choices=list(tech.RINGS), metavar="TYPE",
+                      help="guard ring: p (P+ tap on the substrate, nfet) or n (N+ tap in the n-well, pfet)")
+    pair.add_argument("--name", help="cell name (default: formed from the options)")
+    pair.add_argument("--out", default="build", help="build folder (default: build)")
+    pair.set_defaults(draw=_pair, folder="pair")
+    return top
+
+
+def main(argv=None):
+    arguments = parser()
+    try:
+        args = arguments.parse_args(argv)
+        cell = args.draw(args)
+    except OptionError as error:
+        command = f"runmatch {args.command}" if "args" in locals() else "runmatch"
+        print(f"{command}: {error.line()}", file=sys.stderr)
+        return 2
+    _write(cell, os.path.join(args.out, args.folder), f"runmatch {args.command}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

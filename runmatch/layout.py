@@ -1,0 +1,72 @@
+import os
+
+import klayout.db as kdb
+
+from . import tech
+
+
+class Cell:
+    """A klayout.db cell, its labelled pins and its subcircuit."""
+
+    def __init__(self, name, subckt=None):
+        self.name = name
+        self.layout = kdb.Layout()
+        self.layout.dbu = tech.DBU
+        self.top = self.layout.create_cell(name)
+        self.subckt = subckt
+        self.pins = {}
+        self._layers = {}
+
+    def layer(self, name):
+        if name not in self._layers:
+            if name in tech.LAYERS:
+                layer, datatype = tech.LAYERS[name]
+            else:
+                layer, datatype = name
+            self._layers[name] = self.layout.layer(layer, datatype)
+        return self._layers[name]
+
+    def box(self, layer, x0, y0, x1, y1):
+        left, right = sorted((x0, x1))
+        bottom, top = sorted((y0, y1))
+        if right <= left or top <= bottom:
+            raise ValueError(f"empty box on {layer}: {x0} {y0} {x1} {y1}")
+        shape = kdb.Box(left, bottom, right, top)
+        self.top.shapes(self.layer(layer)).insert(shape)
+        return shape
+
+    def pin(self, name, layer, x0, y0, x1, y1):
+        """Label a net on a metal shape of the top cell; the shape is drawn too."""
+        shape = self.box(layer, x0, y0, x1, y1)
+        self.top.shapes(self.layer(tech.PINS[layer])).insert(shape)
+        text = kdb.Text(name, kdb.Trans(shape.center()))
+        self.top.shapes(self.layer(tech.LABELS[layer])).insert(text)
+        self.pins.setdefault(name, []).append((layer, shape))
+        return shape
+
+    def region(self, layer):
+        return kdb.Region(self.top.begin_shapes_rec(self.layer(layer)))
+
+    def bbox(self, layers=None):
+        box = kdb.Box()
+        for name in layers or tech.LAYERS:
+            if name in self._layers:
+                box += self.region(name).bbox()
+        return box
+
+    def merge(self):
+        """Merge the drawn shapes layer by layer, so each net is a few polygons."""
+        for name, index in self._layers.items():
+            if name in tech.LAYERS:
+                region = kdb.Region(self.top.shapes(index))
+                region.merge()
+                self.top.shapes(index).clear()
+                self.top.shapes(index).insert(region)
+
+    def write_gds(self, path):
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        temporary = f"{path}.tmp{os.getpid()}.gds"
+        options = kdb.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(temporary, options)
+        os.replace(temporary, path)

@@ -1,0 +1,120 @@
+# lengths are integers in nm, the database unit
+DBU = 0.001
+GRID = 5
+
+# gds layer, datatype
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "areaid_sc": (81, 4),
+}
+
+# label text and pin shapes, by drawing layer
+LABELS = {
+    "li": (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+}
+PINS = {
+    "li": (67, 16),
+    "met1": (68, 16),
+    "met2": (69, 16),
+    "met3": (70, 16),
+    "met4": (71, 16),
+}
+
+# names and values as in the kit's Magic technology file, libs.tech/magic/sky130A.tech
+RULES = {
+    # diffusion and tap
+    "difftap.1": 150,   # width
+    "difftap.2": 420,   # transistor width
+    "difftap.3": 270,   # spacing
+    "difftap.8": 180,   # nwell enclosure of p diffusion
+    "difftap.9": 340,   # n diffusion to nwell
+    "difftap.10": 180,  # nwell enclosure of n tap
+    "difftap.11": 130,  # p tap to nwell
+    "nwell.1": 840,
+    "nsd.5a": 125,      # implant enclosure of diffusion
+    # poly
+    "poly.1a": 150,
+    "poly.2": 210,
+    "poly.4": 75,       # poly to diffusion
+    "poly.5": 55,       # poly to tap
+    "poly.7": 250,      # diffusion past gate
+    "poly.8": 130,      # poly endcap past diffusion
+    # licon
+    "licon.1": 170,
+    "licon.2": 170,
+    "licon.5a": 40,     # diffusion enclosure
+    "licon.5c": 60,     # diffusion enclosure, one direction
+    "licon.7": 120,     # tap enclosure, one direction
+    "licon.8": 50,      # poly enclosure
+    "licon.8a": 80,     # poly enclosure, one direction
+    "licon.11": 55,     # diffusion contact to gate
+    "licon.14": 190,    # poly contact to diffusion
+    "licon.9+psdm.5a": 235,  # poly contact to p diffusion
+    "licon.15": 100,    # npc enclosure of poly contact
+    "npc.1": 270,
+    # local interconnect
+    "li.1": 170,
+    "li.3": 170,
+    "li.5": 80,         # enclosure of licon, one direction
+    "li.6": 56100,      # area, nm2
+    # mcon and metal 1
+    "ct.1": 170,
+    "ct.2": 190,
+    "met1.1": 140,
+    "met1.2": 140,
+    "met1.4": 30,
+    "met1.5": 60,
+    "met1.6": 83000,
+    # via1 and metal 2
+    "via.1a": 150,
+    "via.2": 170,
+    "via.4a": 55,
+    "via.5a": 85,
+    "met2.1": 140,
+    "met2.2": 140,
+    "met2.4": 55,
+    "met2.5": 85,
+    "met2.6": 67600,
+}
+
+MOS = {
+    "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "implant": "nsdm", "well": None,
+                  "lmin": 150, "wmin": 420, "pad_rule": "licon.14"},
+    "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "well": "nwell",
+                  "lmin": 150, "wmin": 420, "pad_rule": "licon.9+psdm.5a"},
+}
+
+# ring type: tap implant, well
+RINGS = {
+    "p": {"implant": "psdm", "well": None},
+    "n": {"implant": "nsdm", "well": "nwell"},
+}
+
+
+def nm(value_um):
+    """Convert um to nm, refusing values off the 5 nm grid."""
+    value = round(value_um * 1000)
+    if abs(value - value_um * 1000) > 1e-6 or value % GRID:
+        raise ValueError(f"{value_um} um is off the {GRID} nm grid")
+    return value

@@ -1,0 +1,120 @@
+import os
+import subprocess
+import sys
+
+import klayout.db as kdb
+import pytest
+
+from runmatch.catalog import CELLS
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+COMMAND = ["pair", "--type", "nfet_01v8", "--w", "2", "--l", "0.5", "--fingers", "8",
+           "--pattern", "ABBA/BAAB", "--dummies", "1", "--ring", "p"]
+NAME = "pair_nfet_01v8_w2_l0p5_f8_abba_baab_d1_rp"
+
+
+def runmatch(args, cwd):
+    environment = dict(os.environ, PYTHONPATH=ROOT)
+    return subprocess.run([sys.executable, "-m", "runmatch.cli", *args], cwd=cwd, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def tree(folder):
+    found = {}
+    for base, _, files in os.walk(folder):
+        for name in files:
+            path = os.path.join(base, name)
+            with open(path, "rb") as handle:
+                found[os.path.relpath(path, folder)] = handle.read()
+    return found
+
+
+def same_geometry(first, second):
+    layouts = []
+    for path in (first, second):
+        layout = kdb.Layout()
+        layout.read(path)
+        layouts.append(layout)
+    one, two = layouts
+    for index in one.layer_indexes():
+        info = one.get_info(index)
+        other = two.layer(info.layer, info.datatype)
+        a = kdb.Region(one.top_cell().begin_shapes_rec(index))
+        b = kdb.Region(two.top_cell().begin_shapes_rec(other))
+        if not (a ^ b).is_empty():
+            return False
+    return len(one.layer_indexes()) == len(two.layer_indexes())
+
+
+def test_readme_command_writes_gds_and_spice(tmp_path):
+    result = runmatch(COMMAND, tmp_path)
+    assert result.returncode == 0, result.stderr
+    gds = tmp_path / "build" / "pair" / f"{NAME}.gds"
+    spice = tmp_path / "build" / "pair" / f"{NAME}.spice"
+    assert gds.is_file() and spice.is_file()
+    assert f".subckt {NAME} ga gb da db s b" in spice.read_text()
+
+
+def test_readme_command_draws_the_signed_off_pair(tmp_path):
+    assert runmatch(COMMAND, tmp_path).returncode == 0
+    signed = CELLS["pair_abba"]("pair_abba")
+    reference = tmp_path / "pair_abba.gds"
+    signed.write_gds(str(reference))
+    assert same_geometry(str(tmp_path / "build" / "pair" / f"{NAME}.gds"), str(reference))
+    drawn = (tmp_path / "build" / "pair" / f"{NAME}.spice").read_text().replace(NAME, "pair_abba")
+    assert drawn.splitlines()[1:] == signed.subckt.text().splitlines()
+
+
+GARBLED = [
+    ("--type", "nokit_nfet"), ("--w", "-2"), ("--w", "2.0001"), ("--w", "two"), ("--l", "0.1"),
+    ("--l", "1e"), ("--fingers", "6"), ("--fingers", "8.5"), ("--pattern", "ABBB/ABBB"),
+    ("--pattern", "ABCA/BAAB"), ("--dummies", "-1"), ("--dummies", "x"), ("--ring", "q"), ("--ring", "n"),
+]
+
+
+@pytest.mark.parametrize("option, value", GARBLED)
+def test_garbled_value_fails_with_one_line(tmp_path, option, value):
+    (tmp_path / "build" / "pair").mkdir(parents=True)
+    (tmp_path / "build" / "pair" / "kept.gds").write_bytes(b"kept")
+    before = tree(tmp_path / "build")
+    args = list(COMMAND)
+    args[args.index(option) + 1] = value
+    result = runmatch(args, tmp_path)
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and option in lines[0], result.stderr
+    assert result.stdout == ""
+    assert tree(tmp_path / "build") == before
+
+
+@pytest.mark.parametrize("option", ["--type", "--w", "--l", "--fingers", "--pattern", "--ring"])
+def test_missing_value_fails_with_one_line(tmp_path, option):
+    args = list(COMMAND)
+    index = args.index(option)
+    del args[index + 1]
+    if option == "--ring":
+        pass
+    result = runmatch(args, tmp_path)
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and option in lines[0], result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("option", ["--type", "--w", "--l", "--fingers", "--pattern", "--ring"])
+def test_left_out_option_fails_with_one_line(tmp_path, option):
+    args = list(COMMAND)
+    index = args.index(option)
+    del args[index:index + 2]
+    result = runmatch(args, tmp_path)
+    assert result.returncode == 2
+    assert len(result.stderr.strip().splitlines()) == 1 and option in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_help_names_every_option(tmp_path):
+    result = runmatch(["pair", "--help"], tmp_path)
+    assert result.returncode == 0
+    for option in ("--type", "--w", "--l", "--fingers", "--pattern", "--dummies", "--ring", "--name", "--out"):
+        assert option in result.stdout
+    assert "NAME is pair_TYPE" in " ".join(result.stdout.split())

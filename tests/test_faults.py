@@ -1,0 +1,57 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import klayout.db as kdb
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FAULTS = os.path.join(ROOT, "tests", "faults")
+
+
+def build(root, cell):
+    out = os.path.join(root, "out")
+    subprocess.run([sys.executable, "-m", "runmatch.build", "--out", out, cell], cwd=root, check=True,
+                   env=dict(os.environ, PYTHONPATH=root), capture_output=True, timeout=120)
+    return os.path.join(out, "gds", f"{cell}.gds")
+
+
+def copy_with_patch(tmp_path, patch):
+    copy = tmp_path / "copy"
+    shutil.copytree(os.path.join(ROOT, "runmatch"), copy / "runmatch",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    with open(os.path.join(FAULTS, patch)) as handle:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, stdin=handle, check=True, timeout=60)
+    return str(copy)
+
+
+_LAYOUTS = []
+
+
+def region(path, layer):
+    layout = kdb.Layout()
+    layout.read(path)
+    _LAYOUTS.append(layout)
+    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer)))
+
+
+def test_patches_open_with_a_deliberate_bug_line():
+    for name in os.listdir(FAULTS):
+        with open(os.path.join(FAULTS, name)) as handle:
+            assert handle.readline().lower().startswith("deliberate test bug"), name
+
+
+def test_poly_spacing_patch_changes_the_drawn_poly(tmp_path):
+    shutil.copytree(os.path.join(ROOT, "runmatch"), tmp_path / "clean" / "runmatch",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    clean = build(str(tmp_path / "clean"), "pair_abba")
+    patched = build(copy_with_patch(tmp_path, "poly_diff_spacing_cut.patch"), "pair_abba")
+    poly_clean, poly_patched = region(clean, (66, 20)), region(patched, (66, 20))
+    diff = region(clean, (65, 20))
+    assert not poly_clean.is_empty()
+    assert not (poly_clean ^ poly_patched).is_empty()
+
+    # only the patched poly comes within the 75 nm of poly.4 of diffusion; the contacts stay
+    assert poly_patched.separation_check(diff, 75).count() > 0
+    assert poly_clean.separation_check(diff, 75).count() == 0
+    assert (region(clean, (66, 44)) ^ region(patched, (66, 44))).is_empty()
