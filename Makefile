@@ -24,5 +24,8 @@ signoff:
 test:
 	$(RUN) -m pytest -q
 	$(MAKE) gds
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); signoff run -v $$config || status=1; \
+	  echo "$$config: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
+	done; \
 	echo; echo "signoff/pending:"; grep -v '^#' signoff/pending | sed '/^$$/d'; exit $$status

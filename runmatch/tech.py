@@ -25,21 +25,10 @@ LAYERS = {
     "areaid_sc": (81, 4),
 }
 
-# label text and pin shapes, by drawing layer
-LABELS = {
-    "li": (67, 5),
-    "met1": (68, 5),
-    "met2": (69, 5),
-    "met3": (70, 5),
-    "met4": (71, 5),
-}
-PINS = {
-    "li": (67, 16),
-    "met1": (68, 16),
-    "met2": (69, 16),
-    "met3": (70, 16),
-    "met4": (71, 16),
-}
+# label text (datatype 5) and pin shapes (datatype 16) on the routing layers
+ROUTING = ("li", "met1", "met2", "met3", "met4")
+LABELS = {name: (LAYERS[name][0], 5) for name in ROUTING}
+PINS = {name: (LAYERS[name][0], 16) for name in ROUTING}
 
 # names and values as in the kit's Magic technology file, libs.tech/magic/sky130A.tech
 RULES = {

@@ -55,6 +55,14 @@ def test_readme_command_writes_gds_and_spice(tmp_path):
     assert f".subckt {NAME} ga gb da db s b" in spice.read_text()
 
 
+def test_installed_command_runs_as_typed(tmp_path):
+    command = os.path.join(os.path.dirname(sys.executable), "runmatch")
+    assert os.path.isfile(command), "runmatch is not installed beside this python; run make venv"
+    result = subprocess.run([command, *COMMAND], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "build" / "pair" / f"{NAME}.gds").is_file()
+
+
 def test_readme_command_draws_the_signed_off_pair(tmp_path):
     assert runmatch(COMMAND, tmp_path).returncode == 0
     signed = CELLS["pair_abba"]("pair_abba")
@@ -92,8 +100,6 @@ def test_missing_value_fails_with_one_line(tmp_path, option):
     args = list(COMMAND)
     index = args.index(option)
     del args[index + 1]
-    if option == "--ring":
-        pass
     result = runmatch(args, tmp_path)
     assert result.returncode == 2
     lines = result.stderr.strip().splitlines()

@@ -109,3 +109,33 @@ def test_guard_ring_is_closed_and_contacted():
 def test_guard_ring_refuses_a_width_without_room_for_contacts():
     with pytest.raises(ValueError, match="holds no contact"):
         GuardRing((0, 0, 4, 3), width=0.2)
+
+
+def _pin_centre(cell, net):
+    layer, box = cell.pins[net][0]
+    return layer, box.center().x / 1000, box.center().y / 1000
+
+
+def test_drain_pins_are_half_turn_images_on_the_centre_line():
+    cell = Pair(name="pair")
+    ex, ey = _mean(EXPECTED_A)
+    layer_a, xa, ya = _pin_centre(cell, "da")
+    layer_b, xb, yb = _pin_centre(cell, "db")
+    assert layer_a == layer_b == "met1"
+    assert ya == pytest.approx(ey) and yb == pytest.approx(ey)
+    assert (xa + xb) / 2 == pytest.approx(ex)
+    assert xa < ex < xb
+
+
+@pytest.mark.parametrize("box, width", [((0, 0, 4, 3), 0.34), ((0, 0, 7.3, 2.15), 0.34), ((0, 0, 5, 5), 0.6),
+                                        ((0, 0, 3.005, 9.2), 0.45)])
+def test_ring_contacts_sit_inside_its_li_and_metal(box, width):
+    ring = GuardRing(box, type="p", width=width)
+    region = lambda layer: kdb.Region(ring.top.begin_shapes_rec(ring.layout.layer(*layer)))
+    licon, li, mcon, met1 = region((66, 44)), region((67, 20)), region((67, 44)), region((68, 20))
+    assert (licon - li).is_empty() and (mcon - li).is_empty() and (mcon - met1).is_empty()
+    # li.5: li runs at least 80 nm past every contact along the ring
+    for contact in licon.each():
+        grown_x = kdb.Region(contact.bbox().enlarged(80, 0))
+        grown_y = kdb.Region(contact.bbox().enlarged(0, 80))
+        assert (grown_x - li).is_empty() or (grown_y - li).is_empty()

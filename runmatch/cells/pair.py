@@ -243,11 +243,19 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
         low, high = dummy.w + dummy.pad_contact, dummy.w + dummy.pad_contact + CONTACT
         frame.box("li", ring_left, low, ring_right, high)
 
-    # pins on the top row's tracks
+    # drain and source pins on the array's horizontal centre line, da and db images under a half turn;
+    # a single row keeps them on its tracks
     top_row, top_frame = array.rows[0], frames[0]
-    for key in ("da", "db", "s"):
-        net = nets[key]
-        if net in top_row.tracks:
+    if two_rows:
+        centre = (frames[0].y0 + frames[1].y0) // 2
+        for net, x in ((nets["da"], left_verticals[nets["da"]]), (nets["db"], right_verticals[nets["db"]]),
+                       (nets["s"], left_verticals[nets["s"]])):
+            ends = [frame.y(array.track_y(row, net)) for row, frame in zip(array.rows, frames)]
+            assert min(ends) + STRIP // 2 <= centre <= max(ends) - STRIP // 2
+            cell.pin(net, "met1", x - STRIP // 2, centre - STRIP // 2, x + STRIP // 2, centre + STRIP // 2)
+    else:
+        for key in ("da", "db", "s"):
+            net = nets[key]
             y = top_frame.y(array.track_y(top_row, net))
             x = top_row.column_x(top_row.columns.index(net))
             cell.pin(net, "met2", x - VIA_PAD // 2, y - TRACK // 2, x + VIA_PAD // 2, y + TRACK // 2)

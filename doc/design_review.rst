@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan was reviewed before design work in three passes (ordinary operation, limits and error
+cases, budgets), and a second review of the plan and the specification added four more cases. Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
+it. A row whose part is not built yet names the step that builds it and the row of
+``signoff/pending`` that keeps it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The energy bench integrated v·i at the supply only. The clock pin draws about 18 fC a rising
+       edge (32 fJ), but v·i at the pin reads about 2 fJ, so a sizing that reads 137 fJ is 171 fJ with
+       the clock counted.
+     - serious
+     - Energy is vdd times the supply charge over a steady period plus the charge that ``clk`` draws
+       while rising.
+     - Not built yet: transient bench step, with a 10 fF load on ``clk`` alone reading 32.4 fJ.
+       Pending: ``strongarm:spec:energy``.
+   * - 2
+     - With the pair's own guard ring deleted, the block's outer ring still surrounds the pair, so a
+       check for any closed ring passes.
+     - serious
+     - The innermost closed, contacted ring around the group must enclose only the group and its
+       dummies. The patch removes only the ring's tap and contacts.
+     - Not built yet: own layout checks step. Pending: ``strongarm:faults:guard_ring_deleted``.
+   * - 3
+     - A quarter tail raised the worst delay only 1.1 to 1.75 times where the tail did not set the
+       current, and a tail under 1.68 um quartered falls under 0.42 um, where the model is missing and
+       the run crashes.
+     - serious
+     - The tail is in series and sets the bias current, with at least four fingers of at least
+       0.42 um. The patch removes three of every four fingers, and the sizer predicts the result.
+     - Not built yet: sizing, transient bench and whole-comparator steps. Pending:
+       ``strongarm:faults:tail_quarter_width``.
+   * - 4
+     - A patch that lowers the poly.4 rule value may move no shape, so the DRC fault would pass
+       without DRC ever seeing a violation.
+     - serious
+     - The patch lowers the drawn gate bar (the gate contact pad) to 50 nm from the diffusion and
+       leaves its contacts in place.
+     - ``tests/test_faults.py``: the patched poly differs from the clean poly and comes within
+       75 nm of diffusion, the contacts do not move. ``signoff run``: fault ``poly_diff_spacing_cut``
+       caught by Magic's poly.4.
+   * - 5
+     - With ``qp`` driven from the ``outn`` side, +10 mV on ``inp`` raised ``qn``.
+     - serious
+     - The inverter on ``outp`` drives ``qp``, and the bench checks the sense of every decision.
+     - Not built yet: transient bench step. Pending: ``strongarm:spec:delay``.
+   * - 6
+     - The vertical mirror of the ``dp`` route inside an ``ABBA/BAAB`` array maps A units onto A
+       units, so the twin lands on ``dp``'s drains and shorts ``dp`` to ``dn``.
+     - serious
+     - Inside an array the twin is the image that swaps A and B. ``Pair`` wires every source-drain
+       column to the track of its own net, so its wiring does not depend on the pattern's symmetry.
+     - ``signoff run``: LVS of ``pair_abba`` and ``pair_ab`` keeps ``da`` and ``db`` apart. The
+       router's own test comes with the router step. Pending: ``runmatch:api:route``.
+   * - 7
+     - The DAC budget held only ``mid`` to ground, but coupling from ``mid`` to ``top`` adds to the
+       attenuation capacitor at about 3 LSB per LSB-side unit.
+     - serious
+     - Budget of 0.3 unit to ground and 0.03 unit of coupling, with a ``vss`` strap between the
+       ``mid`` and ``top`` columns.
+     - Not built yet: capacitor DAC step. Pending: ``capdac6:spec:weight``.
+   * - 8
+     - The DAC's ``mid`` node has no DC path, so the operating point is singular.
+     - minor
+     - ``top`` and ``mid`` each held by 1 TΩ to 0.9 V, and ``.option rshunt``.
+     - Not built yet: capacitor DAC step. Pending: ``capdac6:spec:weight``.
+   * - 9
+     - ``ABAB`` with one finger a unit puts a drain on the boundary between an A and a B unit and
+       shorts the drains.
+     - minor
+     - A pattern whose units would hold an odd or fractional number of fingers is refused, naming
+       ``--fingers``. ``ABAB`` is refused already for its centroids.
+     - ``tests/test_pattern.py``: 4 and 12 fingers on ``ABBA/BAAB`` (odd), 6 (fractional), ``ABAB``
+       at 2, 4 and 12 fingers. ``tests/test_cli.py``: ``--fingers 6`` exits 2.
+   * - 10
+     - The CI budget left out the 40-sample delay Monte Carlo for the metastability figure and the
+       separate energy point.
+     - minor
+     - Every run is counted: about 50 core-minutes on the schematic and 64 extracted.
+     - Not built yet: whole-comparator step, which measures one extracted run.
+   * - 11
+     - The pair that the offset target needs read 150 fJ on a schematic without junction areas,
+       30 fJ over the 120 fJ schematic target.
+     - serious
+     - The sizer counts drawn drain areas and the clock route, and reaches the pair's area with a
+       longer L where the delay allows.
+     - Not built yet: sizing and transient bench steps. Pending: ``strongarm:spec:energy``.
+   * - 12
+     - The kit's models stop at ss for ``w=4 nf=4 l=0.15`` (Pclm negative), and an ``nf=8`` device
+       made no decision hot and fast.
+     - serious
+     - Every finger is its own instance with its drawn areas, never with ``nf``. The device table runs
+       the exact finger geometries at all nine points.
+     - ``tests/test_pair.py``: one instance a finger, no ``nf``, ``m`` or ``mult``. The device table
+       comes with the sizing step.
+   * - 13
+     - The budget table said "under 0.5 unit" for ``mid``, which by its own formula gives 1.8 LSB.
+     - minor
+     - The table holds the split budget, 0.13 and -0.09 LSB at bit 5.
+     - Not built yet: capacitor DAC step.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The delay bench times the first of ``qp`` and ``qn`` to rise, so a comparator with a fixed
+       14 mV offset, which decides wrongly at +10 mV, still reads a delay under 1 ns, and the offset
+       row reads only sigma.
+     - serious
+     - ``qp`` is timed for positive ``dvin`` and ``qn`` for negative, and a run whose other output
+       crosses vdd/2 during evaluation or whose final state is wrong is void.
+     - Not built yet: transient bench step. The rule stands in the pending row
+       ``strongarm:spec:delay``.
+   * - S2
+     - If each bisection trial drew new mismatch after ``reset``, a true offset sigma of 5 mV would
+       read about 3.3 mV.
+     - serious
+     - The sign-off tool states that a run keeps its mismatch across ``alterparam`` and ``reset``.
+       The bench must show it: one device's threshold equal in all ten trials, and a known inserted
+       offset recovered with mismatch on.
+     - Not built yet: transient bench step. The rule stands in the pending row
+       ``strongarm:spec:offset``.
+   * - S3
+     - Layouts from the pair, latch and capgrid commands never had DRC or LVS, and an ``AB/BA`` pair
+       routed by a 180° turn would short ``da`` to ``db``.
+     - serious
+     - The pair that the README's command draws (``pair_abba``), an ``AB/BA`` pair and five more sizes
+       and options are cells of ``signoff/strongarm.toml``. ``Pair`` wires by net, not by symmetry.
+     - ``signoff run``: drc, lvs and pex on all seven pairs. ``tests/test_cli.py``: the command's GDS
+       equals ``pair_abba`` shape for shape. Latch and capgrid: pending ``runmatch:cli:latch`` and
+       ``runmatch:cli:capgrid``, the router rule in ``runmatch:api:route``.
+   * - S4
+     - Nothing checks the capacitor array's common-centroid placement, because the centroid check
+       finds its groups by gate nets and a MiM array has none.
+     - serious
+     - ``make check-layout`` groups the extracted MiM units by bottom-plate net, holds every bit's
+       centroid on the grid centre and the dummy ring whole, and fails when it finds no group.
+     - Not built yet: capacitor DAC step. The rule stands in the pending row ``runmatch:api:CapGrid``.
