@@ -5,7 +5,9 @@ The plan was reviewed before design work in three passes (ordinary operation, li
 cases, budgets), and a second review of the plan and the specification added four more cases. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. A row whose part is not built yet names the step that builds it and the row of
-``signoff/pending`` that keeps it open.
+``signoff/pending`` that keeps it open. Figures in the failing cases are the reviews' own. Where a row
+names ``signoff run`` or a test, the run is ``bash .ci/run`` (``make venv gds``, then ``make test``) on
+a clean clone at commit 3ec6c15.
 
 First review
 ------------

@@ -1,4 +1,3 @@
-import os
 import re
 
 import klayout.db as kdb
@@ -139,3 +138,24 @@ def test_ring_contacts_sit_inside_its_li_and_metal(box, width):
         grown_x = kdb.Region(contact.bbox().enlarged(80, 0))
         grown_y = kdb.Region(contact.bbox().enlarged(0, 80))
         assert (grown_x - li).is_empty() or (grown_y - li).is_empty()
+
+
+def test_junction_areas_add_up_to_the_drawn_diffusion(tmp_path):
+    cell = Pair(name="pair")
+    params = []
+    for line in cell.subckt.text().splitlines():
+        if line.startswith("X"):
+            params.append(dict(item.split("=") for item in line.split()[6:]))
+    # by hand, w = 2: an end column is 0.285 um long, an inner one 0.28 um shared by two fingers
+    ends = [p for p in params if p["AD"] == "0.57" or p["AS"] == "0.57"]
+    assert len(ends) == 8 and all("2.57" in (p["PD"], p["PS"]) for p in ends)
+    assert all(p["AD"] in ("0.57", "0.28") and p["AS"] in ("0.57", "0.28") for p in params)
+
+    path = str(tmp_path / "pair.gds")
+    cell.write_gds(path)
+    layout = kdb.Layout()
+    layout.read(path)
+    diff = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(65, 20)))
+    poly = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(66, 20)))
+    junction_um2 = (diff - poly).area() * 1e-6
+    assert sum(float(p["AD"]) + float(p["AS"]) for p in params) == pytest.approx(junction_um2, rel=1e-9)

@@ -1,5 +1,3 @@
-import klayout.db as kdb
-
 from .. import tech
 from ..errors import OptionError
 from ..devices import CONTACT, GATE_TRACK, STRIP, TRACK, TRACK_PITCH, VIA_PAD, VIA_PAD_LONG, Frame, Row, via1
@@ -28,15 +26,15 @@ def _size(name, value, least):
 class _Array:
     """Rows of a matched array with their track plan, in row-local frames."""
 
-    def __init__(self, device, w, l, rows, per_unit, dummies, nets):
+    def __init__(self, device, w, l, rows, per_unit, dummies):
         self.device = device
         self.w, self.l = w, l
         self.rows = []
         for index, pattern in enumerate(rows):
-            gates, columns, bars, outward = [], [nets["s"]], [], {}
+            gates, columns, bars, outward = [], ["s"], [], {}
             for _ in range(dummies):
-                gates.append(nets["b"])
-                columns.append(nets["s"])
+                gates.append("b")
+                columns.append("s")
             if dummies:
                 bars.append((0, dummies - 1))
                 outward[(0, dummies - 1)] = -1
@@ -44,25 +42,25 @@ class _Array:
             for letter in pattern:
                 first = len(gates)
                 for finger in range(per_unit):
-                    gates.append(nets["g" + letter.lower()])
-                    columns.append(nets["d" + letter.lower()] if finger % 2 == 0 else nets["s"])
+                    gates.append("g" + letter.lower())
+                    columns.append("d" + letter.lower() if finger % 2 == 0 else "s")
                 bars.append((first, len(gates) - 1))
                 units.append((letter, first, len(gates) - 1))
             for _ in range(dummies):
-                gates.append(nets["b"])
-                columns.append(nets["s"])
+                gates.append("b")
+                columns.append("s")
             if dummies:
                 last = (len(gates) - dummies, len(gates) - 1)
                 bars.append(last)
                 outward[last] = 1
-            row = Row(device, w, l, columns, gates, bars, sources=[nets["s"]])
+            row = Row(device, w, l, columns, gates, bars, sources=["s"])
             row.units = units
             row.outward = outward
             order = ["da", "s", "db"] if index % 2 == 0 else ["db", "s", "da"]
             present = set(columns)
-            row.tracks = [nets[key] for key in order if nets[key] in present]
-            row.gate_near = nets["ga"] if index % 2 == 0 else nets["gb"]
-            row.gate_far = nets["gb"] if index % 2 == 0 else nets["ga"]
+            row.tracks = [key for key in order if key in present]
+            row.gate_near = "ga" if index % 2 == 0 else "gb"
+            row.gate_far = "gb" if index % 2 == 0 else "ga"
             self.rows.append(row)
 
     @staticmethod
@@ -108,8 +106,7 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
     name = name or "pair"
     subckt = Subckt(name, PORTS)
     cell = Cell(name, subckt)
-    nets = {net: net for net in PORTS}
-    array = _Array(type, width, length, rows, per_unit, dummies, nets)
+    array = _Array(type, width, length, rows, per_unit, dummies)
     length_x = array.rows[0].length
 
     # row placement, top row first; odd rows turn their gates downwards
@@ -124,13 +121,13 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
     pads = []
     for row, frame in zip(array.rows, frames):
         pads.append(row.draw(frame, outward=row.outward))
-        row.add_devices(subckt, nets["b"])
+        row.add_devices(subckt, "b")
 
     # source-drain tracks on met2 over each row, joined across the rows by met1 at both ends
     step = STRIP + R["met1.2"]
     near_x = array.rows[0].column_x(0) - step
-    left_verticals = {nets["da"]: near_x, nets["s"]: near_x - step}
-    right_verticals = {nets["db"]: length_x - near_x, nets["s"]: length_x - near_x + step}
+    left_verticals = {"da": near_x, "s": near_x - step}
+    right_verticals = {"db": length_x - near_x, "s": length_x - near_x + step}
     two_rows = len(array.rows) == 2
     for row, frame in zip(array.rows, frames):
         for index, net in enumerate(row.columns):
@@ -167,7 +164,7 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
     for row, frame, row_pads in zip(array.rows, frames, pads):
         spans = {row.gate_near: [], row.gate_far: []}
         for letter, first, last in row.units:
-            net = nets["g" + letter.lower()]
+            net = "g" + letter.lower()
             left, right = row.bar_x(first, last)
             centre = (left + right) // 2
             half = CONTACT // 2
@@ -183,7 +180,7 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
             left, right = min(xs) - VIA_PAD_LONG // 2, max(xs) + VIA_PAD_LONG // 2
             end = None
             if two_rows:
-                end = gate_left if net == nets["ga"] else gate_right
+                end = gate_left if net == "ga" else gate_right
                 left, right = min(left, end - VIA_PAD_LONG // 2), max(right, end + VIA_PAD_LONG // 2)
             y = row.w + track
             frame.box("met1", left, y - GATE_TRACK // 2, right, y + GATE_TRACK // 2)
@@ -203,7 +200,7 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
         outer.append((array.rows[-1], frames[-1]) if two_rows else (array.rows[0], None))
         for side, (row, frame) in enumerate(outer):
             count = len(row.gates)
-            dummy = Row(type, width, length, [nets["b"]] * (count + 1), [nets["b"]] * count, [(0, count - 1)])
+            dummy = Row(type, width, length, ["b"] * (count + 1), ["b"] * count, [(0, count - 1)])
             li_facing = R["li.5"] - dummy.contacts_y()[0]
             if frame is not None:
                 gap = max(row.pad_top + R["poly.2"] + R["poly.8"],
@@ -215,7 +212,7 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
                           R["li.5"] - row.contacts_y()[0] + li_facing + R["li.3"])
                 dummy_frame = Frame(cell, 0, frames[0].y(-gap), flip=True)
             dummy.draw(dummy_frame, comb=True)
-            dummy.add_devices(subckt, nets["b"])
+            dummy.add_devices(subckt, "b")
             dummy_rows.append((dummy, dummy_frame))
 
     # implant and well over the devices, then the ring
@@ -225,7 +222,7 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
              diffusion.right + grow, diffusion.top + grow)
     content = cell.bbox()
     inner = content.enlarged(CLEARANCE, CLEARANCE)
-    outer = draw_ring(cell, inner, BULK_RING[type], ring_nm, nets["b"])
+    outer = draw_ring(cell, inner, BULK_RING[type], ring_nm, "b")
     if spec["well"]:
         well = outer.enlarged(R["difftap.10"], R["difftap.10"])
         cell.box(spec["well"], well.left, well.bottom, well.right, well.top)
@@ -248,23 +245,21 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
     top_row, top_frame = array.rows[0], frames[0]
     if two_rows:
         centre = (frames[0].y0 + frames[1].y0) // 2
-        for net, x in ((nets["da"], left_verticals[nets["da"]]), (nets["db"], right_verticals[nets["db"]]),
-                       (nets["s"], left_verticals[nets["s"]])):
+        for net, x in (("da", left_verticals["da"]), ("db", right_verticals["db"]),
+                       ("s", left_verticals["s"])):
             ends = [frame.y(array.track_y(row, net)) for row, frame in zip(array.rows, frames)]
             assert min(ends) + STRIP // 2 <= centre <= max(ends) - STRIP // 2
             cell.pin(net, "met1", x - STRIP // 2, centre - STRIP // 2, x + STRIP // 2, centre + STRIP // 2)
     else:
-        for key in ("da", "db", "s"):
-            net = nets[key]
+        for net in ("da", "db", "s"):
             y = top_frame.y(array.track_y(top_row, net))
             x = top_row.column_x(top_row.columns.index(net))
             cell.pin(net, "met2", x - VIA_PAD // 2, y - TRACK // 2, x + VIA_PAD // 2, y + TRACK // 2)
-    for key in ("ga", "gb"):
-        net = nets[key]
+    for net in ("ga", "gb"):
         track = top_row.near_track if net == top_row.gate_near else top_row.far_track
         y = top_frame.y(top_row.w + track)
-        letter = key[1].upper()
-        first, last = next((f, t) for name_, f, t in top_row.units if name_ == letter)
+        letter = net[1].upper()
+        first, last = next((first, last) for unit, first, last in top_row.units if unit == letter)
         left, right = top_row.bar_x(first, last)
         centre = (left + right) // 2
         cell.pin(net, "met1", centre - VIA_PAD // 2, y - GATE_TRACK // 2, centre + VIA_PAD // 2, y + GATE_TRACK // 2)
