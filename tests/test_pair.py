@@ -146,7 +146,7 @@ def test_junction_areas_add_up_to_the_drawn_diffusion(tmp_path):
     for line in cell.subckt.text().splitlines():
         if line.startswith("X"):
             params.append(dict(item.split("=") for item in line.split()[6:]))
-    # by hand, w = 2: an end column is 0.285 um long, an inner one 0.28 um shared by two fingers
+    # worked out for w = 2: an end column is 0.285 um long, an inner one 0.28 um shared by two fingers
     ends = [p for p in params if p["AD"] == "0.57" or p["AS"] == "0.57"]
     assert len(ends) == 8 and all("2.57" in (p["PD"], p["PS"]) for p in ends)
     assert all(p["AD"] in ("0.57", "0.28") and p["AS"] in ("0.57", "0.28") for p in params)
