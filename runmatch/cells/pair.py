@@ -27,8 +27,6 @@ class _Array:
     """Rows of a matched array with their track plan, in row-local frames."""
 
     def __init__(self, device, w, l, rows, per_unit, dummies):
-        self.device = device
-        self.w, self.l = w, l
         self.rows = []
         for index, pattern in enumerate(rows):
             gates, columns, bars, outward = [], ["s"], [], {}
@@ -161,7 +159,7 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
     gate_left = -reach if two_rows else None
     gate_right = length_x + reach if two_rows else None
     gate_ends = {}
-    for row, frame, row_pads in zip(array.rows, frames, pads):
+    for row, frame in zip(array.rows, frames):
         spans = {row.gate_near: [], row.gate_far: []}
         for letter, first, last in row.units:
             net = "g" + letter.lower()
@@ -198,7 +196,7 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
     if dummies:
         outer = [(array.rows[0], frames[0])]
         outer.append((array.rows[-1], frames[-1]) if two_rows else (array.rows[0], None))
-        for side, (row, frame) in enumerate(outer):
+        for row, frame in outer:
             count = len(row.gates)
             dummy = Row(type, width, length, ["b"] * (count + 1), ["b"] * count, [(0, count - 1)])
             li_facing = R["li.5"] - dummy.contacts_y()[0]

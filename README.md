@@ -35,9 +35,10 @@ is cut while that list holds a row.
 
     runmatch pair --type nfet_01v8 --w 2 --l 0.5 --fingers 8 --pattern ABBA/BAAB --dummies 1 --ring p
 
-(with `.venv/bin` on the PATH, for example after `. .venv/bin/activate`) draws a matched pair and writes `build/pair/NAME.gds` and `build/pair/NAME.spice`. NAME is formed from
-the options (here `pair_nfet_01v8_w2_l0p5_f8_abba_baab_d1_rp`) unless `--name` gives it, and
-`runmatch pair --help` lists every option. Bad input stops the command with one line that names the
+draws a matched pair, with `.venv/bin` on the PATH (for example after `. .venv/bin/activate`), and
+writes `build/pair/NAME.gds` and `build/pair/NAME.spice`. NAME is formed from the options (here
+`pair_nfet_01v8_w2_l0p5_f8_abba_baab_d1_rp`) unless `--name` gives it, and `runmatch pair --help`
+lists every option. Bad input stops the command with one line that names the
 option and the values allowed there, and exit status 2, and nothing is written.
 
 | make target | does |
