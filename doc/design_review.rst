@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work in three passes (ordinary operation, limits and error
-cases, budgets), and a second review of the plan and the specification added four more cases. Each row
+cases, budgets), and a second review of the plan and the specification added four more cases. Faults
+found while the commands were tried follow the reviews. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. A row whose part is not built yet names the step that builds it and the row of
 ``signoff/pending`` that keeps it open. Figures in the failing cases are the reviews' own. Where a row
@@ -84,10 +85,13 @@ First review
      - ``ABAB`` with one finger a unit puts a drain on the boundary between an A and a B unit and
        shorts the drains.
      - minor
-     - A pattern whose units would hold an odd or fractional number of fingers is refused, naming
-       ``--fingers``. ``ABAB`` is refused already for its centroids.
-     - ``tests/test_pattern.py``: 4 and 12 fingers on ``ABBA/BAAB`` (odd), 6 (fractional), ``ABAB``
-       at 2, 4 and 12 fingers. ``tests/test_cli.py``: ``--fingers 6`` exits 2.
+     - A unit of an odd number of fingers is drawn only where every boundary between an A and a B
+       unit can be the source (``ABBA`` is ``D A S B D B S A D``), and refused otherwise, naming
+       ``--fingers``. Fractional units are refused too.
+     - ``tests/test_pattern.py``: ``ABAB/BABA`` at 4 and 12 fingers and ``ABABBABA`` refused, seven
+       patterns accepted with the source on every boundary. ``tests/test_pair.py``: the source read
+       back from the drawn ``pair_unit1`` and ``pair_pfet_unit1``. ``signoff run``: drc, lvs and pex
+       on four cells with odd units.
    * - 10
      - The CI budget left out the 40-sample delay Monte Carlo for the metastability figure and the
        separate energy point.
@@ -161,3 +165,33 @@ Second review
      - ``make check-layout`` groups the extracted MiM units by bottom-plate net, holds every bit's
        centroid on the grid centre and the dummy ring whole, and fails when it finds no group.
      - Not built yet: capacitor DAC step. The rule stands in the pending row ``runmatch:api:CapGrid``.
+
+Faults found in use
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - ``--name 'a b'`` wrote ``.subckt a b ga gb ...``, a subcircuit ``a`` with every pin shifted by
+       one, ``--name ../../x`` wrote two folders above ``build/pair``, and an empty name fell back to
+       the default.
+     - serious
+     - Every cell checks its name where it is made: a letter, then letters, digits and underscores.
+       Anything else is refused with one line naming ``--name``, before anything is written.
+     - ``tests/test_cli.py``: six bad names exit 2 and leave the folder as it was, ``a`` and ``A_1``
+       are written. ``tests/test_pair.py``: the same through ``Pair`` and ``GuardRing``.
+   * - U2
+     - Every odd unit was refused, so the smallest common-centroid pair held four fingers a device,
+       twice the gate of a two-finger pair at the same width.
+     - minor
+     - Odd units as in row 9. A one-gate bar at a short length gets a narrow pad, and neighbouring
+       pads too close for poly.2 or li.3 are placed at two heights.
+     - ``signoff run``: ``pair_unit1`` (nfet ``ABBA``) and ``pair_pfet_unit1`` (pfet ``AB/BA``) beside
+       their two-finger twins ``pair_unit2`` and ``pair_pfet_ab``, and ``pair_rows_unit1``.

@@ -5,6 +5,7 @@ import sys
 from . import tech
 from .cells.pair import Pair
 from .errors import OptionError
+from .layout import NAME_RULE
 
 
 class _Parser(argparse.ArgumentParser):
@@ -45,7 +46,7 @@ def pair_name(args):
 
 def _pair(args):
     return Pair(type=args.type, w=args.w, l=args.l, fingers=args.fingers, pattern=args.pattern,
-                dummies=args.dummies, ring=args.ring, name=args.name or pair_name(args))
+                dummies=args.dummies, ring=args.ring, name=pair_name(args) if args.name is None else args.name)
 
 
 def _write(cell, folder, prog):
@@ -70,14 +71,15 @@ def parser():
     pair.add_argument("--w", required=True, type=_number, help="width of one finger, um")
     pair.add_argument("--l", required=True, type=_number, help="gate length, um")
     pair.add_argument("--fingers", required=True, type=_whole(2),
-                      help="fingers of each device, an even number in every unit")
+                      help="fingers of each device, a whole number in every unit; an odd number a unit only "
+                      "where every boundary between an A and a B unit can be the source")
     pair.add_argument("--pattern", required=True,
                       help="units top row first, such as ABBA/BAAB; at most two rows")
     pair.add_argument("--dummies", type=_whole(0), default=1,
                       help="dummy fingers at each row end, and dummy rows above and below when not 0 (default 1)")
     pair.add_argument("--ring", required=True, choices=list(tech.RINGS), metavar="TYPE",
                       help="guard ring: p (P+ tap on the substrate, nfet) or n (N+ tap in the n-well, pfet)")
-    pair.add_argument("--name", help="cell name (default: formed from the options)")
+    pair.add_argument("--name", help=f"cell name, {NAME_RULE} (default: formed from the options)")
     pair.add_argument("--out", default="build", help="build folder (default: build)")
     pair.set_defaults(draw=_pair, folder="pair")
     return top

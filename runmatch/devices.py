@@ -14,6 +14,9 @@ assert SD_END >= R["poly.7"]
 # the gate bar joins the gates of one unit above the diffusion, its lower edge clear of poly.4
 PAD_GAP = 140
 PAD_WIDTH = CONTACT + 2 * R["licon.8a"]
+# a one-gate pad at the least enclosure, and the rise of a staggered pad over its neighbour
+NARROW_PAD = CONTACT + 2 * R["licon.8"]
+LEVEL_STEP = CONTACT + 2 * R["licon.8a"] + R["poly.2"]
 
 VIA_PAD = R["via.1a"] + 2 * R["via.4a"]
 VIA_PAD_LONG = R["via.1a"] + 2 * R["via.5a"]
@@ -72,15 +75,32 @@ def mcon(cell, x, y):
     cell.box("mcon", x - half, y - half, x + half, y + half)
 
 
+class Pad:
+    """Poly pad of one gate bar with its contacts and local interconnect, in the row's frame."""
+
+    def __init__(self, left, right, contact_y, contacts, li, level, bottom, centre=None):
+        self.left = left
+        self.right = right
+        self.contact_y = contact_y
+        self.contacts = contacts
+        self.li = li
+        self.level = level
+        self.bottom = bottom
+        self.top = contact_y + CONTACT + R["licon.8a"]
+        self.centre = (left + right) // 2 if centre is None else centre
+
+
 class Row:
     """A row of MOS fingers on one diffusion, gates joined into bars above it.
 
     `columns` holds the net of every source-drain column and `gates` the net of
     every gate between them.  `bars` lists (first, last) gate indices joined by
-    one bar; `outward` gives the side a too narrow bar grows towards.
+    one bar; `outward` gives the side a too narrow bar grows towards.  A
+    one-gate bar that may not grow gets a narrow pad, and neighbouring narrow
+    pads too close for poly.2 or li.3 are staggered onto a second level.
     """
 
-    def __init__(self, device, w, l, columns, gates, bars, sources=()):
+    def __init__(self, device, w, l, columns, gates, bars, sources=(), outward=None):
         if len(columns) != len(gates) + 1:
             raise ValueError("a row needs one more column than gates")
         self.device = tech.MOS[device]
@@ -91,12 +111,17 @@ class Row:
         self.bars = list(bars)
         self.sources = set(sources)
         self.pitch = l + SD_INNER
-        # bar contact, bar top and the two gate tracks, above the diffusion edge
+        self.length = 2 * SD_END + len(gates) * l + (len(gates) - 1) * SD_INNER
+        # bar contact and the two gate tracks, above the diffusion edge
         self.pad_contact = R[self.device["pad_rule"]]
-        self.pad_top = self.pad_contact + CONTACT + R["licon.8a"]
         self.near_track = self.pad_contact + CONTACT // 2
         self.far_track = self.near_track + GATE_TRACK + R["met1.2"]
-        self.length = 2 * SD_END + len(gates) * l + (len(gates) - 1) * SD_INNER
+        outward = outward or {}
+        self.pads = []
+        for bar in self.bars:
+            self.pads.append(self._pad(*bar, outward.get(bar, 0)))
+        self.pad_top = max((pad.top for pad in self.pads), default=self.pad_contact + CONTACT + R["licon.8a"])
+        self.li_top = max([self.far_track + CONTACT // 2] + [pad.contact_y + CONTACT for pad in self.pads])
 
     def gate_x(self, index):
         left = SD_END + index * self.pitch
@@ -114,9 +139,36 @@ class Row:
                 left = right - PAD_WIDTH
             elif outward > 0:
                 right = left + PAD_WIDTH
-            else:
-                raise ValueError("a one-gate bar needs a side to grow towards")
         return left, right
+
+    def _pad(self, first, last, outward):
+        left, right = self.bar_x(first, last, outward)
+        if right - left >= PAD_WIDTH:
+            contacts = spread(left + R["licon.8a"], right - R["licon.8a"], CONTACT, CONTACT_PITCH)
+            pad = Pad(left, right, self.pad_contact, contacts, (left, right), 0, PAD_GAP)
+            if any(self._crowded(other, pad) for other in self.pads):
+                raise ValueError(f"no room for the gate bar of gates {first} to {last}")
+            return pad
+
+        # a one-gate bar: poly.8a met above and below the contact, li.5 beside it
+        width = max(NARROW_PAD, right - left)
+        left = snap(left - (width - (right - left)) / 2)
+        right = left + width
+        contact = snap(left + (width - CONTACT) / 2)
+        li = (contact - R["li.5"], contact + CONTACT + R["li.5"])
+        for level in range(2):
+            contact_y = self.pad_contact + level * LEVEL_STEP
+            pad = Pad(left, right, contact_y, [contact], li, level, contact_y - R["licon.8a"], contact + CONTACT // 2)
+            if not any(self._crowded(other, pad) for other in self.pads):
+                return pad
+        raise ValueError(f"no room for the gate pad of gate {first}")
+
+    def _crowded(self, other, pad):
+        if other.level != pad.level:
+            return False
+        poly_gap = max(other.left - pad.right, pad.left - other.right)
+        li_gap = max(other.li[0] - pad.li[1], pad.li[0] - other.li[1])
+        return poly_gap < R["poly.2"] or li_gap < R["li.3"]
 
     def contacts_y(self):
         return spread(R["licon.5c"], self.w - R["licon.5c"], CONTACT, CONTACT_PITCH)
@@ -129,7 +181,7 @@ class Row:
         mcons = self.mcons_y()
         return mcons[0] - R["met1.5"], mcons[-1] + R["ct.1"] + R["met1.5"]
 
-    def draw(self, frame, comb=False, outward=None):
+    def draw(self, frame, comb=False):
         """Draw diffusion, gates, bars and column contacts up to met1.
 
         With `comb`, every column's local interconnect joins the bars' one
@@ -155,28 +207,32 @@ class Row:
                     frame.box("mcon", x - half, y, x + half, y + R["ct.1"])
                 frame.box("met1", x - STRIP // 2, strip_low, x + STRIP // 2, strip_high)
 
+        # each gate runs up into its bar's pad, past the pads of the level below
+        reach = [PAD_GAP] * len(self.gates)
+        for (first, last), pad in zip(self.bars, self.pads):
+            for index in range(first, last + 1):
+                reach[index] = max(PAD_GAP, pad.bottom)
+                if pad.level:
+                    left, right = self.gate_x(index)
+                    for lower in self.pads:
+                        if lower.level < pad.level:
+                            assert max(lower.left - right, left - lower.right) >= R["poly.2"]
         for index in range(len(self.gates)):
             left, right = self.gate_x(index)
-            frame.box("poly", left, -R["poly.8"], right, self.w + PAD_GAP)
+            frame.box("poly", left, -R["poly.8"], right, self.w + reach[index])
 
-        pads = []
-        outward = outward or {}
-        npc_left, npc_right = None, None
-        for first, last in self.bars:
-            left, right = self.bar_x(first, last, outward.get((first, last), 0))
-            frame.box("poly", left, self.w + PAD_GAP, right, self.w + self.pad_top)
-            xs = spread(left + R["licon.8a"], right - R["licon.8a"], CONTACT, CONTACT_PITCH)
-            for x in xs:
-                frame.box("licon", x, self.w + self.pad_contact, x + CONTACT, self.w + self.pad_contact + CONTACT)
-            frame.box("li", left, self.w + self.pad_contact, right, self.w + self.pad_contact + CONTACT)
-            pads.append((left, right))
-            low, high = xs[0] - R["licon.15"], xs[-1] + CONTACT + R["licon.15"]
-            npc_left = low if npc_left is None else min(npc_left, low)
-            npc_right = high if npc_right is None else max(npc_right, high)
-        if self.bars:
-            frame.box("npc", npc_left, self.w + self.pad_contact - R["licon.15"],
-                      npc_right, self.w + self.pad_contact + CONTACT + R["licon.15"])
-        return pads
+        for pad in self.pads:
+            frame.box("poly", pad.left, self.w + pad.bottom, pad.right, self.w + pad.top)
+            for x in pad.contacts:
+                frame.box("licon", x, self.w + pad.contact_y, x + CONTACT, self.w + pad.contact_y + CONTACT)
+            frame.box("li", pad.li[0], self.w + pad.contact_y, pad.li[1], self.w + pad.contact_y + CONTACT)
+        if self.pads:
+            low = min(x for pad in self.pads for x in pad.contacts) - R["licon.15"]
+            high = max(x for pad in self.pads for x in pad.contacts) + CONTACT + R["licon.15"]
+            bottom = min(pad.contact_y for pad in self.pads) - R["licon.15"]
+            top = max(pad.contact_y for pad in self.pads) + CONTACT + R["licon.15"]
+            frame.box("npc", low, self.w + bottom, high, self.w + top)
+        return self.pads
 
     def add_devices(self, subckt, bulk):
         w_um, l_um = self.w / 1000, self.l / 1000

@@ -1,15 +1,26 @@
 import os
+import re
 
 import klayout.db as kdb
 
 from . import tech
+from .errors import OptionError
+
+NAME_RULE = "a letter, then letters, digits and underscores"
+
+
+def check_name(name):
+    """Refuse a cell name that is not a plain SPICE and GDS identifier."""
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+        raise OptionError("name", f"{name!r} is not a cell name", NAME_RULE)
+    return name
 
 
 class Cell:
     """A klayout.db cell, its labelled pins and its subcircuit."""
 
     def __init__(self, name, subckt=None):
-        self.name = name
+        self.name = check_name(name)
         self.layout = kdb.Layout()
         self.layout.dbu = tech.DBU
         self.top = self.layout.create_cell(name)

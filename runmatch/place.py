@@ -2,9 +2,7 @@ from fractions import Fraction
 
 from .errors import OptionError
 
-ALLOWED = ("rows of A and B joined by '/', equal A and B units, coinciding centroids, "
-           "an even number of fingers a unit")
-
+ALLOWED = "rows of A and B joined by '/', equal A and B units, coinciding centroids"
 
 class PatternError(OptionError):
     def __init__(self, message):
@@ -32,8 +30,30 @@ def centroid(rows, letter):
     return (Fraction(sum(x for x, _ in places), count), Fraction(sum(y for _, y in places), count))
 
 
+def source_parity(row, per_unit):
+    """Parity of the columns that hold the common source in a row, or None where no orientation of
+    its units puts the source on every boundary between an A and a B unit."""
+    needed = {(index * per_unit) % 2 for index in range(1, len(row)) if row[index] != row[index - 1]}
+    if len(needed) > 1:
+        return None
+    return needed.pop() if needed else 0
+
+
+def columns(row, per_unit, parity):
+    """Net of every source-drain column of a row of units, left to right."""
+    nets = []
+    for index in range((len(row) * per_unit) + 1):
+        if index % 2 == parity:
+            nets.append("s")
+        else:
+            unit = min(index // per_unit, len(row) - 1)
+            nets.append("d" + row[unit].lower())
+    return nets
+
+
 def check(pattern, fingers, max_rows=2):
-    """Validate a pattern for `fingers` fingers of each device; return (rows, fingers per unit)."""
+    """Validate a pattern for `fingers` fingers of each device; return (rows, fingers a unit, source
+    parity of every row)."""
     rows = parse(pattern)
     if len(rows) > max_rows:
         raise PatternError(f"'{pattern}' has {len(rows)} rows; at most {max_rows} are drawn")
@@ -44,12 +64,14 @@ def check(pattern, fingers, max_rows=2):
         raise PatternError(f"'{pattern}' has no units")
     if centroid(rows, "A") != centroid(rows, "B"):
         raise PatternError(f"the A and B centroids of '{pattern}' do not coincide")
-    allowed = f"a multiple of {2 * units['A']} on '{pattern}'"
     if fingers % units["A"]:
         raise OptionError("fingers", f"{fingers} fingers do not divide into the {units['A']} units of '{pattern}'",
-                          allowed)
+                          f"a multiple of {units['A']} on '{pattern}'")
     per_unit = fingers // units["A"]
-    if per_unit % 2:
-        raise OptionError("fingers", f"{fingers} fingers on '{pattern}' give {per_unit} a unit; a unit holds an "
-                          "even number so that no drain sits between an A and a B unit", allowed)
-    return rows, per_unit
+    parities = [source_parity(row, per_unit) for row in rows]
+    for row, parity in zip(rows, parities):
+        if parity is None:
+            raise OptionError("fingers", f"{fingers} fingers on '{pattern}' give {per_unit} a unit, and no "
+                              f"orientation of the units of row {row} puts the source on every boundary "
+                              "between an A and a B unit", f"a multiple of {2 * units['A']} on '{pattern}'")
+    return rows, per_unit, parities

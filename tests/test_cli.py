@@ -124,3 +124,42 @@ def test_help_names_every_option(tmp_path):
     for option in ("--type", "--w", "--l", "--fingers", "--pattern", "--dummies", "--ring", "--name", "--out"):
         assert option in result.stdout
     assert "NAME is pair_TYPE" in " ".join(result.stdout.split())
+
+
+@pytest.mark.parametrize("name", ["a b", "../x", "../../x", "", "1abc", "a.b"])
+def test_bad_name_fails_with_one_line_and_writes_nothing(tmp_path, name):
+    (tmp_path / "build" / "pair").mkdir(parents=True)
+    (tmp_path / "build" / "pair" / "kept.gds").write_bytes(b"kept")
+    before = tree(tmp_path)
+    result = runmatch([*COMMAND, "--name", name], tmp_path)
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and "--name" in lines[0] and "a letter, then letters" in lines[0], result.stderr
+    assert result.stdout == ""
+    assert tree(tmp_path) == before
+
+
+@pytest.mark.parametrize("name", ["a", "A_1"])
+def test_name_just_inside_the_rule_is_written(tmp_path, name):
+    result = runmatch([*COMMAND, "--name", name], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert sorted(os.listdir(tmp_path / "build" / "pair")) == [f"{name}.gds", f"{name}.spice"]
+    assert f".subckt {name} ga gb da db s b" in (tmp_path / "build" / "pair" / f"{name}.spice").read_text()
+
+
+def test_one_finger_a_unit_is_drawn_by_the_command(tmp_path):
+    args = ["pair", "--type", "nfet_01v8", "--w", "1", "--l", "0.15", "--fingers", "2", "--pattern", "ABBA",
+            "--dummies", "1", "--ring", "p", "--name", "pair_unit1"]
+    assert runmatch(args, tmp_path).returncode == 0
+    drawn = (tmp_path / "build" / "pair" / "pair_unit1.spice").read_text()
+    assert drawn.splitlines()[1:] == CELLS["pair_unit1"]("pair_unit1").subckt.text().splitlines()
+
+
+def test_drain_between_a_and_b_is_refused_with_its_reason(tmp_path):
+    args = list(COMMAND)
+    args[args.index("--fingers") + 1] = "4"
+    args[args.index("--pattern") + 1] = "ABAB/BABA"
+    result = runmatch(args, tmp_path)
+    assert result.returncode == 2
+    assert "--fingers" in result.stderr and "no orientation" in result.stderr
+    assert not (tmp_path / "build").exists()

@@ -3,10 +3,12 @@ import re
 import klayout.db as kdb
 import pytest
 
-from runmatch import GuardRing, Pair
+from runmatch import GuardRing, Pair, place, tech
+from runmatch.cells.pair import _Array
 from runmatch.errors import OptionError
 
-from layout_probe import centroid, gates_by_net
+from runmatch.catalog import CELLS
+from layout_probe import centroid, columns_between_gates, gates_by_net
 
 # ABBA/BAAB, w 2, l 0.5, one dummy a row end: the gate pitch is l + 0.28 and the first gate's left edge
 # sits 0.285 past the diffusion's end.  The top row's diffusion spans y 0.47 to 2.47 and the bottom
@@ -87,8 +89,8 @@ def test_ab_ba_keeps_drains_apart(tmp_path):
 
 @pytest.mark.parametrize("kwargs, option", [
     (dict(type="nokit_nfet"), "type"), (dict(w=-2), "w"), (dict(w=2.0001), "w"), (dict(l=0.1), "l"),
-    (dict(fingers=6), "fingers"), (dict(fingers=4), "fingers"), (dict(fingers=2.5), "fingers"), (dict(dummies=-1), "dummies"),
-    (dict(ring="n"), "ring"), (dict(pattern="ABBB/ABBB"), "pattern")])
+    (dict(fingers=6), "fingers"), (dict(pattern="ABAB/BABA", fingers=4), "fingers"), (dict(fingers=2.5), "fingers"),
+    (dict(dummies=-1), "dummies"), (dict(ring="n"), "ring"), (dict(pattern="ABBB/ABBB"), "pattern")])
 def test_bad_options_name_themselves(kwargs, option):
     with pytest.raises(OptionError) as error:
         Pair(**kwargs)
@@ -159,3 +161,127 @@ def test_junction_areas_add_up_to_the_drawn_diffusion(tmp_path):
     poly = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(66, 20)))
     junction_um2 = (diff - poly).area() * 1e-6
     assert sum(float(p["AD"]) + float(p["AS"]) for p in params) == pytest.approx(junction_um2, rel=1e-9)
+
+
+# one finger a unit at l 0.15: gate pitch 0.43, the first gate's left edge 0.285 past the diffusion's end.
+# pair_unit1 is one ABBA row (w 1, diffusion y 0 to 1) with a dummy at each end, so A holds gates 1 and 4
+# and B gates 2 and 3.  pair_pfet_unit1 is AB/BA (w 0.42) with two dummies an end: its top row's diffusion
+# starts 1.62 above the bottom row's top edge at 0, so gate centres sit at y 1.83 and -0.21.
+UNIT_X = [0.36 + 0.43 * index for index in range(6)]
+ONE_FINGER_CELLS = {
+    "pair_unit1": ([(UNIT_X[1], 0.5), (UNIT_X[4], 0.5)], [(UNIT_X[2], 0.5), (UNIT_X[3], 0.5)]),
+    "pair_pfet_unit1": ([(UNIT_X[2], 1.83), (UNIT_X[3], -0.21)], [(UNIT_X[3], 1.83), (UNIT_X[2], -0.21)]),
+}
+
+
+@pytest.fixture(scope="module")
+def one_finger_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("one_finger")
+    paths = {}
+    for name in ONE_FINGER_CELLS:
+        paths[name] = str(folder / f"{name}.gds")
+        CELLS[name](name).write_gds(paths[name])
+    return paths
+
+
+@pytest.mark.parametrize("name", list(ONE_FINGER_CELLS))
+def test_one_finger_gates_and_centroids_match_the_written_coordinates(one_finger_gds, name):
+    groups = gates_by_net(one_finger_gds[name])
+    expected_a, expected_b = ONE_FINGER_CELLS[name]
+    for net, expected in (("ga", expected_a), ("gb", expected_b)):
+        drawn = sorted((round(box.center().x, 3), round(box.center().y, 3)) for box in groups[net])
+        assert drawn == sorted((round(x, 3), round(y, 3)) for x, y in expected)
+        assert centroid(groups[net]) == pytest.approx(_mean(expected), abs=1e-6)
+    assert _mean(expected_a) == pytest.approx((1.435, 0.5 if name == "pair_unit1" else 0.81))
+
+
+@pytest.mark.parametrize("name", list(ONE_FINGER_CELLS))
+def test_one_finger_source_sits_on_every_boundary_between_a_and_b(one_finger_gds, name):
+    found = columns_between_gates(one_finger_gds[name])
+    boundaries = [net for left, net, right in found if {left, right} == {"ga", "gb"}]
+    assert len(boundaries) == 2
+    assert boundaries == ["s", "s"]
+    # a column between two gates of one device is that device's drain
+    for left, net, right in found:
+        if left == right and left in ("ga", "gb"):
+            assert net == "d" + left[1]
+
+
+def test_one_finger_abba_is_drawn_d_a_s_b_d_b_s_a_d():
+    devices = [line.split() for line in CELLS["pair_unit1"]("pair_unit1").subckt.text().splitlines()
+               if line.startswith("X")]
+    matched = [device[1:4] for device in devices if device[2] in ("ga", "gb")]
+    assert matched == [["da", "ga", "s"], ["db", "gb", "s"], ["db", "gb", "s"], ["da", "ga", "s"]]
+    # the end dummies sit beside the A drains, with their outer diffusion on the source
+    assert [device[1:4] for device in devices[:6] if device[2] == "b"] == [["da", "b", "s"], ["da", "b", "s"]]
+
+
+@pytest.mark.parametrize("name", list(ONE_FINGER_CELLS))
+def test_one_finger_pads_keep_poly_and_li_spacing(one_finger_gds, name):
+    layout = kdb.Layout()
+    layout.read(one_finger_gds[name])
+    region = lambda layer: kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer))).merged()
+    assert region((66, 20)).space_check(210).is_empty()
+    assert region((67, 20)).space_check(170).is_empty()
+
+
+@pytest.mark.parametrize("pattern, l, levels", [
+    ("ABBA", 0.15, [[0, 0, 1, 0, 1, 0]]), ("AB/BA", 0.15, [[0, 0, 1, 0], [0, 0, 1, 0]]),
+    ("ABBA", 0.2, [[0, 0, 1, 0, 1, 0]]), ("ABBA", 0.22, [[0] * 6])])
+def test_neighbouring_single_gate_pads_are_staggered_only_where_too_close(pattern, l, levels):
+    # at l 0.2 the poly clears poly.2 but the li of two pads at one height is 20 nm under li.3
+    rows, per_unit, parities = place.check(pattern, 2)
+    array = _Array("nfet_01v8", 1000, tech.nm(l), rows, per_unit, parities, 1)
+    assert [[pad.level for pad in row.pads] for row in array.rows] == levels
+
+
+def test_abba_with_three_fingers_a_unit_is_drawn(tmp_path):
+    cell = Pair(name="three", type="nfet_01v8", w=1, l=0.15, fingers=6, pattern="ABBA", dummies=1, ring="p")
+    path = str(tmp_path / "three.gds")
+    cell.write_gds(path)
+    groups = gates_by_net(path)
+    assert len(groups["ga"]) == len(groups["gb"]) == 6
+    assert centroid(groups["ga"]) == pytest.approx(centroid(groups["gb"]), abs=1e-6)
+    found = columns_between_gates(path)
+    assert [net for left, net, right in found if {left, right} == {"ga", "gb"}] == ["s", "s"]
+
+
+@pytest.mark.parametrize("name", list(ONE_FINGER_CELLS))
+def test_one_finger_junction_areas_add_up_to_the_drawn_diffusion(one_finger_gds, name):
+    params = []
+    for line in CELLS[name](name).subckt.text().splitlines():
+        if line.startswith("X"):
+            params.append(dict(item.split("=") for item in line.split()[6:]))
+    layout = kdb.Layout()
+    layout.read(one_finger_gds[name])
+    diff = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(65, 20)))
+    poly = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(66, 20)))
+    junction_um2 = (diff - poly).area() * 1e-6
+    assert sum(float(p["AD"]) + float(p["AS"]) for p in params) == pytest.approx(junction_um2, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["a b", "../x", "", "1abc", "a.b", "a\n", None, 3])
+def test_bad_cell_names_refused(name):
+    with pytest.raises(OptionError) as error:
+        Pair(name=name) if name is not None else GuardRing((0, 0, 4, 3), name="")
+    assert error.value.option == "name"
+    with pytest.raises(OptionError):
+        GuardRing((0, 0, 4, 3), name=name if name is not None else "x y")
+
+
+@pytest.mark.parametrize("name", ["a", "A_1", "pair_nfet_01v8_w2_l0p5_f8_abba_baab_d1_rp"])
+def test_good_cell_names_accepted(name):
+    assert Pair(name=name).name == name
+    assert f".subckt {name} ga gb da db s b" in Pair(name=name).subckt.text()
+
+
+@pytest.mark.parametrize("name, ratio", [("pair_unit1", 2.0), ("pair_rows_unit1", 1.0)])
+def test_one_finger_drain_junctions(name, ratio):
+    # a single ABBA row ends on da at both ends; the two-row ABBA/BAAB mirrors that in its second row
+    areas = {}
+    for line in CELLS[name](name).subckt.text().splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            params = dict(item.split("=") for item in fields[6:])
+            areas[fields[1]] = areas.get(fields[1], 0) + float(params["AD"])
+    assert areas["da"] / areas["db"] == pytest.approx(ratio)

@@ -80,7 +80,8 @@ def GuardRing(around, type="p", width=0.34, net="ring", name=None):
         base = "box"
     if content.empty():
         raise ValueError("a ring needs something to go around")
-    cell = Cell(name or f"{base}_ring", Subckt(name or f"{base}_ring", [net]))
+    name = f"{base}_ring" if name is None else name
+    cell = Cell(name, Subckt(name, [net]))
     draw_ring(cell, content.enlarged(CLEARANCE, CLEARANCE), type, ring, net)
     cell.merge()
     return cell

@@ -3,7 +3,7 @@ from ..errors import OptionError
 from ..devices import CONTACT, GATE_TRACK, STRIP, TRACK, TRACK_PITCH, VIA_PAD, VIA_PAD_LONG, Frame, Row, via1
 from ..layout import Cell
 from ..netlist import Subckt
-from ..place import check
+from .. import place
 from .guard_ring import CLEARANCE, draw_ring, ring_width
 
 R = tech.RULES
@@ -26,34 +26,28 @@ def _size(name, value, least):
 class _Array:
     """Rows of a matched array with their track plan, in row-local frames."""
 
-    def __init__(self, device, w, l, rows, per_unit, dummies):
+    def __init__(self, device, w, l, rows, per_unit, parities, dummies):
         self.rows = []
-        for index, pattern in enumerate(rows):
-            gates, columns, bars, outward = [], ["s"], [], {}
-            for _ in range(dummies):
-                gates.append("b")
-                columns.append("s")
+        for index, (pattern, parity) in enumerate(zip(rows, parities)):
+            gates = ["b"] * dummies
+            bars, outward, units = [], {}, []
             if dummies:
                 bars.append((0, dummies - 1))
                 outward[(0, dummies - 1)] = -1
-            units = []
             for letter in pattern:
                 first = len(gates)
-                for finger in range(per_unit):
-                    gates.append("g" + letter.lower())
-                    columns.append("d" + letter.lower() if finger % 2 == 0 else "s")
+                gates.extend(["g" + letter.lower()] * per_unit)
                 bars.append((first, len(gates) - 1))
                 units.append((letter, first, len(gates) - 1))
-            for _ in range(dummies):
-                gates.append("b")
-                columns.append("s")
             if dummies:
-                last = (len(gates) - dummies, len(gates) - 1)
+                last = (len(gates), len(gates) + dummies - 1)
                 bars.append(last)
                 outward[last] = 1
-            row = Row(device, w, l, columns, gates, bars, sources=["s"])
+            gates.extend(["b"] * dummies)
+            columns = ["s"] * dummies + place.columns(pattern, per_unit, parity) + ["s"] * dummies
+            row = Row(device, w, l, columns, gates, bars, sources=["s"], outward=outward)
             row.units = units
-            row.outward = outward
+            row.pad_of = dict(zip(bars, row.pads))
             order = ["da", "s", "db"] if index % 2 == 0 else ["db", "s", "da"]
             present = set(columns)
             row.tracks = [key for key in order if key in present]
@@ -95,16 +89,16 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
         raise OptionError("dummies", f"{dummies!r} dummies", "a whole number, 0 or more")
     if ring != BULK_RING[type]:
         raise OptionError("ring", f"ring '{ring}' cannot hold the body of {type}", BULK_RING[type])
-    rows, per_unit = check(pattern, fingers)
+    rows, per_unit, parities = place.check(pattern, fingers)
     try:
         ring_nm = ring_width(ring_width_um)
     except ValueError as error:
         raise OptionError("ring-width", str(error), "a width in um on the grid, at least 0.25") from None
 
-    name = name or "pair"
-    subckt = Subckt(name, PORTS)
-    cell = Cell(name, subckt)
-    array = _Array(type, width, length, rows, per_unit, dummies)
+    name = "pair" if name is None else name
+    cell = Cell(name, Subckt(name, PORTS))
+    subckt = cell.subckt
+    array = _Array(type, width, length, rows, per_unit, parities, dummies)
     length_x = array.rows[0].length
 
     # row placement, top row first; odd rows turn their gates downwards
@@ -118,7 +112,7 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
 
     pads = []
     for row, frame in zip(array.rows, frames):
-        pads.append(row.draw(frame, outward=row.outward))
+        pads.append(row.draw(frame))
         row.add_devices(subckt, "b")
 
     # source-drain tracks on met2 over each row, joined across the rows by met1 at both ends
@@ -163,14 +157,13 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
         spans = {row.gate_near: [], row.gate_far: []}
         for letter, first, last in row.units:
             net = "g" + letter.lower()
-            left, right = row.bar_x(first, last)
-            centre = (left + right) // 2
+            pad = row.pad_of[(first, last)]
+            centre = pad.centre
             half = CONTACT // 2
-            if net == row.gate_near:
-                y = row.w + row.near_track
-            else:
-                y = row.w + row.far_track
-                frame.box("li", centre - half, row.w + row.pad_contact, centre + half, y + half)
+            y = row.w + (row.near_track if net == row.gate_near else row.far_track)
+            if net != row.gate_near or pad.level:
+                low, high = row.w + pad.contact_y, row.w + pad.contact_y + CONTACT
+                frame.box("li", centre - half, min(low, y - half), centre + half, max(high, y + half))
             frame.box("mcon", centre - half, y - half, centre + half, y + half)
             spans[net].append(centre)
         for net, track in ((row.gate_near, row.near_track), (row.gate_far, row.far_track)):
@@ -201,8 +194,7 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
             dummy = Row(type, width, length, ["b"] * (count + 1), ["b"] * count, [(0, count - 1)])
             li_facing = R["li.5"] - dummy.contacts_y()[0]
             if frame is not None:
-                gap = max(row.pad_top + R["poly.2"] + R["poly.8"],
-                          row.far_track + CONTACT // 2 + R["li.3"] + li_facing)
+                gap = max(row.pad_top + R["poly.2"] + R["poly.8"], row.li_top + R["li.3"] + li_facing)
                 start = frame.y(row.w + gap)
                 dummy_frame = Frame(cell, 0, start, flip=frame.sign < 0)
             else:
@@ -232,8 +224,8 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
         if not dummies:
             break
         low, high = row.w + row.pad_contact, row.w + row.pad_contact + CONTACT
-        frame.box("li", ring_left, low, row_pads[0][1], high)
-        frame.box("li", row_pads[-1][0], low, ring_right, high)
+        frame.box("li", ring_left, low, row_pads[0].right, high)
+        frame.box("li", row_pads[-1].left, low, ring_right, high)
     for dummy, frame in dummy_rows:
         low, high = dummy.w + dummy.pad_contact, dummy.w + dummy.pad_contact + CONTACT
         frame.box("li", ring_left, low, ring_right, high)
@@ -258,8 +250,7 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
         y = top_frame.y(top_row.w + track)
         letter = net[1].upper()
         first, last = next((first, last) for unit, first, last in top_row.units if unit == letter)
-        left, right = top_row.bar_x(first, last)
-        centre = (left + right) // 2
+        centre = top_row.pad_of[(first, last)].centre
         cell.pin(net, "met1", centre - VIA_PAD // 2, y - GATE_TRACK // 2, centre + VIA_PAD // 2, y + GATE_TRACK // 2)
 
     cell.merge()

@@ -58,12 +58,23 @@ option and the values allowed there, and exit status 2, and nothing is written.
 
 `Pair` returns a `Cell` with the pins `ga gb da db s b` labelled on metal: gates on met1, drains and
 source on met2 and the body on the guard ring's met1. A pattern lists its rows top first, one letter a
-unit. It is refused when A and B have different numbers of units, when their centroids do not
-coincide, or when a unit would hold an odd or fractional number of fingers, because an odd unit puts a
-drain on the boundary between an A and a B unit. At most two rows are drawn. Every finger is its own
-device instance with its drawn drain and source areas and perimeters, and dummies are written with the
-nets they are drawn on. `GuardRing(around, type, width)` returns a closed, contacted P+ (`p`) or N+ in
-n-well (`n`) tap ring with the pin `ring`.
+unit, and at most two rows are drawn. It is refused when A and B have different numbers of units, when
+their centroids do not coincide, or when the fingers do not divide into whole units. A unit of an even
+number of fingers has the source at both ends. A unit of an odd number has the source at one end and
+its drain at the other, so it is drawn only where every boundary between an A and a B unit can be the
+source (`ABBA` with one finger a unit is `D A S B D B S A D`). Otherwise it is refused, because a drain
+on such a boundary would short `da` to `db`. `ABAB/BABA` with one finger a unit is refused for that
+reason. Note that a single `ABBA` row of one-finger units has twice the drain junction on `da` that it
+has on `db`, and the two-row `ABBA/BAAB` balances them. A one-gate bar at a short length gets a narrow
+contact pad, and neighbouring narrow pads are placed at two heights to keep the poly and li spacing.
+
+Every finger is its own device instance with its drawn drain and source areas and perimeters, and
+dummies are written with the nets they are drawn on. `GuardRing(around, type, width)` returns a closed,
+contacted P+ (`p`) or N+ in n-well (`n`) tap ring with the pin `ring`.
+
+A cell name, given to any cell or to `--name`, must be a letter followed by letters, digits and
+underscores, because it names both the GDS cell and the SPICE subcircuit. Any other name is refused
+with `OptionError` (exit 2 from a command) before anything is written.
 
 ## Layout of the repository
 
