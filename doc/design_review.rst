@@ -8,7 +8,7 @@ gives the failing case, its severity, the fix or the reason for none, and the te
 it. A row whose part is not built yet names the step that builds it and the row of
 ``signoff/pending`` that keeps it open. Figures in the failing cases are the reviews' own. Where a row
 names ``signoff run`` or a test, the run is ``bash .ci/run`` (``make venv gds``, then ``make test``) on
-a clean clone at commit 3ec6c15.
+a clean clone at commit 3ec6c15, and for rows 9, U1 and U2 at commit 89819d5.
 
 First review
 ------------

@@ -232,7 +232,6 @@ class Row:
             bottom = min(pad.contact_y for pad in self.pads) - R["licon.15"]
             top = max(pad.contact_y for pad in self.pads) + CONTACT + R["licon.15"]
             frame.box("npc", low, self.w + bottom, high, self.w + top)
-        return self.pads
 
     def add_devices(self, subckt, bulk):
         w_um, l_um = self.w / 1000, self.l / 1000

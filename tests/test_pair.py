@@ -260,13 +260,12 @@ def test_one_finger_junction_areas_add_up_to_the_drawn_diffusion(one_finger_gds,
     assert sum(float(p["AD"]) + float(p["AS"]) for p in params) == pytest.approx(junction_um2, rel=1e-9)
 
 
-@pytest.mark.parametrize("name", ["a b", "../x", "", "1abc", "a.b", "a\n", None, 3])
+@pytest.mark.parametrize("name", ["a b", "../x", "", "1abc", "a.b", "a\n", "_a", 3])
 def test_bad_cell_names_refused(name):
-    with pytest.raises(OptionError) as error:
-        Pair(name=name) if name is not None else GuardRing((0, 0, 4, 3), name="")
-    assert error.value.option == "name"
-    with pytest.raises(OptionError):
-        GuardRing((0, 0, 4, 3), name=name if name is not None else "x y")
+    for make in (lambda: Pair(name=name), lambda: GuardRing((0, 0, 4, 3), name=name)):
+        with pytest.raises(OptionError) as error:
+            make()
+        assert error.value.option == "name"
 
 
 @pytest.mark.parametrize("name", ["a", "A_1", "pair_nfet_01v8_w2_l0p5_f8_abba_baab_d1_rp"])

@@ -110,9 +110,8 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
         frames.append(Frame(cell, 0, gap, flip=False))
         frames.append(Frame(cell, 0, 0, flip=True))
 
-    pads = []
     for row, frame in zip(array.rows, frames):
-        pads.append(row.draw(frame))
+        row.draw(frame)
         row.add_devices(subckt, "b")
 
     # source-drain tracks on met2 over each row, joined across the rows by met1 at both ends
@@ -220,12 +219,12 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
     ring_right = inner.right + ring_nm // 2
 
     # body ties: end-dummy bars and dummy-row combs join the ring's li
-    for row, frame, row_pads in zip(array.rows, frames, pads):
+    for row, frame in zip(array.rows, frames):
         if not dummies:
             break
         low, high = row.w + row.pad_contact, row.w + row.pad_contact + CONTACT
-        frame.box("li", ring_left, low, row_pads[0].right, high)
-        frame.box("li", row_pads[-1].left, low, ring_right, high)
+        frame.box("li", ring_left, low, row.pads[0].right, high)
+        frame.box("li", row.pads[-1].left, low, ring_right, high)
     for dummy, frame in dummy_rows:
         low, high = dummy.w + dummy.pad_contact, dummy.w + dummy.pad_contact + CONTACT
         frame.box("li", ring_left, low, ring_right, high)
