@@ -120,6 +120,7 @@ class Row:
         self.pads = []
         for bar in self.bars:
             self.pads.append(self._pad(*bar, outward.get(bar, 0)))
+        self._check_raised_gates()
         self.pad_top = max((pad.top for pad in self.pads), default=self.pad_contact + CONTACT + R["licon.8a"])
         self.li_top = max([self.far_track + CONTACT // 2] + [pad.contact_y + CONTACT for pad in self.pads])
 
@@ -162,6 +163,17 @@ class Row:
             if not any(self._crowded(other, pad) for other in self.pads):
                 return pad
         raise ValueError(f"no room for the gate pad of gate {first}")
+
+    def _check_raised_gates(self):
+        """A gate whose pad is raised runs up past the lower pads beside it."""
+        for (first, last), pad in zip(self.bars, self.pads):
+            if not pad.level:
+                continue
+            for index in range(first, last + 1):
+                left, right = self.gate_x(index)
+                for lower in self.pads:
+                    if lower.level < pad.level and max(lower.left - right, left - lower.right) < R["poly.2"]:
+                        raise ValueError(f"gate {index} passes a lower pad closer than poly.2")
 
     def _crowded(self, other, pad):
         if other.level != pad.level:
@@ -207,16 +219,11 @@ class Row:
                     frame.box("mcon", x - half, y, x + half, y + R["ct.1"])
                 frame.box("met1", x - STRIP // 2, strip_low, x + STRIP // 2, strip_high)
 
-        # each gate runs up into its bar's pad, past the pads of the level below
+        # each gate runs up into its bar's pad
         reach = [PAD_GAP] * len(self.gates)
         for (first, last), pad in zip(self.bars, self.pads):
             for index in range(first, last + 1):
                 reach[index] = max(PAD_GAP, pad.bottom)
-                if pad.level:
-                    left, right = self.gate_x(index)
-                    for lower in self.pads:
-                        if lower.level < pad.level:
-                            assert max(lower.left - right, left - lower.right) >= R["poly.2"]
         for index in range(len(self.gates)):
             left, right = self.gate_x(index)
             frame.box("poly", left, -R["poly.8"], right, self.w + reach[index])

@@ -4,6 +4,7 @@ from .errors import OptionError
 
 ALLOWED = "rows of A and B joined by '/', equal A and B units, coinciding centroids"
 
+
 class PatternError(OptionError):
     def __init__(self, message):
         super().__init__("pattern", message, ALLOWED)

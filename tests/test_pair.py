@@ -142,12 +142,27 @@ def test_ring_contacts_sit_inside_its_li_and_metal(box, width):
         assert (grown_x - li).is_empty() or (grown_y - li).is_empty()
 
 
-def test_junction_areas_add_up_to_the_drawn_diffusion(tmp_path):
-    cell = Pair(name="pair")
-    params = []
+def _device_params(cell):
+    """(drain net, parameters) of every device line of a cell's subcircuit."""
+    found = []
     for line in cell.subckt.text().splitlines():
         if line.startswith("X"):
-            params.append(dict(item.split("=") for item in line.split()[6:]))
+            fields = line.split()
+            found.append((fields[1], dict(item.split("=") for item in fields[6:])))
+    return found
+
+
+def _junction_um2(path):
+    layout = kdb.Layout()
+    layout.read(path)
+    diff = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(65, 20)))
+    poly = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(66, 20)))
+    return (diff - poly).area() * 1e-6
+
+
+def test_junction_areas_add_up_to_the_drawn_diffusion(tmp_path):
+    cell = Pair(name="pair")
+    params = [p for _, p in _device_params(cell)]
     # worked out for w = 2: an end column is 0.285 um long, an inner one 0.28 um shared by two fingers
     ends = [p for p in params if p["AD"] == "0.57" or p["AS"] == "0.57"]
     assert len(ends) == 8 and all("2.57" in (p["PD"], p["PS"]) for p in ends)
@@ -155,12 +170,7 @@ def test_junction_areas_add_up_to_the_drawn_diffusion(tmp_path):
 
     path = str(tmp_path / "pair.gds")
     cell.write_gds(path)
-    layout = kdb.Layout()
-    layout.read(path)
-    diff = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(65, 20)))
-    poly = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(66, 20)))
-    junction_um2 = (diff - poly).area() * 1e-6
-    assert sum(float(p["AD"]) + float(p["AS"]) for p in params) == pytest.approx(junction_um2, rel=1e-9)
+    assert sum(float(p["AD"]) + float(p["AS"]) for p in params) == pytest.approx(_junction_um2(path), rel=1e-9)
 
 
 # one finger a unit at l 0.15: gate pitch 0.43, the first gate's left edge 0.285 past the diffusion's end.
@@ -248,16 +258,9 @@ def test_abba_with_three_fingers_a_unit_is_drawn(tmp_path):
 
 @pytest.mark.parametrize("name", list(ONE_FINGER_CELLS))
 def test_one_finger_junction_areas_add_up_to_the_drawn_diffusion(one_finger_gds, name):
-    params = []
-    for line in CELLS[name](name).subckt.text().splitlines():
-        if line.startswith("X"):
-            params.append(dict(item.split("=") for item in line.split()[6:]))
-    layout = kdb.Layout()
-    layout.read(one_finger_gds[name])
-    diff = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(65, 20)))
-    poly = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(66, 20)))
-    junction_um2 = (diff - poly).area() * 1e-6
-    assert sum(float(p["AD"]) + float(p["AS"]) for p in params) == pytest.approx(junction_um2, rel=1e-9)
+    params = [p for _, p in _device_params(CELLS[name](name))]
+    total = sum(float(p["AD"]) + float(p["AS"]) for p in params)
+    assert total == pytest.approx(_junction_um2(one_finger_gds[name]), rel=1e-9)
 
 
 @pytest.mark.parametrize("name", ["a b", "../x", "", "1abc", "a.b", "a\n", "_a", 3])
@@ -278,9 +281,6 @@ def test_good_cell_names_accepted(name):
 def test_one_finger_drain_junctions(name, ratio):
     # a single ABBA row ends on da at both ends; the two-row ABBA/BAAB mirrors that in its second row
     areas = {}
-    for line in CELLS[name](name).subckt.text().splitlines():
-        if line.startswith("X"):
-            fields = line.split()
-            params = dict(item.split("=") for item in fields[6:])
-            areas[fields[1]] = areas.get(fields[1], 0) + float(params["AD"])
+    for drain, params in _device_params(CELLS[name](name)):
+        areas[drain] = areas.get(drain, 0) + float(params["AD"])
     assert areas["da"] / areas["db"] == pytest.approx(ratio)
