@@ -4,7 +4,7 @@ export PYTHON
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv gds cells signoff test
+.PHONY: venv gds cells check-layout signoff test
 
 venv:
 	python3 -m venv .venv
@@ -18,12 +18,16 @@ gds:
 cells: gds
 	cp build/spice/*.spice cells/
 
+check-layout:
+	$(RUN) -m runmatch.check --gds build/gds --spec spec
+
 signoff:
 	signoff run signoff/$(CELL).toml
 
 test:
 	$(RUN) -m pytest -q
 	$(MAKE) gds
+	$(MAKE) check-layout
 	status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); signoff run -v $$config || status=1; \
 	  echo "$$config: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \

@@ -2,13 +2,15 @@ Design review
 =============
 
 The plan was reviewed before design work in three passes (ordinary operation, limits and error
-cases, budgets), and a second review of the plan and the specification added four more cases. Faults
+cases, budgets), and a second review of the plan and the specification added four more cases. A third
+review read the change that brought the latch, the mirror and the own layout checks. Faults
 found while the commands were tried follow the reviews. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. A row whose part is not built yet names the step that builds it and the row of
 ``signoff/pending`` that keeps it open. Figures in the failing cases are the reviews' own. Where a row
 names ``signoff run`` or a test, the run is ``bash .ci/run`` (``make venv gds``, then ``make test``) on
-a clean clone at commit 3ec6c15, and for rows 9, U1 and U2 at commit 89819d5.
+a clean clone at commit 3ec6c15, for rows 9, U1 and U2 at commit 89819d5, and for rows 2, U3 and the
+third review at the commit that closes the latch and mirror step.
 
 First review
 ------------
@@ -37,7 +39,9 @@ First review
      - serious
      - The innermost closed, contacted ring around the group must enclose only the group and its
        dummies. The patch removes only the ring's tap and contacts.
-     - Not built yet: own layout checks step. Pending: ``strongarm:faults:guard_ring_deleted``.
+     - ``tests/test_check_layout.py``: a pair inside a larger ring that also holds another device,
+       with its own ring deleted, fails, and with it passes. ``signoff run``: the fault
+       ``guard_ring_deleted`` is caught by ``make check-layout`` (``GUARD RING MISSING``).
    * - 3
      - A quarter tail raised the worst delay only 1.1 to 1.75 times where the tail did not set the
        current, and a tail under 1.68 um quartered falls under 0.42 um, where the model is missing and
@@ -166,6 +170,95 @@ Second review
        centroid on the grid centre and the dummy ring whole, and fails when it finds no group.
      - Not built yet: capacitor DAC step. The rule stands in the pending row ``runmatch:api:CapGrid``.
 
+Third review
+------------
+
+The latch, the mirror, the own layout checks and their planted faults changed the plan, and one more
+review read only the requirements and the changed plan. Its rows are given with the answer that the
+drawn cells and the checks give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The plan did not say where the nfet end dummies' gates go. On ``vdd`` they would join ``p`` to
+       ``sp`` with an odd number of fingers, and on any net but ``b`` they are no dummies of the nfet
+       group.
+     - serious
+     - Every nfet dummy gate is on ``b`` and every pfet dummy gate on ``vdd``, and an end dummy's outer
+       diffusion is its half's source. The README says so.
+     - ``tests/test_latch.py``: the dummies' nets in the netlist. ``signoff run``: lvs on the three
+       latches.
+   * - T2
+     - A device keyed by gate and drain net alone takes in the pfet with the same nets as the latch
+       nfet, so a correct block fails the ring check.
+     - serious
+     - None needed: a group names its ``kind``, and only transistors of that kind are its devices.
+     - ``tests/test_check_layout.py``: an N+ ring around pmos passes, a ring of the wrong type fails.
+       ``make check-layout`` on the three latches.
+   * - T3
+     - An extracted transistor's source and drain are set by geometry, so matching on the drain
+       terminal drops fingers and a correct latch reads 0.43 um off.
+     - serious
+     - None needed: a transistor belongs to a device when the device's drain is on either of its
+       diffusions.
+     - ``make check-layout`` on every latch, pair and mirror, and ``tests/test_mirror.py``: both
+       mirror devices found whole, with their centroids on the written coordinates.
+   * - T4
+     - The mirror axis was the cell's bounding box, so a strap reaching 1 um past one side of a block
+       moves the axis by 0.5 um and fails a correct latch.
+     - minor
+     - The axis is the centre line of the diffusions that hold the group.
+     - ``tests/test_check_layout.py``: an li strip past the rows leaves a mirror group passing.
+   * - T5
+     - The comparator's tail, a ``Mirror`` row with ``dref`` and ``dout`` both on ``tail``, cannot be
+       split into two devices by its nets.
+     - minor
+     - The tail is not a matched group, or is drawn as a plain row.
+     - Not built yet: whole-comparator step. Pending: ``strongarm:spec:area``.
+   * - T6
+     - The block's reset pfets on ``outp`` and ``outn`` have their gates on ``clk``, so inside the
+       latch's N+ ring they fail the ring check.
+     - minor
+     - The reset and inverter pfets sit outside the latch's ring in a well on ``vdd``.
+     - Not built yet: whole-comparator step. Pending: ``strongarm:spec:area``.
+   * - T7
+     - The latch pairs are drawn mirrored, not common-centroid. The pfets share ``vdd`` and could be
+       drawn ``ABBA``, the nfets with separate sources cannot.
+     - minor
+     - Kept mirrored, so the ``p`` and ``n`` wiring are images of each other. The centroids sit
+       1.29 um apart at two fingers (three gate pitches of 0.43 um), and the review puts the gradient
+       term referred through the pair's gain at tens of uV against the 4 mV offset row.
+     - The offset row, once the transient bench exists. Pending: ``strongarm:spec:offset``.
+   * - T8
+     - ``finger_out_of_pattern`` swaps two whole units, four fingers where a unit holds two, where the
+       requirement asks for one finger.
+     - minor
+     - None made: two fingers of a unit share their drain, so a unit is the least that moves with its
+       drain. In ``pair_unit1`` the swap moves one finger of each device.
+     - ``tests/test_faults.py``: the patch caught on ``pair_abba`` and ``pair_unit1``.
+       ``tests/test_check_layout.py``: one gate moved by 6 nm fails.
+   * - T9
+     - A fault counts as caught on any failing exit, so a clean build that already fails would make
+       every layout fault pass.
+     - minor
+     - The clean build passes ``make check-layout``, and every fault must print its own message.
+     - ``tests/test_faults.py``: the clean cell has no finding, the patched one the fault's message.
+       ``signoff run``: each fault's entry names its message.
+   * - T10
+     - With ``dummies 2`` a check for one row a side passes when the outer row is deleted, and only a
+       deletion above the array is planted.
+     - minor
+     - A cell's spec file asks for as many dummy rows as its ``dummies`` option.
+     - ``tests/test_check_layout.py``: two rows a side pass, one above or one below fails.
+       ``make check-layout``: ``pair_row`` held to two rows a side.
+
 Faults found in use
 -------------------
 
@@ -195,3 +288,11 @@ Faults found in use
        pads too close for poly.2 or li.3 are placed at two heights.
      - ``signoff run``: ``pair_unit1`` (nfet ``ABBA``) and ``pair_pfet_unit1`` (pfet ``AB/BA``) beside
        their two-finger twins ``pair_unit2`` and ``pair_pfet_ab``, and ``pair_rows_unit1``.
+   * - U3
+     - ``dummies 2`` drew two dummy fingers at each row end but only one dummy row above and below the
+       array (``pair_row``, ``pair_pfet_ab``, ``pair_pfet_unit1``). Found by reading the generator while
+       the dummy-row check was written, and the check reported all three cells.
+     - minor
+     - N dummy rows are stacked on each side, each as wide as the array's rows.
+     - ``tests/test_pair.py``: two dummies give four dummy rows of twelve gates. ``make check-layout``
+       holds the three cells to two dummy rows a side.

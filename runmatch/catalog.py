@@ -1,3 +1,5 @@
+from .cells.latch import Latch
+from .cells.mirror import Mirror
 from .cells.pair import Pair
 
 # pair_abba is what the README's pair command draws; the others hold the generator's other paths
@@ -18,4 +20,22 @@ PAIRS = {
     "pair_rows_unit1": dict(type="nfet_01v8", w=0.42, l=0.15, fingers=4, pattern="ABBA/BAAB", dummies=1, ring="p"),
 }
 
+# latch is what the README's latch command draws
+LATCH_COMMAND = dict(cross=("nfet_01v8", "pfet_01v8"), w=(1, 2), l=0.15)
+
+LATCHES = {
+    "latch": LATCH_COMMAND,
+    "latch_unit": dict(cross=("nfet_01v8", "pfet_01v8"), w=(0.42, 0.84), l=0.15, fingers=1),
+    "latch_odd": dict(cross=("nfet_01v8", "pfet_01v8"), w=(1, 1.5), l=(0.15, 0.25), fingers=(3, 2)),
+}
+
+MIRRORS = {
+    "mirror_x4": dict(type="nfet_01v8", w=1, l=0.5, fingers=2, ratio=4, pattern="BBABB", dummies=1, ring="p"),
+    "mirror_pfet_x2": dict(type="pfet_01v8", w=1, l=0.5, fingers=4, ratio=2, pattern="BAB/BAB", dummies=1,
+                           ring="n"),
+}
+
 CELLS = {name: (lambda name, options=options: Pair(name=name, **options)) for name, options in PAIRS.items()}
+CELLS.update({name: (lambda name, options=options: Latch(name=name, **options)) for name, options in LATCHES.items()})
+CELLS.update({name: (lambda name, options=options: Mirror(name=name, **options))
+              for name, options in MIRRORS.items()})

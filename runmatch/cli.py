@@ -3,6 +3,7 @@ import os
 import sys
 
 from . import tech
+from .cells.latch import Latch, _fingers, _float, _two
 from .cells.pair import Pair
 from .errors import OptionError
 from .layout import NAME_RULE
@@ -49,6 +50,20 @@ def _pair(args):
                 dummies=args.dummies, ring=args.ring, name=pair_name(args) if args.name is None else args.name)
 
 
+def _latch(args):
+    cross = _two("cross", args.cross, str)
+    w = _two("w", args.w, lambda value: _float("w", value))
+    l = _two("l", args.l, lambda value: _float("l", value))
+    fingers = _two("fingers", args.fingers, _fingers)
+    if args.name is None:
+        def values(items, form=_token):
+            return "_".join(form(item) for item in (items[:1] if items[0] == items[1] else items))
+        name = f"latch_{'_'.join(cross)}_w{values(w)}_l{values(l)}_f{values(fingers, str)}"
+    else:
+        name = args.name
+    return Latch(cross=cross, w=w, l=l, fingers=fingers, name=name)
+
+
 def _write(cell, folder, prog):
     gds = os.path.join(folder, f"{cell.name}.gds")
     spice = os.path.join(folder, f"{cell.name}.spice")
@@ -82,6 +97,20 @@ def parser():
     pair.add_argument("--name", help=f"cell name, {NAME_RULE} (default: formed from the options)")
     pair.add_argument("--out", default="build", help="build folder (default: build)")
     pair.set_defaults(draw=_pair, folder="pair")
+
+    latch = commands.add_parser("latch", help="the cross-coupled nfet and pfet pairs of a StrongArm latch",
+                                description="Draw the latch and write build/latch/NAME.gds and NAME.spice. "
+                                "A value given once serves both devices, and two values separated by a comma "
+                                "give the nfet's, then the pfet's. NAME is latch_NFET_PFET_wW_lL_fFINGERS, "
+                                "with '.' written as 'p' and ',' as '_', unless --name gives it.")
+    latch.add_argument("--cross", required=True, metavar="NFET,PFET",
+                       help=f"kit devices, an nfet then a pfet: {','.join(tech.MOS)}")
+    latch.add_argument("--w", required=True, help="finger widths in um, nfet,pfet")
+    latch.add_argument("--l", required=True, help="gate lengths in um, one or nfet,pfet")
+    latch.add_argument("--fingers", default="2", help="fingers of each device, one or nfet,pfet (default 2)")
+    latch.add_argument("--name", help=f"cell name, {NAME_RULE} (default: formed from the options)")
+    latch.add_argument("--out", default="build", help="build folder (default: build)")
+    latch.set_defaults(draw=_latch, folder="latch")
     return top
 
 

@@ -6,8 +6,8 @@ ALLOWED = "rows of A and B joined by '/', equal A and B units, coinciding centro
 
 
 class PatternError(OptionError):
-    def __init__(self, message):
-        super().__init__("pattern", message, ALLOWED)
+    def __init__(self, message, allowed=ALLOWED):
+        super().__init__("pattern", message, allowed)
 
 
 def parse(pattern):
@@ -52,19 +52,21 @@ def columns(row, per_unit, parity):
     return nets
 
 
-def check(pattern, fingers, max_rows=2):
-    """Validate a pattern for `fingers` fingers of each device; return (rows, fingers a unit, source
-    parity of every row)."""
+def check(pattern, fingers, max_rows=2, ratio=1):
+    """Validate a pattern for `fingers` fingers of device A and `ratio` times as many of B; return
+    (rows, fingers a unit, source parity of every row)."""
+    allowed = ALLOWED if ratio == 1 else ALLOWED.replace("equal A and B units", f"{ratio} B units an A unit")
     rows = parse(pattern)
     if len(rows) > max_rows:
-        raise PatternError(f"'{pattern}' has {len(rows)} rows; at most {max_rows} are drawn")
+        raise PatternError(f"'{pattern}' has {len(rows)} rows; at most {max_rows} are drawn", allowed)
     units = {letter: sum(row.count(letter) for row in rows) for letter in "AB"}
-    if units["A"] != units["B"]:
-        raise PatternError(f"'{pattern}' has {units['A']} A units and {units['B']} B units; they must be equal")
+    if units["B"] != ratio * units["A"]:
+        need = "they must be equal" if ratio == 1 else f"B must hold {ratio} times the units of A"
+        raise PatternError(f"'{pattern}' has {units['A']} A units and {units['B']} B units; {need}", allowed)
     if units["A"] == 0:
-        raise PatternError(f"'{pattern}' has no units")
+        raise PatternError(f"'{pattern}' has no units", allowed)
     if centroid(rows, "A") != centroid(rows, "B"):
-        raise PatternError(f"the A and B centroids of '{pattern}' do not coincide")
+        raise PatternError(f"the A and B centroids of '{pattern}' do not coincide", allowed)
     if fingers % units["A"]:
         raise OptionError("fingers", f"{fingers} fingers do not divide into the {units['A']} units of '{pattern}'",
                           f"a multiple of {units['A']} on '{pattern}'")

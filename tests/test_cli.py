@@ -80,13 +80,27 @@ GARBLED = [
 ]
 
 
-@pytest.mark.parametrize("option, value", GARBLED)
-def test_garbled_value_fails_with_one_line(tmp_path, option, value):
-    (tmp_path / "build" / "pair").mkdir(parents=True)
-    (tmp_path / "build" / "pair" / "kept.gds").write_bytes(b"kept")
+LATCH = ["latch", "--cross", "nfet_01v8,pfet_01v8", "--w", "1,2", "--l", "0.15"]
+LATCH_NAME = "latch_nfet_01v8_pfet_01v8_w1_2_l0p15_f2"
+LATCH_GARBLED = [
+    ("--cross", "pfet_01v8,nfet_01v8"), ("--cross", "nokit_nfet,pfet_01v8"), ("--cross", "nfet_01v8,"),
+    ("--w", "1,2,3"), ("--w", "one,2"), ("--w", "1,0.3"), ("--l", "0.1"), ("--l", "0.15,x"),
+    ("--fingers", "0"), ("--fingers", "2,2.5"), ("--name", "../x"),
+]
+
+
+@pytest.mark.parametrize("command, option, value", [(COMMAND, *case) for case in GARBLED]
+                         + [(LATCH, *case) for case in LATCH_GARBLED])
+def test_garbled_value_fails_with_one_line(tmp_path, command, option, value):
+    folder = tmp_path / "build" / command[0]
+    folder.mkdir(parents=True)
+    (folder / "kept.gds").write_bytes(b"kept")
     before = tree(tmp_path / "build")
-    args = list(COMMAND)
-    args[args.index(option) + 1] = value
+    args = list(command)
+    if option in args:
+        args[args.index(option) + 1] = value
+    else:
+        args += [option, value]
     result = runmatch(args, tmp_path)
     assert result.returncode == 2
     lines = result.stderr.strip().splitlines()
@@ -107,9 +121,11 @@ def test_missing_value_fails_with_one_line(tmp_path, option):
     assert not (tmp_path / "build").exists()
 
 
-@pytest.mark.parametrize("option", ["--type", "--w", "--l", "--fingers", "--pattern", "--ring"])
-def test_left_out_option_fails_with_one_line(tmp_path, option):
-    args = list(COMMAND)
+@pytest.mark.parametrize("command, option", [(COMMAND, option) for option in
+                                             ("--type", "--w", "--l", "--fingers", "--pattern", "--ring")]
+                         + [(LATCH, option) for option in ("--cross", "--w", "--l")])
+def test_left_out_option_fails_with_one_line(tmp_path, command, option):
+    args = list(command)
     index = args.index(option)
     del args[index:index + 2]
     result = runmatch(args, tmp_path)
@@ -163,3 +179,17 @@ def test_drain_between_a_and_b_is_refused_with_its_reason(tmp_path):
     assert result.returncode == 2
     assert "--fingers" in result.stderr and "no orientation" in result.stderr
     assert not (tmp_path / "build").exists()
+
+
+def test_readme_latch_command_draws_the_signed_off_latch(tmp_path):
+    result = runmatch(LATCH, tmp_path)
+    assert result.returncode == 0, result.stderr
+    folder = tmp_path / "build" / "latch"
+    assert sorted(os.listdir(folder)) == [f"{LATCH_NAME}.gds", f"{LATCH_NAME}.spice"]
+    signed = CELLS["latch"]("latch")
+    reference = tmp_path / "latch.gds"
+    signed.write_gds(str(reference))
+    assert same_geometry(str(folder / f"{LATCH_NAME}.gds"), str(reference))
+    drawn = (folder / f"{LATCH_NAME}.spice").read_text().replace(LATCH_NAME, "latch")
+    assert drawn.splitlines()[1:] == signed.subckt.text().splitlines()
+

@@ -4,6 +4,9 @@ import subprocess
 import sys
 
 import klayout.db as kdb
+import pytest
+
+from runmatch.check import check_cell
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FAULTS = os.path.join(ROOT, "tests", "faults")
@@ -55,3 +58,33 @@ def test_poly_spacing_patch_changes_the_drawn_poly(tmp_path):
     assert poly_patched.separation_check(diff, 75).count() > 0
     assert poly_clean.separation_check(diff, 75).count() == 0
     assert (region(clean, (66, 44)) ^ region(patched, (66, 44))).is_empty()
+
+
+def _clean_build(tmp_path, cell):
+    shutil.copytree(os.path.join(ROOT, "runmatch"), tmp_path / "clean" / "runmatch",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    return build(str(tmp_path / "clean"), cell)
+
+
+@pytest.mark.parametrize("patch, cell, message", [
+    ("finger_out_of_pattern.patch", "pair_abba", "CENTROID MISMATCH"),
+    ("finger_out_of_pattern.patch", "pair_unit1", "CENTROID MISMATCH"),
+    ("guard_ring_deleted.patch", "pair_abba", "GUARD RING MISSING"),
+    ("guard_ring_deleted.patch", "pair_pfet", "GUARD RING MISSING"),
+    ("dummy_row_deleted.patch", "pair_abba", "DUMMY ROW MISSING"),
+    ("dummy_row_deleted.patch", "pair_row", "DUMMY ROW MISSING")])
+def test_layout_faults_are_caught_by_the_own_checks(tmp_path, patch, cell, message):
+    spec = os.path.join(ROOT, "spec")
+    assert check_cell(_clean_build(tmp_path, cell), spec) == []
+    findings = check_cell(build(copy_with_patch(tmp_path, patch), cell), spec)
+    assert message in [finding.message for finding in findings]
+
+
+def test_ring_patch_removes_only_the_tap_and_its_contacts(tmp_path):
+    clean = _clean_build(tmp_path, "pair_abba")
+    patched = build(copy_with_patch(tmp_path, "guard_ring_deleted.patch"), "pair_abba")
+    assert not region(clean, (65, 44)).is_empty() and region(patched, (65, 44)).is_empty()
+    removed = region(clean, (66, 44)) - region(patched, (66, 44))
+    assert removed.count() > 20 and (removed - region(clean, (65, 44))).is_empty()
+    for layer in ((65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (68, 16)):
+        assert (region(clean, layer) ^ region(patched, layer)).is_empty(), layer

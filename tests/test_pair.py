@@ -284,3 +284,13 @@ def test_one_finger_drain_junctions(name, ratio):
     for drain, params in _device_params(CELLS[name](name)):
         areas[drain] = areas.get(drain, 0) + float(params["AD"])
     assert areas["da"] / areas["db"] == pytest.approx(ratio)
+
+
+def test_two_dummies_draw_two_dummy_rows_on_each_side():
+    cell = Pair(name="pair", type="nfet_01v8", w=1.5, l=0.5, fingers=4, pattern="ABBA", dummies=2, ring="p")
+    devices = [line.split()[1:5] for line in cell.subckt.text().splitlines() if line.startswith("X")]
+    # 8 fingers and 2 end dummies at each end make a row of 12 gates, repeated by 4 dummy rows
+    assert sum(device == ["b", "b", "b", "b"] for device in devices) == 4 * 12
+    assert sum(device == ["s", "b", "s", "b"] for device in devices) == 4
+    diffusion = kdb.Region(cell.top.begin_shapes_rec(cell.layer("diff"))).merged()
+    assert diffusion.count() == 5

@@ -26,8 +26,9 @@ def _size(name, value, least):
 class _Array:
     """Rows of a matched array with their track plan, in row-local frames."""
 
-    def __init__(self, device, w, l, rows, per_unit, parities, dummies):
+    def __init__(self, device, w, l, rows, per_unit, parities, dummies, shared_gate=False):
         self.rows = []
+        gate_of = {"A": "ga", "B": "ga" if shared_gate else "gb"}
         for index, (pattern, parity) in enumerate(zip(rows, parities)):
             gates = ["b"] * dummies
             bars, outward, units = [], {}, []
@@ -36,7 +37,7 @@ class _Array:
                 outward[(0, dummies - 1)] = -1
             for letter in pattern:
                 first = len(gates)
-                gates.extend(["g" + letter.lower()] * per_unit)
+                gates.extend([gate_of[letter]] * per_unit)
                 bars.append((first, len(gates) - 1))
                 units.append((letter, first, len(gates) - 1))
             if dummies:
@@ -51,8 +52,8 @@ class _Array:
             order = ["da", "s", "db"] if index % 2 == 0 else ["db", "s", "da"]
             present = set(columns)
             row.tracks = [key for key in order if key in present]
-            row.gate_near = "ga" if index % 2 == 0 else "gb"
-            row.gate_far = "gb" if index % 2 == 0 else "ga"
+            row.gate_near = gate_of["A"] if index % 2 == 0 else gate_of["B"]
+            row.gate_far = gate_of["B"] if index % 2 == 0 else gate_of["A"]
             self.rows.append(row)
 
     @staticmethod
@@ -75,30 +76,45 @@ class _Array:
         return max(2 * R["poly.8"] + R["poly.2"], li_first + li_second + R["li.3"], metal, R["difftap.3"])
 
 
-def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies=1, ring="p",
-         name=None, ring_width_um=0.34):
-    """A matched pair: devices A (ga, da) and B (gb, db) on a common source s, body b."""
+def _options(type, w, l, fingers, dummies, ring, ring_width_um, least_fingers):
     if type not in tech.MOS:
         raise OptionError("type", f"'{type}' is not a device of this library", ", ".join(tech.MOS))
     spec = tech.MOS[type]
     width = _size("w", w, spec["wmin"])
     length = _size("l", l, spec["lmin"])
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2:
-        raise OptionError("fingers", f"{fingers!r} fingers", "a whole number of at least 2")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < least_fingers:
+        raise OptionError("fingers", f"{fingers!r} fingers", f"a whole number of at least {least_fingers}")
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
         raise OptionError("dummies", f"{dummies!r} dummies", "a whole number, 0 or more")
     if ring != BULK_RING[type]:
         raise OptionError("ring", f"ring '{ring}' cannot hold the body of {type}", BULK_RING[type])
-    rows, per_unit, parities = place.check(pattern, fingers)
     try:
         ring_nm = ring_width(ring_width_um)
     except ValueError as error:
         raise OptionError("ring-width", str(error), "a width in um on the grid, at least 0.25") from None
+    return width, length, ring_nm
 
+
+def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies=1, ring="p",
+         name=None, ring_width_um=0.34):
+    """A matched pair: devices A (ga, da) and B (gb, db) on a common source s, body b."""
+    width, length, ring_nm = _options(type, w, l, fingers, dummies, ring, ring_width_um, 2)
+    rows, per_unit, parities = place.check(pattern, fingers)
     name = "pair" if name is None else name
     cell = Cell(name, Subckt(name, PORTS))
+    _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring, ring_nm, {})
+    return cell
+
+
+def _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring, ring_nm, rename):
+    """Draw a common-centroid array of units A and B with its dummies and ring into `cell`.
+
+    The nets are drawn as ga, gb, da, db, s and b; `rename` gives the cell's own names, and where
+    it maps ga and gb onto one net every unit's bar goes to one gate track."""
+    spec = tech.MOS[type]
     subckt = cell.subckt
-    array = _Array(type, width, length, rows, per_unit, parities, dummies)
+    shared_gate = rename.get("ga", "ga") == rename.get("gb", "gb")
+    array = _Array(type, width, length, rows, per_unit, parities, dummies, shared_gate)
     length_x = array.rows[0].length
 
     # row placement, top row first; odd rows turn their gates downwards
@@ -154,8 +170,11 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
     gate_ends = {}
     for row, frame in zip(array.rows, frames):
         spans = {row.gate_near: [], row.gate_far: []}
+        tracks = [(row.gate_near, row.near_track)]
+        if row.gate_far != row.gate_near:
+            tracks.append((row.gate_far, row.far_track))
         for letter, first, last in row.units:
-            net = "g" + letter.lower()
+            net = row.gates[first]
             pad = row.pad_of[(first, last)]
             centre = pad.centre
             half = CONTACT // 2
@@ -165,7 +184,7 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
                 frame.box("li", centre - half, min(low, y - half), centre + half, max(high, y + half))
             frame.box("mcon", centre - half, y - half, centre + half, y + half)
             spans[net].append(centre)
-        for net, track in ((row.gate_near, row.near_track), (row.gate_far, row.far_track)):
+        for net, track in tracks:
             xs = spans[net]
             left, right = min(xs) - VIA_PAD_LONG // 2, max(xs) + VIA_PAD_LONG // 2
             end = None
@@ -185,24 +204,28 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
 
     # dummy rows, all nets on the body, outside the gate channels
     dummy_rows = []
-    if dummies:
-        outer = [(array.rows[0], frames[0])]
-        outer.append((array.rows[-1], frames[-1]) if two_rows else (array.rows[0], None))
-        for row, frame in outer:
-            count = len(row.gates)
+    outer = [(array.rows[0], frames[0])]
+    outer.append((array.rows[-1], frames[-1]) if two_rows else (array.rows[0], None))
+    for row, frame in outer if dummies else []:
+        count = len(row.gates)
+        previous, previous_frame = row, frame
+        for _ in range(dummies):
             dummy = Row(type, width, length, ["b"] * (count + 1), ["b"] * count, [(0, count - 1)])
             li_facing = R["li.5"] - dummy.contacts_y()[0]
-            if frame is not None:
-                gap = max(row.pad_top + R["poly.2"] + R["poly.8"], row.li_top + R["li.3"] + li_facing)
-                start = frame.y(row.w + gap)
-                dummy_frame = Frame(cell, 0, start, flip=frame.sign < 0)
+            if previous_frame is not None:
+                gap = max(previous.pad_top + R["poly.2"] + R["poly.8"], previous.li_top + R["li.3"] + li_facing)
+                start = previous_frame.y(previous.w + gap)
+                dummy_frame = Frame(cell, 0, start, flip=previous_frame.sign < 0)
             else:
                 gap = max(2 * R["poly.8"] + R["poly.2"], R["difftap.3"],
                           R["li.5"] - row.contacts_y()[0] + li_facing + R["li.3"])
                 dummy_frame = Frame(cell, 0, frames[0].y(-gap), flip=True)
+            # a dummy row's li ends at its tie strip, so the next one may come closer than to an array row
+            dummy.li_top = max(pad.contact_y + CONTACT for pad in dummy.pads)
             dummy.draw(dummy_frame, comb=True)
             dummy.add_devices(subckt, "b")
             dummy_rows.append((dummy, dummy_frame))
+            previous, previous_frame = dummy, dummy_frame
 
     # implant and well over the devices, then the ring
     diffusion = cell.region("diff").bbox()
@@ -211,7 +234,7 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
              diffusion.right + grow, diffusion.top + grow)
     content = cell.bbox()
     inner = content.enlarged(CLEARANCE, CLEARANCE)
-    outer = draw_ring(cell, inner, BULK_RING[type], ring_nm, "b")
+    outer = draw_ring(cell, inner, BULK_RING[type], ring_nm, rename.get("b", "b"))
     if spec["well"]:
         well = outer.enlarged(R["difftap.10"], R["difftap.10"])
         cell.box(spec["well"], well.left, well.bottom, well.right, well.top)
@@ -238,19 +261,22 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
                        ("s", left_verticals["s"])):
             ends = [frame.y(array.track_y(row, net)) for row, frame in zip(array.rows, frames)]
             assert min(ends) + STRIP // 2 <= centre <= max(ends) - STRIP // 2
-            cell.pin(net, "met1", x - STRIP // 2, centre - STRIP // 2, x + STRIP // 2, centre + STRIP // 2)
+            cell.pin(rename.get(net, net), "met1", x - STRIP // 2, centre - STRIP // 2, x + STRIP // 2,
+                     centre + STRIP // 2)
     else:
         for net in ("da", "db", "s"):
             y = top_frame.y(array.track_y(top_row, net))
             x = top_row.column_x(top_row.columns.index(net))
-            cell.pin(net, "met2", x - VIA_PAD // 2, y - TRACK // 2, x + VIA_PAD // 2, y + TRACK // 2)
-    for net in ("ga", "gb"):
+            cell.pin(rename.get(net, net), "met2", x - VIA_PAD // 2, y - TRACK // 2, x + VIA_PAD // 2,
+                     y + TRACK // 2)
+    for net in sorted({top_row.gate_near, top_row.gate_far}):
         track = top_row.near_track if net == top_row.gate_near else top_row.far_track
         y = top_frame.y(top_row.w + track)
-        letter = net[1].upper()
-        first, last = next((first, last) for unit, first, last in top_row.units if unit == letter)
+        first, last = next((first, last) for _, first, last in top_row.units if top_row.gates[first] == net)
         centre = top_row.pad_of[(first, last)].centre
-        cell.pin(net, "met1", centre - VIA_PAD // 2, y - GATE_TRACK // 2, centre + VIA_PAD // 2, y + GATE_TRACK // 2)
+        cell.pin(rename.get(net, net), "met1", centre - VIA_PAD // 2, y - GATE_TRACK // 2, centre + VIA_PAD // 2,
+                 y + GATE_TRACK // 2)
 
+    for device in subckt.devices:
+        device.nets = [rename.get(net, net) for net in device.nets]
     cell.merge()
-    return cell

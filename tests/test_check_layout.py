@@ -1,0 +1,599 @@
+import io
+import os
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from runmatch.check import centroid, check_cell, extract, run, spec
+from runmatch.check.groups import resolve
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "li_label": (67, 5), "nsdm": (93, 44), "psdm": (94, 20),
+}
+
+# finger geometry in nm: contact column, gate length, gate pitch, finger width
+END = 350
+LENGTH = 150
+PITCH = 500
+WIDTH = 1000
+CONTACT = 170
+IMPLANT = {"nmos": "nsdm", "pmos": "psdm"}
+
+
+class Sketch:
+    """Plain boxes on the sky130 layers, with li labels naming the nets."""
+
+    def __init__(self, name="cell"):
+        self.name = name
+        self.layout = kdb.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+
+    def box(self, layer, left, bottom, right, top):
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(kdb.Box(left, bottom, right, top))
+
+    def contact(self, net, x, y):
+        half = CONTACT // 2
+        self.box("licon", x - half, y - half, x + half, y + half)
+        self.box("li", x - half - 40, y - half - 40, x + half + 40, y + half + 40)
+        self.top.shapes(self.layout.layer(*LAYERS["li_label"])).insert(kdb.Text(net, kdb.Trans(x, y)))
+
+    def row(self, x, y, gates, columns, kind="nmos", width=WIDTH, moved=None):
+        """One diffusion with a gate for every entry of `gates` but None; `moved` shifts single gates in x."""
+        moved = moved or {}
+        length = 2 * END + len(gates) * LENGTH + (len(gates) - 1) * (PITCH - LENGTH)
+        self.box("diff", x, y, x + length, y + width)
+        self.box(IMPLANT[kind], x - 125, y - 125, x + length + 125, y + width + 125)
+        for index, net in enumerate(columns):
+            centre = x + END // 2 if index == 0 else x + END + (index - 1) * PITCH + LENGTH + END // 2
+            self.contact(net, centre, y + width // 2)
+        for index, net in enumerate(gates):
+            if net is None:
+                continue
+            left = x + END + index * PITCH + moved.get(index, 0)
+            self.box("poly", left, y - 130, left + LENGTH, y + width + 150)
+            middle = left + LENGTH // 2
+            self.box("poly", middle - 135, y + width + 150, middle + 135, y + width + 420)
+            self.contact(net, middle, y + width + 285)
+        return length
+
+    def transistor(self, x, y, gate, source, drain, kind="nmos", width=WIDTH, shift=0):
+        return self.row(x, y, [gate], [source, drain], kind, width, {0: shift})
+
+    def ring(self, left, bottom, right, top, kind="p", width=340, net="b", gap=None, bare=None):
+        """A tap ring whose inner edge is the given box; `gap` cuts that side's tap, `bare` leaves a side uncontacted."""
+        outer = kdb.Box(left - width, bottom - width, right + width, top + width)
+        middle_y = (bottom + top) // 2
+        sides = {
+            "top": [kdb.Box(outer.left, top, outer.right, outer.top)],
+            "bottom": [kdb.Box(outer.left, outer.bottom, outer.right, bottom)],
+            "left": [kdb.Box(outer.left, bottom, left, top)],
+            "right": [kdb.Box(right, bottom, outer.right, top)],
+        }
+        if gap:
+            side, size = gap
+            box = sides[side][0]
+            if side in ("left", "right"):
+                sides[side] = [kdb.Box(box.left, box.bottom, box.right, middle_y - size // 2),
+                               kdb.Box(box.left, middle_y + size // 2, box.right, box.top)]
+            else:
+                middle_x = (left + right) // 2
+                sides[side] = [kdb.Box(box.left, box.bottom, middle_x - size // 2, box.top),
+                               kdb.Box(middle_x + size // 2, box.bottom, box.right, box.top)]
+        implant = "psdm" if kind == "p" else "nsdm"
+        for pieces in sides.values():
+            for piece in pieces:
+                self.box("tap", piece.left, piece.bottom, piece.right, piece.top)
+                grown = piece.enlarged(125, 125)
+                self.box(implant, grown.left, grown.bottom, grown.right, grown.top)
+        if kind == "n":
+            well = outer.enlarged(180, 180)
+            self.box("nwell", well.left, well.bottom, well.right, well.top)
+
+        half = width // 2
+        centre = kdb.Box(left - half, bottom - half, right + half, top + half)
+        pitch = 2 * CONTACT
+        lines = {
+            "top": [(x, centre.top) for x in range(centre.left, centre.right + 1, pitch)],
+            "bottom": [(x, centre.bottom) for x in range(centre.left, centre.right + 1, pitch)],
+            "left": [(centre.left, y) for y in range(centre.bottom + pitch, centre.top - pitch + 1, pitch)],
+            "right": [(centre.right, y) for y in range(centre.bottom + pitch, centre.top - pitch + 1, pitch)],
+        }
+        for side, points in lines.items():
+            if side == bare:
+                continue
+            for x, y in points:
+                if any(piece.contains(kdb.Point(x, y)) for pieces in sides.values() for piece in pieces):
+                    self.box("licon", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
+        self.box("li", outer.left + 50, top + 50, outer.right - 50, outer.top - 50)
+        self.top.shapes(self.layout.layer(*LAYERS["li_label"])).insert(
+            kdb.Text(net, kdb.Trans(centre.center().x, centre.top)))
+
+    def write(self, folder):
+        path = Path(folder) / f"{self.name}.gds"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+        return path
+
+
+def group(kind="nmos", placement="centroid", dummy="", ring="", fingers=0, rows=0,
+          devices=(("ga", "da"), ("gb", "db"))):
+    text = (f'[[group]]\nkind = "{kind}"\nplacement = "{placement}"\ndummy = "{dummy}"\nring = "{ring}"\n'
+            f"dummy_fingers = {fingers}\ndummy_rows = {rows}\n")
+    for gate, drain in devices:
+        text += f'\n[[group.device]]\ngate = "{gate}"\ndrain = "{drain}"\n'
+    return text + "\n"
+
+
+def check(tmp_path, sketch, *groups):
+    gds = sketch.write(tmp_path / "gds")
+    folder = tmp_path / "spec"
+    folder.mkdir(exist_ok=True)
+    (folder / f"{sketch.name}.toml").write_text("".join(groups))
+    return check_cell(gds, folder)
+
+
+def messages(findings):
+    return [finding.message for finding in findings]
+
+
+# centroid
+
+def _members(extraction, spec_group):
+    members, findings = resolve(extraction, spec_group)
+    assert not findings
+    return members
+
+
+def quad(sketch, x=0, names=("a", "b"), move=(0, 0)):
+    """A and B on crossed corners of a 4 um square; the last A transistor is moved by `move`."""
+    first, second = names
+    sketch.transistor(x, 0, f"g{first}", "s", f"d{first}")
+    sketch.transistor(x + 4000, 0, f"g{second}", "s", f"d{second}")
+    sketch.transistor(x, 4000, f"g{second}", "s", f"d{second}")
+    sketch.transistor(x + 4000 + move[0], 4000 + move[1], f"g{first}", "s", f"d{first}")
+
+
+@pytest.mark.parametrize("move, fails", [
+    ((8, 0), False), ((10, 0), False), ((12, 0), True),
+    ((0, 8), False), ((0, 10), False), ((0, 12), True),
+])
+def test_centroid_limit_in_x_and_y(tmp_path, move, fails):
+    # moving one of two equal A fingers shifts the A centroid by half the move
+    sketch = Sketch()
+    quad(sketch, move=move)
+    findings = check(tmp_path, sketch, group())
+    assert messages(findings) == (["CENTROID MISMATCH"] if fails else [])
+
+
+@pytest.mark.parametrize("move", [(8, 12), (12, 8)])
+def test_centroid_reports_the_larger_offset(tmp_path, move):
+    sketch = Sketch()
+    quad(sketch, move=move)
+    findings = check(tmp_path, sketch, group())
+    assert messages(findings) == ["CENTROID MISMATCH"]
+    assert "centroids 6 nm apart" in findings[0].details
+    extraction = extract.read(tmp_path / "gds" / "cell.gds")
+    members = _members(extraction, spec.read(tmp_path / "spec" / "cell.toml")[0])
+    assert centroid.offsets(extraction, members) == tuple(Fraction(value, 2) for value in move)
+
+
+@pytest.mark.parametrize("moves, failing", [
+    (((12, 0), (8, 0)), ["group 1"]),
+    (((8, 0), (12, 0)), ["group 2"]),
+    (((12, 0), (16, 0)), ["group 1", "group 2"]),
+    (((16, 0), (12, 0)), ["group 1", "group 2"]),
+])
+def test_each_group_reports_its_own_centroid(tmp_path, moves, failing):
+    sketch = Sketch()
+    quad(sketch, move=moves[0])
+    quad(sketch, x=10000, names=("c", "d"), move=moves[1])
+    findings = check(tmp_path, sketch, group(), group(devices=(("gc", "dc"), ("gd", "dd"))))
+    assert messages(findings) == ["CENTROID MISMATCH"] * len(failing)
+    for finding, name, move in zip(findings, failing, [move for move in moves if move[0] > 10]):
+        assert finding.details.startswith(name)
+        assert f"centroids {move[0] // 2} nm apart" in finding.details
+
+
+def test_centroid_against_hand_calculation(tmp_path):
+    # gates are 150 nm long and sit 350 nm into each transistor, so a gate's centre is (x + 425, y + w / 2)
+    #   A1 at (0, 0), w 1000: centre (425, 500), area 150 000
+    #   A2 at (3000, 2000), w 2000: centre (3425, 3000), area 300 000
+    #   A = ((425 + 2 * 3425) / 3, (500 + 2 * 3000) / 3) = (2425, 2166.67)
+    #   B1 at (2000, 0), w 1000 and B2 at (2000, 3000), w 1000: B = (2425, (500 + 3500) / 2) = (2425, 2000)
+    # so the offset is 0 in x and 166.67 nm in y
+    sketch = Sketch()
+    sketch.transistor(0, 0, "ga", "s", "da", width=1000)
+    sketch.transistor(3000, 2000, "ga", "s", "da", width=2000)
+    sketch.transistor(2000, 0, "gb", "s", "db", width=1000)
+    sketch.transistor(2000, 3000, "gb", "s", "db", width=1000)
+    findings = check(tmp_path, sketch, group())
+
+    extraction = extract.read(tmp_path / "gds" / "cell.gds")
+    members = _members(extraction, spec.read(tmp_path / "spec" / "cell.toml")[0])
+    a, b = (centroid.centroid(transistors) for transistors in members.devices)
+    assert a == (2425, Fraction(6500, 3))
+    assert b == (2425, 2000)
+    assert centroid.offsets(extraction, members) == (0, Fraction(500, 3))
+    assert messages(findings) == ["CENTROID MISMATCH"]
+    assert "166.7 nm" in findings[0].details
+
+
+def test_centroid_of_an_l_shaped_gate():
+    # 300 x 100 at (150, 50) and 100 x 200 at (50, 200): x = (30000 * 150 + 20000 * 50) / 50000 = 110, y likewise
+    polygon = kdb.Polygon([kdb.Point(0, 0), kdb.Point(300, 0), kdb.Point(300, 100), kdb.Point(100, 100),
+                           kdb.Point(100, 300), kdb.Point(0, 300)])
+    assert extract.centroid(polygon) == (110, 110)
+
+
+@pytest.mark.parametrize("shift, lift, fails", [(4, 0, False), (6, 0, True), (-6, 0, True), (0, 4, False), (0, 6, True)])
+def test_mirror_placement(tmp_path, shift, lift, fails):
+    # each transistor is symmetric about its gate, so B at 4 um is A's image about the centre line of the
+    # two diffusions; moving B's gate inside its diffusion leaves that line where it is
+    sketch = Sketch()
+    sketch.transistor(0, 0, "ga", "s", "da")
+    sketch.transistor(4000, lift, "gb", "s", "db", shift=shift)
+    findings = check(tmp_path, sketch, group(placement="mirror"))
+    assert messages(findings) == (["CENTROID MISMATCH"] if fails else [])
+
+
+def test_mirror_axis_ignores_wiring_past_the_rows(tmp_path):
+    sketch = Sketch()
+    sketch.transistor(0, 0, "ga", "s", "da")
+    sketch.transistor(4000, 0, "gb", "s", "db")
+    sketch.box("li", -3000, 3000, 5000, 3200)
+    assert check(tmp_path, sketch, group(placement="mirror")) == []
+
+
+# guard ring
+
+PAIR_GATES = ["ga", "gb", "gb", "ga"]
+PAIR_COLUMNS = ["da", "s", "db", "s", "da"]
+
+
+def ringed_pair(sketch, kind="nmos", **ring):
+    sketch.row(0, 0, PAIR_GATES, PAIR_COLUMNS, kind=kind)
+    sketch.ring(-1000, -1000, 3350, 2500, kind="p" if kind == "nmos" else "n", **ring)
+
+
+def test_closed_contacted_ring_passes(tmp_path):
+    sketch = Sketch()
+    ringed_pair(sketch)
+    assert check(tmp_path, sketch, group(ring="p")) == []
+
+
+def test_n_ring_around_pmos_passes(tmp_path):
+    sketch = Sketch()
+    ringed_pair(sketch, kind="pmos")
+    assert check(tmp_path, sketch, group(kind="pmos", ring="n")) == []
+
+
+@pytest.mark.parametrize("side", ["left", "top"])
+def test_ring_with_a_gap_of_one_contact_pitch_fails(tmp_path, side):
+    sketch = Sketch()
+    ringed_pair(sketch, gap=(side, 340))
+    assert messages(check(tmp_path, sketch, group(ring="p"))) == ["GUARD RING MISSING"]
+
+
+@pytest.mark.parametrize("side", ["left", "right", "top", "bottom"])
+def test_ring_without_contacts_on_one_side_fails(tmp_path, side):
+    sketch = Sketch()
+    ringed_pair(sketch, bare=side)
+    findings = check(tmp_path, sketch, group(ring="p"))
+    assert messages(findings) == ["GUARD RING MISSING"]
+    assert f"no contact on its {side} side" in findings[0].details
+
+
+def test_ring_of_the_wrong_type_fails(tmp_path):
+    sketch = Sketch()
+    ringed_pair(sketch)
+    assert messages(check(tmp_path, sketch, group(ring="n"))) == ["GUARD RING MISSING"]
+
+
+def test_no_ring_fails(tmp_path):
+    sketch = Sketch()
+    sketch.row(0, 0, PAIR_GATES, PAIR_COLUMNS)
+    assert messages(check(tmp_path, sketch, group(ring="p"))) == ["GUARD RING MISSING"]
+
+
+@pytest.mark.parametrize("own_ring, fails", [(True, False), (False, True)])
+def test_outer_ring_with_another_device_does_not_count(tmp_path, own_ring, fails):
+    sketch = Sketch()
+    if own_ring:
+        ringed_pair(sketch)
+    else:
+        sketch.row(0, 0, PAIR_GATES, PAIR_COLUMNS)
+    sketch.transistor(6000, 0, "gx", "s", "dx")
+    sketch.ring(-3000, -3000, 9000, 4500, net="vss")
+    findings = check(tmp_path, sketch, group(ring="p"))
+    assert messages(findings) == (["GUARD RING MISSING"] if fails else [])
+    if fails:
+        assert "1 other transistor (gates gx)" in findings[0].details
+
+
+# dummy fingers and rows
+
+ARRAY_GATES = ["b", "ga", "gb", "gb", "ga", "b"]
+ARRAY_COLUMNS = ["s", "da", "s", "db", "s", "da", "s"]
+
+
+def dummied_array(sketch, gates=ARRAY_GATES, columns=ARRAY_COLUMNS, above=1, below=1, top_row=None,
+                  top_moved=None, ring=True):
+    """An ABBA row with dummy rows stacked 2 um apart above and below it."""
+    sketch.row(0, 0, gates, columns)
+    count = len(ARRAY_GATES)
+    for index in range(above):
+        row = top_row if index == 0 and top_row is not None else ["b"] * count
+        sketch.row(0, 2000 * (index + 1), row, ["b"] * (len(row) + 1), moved=top_moved if index == 0 else None)
+    for index in range(below):
+        sketch.row(0, -2000 * (index + 1), ["b"] * count, ["b"] * (count + 1))
+    if ring:
+        sketch.ring(-1000, -2000 * below - 1000, 4050, 2000 * above + 2500)
+
+
+def test_complete_dummies_pass(tmp_path):
+    sketch = Sketch()
+    dummied_array(sketch)
+    assert check(tmp_path, sketch, group(dummy="b", ring="p", fingers=1, rows=1)) == []
+
+
+def test_dummy_row_one_finger_short_fails(tmp_path):
+    sketch = Sketch()
+    dummied_array(sketch, top_row=["b"] * (len(ARRAY_GATES) - 1))
+    findings = check(tmp_path, sketch, group(dummy="b", ring="p", fingers=1, rows=1))
+    assert messages(findings) == ["DUMMY ROW MISSING"]
+    assert "the row above the array" in findings[0].details
+
+
+def test_dummy_row_missing_a_middle_finger_fails(tmp_path):
+    sketch = Sketch()
+    dummied_array(sketch, top_row=["b", "b", None, "b", "b", "b"])
+    findings = check(tmp_path, sketch, group(dummy="b", ring="p", fingers=1, rows=1))
+    assert messages(findings) == ["DUMMY ROW MISSING"]
+    assert "has 5 gates, the widest row of the array 6" in findings[0].details
+
+
+@pytest.mark.parametrize("short, fails", [(4, False), (5, False), (6, True)])
+def test_dummy_row_span_tolerance(tmp_path, short, fails):
+    sketch = Sketch()
+    dummied_array(sketch, top_moved={len(ARRAY_GATES) - 1: -short})
+    findings = check(tmp_path, sketch, group(dummy="b", ring="p", fingers=1, rows=1))
+    assert messages(findings) == (["DUMMY ROW MISSING"] if fails else [])
+
+
+@pytest.mark.parametrize("gates, columns", [
+    (ARRAY_GATES[1:], ARRAY_COLUMNS[1:]),
+    (ARRAY_GATES[:-1], ARRAY_COLUMNS[:-1]),
+])
+def test_missing_dummy_finger_fails(tmp_path, gates, columns):
+    sketch = Sketch()
+    dummied_array(sketch, gates=gates, columns=columns)
+    findings = check(tmp_path, sketch, group(dummy="b", ring="p", fingers=1, rows=1))
+    assert messages(findings) == ["DUMMY ROW MISSING"]
+    assert "1 needed at each end" in findings[0].details
+
+
+@pytest.mark.parametrize("fingers, fails", [(2, False), (3, True)])
+def test_dummy_finger_count_limit(tmp_path, fingers, fails):
+    sketch = Sketch()
+    gates = ["b", "b", "ga", "gb", "gb", "ga", "b", "b"]
+    columns = ["s", "s", "da", "s", "db", "s", "da", "s", "s"]
+    sketch.row(0, 0, gates, columns)
+    findings = check(tmp_path, sketch, group(dummy="b", fingers=fingers))
+    assert messages(findings) == (["DUMMY ROW MISSING"] if fails else [])
+
+
+@pytest.mark.parametrize("above, below, fails", [(2, 2, False), (1, 2, True), (2, 1, True)])
+def test_dummy_row_count_limit(tmp_path, above, below, fails):
+    sketch = Sketch()
+    dummied_array(sketch, above=above, below=below)
+    findings = check(tmp_path, sketch, group(dummy="b", ring="p", fingers=1, rows=2))
+    assert messages(findings) == (["DUMMY ROW MISSING"] if fails else [])
+
+
+def test_deleted_dummy_row_fails(tmp_path):
+    sketch = Sketch()
+    dummied_array(sketch, above=0)
+    findings = check(tmp_path, sketch, group(dummy="b", ring="p", fingers=1, rows=1))
+    assert messages(findings) == ["DUMMY ROW MISSING"]
+    assert "0 diffusion rows above" in findings[0].details
+
+
+def test_dummy_row_holding_a_device_fails(tmp_path):
+    sketch = Sketch()
+    dummied_array(sketch, top_row=["b", "b", "gx", "b", "b", "b"])
+    findings = check(tmp_path, sketch, group(dummy="b", ring="p", fingers=1, rows=1))
+    assert "DUMMY ROW MISSING" in messages(findings)
+
+
+def test_other_row_between_array_and_dummy_row_fails(tmp_path):
+    sketch = Sketch()
+    dummied_array(sketch, above=0, ring=False)
+    sketch.row(0, 2000, ["gx"] * len(ARRAY_GATES), ["s"] * (len(ARRAY_GATES) + 1))
+    sketch.row(0, 4000, ["b"] * len(ARRAY_GATES), ["b"] * (len(ARRAY_GATES) + 1))
+    findings = check(tmp_path, sketch, group(dummy="b", fingers=1, rows=1))
+    assert messages(findings) == ["DUMMY ROW MISSING"]
+    assert "not dummies" in findings[0].details
+
+
+# inputs that cannot be checked
+
+def good_pair(tmp_path):
+    sketch = Sketch()
+    sketch.row(0, 0, PAIR_GATES, PAIR_COLUMNS)
+    sketch.write(tmp_path / "gds")
+    (tmp_path / "spec").mkdir(exist_ok=True)
+    (tmp_path / "spec" / "cell.toml").write_text(group())
+    return tmp_path / "gds" / "cell.gds"
+
+
+def test_good_pair_passes(tmp_path):
+    assert check_cell(good_pair(tmp_path), tmp_path / "spec") == []
+
+
+def test_missing_gds_fails(tmp_path):
+    good_pair(tmp_path)
+    (tmp_path / "spec" / "gone.toml").write_text(group())
+    assert messages(check_cell(tmp_path / "gds" / "gone.gds", tmp_path / "spec")) == ["LAYOUT UNREADABLE"]
+
+
+@pytest.mark.parametrize("content", [b"", bytes(range(256)) * 4, "truncated"])
+def test_empty_and_garbled_gds_fail(tmp_path, content):
+    path = good_pair(tmp_path)
+    if content == "truncated":
+        data = path.read_bytes()
+        content = data[:len(data) // 2]
+    path.write_bytes(content)
+    assert messages(check_cell(path, tmp_path / "spec")) == ["LAYOUT UNREADABLE"]
+
+
+def test_gds_without_shapes_fails(tmp_path):
+    good_pair(tmp_path)
+    Sketch().write(tmp_path / "gds")
+    findings = check_cell(tmp_path / "gds" / "cell.gds", tmp_path / "spec")
+    assert messages(findings) == ["LAYOUT UNREADABLE"]
+
+
+@pytest.mark.parametrize("make", ["missing", "empty"])
+def test_folder_without_gds_fails(tmp_path, make):
+    folder = tmp_path / "gds"
+    if make == "empty":
+        folder.mkdir()
+        (folder / "notes.txt").write_text("no layout here\n")
+    out = io.StringIO()
+    assert run(folder, tmp_path / "spec", out=out) > 0
+    assert "NO LAYOUTS" in out.getvalue()
+
+
+def test_gate_over_a_diffusion_end_fails(tmp_path):
+    path = good_pair(tmp_path)
+    sketch = Sketch()
+    sketch.row(0, 0, PAIR_GATES, PAIR_COLUMNS)
+    sketch.box("diff", 6000, 0, 7000, 1000)
+    sketch.box("nsdm", 5875, -125, 7125, 1125)
+    sketch.box("poly", 5900, -130, 6200, 1130)
+    sketch.write(tmp_path / "gds")
+    assert messages(check_cell(path, tmp_path / "spec")) == ["EXTRACTION ERROR"]
+
+
+def test_crash_in_a_check_fails(tmp_path, monkeypatch):
+    good_pair(tmp_path)
+
+    def crash(extraction, members):
+        raise RuntimeError("planted")
+
+    monkeypatch.setattr(centroid, "check", crash)
+    out = io.StringIO()
+    assert run(tmp_path / "gds", tmp_path / "spec", out=out) == 1
+    assert out.getvalue().startswith("cell: CHECK CRASHED RuntimeError: planted")
+
+
+def test_missing_spec_fails(tmp_path):
+    path = good_pair(tmp_path)
+    (tmp_path / "spec" / "cell.toml").unlink()
+    assert messages(check_cell(path, tmp_path / "spec")) == ["SPEC MISSING"]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "[[group]\nkind = nmos\n",
+    "\x00\xff garbage",
+    group().replace("dummy_rows", "dummy_row"),
+    group() + '[[group.device]]\ngate = "gc"\nsource = "dc"\n',
+    group().replace('kind = "nmos"', 'kind = "nfet"'),
+    group().replace('placement = "centroid"', 'placement = "common"'),
+    group().replace('ring = ""', 'ring = "pp"'),
+    group().replace("dummy_rows = 0", 'dummy_rows = "1"'),
+    group().replace("dummy_fingers = 0", "dummy_fingers = true"),
+    group().replace("dummy_fingers = 0", "dummy_fingers = -1"),
+    group().replace("dummy_fingers = 0", "dummy_fingers = 1"),
+    group().replace('ring = ""\n', ""),
+    group(devices=(("ga", "da"),)),
+    group(placement="mirror", devices=(("ga", "da"), ("gb", "db"), ("gc", "dc"))),
+    group(devices=(("ga", "da"), ("ga", "da"))),
+    group(dummy="ga"),
+    group().replace('gate = "ga"', "gate = 3"),
+    group().replace('drain = "da"', 'drain = ""'),
+    "[group]\nkind = 'nmos'\n",
+])
+def test_bad_spec_fails(tmp_path, text):
+    path = good_pair(tmp_path)
+    (tmp_path / "spec" / "cell.toml").write_text(text, encoding="latin-1")
+    assert messages(check_cell(path, tmp_path / "spec")) == ["SPEC UNREADABLE"]
+
+
+def test_spec_naming_an_absent_net_fails(tmp_path):
+    path = good_pair(tmp_path)
+    (tmp_path / "spec" / "cell.toml").write_text(group(devices=(("ga", "da"), ("gz", "db"))))
+    findings = check_cell(path, tmp_path / "spec")
+    assert messages(findings) == ["NET MISSING"]
+    assert "gz" in findings[0].details
+
+
+def test_absent_dummy_net_fails(tmp_path):
+    path = good_pair(tmp_path)
+    (tmp_path / "spec" / "cell.toml").write_text(group(dummy="vss", fingers=1))
+    assert messages(check_cell(path, tmp_path / "spec")) == ["NET MISSING"]
+
+
+@pytest.mark.parametrize("text", [
+    group(kind="pmos"),
+    group(devices=(("ga", "da"), ("gb", "da"))),
+])
+def test_group_without_devices_fails(tmp_path, text):
+    path = good_pair(tmp_path)
+    (tmp_path / "spec" / "cell.toml").write_text(text)
+    assert "NO DEVICES" in messages(check_cell(path, tmp_path / "spec"))
+
+
+def test_committed_specs_read():
+    paths = sorted((ROOT / "spec").glob("*.toml"))
+    assert paths
+    for path in paths:
+        assert spec.read(path)
+
+
+# the command
+
+def command(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "runmatch.check", "--gds", str(tmp_path / "gds"),
+                           "--spec", str(tmp_path / "spec")], capture_output=True, text=True,
+                          env=environment, timeout=120)
+
+
+def test_command_passes_a_good_layout(tmp_path):
+    good_pair(tmp_path)
+    result = command(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines() == ["check-layout: 1 layouts, 0 findings"]
+
+
+def test_command_fails_with_one_line_a_finding(tmp_path):
+    sketch = Sketch("moved")
+    quad(sketch, move=(12, 0))
+    sketch.write(tmp_path / "gds")
+    good_pair(tmp_path)
+    (tmp_path / "spec" / "moved.toml").write_text(group())
+    (tmp_path / "gds" / "garbled.gds").write_bytes(b"not a layout")
+    result = command(tmp_path)
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("garbled: LAYOUT UNREADABLE")
+    assert lines[1] == "garbled: SPEC MISSING no " + str(tmp_path / "spec" / "garbled.toml")
+    assert lines[2].startswith("moved: CENTROID MISMATCH group 1 (ga/da, gb/db): centroids 6 nm apart")
+    assert lines[3] == "check-layout: 3 layouts, 3 findings"
+
+
+def test_command_fails_on_an_empty_folder(tmp_path):
+    (tmp_path / "gds").mkdir()
+    result = command(tmp_path)
+    assert result.returncode == 1
+    assert "NO LAYOUTS" in result.stdout

@@ -13,8 +13,9 @@ On a fresh machine, from the checkout:
     make test
 
 The first command makes `.venv` with klayout and pytest and draws every signed-off cell into
-`build/gds` and `build/spice`. The second runs the unit tests, draws the cells again, runs
-`signoff run` whole on every configuration under `signoff/`, and prints `signoff/pending`.
+`build/gds` and `build/spice`. The second runs the unit tests, draws the cells again, runs the own
+layout checks, runs `signoff run` whole on every configuration under `signoff/`, and prints
+`signoff/pending`.
 `.ci/run` installs what these need and calls `make test`.
 
 ## Tools the project needs
@@ -38,20 +39,29 @@ is cut while that list holds a row.
 draws a matched pair, with `.venv/bin` on the PATH (for example after `. .venv/bin/activate`), and
 writes `build/pair/NAME.gds` and `build/pair/NAME.spice`. NAME is formed from the options (here
 `pair_nfet_01v8_w2_l0p5_f8_abba_baab_d1_rp`) unless `--name` gives it, and `runmatch pair --help`
-lists every option. Bad input stops the command with one line that names the
-option and the values allowed there, and exit status 2, and nothing is written.
+lists every option.
+
+    runmatch latch --cross nfet_01v8,pfet_01v8 --w 1,2 --l 0.15
+
+draws the latch of a StrongArm comparator into `build/latch/NAME.gds` and `build/latch/NAME.spice`
+(here `latch_nfet_01v8_pfet_01v8_w1_2_l0p15_f2`). A value given once serves both devices, and two
+values separated by a comma give the nfet's and then the pfet's. `--fingers` defaults to 2.
+
+Bad input stops either command with one line that names the option and the values allowed there, and
+exit status 2, and nothing is written.
 
 | make target | does |
 |---|---|
 | `make venv` | the virtual environment with the package installed in place |
 | `make gds` | every signed-off cell into `build/gds` and `build/spice` |
 | `make cells` | `make gds`, then copies the netlists into `cells/`, the committed schematics |
+| `make check-layout` | the own layout checks on every GDS under `build/gds` |
 | `make signoff CELL=strongarm` | `signoff run signoff/strongarm.toml` |
-| `make test` | unit tests, `make gds`, `signoff run` on every configuration, then `signoff/pending` |
+| `make test` | unit tests, `make gds`, `make check-layout`, `signoff run` on every configuration, then `signoff/pending` |
 
 ## Library
 
-    from runmatch import Pair, GuardRing
+    from runmatch import GuardRing, Latch, Mirror, Pair
     pair = Pair(type="nfet_01v8", w=2, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies=1, ring="p")
     pair.write_gds("pair.gds")
     pair.subckt.write("pair.spice")
@@ -68,6 +78,35 @@ reason. Note that a single `ABBA` row of one-finger units has twice the drain ju
 has on `db`, and the two-row `ABBA/BAAB` balances them. A one-gate bar at a short length gets a narrow
 contact pad, and neighbouring narrow pads are placed at two heights to keep the poly and li spacing.
 
+`dummies N` puts N dummy fingers at both ends of every row and N full-width dummy rows above and below
+the array, with every dummy gate on the body.
+
+`Mirror(type, w, l, fingers, ratio, pattern, dummies, ring)` returns a 1:N current mirror with the
+pins `g dref dout s b`. It is drawn like the pair from equal units, with A the reference (`dref`) and
+B the output (`dout`) on the one gate `g`. `fingers` counts the reference's fingers, the pattern must
+hold `ratio` B units for every A unit with coinciding centroids, and the same rules for odd units
+apply. `Mirror(fingers=2, ratio=4, pattern="BBABB")` gives 2 reference and 8 output fingers.
+
+`Latch(cross, w, l, fingers)` returns the cross-coupled pairs of the StrongArm latch with the pins
+`p n sp sn vdd b`:
+
+| device | gate | drain | source | body |
+|---|---|---|---|---|
+| nfet, left | `n` | `p` | `sp` | `b` |
+| nfet, right | `p` | `n` | `sn` | `b` |
+| pfet, left | `n` | `p` | `vdd` | `vdd` |
+| pfet, right | `p` | `n` | `vdd` | `vdd` |
+
+The nfets form one row in a P+ ring on `b`, and the pfets one row above it in an N+ ring on `vdd` in
+an n-well. Each row holds the left device, a dummy on the axis and the right device, with a dummy at
+both ends, and the source of each device faces the axis. Every nfet dummy has its gate on `b` and
+every pfet dummy on `vdd`, and an end dummy's outer diffusion is its half's source, so with an odd
+number of fingers it stands between that source and the outer drain. The nfet dummy on the axis stands
+between `sp` and `sn`. The cell is mirror-symmetric about its vertical axis on every layer
+but via1. The cross-coupling runs on met2 between the rows and on two met1 tracks between the rings,
+one for `p` and one for `n`, which have equal lengths but lie at two heights, so their four landing vias
+are not mirror images.
+
 Every finger is its own device instance with its drawn drain and source areas and perimeters, and
 dummies are written with the nets they are drawn on. `GuardRing(around, type, width)` returns a closed,
 contacted P+ (`p`) or N+ in n-well (`n`) tap ring with the pin `ring`.
@@ -76,12 +115,47 @@ A cell name, given to any cell or to `--name`, must be a letter followed by lett
 underscores, because it names both the GDS cell and the SPICE subcircuit. Any other name is refused
 with `OptionError` (exit 2 from a command) before anything is written.
 
+## Own layout checks
+
+`make check-layout` (`python -m runmatch.check`) reads every GDS under `build/gds` with klayout.db,
+extracts its transistors and nets from the layout alone, and holds the matched groups that
+`spec/CELL.toml` names for that cell. It prints one line for each finding and exits with status 1 if
+there was any.
+
+    [[group]]
+    kind = "nmos"           # or "pmos"
+    placement = "centroid"  # or "mirror"
+    dummy = "b"             # gate net of the group's dummies
+    ring = "p"              # tap type of the group's own ring, "p", "n" or "" for none
+    dummy_fingers = 1       # dummy fingers at each end of every row
+    dummy_rows = 1          # full-width dummy rows above and below the array
+
+    [[group.device]]
+    gate = "ga"
+    drain = "da"
+
+A device of the group is every transistor of that kind with the given gate net and the given drain on
+one of its diffusions, so the two devices of a mirror are told apart by their drains.
+
+| finding | raised when |
+|---|---|
+| `CENTROID MISMATCH` | the gate-area centroids of a `centroid` group's devices lie more than 5 nm apart in x or y, or those of a `mirror` group's two devices are more than 5 nm from each other's image about the vertical centre line of the diffusions that hold the group |
+| `GUARD RING MISSING` | no closed tap ring of the required type, contacted on all four sides, holds the group, or the innermost one also holds a transistor that is neither the group's nor one of its dummies |
+| `DUMMY ROW MISSING` | a row of the group lacks its dummy fingers at either end, or the nearest diffusions above and below the array are not full-width rows of dummies, gate for gate |
+| `LAYOUT UNREADABLE`, `EXTRACTION ERROR`, `SPEC MISSING`, `SPEC UNREADABLE`, `NET MISSING`, `NO DEVICES`, `NO LAYOUTS`, `CHECK CRASHED` | the check could not run, which is never a pass |
+
+The latch's pairs are `mirror` groups, because its devices are drawn either side of the axis. The
+planted faults `finger_out_of_pattern`, `guard_ring_deleted` and `dummy_row_deleted` in
+`tests/faults/` are caught by these checks inside `signoff run`.
+
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `runmatch/` | the library: `tech.py`, `devices.py`, `place.py`, `layout.py`, `netlist.py`, `cells/`, `cli.py` |
 | `runmatch/catalog.py` | the cells that are signed off |
+| `runmatch/check/` | the own layout checks |
+| `spec/` | the matched groups of every signed-off cell, read by the own layout checks |
 | `cells/` | committed schematics, generated by `python -m runmatch.build` (`make cells`) |
 | `signoff/` | sign-off configurations, the limit files copied from the lock, and `pending` |
 | `tests/` | pytest suites; `faults/` holds the planted-bug patches, `cases/` and `fixtures/` test inputs |
