@@ -10,7 +10,7 @@ it. A row whose part is not built yet names the step that builds it and the row 
 ``signoff/pending`` that keeps it open. Figures in the failing cases are the reviews' own. Where a row
 names ``signoff run`` or a test, the run is ``bash .ci/run`` (``make venv gds``, then ``make test``) on
 a clean clone at commit 3ec6c15, for rows 9, U1 and U2 at commit 89819d5, and for rows 2, U3 and the
-third review at the commit that closes the latch and mirror step.
+third review at commit 7a4217d.
 
 First review
 ------------
