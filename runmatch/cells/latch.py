@@ -3,8 +3,8 @@ from ..errors import OptionError
 from ..devices import CONTACT, GATE_TRACK, STRIP, TRACK, TRACK_PITCH, VIA_PAD, VIA_PAD_LONG, Frame, Row, via1
 from ..layout import Cell
 from ..netlist import Subckt
-from .guard_ring import CLEARANCE, draw_ring, ring_width
-from .pair import BULK_RING, _size
+from .guard_ring import CLEARANCE, draw_ring
+from .pair import BULK_RING, _ring_option, _size
 
 R = tech.RULES
 
@@ -70,7 +70,6 @@ def _draw_half(cell, half, x0, y0, flip):
         low, high = row.strip_y()
         frame.box("met1", x - STRIP // 2, min(low, y - VIA_PAD_LONG // 2), x + STRIP // 2,
                   max(high, y + VIA_PAD_LONG // 2))
-        # the innermost via's met2 pad stands upright, so the two halves' tracks keep met2.2 across the axis
         tracks.setdefault((net, None if net == "vdd" else x < axis), []).append(x)
     for (net, left_side), xs in tracks.items():
         y = drain_y if net in ("p", "n") else source_y
@@ -104,10 +103,7 @@ def Latch(cross=("nfet_01v8", "pfet_01v8"), w=(1.0, 2.0), l=0.15, fingers=2, nam
     l_n, l_p = [_size("l", value, tech.MOS[kind]["lmin"])
                 for value, kind in zip(_two("l", l, lambda value: _float("l", value)), (ntype, ptype))]
     f_n, f_p = _two("fingers", fingers, _fingers)
-    try:
-        ring = ring_width(ring_width_um)
-    except ValueError as error:
-        raise OptionError("ring-width", str(error), "a width in um on the grid, at least 0.25") from None
+    ring = _ring_option(ring_width_um)
 
     name = "latch" if name is None else name
     cell = Cell(name, Subckt(name, PORTS))

@@ -19,5 +19,5 @@ def Mirror(type="nfet_01v8", w=1.0, l=0.5, fingers=2, ratio=4, pattern="BBABB", 
     rows, per_unit, parities = place.check(pattern, fingers, ratio=ratio)
     name = "mirror" if name is None else name
     cell = Cell(name, Subckt(name, PORTS))
-    _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring, ring_nm, NETS)
+    _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring_nm, NETS)
     return cell

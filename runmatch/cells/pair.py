@@ -88,11 +88,14 @@ def _options(type, w, l, fingers, dummies, ring, ring_width_um, least_fingers):
         raise OptionError("dummies", f"{dummies!r} dummies", "a whole number, 0 or more")
     if ring != BULK_RING[type]:
         raise OptionError("ring", f"ring '{ring}' cannot hold the body of {type}", BULK_RING[type])
+    return width, length, _ring_option(ring_width_um)
+
+
+def _ring_option(width_um):
     try:
-        ring_nm = ring_width(ring_width_um)
+        return ring_width(width_um)
     except ValueError as error:
         raise OptionError("ring-width", str(error), "a width in um on the grid, at least 0.25") from None
-    return width, length, ring_nm
 
 
 def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies=1, ring="p",
@@ -102,11 +105,11 @@ def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies
     rows, per_unit, parities = place.check(pattern, fingers)
     name = "pair" if name is None else name
     cell = Cell(name, Subckt(name, PORTS))
-    _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring, ring_nm, {})
+    _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring_nm, {})
     return cell
 
 
-def _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring, ring_nm, rename):
+def _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring_nm, rename):
     """Draw a common-centroid array of units A and B with its dummies and ring into `cell`.
 
     The nets are drawn as ga, gb, da, db, s and b; `rename` gives the cell's own names, and where
