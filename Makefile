@@ -4,7 +4,7 @@ export PYTHON
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv gds cells check-layout signoff test
+.PHONY: venv gds devtable cells check-layout signoff test
 
 venv:
 	python3 -m venv .venv
@@ -13,6 +13,11 @@ venv:
 
 gds:
 	$(RUN) -m runmatch.build --out build
+	$(RUN) -m runmatch.cli block strongarm --spec spec/strongarm.toml --out build
+
+# every candidate finger at every corner and temperature, in ngspice; the table is committed
+devtable:
+	$(RUN) -m runmatch.sizing.devtable --spec spec/strongarm.toml --out runmatch/sizing/devtable.csv --runs build/devtable
 
 # committed schematics, written from the same circuit description as the layouts
 cells: gds

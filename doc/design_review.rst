@@ -3,14 +3,15 @@ Design review
 
 The plan was reviewed before design work in three passes (ordinary operation, limits and error
 cases, budgets), and a second review of the plan and the specification added four more cases. A third
-review read the change that brought the latch, the mirror and the own layout checks. Faults
-found while the commands were tried follow the reviews. Each row
+review read the change that brought the latch, the mirror and the own layout checks, and a fourth the
+change that sizes the comparator. Faults found while the commands were tried follow the reviews. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. A row whose part is not built yet names the step that builds it and the row of
 ``signoff/pending`` that keeps it open. Figures in the failing cases are the reviews' own. Where a row
 names ``signoff run`` or a test, the run is ``bash .ci/run`` (``make venv gds``, then ``make test``) on
-a clean clone at commit 3ec6c15, for rows 9, U1 and U2 at commit 89819d5, and for rows 2, U3 and the
-third review at commit 7a4217d.
+a clean clone at commit 3ec6c15, for rows 9, U1 and U2 at commit 89819d5, for rows 2, U3 and the
+third review at commit 7a4217d, and for rows 3, 11, 12, U4, U5 and the fourth review at the commit that
+adds the sizing.
 
 First review
 ------------
@@ -49,8 +50,11 @@ First review
      - serious
      - The tail is in series and sets the bias current, with at least four fingers of at least
        0.42 um. The patch removes three of every four fingers, and the sizer predicts the result.
-     - Not built yet: sizing, transient bench and whole-comparator steps. Pending:
-       ``strongarm:faults:tail_quarter_width``.
+     - Sizing step: ``runmatch block strongarm`` predicts 0.937 ns at ss and -40 °C with a quarter of
+       the tail, under 1.0 ns on the schematic (1.218 ns with the assumed extraction ratio), so the
+       miss is listed as ``runmatch:miss:quarter_tail_prediction``. ``tests/test_sizing.py``: the
+       series current with a quarter of the tail worked by hand. The transient bench and
+       whole-comparator steps are not built yet. Pending: ``strongarm:faults:tail_quarter_width``.
    * - 4
      - A patch that lowers the poly.4 rule value may move no shape, so the DRC fault would pass
        without DRC ever seeing a violation.
@@ -108,15 +112,21 @@ First review
      - serious
      - The sizer counts drawn drain areas and the clock route, and reaches the pair's area with a
        longer L where the delay allows.
-     - Not built yet: sizing and transient bench steps. Pending: ``strongarm:spec:energy``.
+     - ``tests/test_sizing.py``: the energy against a hand sum of the drawn junctions, the channel
+       charges and the clock charge from the table's figures. The sizing predicts 192 fJ at the
+       2.5 mV offset target, and no candidate reaches 120 fJ (row V1). The transient bench step is
+       not built yet. Pending: ``strongarm:spec:energy``.
    * - 12
      - The kit's models stop at ss for ``w=4 nf=4 l=0.15`` (Pclm negative), and an ``nf=8`` device
        made no decision hot and fast.
      - serious
      - Every finger is its own instance with its drawn areas, never with ``nf``. The device table runs
        the exact finger geometries at all nine points.
-     - ``tests/test_pair.py``: one instance a finger, no ``nf``, ``m`` or ``mult``. The device table
-       comes with the sizing step.
+     - ``tests/test_pair.py`` and ``tests/test_sizing.py``: one instance a finger, no ``nf``, ``m``
+       or ``mult``, in the cells and in ``cells/strongarm.spice``. ``tests/test_sizing.py``: a model
+       error printed by the simulator stops the generator and writes no table, as do a missing
+       figure, a missing simulator and a finger that does not conduct, and the committed table holds
+       every figure at all nine points for every candidate. ``make devtable``: 146 runs, all clean.
    * - 13
      - The budget table said "under 0.5 unit" for ``mid``, which by its own formula gives 1.8 LSB.
      - minor
@@ -259,6 +269,82 @@ drawn cells and the checks give.
      - ``tests/test_check_layout.py``: two rows a side pass, one above or one below fails.
        ``make check-layout``: ``pair_row`` held to two rows a side.
 
+Fourth review
+-------------
+
+The sizing of the comparator changed the plan: the device table, the model with three terms added to
+the reference study's, the search, and two more design targets. One reviewer read only the
+requirements, the plan, the sizing document and the comparator's spec file. Its rows are given with
+the answer that the sizer and its tests give. The figures are those of the chosen sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The chosen sizing predicts 192 fJ, about 230 fJ with 20% for extraction against the 150 fJ row,
+       and even at the 4 mV offset limit the least energy is 127 fJ. The sizer still exits 0, because
+       the energy target refuses nothing.
+     - serious
+     - None in this step. The sizer minimizes the energy, so no other candidate does better, and a
+       refusal would leave no schematic for the transient bench to measure. The energy row stays
+       pending with the prediction, and the transient bench step holds the schematic to 120 fJ.
+     - ``build/sizing/strongarm.json`` (``energy_target_met`` false) and the pending row
+       ``strongarm:spec:energy``. ``tests/test_sizing.py``: an energy over its target is reported,
+       not refused.
+   * - V2
+     - The quarter tail is predicted at 0.937 ns on the schematic, under 1.0 ns, and the 1.218 ns
+       after extraction holds only for a ratio of 1.07 or more. ``quarter_tail_ns`` stood in the spec
+       file and was read by nothing.
+     - serious
+     - The miss is listed. The json says whether the quarter-tail worst delay exceeds
+       ``quarter_tail_ns`` on the schematic and with the ratio. The ratio measured on the first layout
+       is fed back in the whole-comparator step.
+     - ``runmatch:miss:quarter_tail_prediction``. ``tests/test_sizing.py``: the two flags against
+       the json's delays.
+   * - V3
+     - If C_q held only the drawn fingers, the inverter time would be about 11 times too small,
+       because the 5 fF load is most of ``qp``.
+     - serious
+     - None needed: the model adds ``load_ff`` to C_q. The sizing document now says so.
+     - ``tests/test_sizing.py``: the delay at ss and -40 °C against a hand calculation with the
+       5 fF load in C_q.
+   * - V4
+     - 250 um² of cells plus the 150 um² left for the rest is exactly the 400 um² limit, and the
+       chosen 209 um² with 150 um² is 359 um², over the 300 um² first drawing.
+     - minor
+     - None made: a pair of 2.2 mV, which leaves the latch its share of the 2.5 mV target, needs
+       163 um² of tail and pair cells at the least (the pair's dummy rows and ring), so 150 um² for the
+       cells has no candidate. The block's area is measured in the whole-comparator step.
+     - Not built yet: whole-comparator step. Pending: ``strongarm:spec:area``.
+   * - V5
+     - The pair term of 2.13 mV gives an A_VT under the plan's 4.5 mV·um, and the sizing sits on its
+       2.5 mV target with no room for the spread of a 40-sample sigma.
+     - minor
+     - None made: the table measures the current's sigma over gm with 256 samples of the kit's
+       mismatch models at the pair's bias, which is the figure the design sees, and the 2.5 mV
+       target stands 1.6 times under the 4 mV row, which covers the spread of 40 samples.
+     - The offset row, once the offset bench exists. Pending: ``strongarm:spec:offset``.
+   * - V6
+     - The latch term is referred through the gain at tt and 27 °C only, while the gain falls when
+       hot.
+     - minor
+     - None needed: the offset row is stated at tt and 27 °C only.
+     - The offset row's ``corners`` and reason in the limit file.
+   * - V7
+     - If the kit's drain charge held the gate-drain overlap, the energy would count the overlap
+       twice.
+     - minor
+     - None needed: ngspice's terminal charges for the kit's models leave the overlap out. The
+       sizing document now says so.
+     - ``tests/test_sizing.py``: an off finger with its drain at 0.9 V reads a drain charge under 1%
+       of its overlap charge.
+
 Faults found in use
 -------------------
 
@@ -296,3 +382,24 @@ Faults found in use
      - N dummy rows are stacked on each side, each as wide as the array's rows.
      - ``tests/test_pair.py``: two dummies give four dummy rows of twelve gates. ``make check-layout``
        holds the three cells to two dummy rows a side.
+   * - U4
+     - The energy model with the reference study's terms, the drawn junctions and the clock predicted
+       113 fJ for a sizing whose schematic read 204 fJ in a transient run (a deck written outside the
+       repository, tt and 27 °C). About 45 fC of the difference was the input pair's channel,
+       9.2 um² a device, refilled from vdd in every reset. The same charge lifted ``dp`` 0.44 V above
+       vdd at the clock edge.
+     - serious
+     - The table measures the pair's channel charge from either side over the tail voltage, the
+       energy counts the pair's channel and that of the latch nfet left on, and the delay adds the
+       lift of ``dp`` (Q_kick) and the tail settling to its operating point (t_tail). With them the
+       model read 203 fJ for that sizing.
+     - ``tests/test_sizing.py``: the energy and the delay at one point against hand calculations.
+       The comparison with the bench at all nine points is not built yet. Pending:
+       ``runmatch:study:sizing_model``.
+   * - U5
+     - The mismatch figures of the table changed between two runs of ``make devtable``, because
+       ngspice took ``rndseed`` from ``.spiceinit`` too late for the models' agauss draws.
+     - minor
+     - Every deck sets ``.option seed``, one fixed seed a deck.
+     - ``tests/test_sizing.py``: a small table generated twice is the same, byte for byte.
+

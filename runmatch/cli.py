@@ -111,13 +111,42 @@ def parser():
     latch.add_argument("--name", help=f"cell name, {NAME_RULE} (default: formed from the options)")
     latch.add_argument("--out", default="build", help="build folder (default: build)")
     latch.set_defaults(draw=_latch, folder="latch")
+
+    block = commands.add_parser("block", help="a whole block, sized from its design inputs",
+                                description="Size the block from its design inputs and the device table, and "
+                                "write build/spice/NAME.spice and build/sizing/NAME.json.")
+    block.add_argument("name", choices=["strongarm"], metavar="NAME", help="block: strongarm")
+    block.add_argument("--spec", required=True, help="design inputs, such as spec/strongarm.toml")
+    block.add_argument("--out", default="build", help="build folder (default: build)")
+    block.set_defaults(draw=None)
     return top
+
+
+def _block(args):
+    from .blocks import strongarm
+    from .sizing.devtable import DevTableError
+    from .sizing.spec import SpecError
+    from .sizing.strongarm import SizingError
+
+    try:
+        paths = strongarm.build(args.spec, args.out)
+    except SpecError as error:
+        print(f"runmatch block: --spec: {error}", file=sys.stderr)
+        return 2
+    except (DevTableError, SizingError) as error:
+        print(f"runmatch block: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(path)
+    return 0
 
 
 def main(argv=None):
     arguments = parser()
     try:
         args = arguments.parse_args(argv)
+        if args.draw is None:
+            return _block(args)
         cell = args.draw(args)
     except OptionError as error:
         command = f"runmatch {args.command}" if "args" in locals() else "runmatch"

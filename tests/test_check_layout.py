@@ -554,10 +554,13 @@ def test_group_without_devices_fails(tmp_path, text):
 
 
 def test_committed_specs_read():
+    from runmatch.catalog import CELLS
     paths = sorted((ROOT / "spec").glob("*.toml"))
-    assert paths
+    assert {path.stem for path in paths} >= set(CELLS)
+    # strongarm.toml holds the comparator's design inputs until the block is drawn
     for path in paths:
-        assert spec.read(path)
+        if path.stem in CELLS:
+            assert spec.read(path)
 
 
 # the command

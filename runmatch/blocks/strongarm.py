@@ -1,0 +1,136 @@
+import json
+import os
+from dataclasses import dataclass
+
+from .. import tech
+from ..cells.latch import Latch
+from ..cells.mirror import Mirror
+from ..cells.pair import Pair
+from ..devices import Row
+from ..netlist import Device, Subckt
+
+PORTS = ["clk", "inp", "inn", "qp", "qn", "vdd", "vss"]
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """One finger width and length and the finger count of every device of the comparator."""
+    tail_w: float
+    tail_l: float
+    tail_fingers: int
+    pair_w: float
+    pair_l: float
+    pair_fingers: int
+    latch_w_n: float
+    latch_w_p: float
+    latch_l: float
+    latch_fingers: int
+    reset_w: float
+    reset_l: float
+    inverter_w_n: float
+    inverter_w_p: float
+    inverter_l: float
+
+    def geometry(self, role):
+        """(w, l, fingers) of one role's device, as the sizer names it."""
+        return {
+            "tail": (self.tail_w, self.tail_l, self.tail_fingers),
+            "pair": (self.pair_w, self.pair_l, self.pair_fingers),
+            "latch_n": (self.latch_w_n, self.latch_l, self.latch_fingers),
+            "latch_p": (self.latch_w_p, self.latch_l, self.latch_fingers),
+            "reset": (self.reset_w, self.reset_l, 1),
+            "inverter_n": (self.inverter_w_n, self.inverter_l, 1),
+            "inverter_p": (self.inverter_w_p, self.inverter_l, 1),
+        }[role]
+
+
+def _single(device, w, l, gate, drain, source, bulk):
+    subckt = Subckt(f"{device}_{drain}", [])
+    row = Row(device, tech.nm(w), tech.nm(l), [source, drain], [gate], [(0, 0)], sources=[source])
+    row.add_devices(subckt, bulk)
+    return subckt
+
+
+def _area(cell):
+    box = cell.bbox()
+    return box.width() * box.height() * 1e-6
+
+
+def tail(sizes, options):
+    cell = Mirror(type="nfet_01v8", w=sizes.tail_w, l=sizes.tail_l, fingers=sizes.tail_fingers // 2, ratio=1,
+                  **options)
+    return cell.subckt, {"g": "clk", "dref": "tail", "dout": "tail", "s": "vss", "b": "vss"}, _area(cell)
+
+
+def pair(sizes, options):
+    cell = Pair(type="nfet_01v8", w=sizes.pair_w, l=sizes.pair_l, fingers=sizes.pair_fingers, **options)
+    return cell.subckt, {"ga": "inp", "gb": "inn", "da": "dp", "db": "dn", "s": "tail", "b": "vss"}, _area(cell)
+
+
+def latch(sizes):
+    cell = Latch(w=(sizes.latch_w_n, sizes.latch_w_p), l=sizes.latch_l, fingers=sizes.latch_fingers)
+    return cell.subckt, {"p": "outp", "n": "outn", "sp": "dp", "sn": "dn", "vdd": "vdd", "b": "vss"}, _area(cell)
+
+
+def reset(sizes):
+    """The four reset pfets; they are not drawn yet, so they have no area."""
+    subckt = Subckt("reset", [])
+    for node in ("outp", "outn", "dp", "dn"):
+        for device in _single("pfet_01v8", sizes.reset_w, sizes.reset_l, "clk", node, "vdd", "vdd").devices:
+            subckt.devices.append(device)
+    return subckt, {}, None
+
+
+def inverters(sizes):
+    """qp is driven from outp, the dp side, so qp rises when inp is above inn.  Not drawn yet."""
+    subckt = Subckt("inverters", [])
+    for out, q in (("outp", "qp"), ("outn", "qn")):
+        for device, w, rail in (("nfet_01v8", sizes.inverter_w_n, "vss"), ("pfet_01v8", sizes.inverter_w_p, "vdd")):
+            subckt.devices.extend(_single(device, w, sizes.inverter_l, out, q, rail, rail).devices)
+    return subckt, {}, None
+
+
+def parts(sizes, tail_options, pair_options):
+    """Every part of the comparator as (name, subcircuit, its ports' nets in the block, drawn area in um2)."""
+    return [("tail", *tail(sizes, tail_options)), ("pair", *pair(sizes, pair_options)), ("latch", *latch(sizes)),
+            ("reset", *reset(sizes)), ("inverters", *inverters(sizes))]
+
+
+def flat(name, pieces):
+    """One subcircuit holding every finger of the pieces, their nets renamed to the block's."""
+    block = Subckt(name, PORTS)
+    for part, subckt, nets, _ in pieces:
+        if subckt.instances:
+            raise ValueError(f"{part}: a part must hold devices only")
+        for device in subckt.devices:
+            renamed = [nets.get(net, net if not subckt.ports else f"{part}_{net}") for net in device.nets]
+            block.devices.append(Device(f"M{len(block.devices) + 1}", device.model, renamed, device.params))
+    return block
+
+
+GENERATOR = "runmatch block strongarm"
+TABLE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sizing", "devtable.csv")
+
+
+def schematic(prediction, spec):
+    options = {role: dict(spec.roles[role].options) for role in ("tail", "pair")}
+    return flat("strongarm", parts(prediction.sizes, options["tail"], options["pair"]))
+
+
+def build(spec_path, out, table_path=TABLE):
+    """Size the comparator and write its schematic and the sizing report; return their paths."""
+    from ..sizing import devtable, spec as block_spec, strongarm as sizing
+
+    spec = block_spec.read(spec_path)
+    prediction = sizing.size(spec, devtable.load(table_path))
+    spice = os.path.join(out, "spice", "strongarm.spice")
+    report = os.path.join(out, "sizing", "strongarm.json")
+    schematic(prediction, spec).write(spice, generator=GENERATOR)
+    data = {"spec": str(spec_path), "table": os.path.relpath(table_path), **prediction.as_dict(spec.targets)}
+    os.makedirs(os.path.dirname(report), exist_ok=True)
+    temporary = f"{report}.tmp{os.getpid()}"
+    with open(temporary, "w") as handle:
+        json.dump(data, handle, indent=1)
+        handle.write("\n")
+    os.replace(temporary, report)
+    return spice, report

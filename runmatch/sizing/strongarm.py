@@ -1,0 +1,507 @@
+import itertools
+import math
+from dataclasses import asdict, dataclass
+
+from .. import tech
+from ..blocks import strongarm as block
+from .devtable import MISMATCH_POINT, DevTableError, junction
+
+# nets whose charge the model counts; the supplies and inputs hold still
+NODES = ("dp", "dn", "outp", "outn", "qp", "qn", "tail")
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    """The model's figures at one corner and temperature, times in s."""
+    corner: str
+    temp: float
+    i_bias: float
+    gm: float
+    v_thn: float
+    v_thp: float
+    c_x: float
+    c_out: float
+    c_q: float
+    t_tail: float
+    t_o: float
+    dv_o: float
+    t_latch: float
+    t_inverter: float
+
+    @property
+    def delay(self):
+        return self.t_tail + self.t_o + self.t_latch + self.t_inverter
+
+
+# ---- the reference study's delay model
+
+def integration_time(c_x, c_out, v_thn, v_thp, i_bias, q_kick=0.0):
+    """t_o = t_o1 + t_o2: dp falls by V_THN, then outp by |V_THP|, both at the branch current.  With
+    C_X = C_L and V_THN = |V_THP| = V_TH this is 2 C_L V_TH / I_bias.
+
+    q_kick is the charge that the pair's channel draws from dp as it turns on, which lifts dp above
+    vdd before it falls; the study's model leaves it out."""
+    return (c_x * v_thn + q_kick + c_out * v_thp) / i_bias
+
+
+def tail_time(charge, i_tail):
+    """The tail pulling its node down from the reset level to the operating point."""
+    return max(charge, 0.0) / i_tail
+
+
+def output_difference(gm, dvin, v_thn, v_thp, i_bias):
+    """Output difference built by the pair during t_o: gm dvin over each node's capacitance, for the
+    times above."""
+    return gm * dvin * (v_thn + v_thp) / i_bias
+
+
+def regeneration_time(c_out, g_m, vdd, dv_o):
+    if dv_o >= vdd / 2:
+        return 0.0
+    return c_out / g_m * math.log((vdd / 2) / dv_o)
+
+
+def inverter_time(c_q, vdd, i_on):
+    """The output inverter's pfet charging its load to vdd/2 at its saturation current."""
+    return c_q * (vdd / 2) / i_on
+
+
+def series_current(tail_curve, pair_curve, tail_fingers, pair_fingers):
+    """Tail node voltage and branch current where the tail carries what both pair devices draw.
+
+    Curves are (tail node voltage, current of one finger) on one grid."""
+    previous = None
+    for (vx, tail_id), (_, pair_id) in zip(tail_curve, pair_curve):
+        excess = tail_fingers * tail_id - 2 * pair_fingers * pair_id
+        if excess >= 0:
+            if previous is None:
+                return vx, pair_fingers * pair_id
+            vx0, excess0, pair0 = previous
+            share = -excess0 / (excess - excess0)
+            return vx0 + share * (vx - vx0), pair_fingers * (pair0 + share * (pair_id - pair0))
+        previous = vx, excess, pair_id
+    raise SizingError(f"the tail and the pair find no common current up to {tail_curve[-1][0]:g} V on the tail node")
+
+
+def interpolate(curve, x):
+    for (x0, y0), (x1, y1) in zip(curve, curve[1:]):
+        if x0 <= x <= x1:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise SizingError(f"{x:g} V lies outside the table's sweep")
+
+
+def joined_offset(pair, latch, gain):
+    return math.sqrt(pair ** 2 + (latch / gain) ** 2)
+
+
+def worst(points):
+    """The point of largest delay; the first of equal ones."""
+    if not points:
+        raise SizingError("no point to pick the worst of")
+    found = points[0]
+    for point in points[1:]:
+        if point.delay > found.delay:
+            found = point
+    return found
+
+
+# ---- parts measured on the drawn netlists
+
+def _terminals(subckt, nets):
+    """What the drawn fingers put on the counted nodes, by finger geometry: junction width, area and
+    perimeter beyond the width, drain and source terminals, gates, and gates on the clock."""
+    models = {entry["model"]: name for name, entry in tech.MOS.items()}
+    found = {}
+    for device in subckt.devices:
+        w, l = device.params["W"], device.params["L"]
+        entry = found.setdefault((models[device.model], w, l), {"junction": {}, "gates": {}, "clock": 0})
+        drain, gate, source, _ = (nets.get(net, net) for net in device.nets)
+        for net, area, perimeter in ((drain, device.params["AD"], device.params["PD"]),
+                                     (source, device.params["AS"], device.params["PS"])):
+            if net in NODES:
+                sums = entry["junction"].setdefault(net, [0, 0.0, 0.0, 0.0])
+                sums[0] += 1
+                sums[1] += w
+                sums[2] += area
+                sums[3] += max(perimeter - w, 0.0)
+        if gate in NODES:
+            entry["gates"][gate] = entry["gates"].get(gate, 0) + 1
+        if gate == "clk":
+            entry["clock"] += 1
+    return found
+
+
+def _charges(terminals, table, corner, temp):
+    """Capacitance on every counted node and the charge of one clock rise, at one point."""
+    nodes = dict.fromkeys(NODES, 0.0)
+    clock = 0.0
+    for (kind, w, l), entry in terminals.items():
+        cj = table.junction(kind, corner, temp)
+        cov = table.value(kind, w, l, corner, temp, "cov")
+        for net, (count, width, area, perimeter) in entry["junction"].items():
+            nodes[net] += cj["cj_w"] * width + cj["cj_area"] * area + cj["cj_perim"] * perimeter + cov * count
+        for net, count in entry["gates"].items():
+            nodes[net] += count * table.value(kind, w, l, corner, temp, "cgg_mid")
+        if entry["clock"]:
+            clock += entry["clock"] * table.value(kind, w, l, corner, temp, "q_swing")
+    return nodes, clock
+
+
+def _keys(sizes):
+    """Sizes split into the front's fields (tail, pair) and the back's (latch, reset, inverters)."""
+    return ((sizes.tail_w, sizes.tail_l, sizes.tail_fingers, sizes.pair_w, sizes.pair_l, sizes.pair_fingers),
+            (sizes.latch_w_n, sizes.latch_w_p, sizes.latch_l, sizes.latch_fingers, sizes.reset_w, sizes.reset_l,
+             sizes.inverter_w_n, sizes.inverter_w_p, sizes.inverter_l))
+
+
+@dataclass(frozen=True)
+class Front:
+    """Tail and pair at one point: branch current and pair gm, full and with a quarter of the tail,
+    and what they put on the counted nodes and the clock."""
+    i_bias: float
+    gm: float
+    q_kick: float
+    t_tail: float
+    quarter_i_bias: float
+    quarter_gm: float
+    quarter_q_kick: float
+    quarter_t_tail: float
+    q_channel: float
+    v_th: float
+    nodes: dict
+    clock: float
+
+
+@dataclass(frozen=True)
+class Back:
+    """Latch, reset pfets and inverters at one point."""
+    v_thn: float
+    v_thp: float
+    g_m: float
+    i_on: float
+    q_channel: float
+    nodes: dict
+    clock: float
+
+
+class Model:
+    """The delay, energy and offset model over the spec's candidates, on one device table.
+
+    Figures of the tail and pair (the front) and of the latch, reset pfets and inverters (the back)
+    are worked out once for each of their candidates and joined for every candidate pair."""
+
+    def __init__(self, spec, table):
+        self.spec = spec
+        self.table = table
+        self.vdd = spec.conditions["vdd"]
+        self.options = {role: dict(spec.roles[role].options) for role in ("tail", "pair")}
+        self.parts = {}
+        self.areas = {}
+        self.fronts = {}
+        self.backs = {}
+
+    def _value(self, role, geometry, point, quantity):
+        w, l, _ = geometry
+        return self.table.value(self.spec.roles[role].device, w, l, *point, quantity)
+
+    def _part(self, name, sizes, key):
+        if (name, key) not in self.parts:
+            built = {"tail": lambda: block.tail(sizes, self.options["tail"]),
+                     "pair": lambda: block.pair(sizes, self.options["pair"]),
+                     "latch": lambda: block.latch(sizes), "reset": lambda: block.reset(sizes),
+                     "inverters": lambda: block.inverters(sizes)}[name]
+            subckt, nets, area = built()
+            terminals = _terminals(subckt, nets)
+            self.parts[(name, key)] = {point: _charges(terminals, self.table, *point) for point in self.spec.points}
+            self.areas[(name, key)] = area or 0.0
+        return self.parts[(name, key)]
+
+    def front_area(self, sizes):
+        self.front(sizes)
+        front = _keys(sizes)[0]
+        return self.areas[("tail", front[:3])] + self.areas[("pair", front[3:])]
+
+    def area(self, sizes):
+        """Bounding boxes of the drawn tail, pair and latch cells, um2."""
+        self.back(sizes)
+        return self.front_area(sizes) + self.areas[("latch", _keys(sizes)[1][:4])]
+
+    def _drawn(self, parts):
+        result = {}
+        for point in self.spec.points:
+            nodes = dict.fromkeys(NODES, 0.0)
+            clock = 0.0
+            for part in parts:
+                part_nodes, part_clock = part[point]
+                for net, value in part_nodes.items():
+                    nodes[net] += value
+                clock += part_clock
+            result[point] = nodes, clock
+        return result
+
+    def front(self, sizes):
+        key = _keys(sizes)[0]
+        if key not in self.fronts:
+            drawn = self._drawn([self._part("tail", sizes, key[:3]), self._part("pair", sizes, key[3:])])
+            tail_w, tail_l, tail_fingers = sizes.geometry("tail")
+            pair_w, pair_l, pair_fingers = sizes.geometry("pair")
+            tail_device, pair_device = self.spec.roles["tail"].device, self.spec.roles["pair"].device
+            figures = {}
+            for point in self.spec.points:
+                tail = self.table.curve(tail_device, tail_w, tail_l, *point, "id_tail")
+                pair_id = self.table.curve(pair_device, pair_w, pair_l, *point, "id_pair")
+                pair_gm = self.table.curve(pair_device, pair_w, pair_l, *point, "gm_pair")
+                drain = self.table.curve(pair_device, pair_w, pair_l, *point, "qd_pair")
+                source = self.table.curve(pair_device, pair_w, pair_l, *point, "qs_pair")
+                v_th = self._value("pair", sizes.geometry("pair"), point, "vth")
+                nodes, clock = drawn[point]
+
+                # the pair leaves the tail node near vcm - V_TH in reset
+                reset = min(max(self.spec.conditions["vcm"] - v_th, tail[0][0]), tail[-1][0])
+                on = (self._value("pair", sizes.geometry("pair"), point, "qd_pair_on")
+                      + self._value("pair", sizes.geometry("pair"), point, "qs_pair_on"))
+                q_channel = 2 * pair_fingers * (on - interpolate(drain, reset) - interpolate(source, reset))
+
+                def settle(fingers):
+                    vx, i_bias = series_current(tail, pair_id, fingers, pair_fingers)
+                    q_kick = pair_fingers * (interpolate(drain, vx) - interpolate(drain, reset))
+                    q_tail = (2 * pair_fingers * (interpolate(source, vx) - interpolate(source, reset))
+                              + nodes["tail"] * (reset - vx))
+                    i_tail = fingers * interpolate(tail, (reset + vx) / 2)
+                    return i_bias, pair_fingers * interpolate(pair_gm, vx), q_kick, tail_time(q_tail, i_tail)
+
+                figures[point] = Front(*settle(tail_fingers), *settle(tail_fingers / 4), q_channel, v_th, nodes, clock)
+            self.fronts[key] = figures
+        return self.fronts[key]
+
+    def back(self, sizes):
+        key = _keys(sizes)[1]
+        if key not in self.backs:
+            drawn = self._drawn([self._part("latch", sizes, key[:4]), self._part("reset", sizes, key[4:6]),
+                                 self._part("inverters", sizes, key[6:])])
+            figures = {}
+            for point in self.spec.points:
+                latch_n, latch_p = sizes.geometry("latch_n"), sizes.geometry("latch_p")
+                g_m = sizes.latch_fingers * (self._value("latch_n", latch_n, point, "gm_mid")
+                                             + self._value("latch_p", latch_p, point, "gm_mid"))
+                figures[point] = Back(self._value("latch_n", latch_n, point, "vth"),
+                                      self._value("latch_p", latch_p, point, "vth"), g_m,
+                                      self._value("inverter_p", sizes.geometry("inverter_p"), point, "id_on"),
+                                      sizes.latch_fingers * self._value("latch_n", latch_n, point, "q_channel"),
+                                      *drawn[point])
+            self.backs[key] = figures
+        return self.backs[key]
+
+    def join(self, front, back, point, quarter=False):
+        conditions = self.spec.conditions
+        i_bias, gm, q_kick, t_tail = ((front.quarter_i_bias, front.quarter_gm, front.quarter_q_kick,
+                                       front.quarter_t_tail) if quarter else
+                                      (front.i_bias, front.gm, front.q_kick, front.t_tail))
+        c_x = max(front.nodes["dp"] + back.nodes["dp"], front.nodes["dn"] + back.nodes["dn"])
+        c_out = max(back.nodes["outp"], back.nodes["outn"])
+        c_q = max(back.nodes["qp"], back.nodes["qn"]) + conditions["load_ff"] * 1e-15
+        t_o = integration_time(c_x, c_out, back.v_thn, back.v_thp, i_bias, q_kick)
+        dv_o = output_difference(gm, conditions["dvin"], back.v_thn, back.v_thp, i_bias)
+        return Point(point[0], point[1], i_bias, gm, back.v_thn, back.v_thp, c_x, c_out, c_q, t_tail, t_o, dv_o,
+                     regeneration_time(c_out, back.g_m, self.vdd, dv_o), inverter_time(c_q, self.vdd, back.i_on))
+
+    def point(self, sizes, point, quarter=False):
+        return self.join(self.front(sizes)[point], self.back(sizes)[point], point, quarter)
+
+    def energy(self, sizes):
+        """Energy of one comparison at tt and 27 C, J."""
+        return self.front_energy(sizes) + self.back_energy(sizes)
+
+    def front_energy(self, sizes):
+        """The tail and pair's share: their part of dp and dn recharged from vdd, the tail node from
+        vcm - V_TH, the pair's channel emptied into dp, dn and the tail node, and the tail's gate
+        charge drawn by the clock from its driver's supply."""
+        front = self.front(sizes)[MISMATCH_POINT]
+        vdd = self.vdd
+        tail_swing = max(self.spec.conditions["vcm"] - front.v_th, 0.0)
+        supply = (vdd * (front.nodes["dp"] + front.nodes["dn"]) + tail_swing * front.nodes["tail"]
+                  + front.q_channel)
+        return vdd * (supply + front.clock)
+
+    def back_energy(self, sizes):
+        """The rest: its part of dp and dn, the falling output and the rising q recharged from vdd,
+        the other output recharged from one |V_THP| below, the channel of the latch nfet left on,
+        and the reset gates and the clock route."""
+        conditions = self.spec.conditions
+        back = self.back(sizes)[MISMATCH_POINT]
+        vdd = self.vdd
+        nodes = back.nodes
+        supply = (vdd * (nodes["dp"] + nodes["dn"]) + vdd * max(nodes["outp"], nodes["outn"])
+                  + back.v_thp * min(nodes["outp"], nodes["outn"])
+                  + vdd * (max(nodes["qp"], nodes["qn"]) + conditions["load_ff"] * 1e-15)
+                  + back.q_channel)
+        clock = back.clock + conditions["clock_route_ff"] * 1e-15 * vdd
+        return vdd * (supply + clock)
+
+    def pair_offset(self, sizes):
+        """The pair's offset sigma, V: two devices of pair_fingers fingers each."""
+        return math.sqrt(2 / sizes.pair_fingers) * self._value("pair", sizes.geometry("pair"), MISMATCH_POINT,
+                                                               "sigma_vos_pair")
+
+    def latch_offset(self, sizes):
+        """The latch's offset sigma at its own input, V: both cross-coupled pairs."""
+        point = MISMATCH_POINT
+        latch_n = self._value("latch_n", sizes.geometry("latch_n"), point, "sigma_vos_mid")
+        latch_p = self._value("latch_p", sizes.geometry("latch_p"), point, "sigma_vos_mid")
+        return math.sqrt(2 / sizes.latch_fingers * (latch_n ** 2 + latch_p ** 2))
+
+    def gain(self, front, back):
+        """The pair's gain before the latch, output difference over input difference, at tt and 27 C."""
+        return self.join(front[MISMATCH_POINT], back[MISMATCH_POINT], MISMATCH_POINT).dv_o / self.spec.conditions["dvin"]
+
+    def offset(self, sizes):
+        """Input-referred offset sigma, V: the pair's, and the latch's through the pair's gain."""
+        return joined_offset(self.pair_offset(sizes), self.latch_offset(sizes),
+                             self.gain(self.front(sizes), self.back(sizes)))
+
+    def predict(self, sizes):
+        points = [self.point(sizes, point) for point in self.spec.points]
+        quarter = [self.point(sizes, point, quarter=True) for point in self.spec.points]
+        return Prediction(sizes, points, quarter, self.energy(sizes), self.offset(sizes), self.area(sizes),
+                          self.spec.targets["extraction_ratio"])
+
+
+@dataclass
+class Prediction:
+    sizes: block.Sizes
+    points: list
+    quarter: list
+    energy: float
+    offset: float
+    area: float
+    ratio: float
+
+    @property
+    def worst(self):
+        return worst(self.points)
+
+    @property
+    def quarter_worst(self):
+        return worst(self.quarter)
+
+    def as_dict(self, targets):
+        def times(point):
+            return {"corner": point.corner, "temp_c": point.temp, "t_tail_ns": point.t_tail * 1e9,
+                    "t_o_ns": point.t_o * 1e9,
+                    "t_latch_ns": point.t_latch * 1e9, "t_inverter_ns": point.t_inverter * 1e9,
+                    "delay_ns": point.delay * 1e9, "i_bias_ua": point.i_bias * 1e6, "gm_us": point.gm * 1e6,
+                    "c_x_ff": point.c_x * 1e15, "c_out_ff": point.c_out * 1e15, "dv_o_mv": point.dv_o * 1e3}
+        worst_point, quarter_point = self.worst, self.quarter_worst
+        return {
+            "sizes": asdict(self.sizes),
+            "targets": dict(targets),
+            "points": [times(point) for point in self.points],
+            "worst": {"corner": worst_point.corner, "temp_c": worst_point.temp,
+                      "delay_ns": worst_point.delay * 1e9, "extracted_ns": worst_point.delay * self.ratio * 1e9},
+            "energy_fj": self.energy * 1e15,
+            "energy_target_met": self.energy * 1e15 <= targets["energy_fj"],
+            "offset_mv": self.offset * 1e3,
+            "primitives_area_um2": self.area,
+            "quarter_tail": {"points": [times(point) for point in self.quarter],
+                             "corner": quarter_point.corner, "temp_c": quarter_point.temp,
+                             "delay_ns": quarter_point.delay * 1e9,
+                             "extracted_ns": quarter_point.delay * self.ratio * 1e9,
+                             "over_limit": quarter_point.delay * 1e9 > targets["quarter_tail_ns"],
+                             "extracted_over_limit": quarter_point.delay * self.ratio * 1e9 > targets["quarter_tail_ns"]},
+        }
+
+
+def refuse(prediction, targets):
+    """Reasons why a prediction misses a design target; empty when it meets them all.  Energy is
+    what the sizer minimizes, so its target is reported beside the prediction and refuses nothing."""
+    reasons = []
+    worst_point = prediction.worst
+    extracted = worst_point.delay * targets["extraction_ratio"] * 1e9
+    if extracted > targets["delay_ns"]:
+        reasons.append(f"worst delay {worst_point.delay * 1e9:.3f} ns at {worst_point.corner} {worst_point.temp:g} C, "
+                       f"{extracted:.3f} ns after extraction, is over {targets['delay_ns']:g} ns")
+    if prediction.offset * 1e3 > targets["offset_mv"]:
+        reasons.append(f"offset sigma {prediction.offset * 1e3:.2f} mV is over {targets['offset_mv']:g} mV")
+    if prediction.area > targets["primitives_area_um2"]:
+        reasons.append(f"tail, pair and latch cells of {prediction.area:.0f} um2 are over "
+                       f"{targets['primitives_area_um2']:g} um2")
+    return reasons
+
+
+def fronts(spec):
+    """Tail and pair candidates, as the first fields of Sizes."""
+    tail, pair = spec.roles["tail"], spec.roles["pair"]
+    return list(itertools.product(tail.widths, tail.lengths, tail.fingers, pair.widths, pair.lengths, pair.fingers))
+
+
+def backs(spec):
+    """Latch, reset and inverter candidates, as the last fields of Sizes."""
+    roles = spec.roles
+    return [(w_n, w_p, l, fingers, reset_w, reset_l, inverter_w_n, inverter_w_p, inverter_l)
+            for w_n, w_p, l, fingers, reset_w, reset_l, inverter_w_n, inverter_w_p, inverter_l in itertools.product(
+                roles["latch_n"].widths, roles["latch_p"].widths, roles["latch_n"].lengths, roles["latch_n"].fingers,
+                roles["reset"].widths, roles["reset"].lengths, roles["inverter_n"].widths,
+                roles["inverter_p"].widths, roles["inverter_n"].lengths)]
+
+
+def size(spec, table):
+    """The candidate of least predicted energy that meets every design target.
+
+    Energy is the sum of a front and a back share, so fronts are taken in order of their share and
+    each is joined with the backs in order of theirs; the first that meets the targets is the best
+    for that front, and the search stops once no front can beat the best found."""
+    try:
+        table.check(spec)
+    except DevTableError as error:
+        raise SizingError(str(error)) from None
+    model = Model(spec, table)
+    targets = spec.targets
+    limit = targets["delay_ns"] * 1e-9 / targets["extraction_ratio"]
+    area_limit, offset_limit = targets["primitives_area_um2"], targets["offset_mv"] * 1e-3
+    front_list, back_list = fronts(spec), backs(spec)
+
+    # each share once, with any candidate of the other side
+    backs_sized = {back: block.Sizes(*front_list[0], *back) for back in back_list}
+    back_energy = {back: model.back_energy(sizes) for back, sizes in backs_sized.items()}
+    back_area = {back: model.area(sizes) - model.front_area(sizes) for back, sizes in backs_sized.items()}
+    latch_offset = {back: model.latch_offset(sizes) for back, sizes in backs_sized.items()}
+    back_list.sort(key=back_energy.get)
+    fronts_sized = {front: block.Sizes(*front, *back_list[0]) for front in front_list}
+    front_energy = {front: model.front_energy(sizes) for front, sizes in fronts_sized.items()}
+    front_list.sort(key=front_energy.get)
+
+    best, chosen = math.inf, None
+    for front in front_list:
+        sizes = fronts_sized[front]
+        if front_energy[front] + back_energy[back_list[0]] >= best:
+            break
+        pair_offset, front_area = model.pair_offset(sizes), model.front_area(sizes)
+        if pair_offset > offset_limit or front_area > area_limit:
+            continue
+        front_figures = model.front(sizes)
+        for back in back_list:
+            total = front_energy[front] + back_energy[back]
+            if total >= best:
+                break
+            if front_area + back_area[back] > area_limit:
+                continue
+            back_figures = model.back(backs_sized[back])
+            if joined_offset(pair_offset, latch_offset[back], model.gain(front_figures, back_figures)) > offset_limit:
+                continue
+            if any(model.join(front_figures[point], back_figures[point], point).delay > limit
+                   for point in spec.points):
+                continue
+            prediction = model.predict(block.Sizes(*front, *back))
+            if refuse(prediction, targets):
+                raise SizingError(f"the search and the prediction disagree on {prediction.sizes}")
+            best, chosen = total, prediction
+            break
+    if chosen is None:
+        least = model.predict(block.Sizes(*front_list[0], *back_list[0]))
+        raise SizingError(f"no candidate of {len(front_list) * len(back_list)} meets the design targets; "
+                          f"the least energy one: {'; '.join(refuse(least, targets))}")
+    return chosen
