@@ -53,8 +53,9 @@ First review
      - Sizing step: ``runmatch block strongarm`` predicts 0.937 ns at ss and -40 °C with a quarter of
        the tail, under 1.0 ns on the schematic (1.218 ns with the assumed extraction ratio), so the
        miss is listed as ``runmatch:miss:quarter_tail_prediction``. ``tests/test_sizing.py``: the
-       series current with a quarter of the tail worked by hand. The transient bench and
-       whole-comparator steps are not built yet. Pending: ``strongarm:faults:tail_quarter_width``.
+       series current with a quarter of the tail against a calculation written in the test. The
+       transient bench and whole-comparator steps are not built yet. Pending:
+       ``strongarm:faults:tail_quarter_width``.
    * - 4
      - A patch that lowers the poly.4 rule value may move no shape, so the DRC fault would pass
        without DRC ever seeing a violation.

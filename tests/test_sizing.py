@@ -93,7 +93,7 @@ def test_series_current_with_no_crossing_fails():
 
 
 def _node(table, subckt, net, point):
-    """dp's capacitance summed by hand from the written netlist and the table's own figures."""
+    """A node's capacitance summed here from the written netlist and the table's own figures."""
     total = 0.0
     for device in subckt.devices:
         kind = "nfet_01v8" if "nfet" in device.model else "pfet_01v8"
@@ -119,7 +119,7 @@ def _between(curve, x):
 
 
 def _pair_figures(table, point):
-    """Branch current, gm, tail node voltage and the pair's channel charges for SIZES, by hand."""
+    """Branch current, gm, tail node voltage and the pair's channel charges for SIZES, worked out here."""
     def curve(w, l, name):
         return dict(table.curve("nfet_01v8", w, l, *point, name))
     tail, pair = curve(0.42, 0.15, "id_tail"), curve(1.3, 1.0, "id_pair")

@@ -23,7 +23,7 @@ CURVES = {"id_pair": ("uA", 1e6), "gm_pair": ("uS", 1e6), "qd_pair": ("fC", 1e15
 LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 SWEEP_STEP, SWEEP_POINTS = 0.05, 11       # tail node voltage, 0 to 0.5 V
 SAMPLES = 256                              # mismatch samples of every finger geometry
-MISMATCH_POINT = ("tt", 27.0)              # the offset row's point, measured with the tt_mm section
+TYPICAL = ("tt", 27.0)                     # offset and energy point; mismatch from tt_mm
 CHUNK = 600                                # instances a deck; ngspice's set-up grows as their square
 CONDUCTS = 1e-9                            # least current, A, of a device that is on
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -170,7 +170,7 @@ def decks(spec):
 
         # mismatch: every finger at the mid bias, pair fingers also at the pair's bias
         sized = [(geometry, SAMPLES * (1 + (geometry in pair))) for geometry in own]
-        corner, temp = MISMATCH_POINT
+        corner, temp = TYPICAL
         for number, chunk in enumerate(_chunks(sized, CHUNK)):
             seed = 1 + number + 1000 * list(tech.MOS).index(device)
             deck = _Deck(f"{device}_mismatch_{number}", "tt_mm", temp, vdd, seed)
@@ -393,9 +393,9 @@ class Table:
                 if (device, w, l) in tail:
                     self.curve(device, w, l, corner, temp, "id_tail")
         for device, w, l in spec.geometries():
-            self.value(device, w, l, *MISMATCH_POINT, "sigma_vos_mid")
+            self.value(device, w, l, *TYPICAL, "sigma_vos_mid")
             if (device, w, l) in pair:
-                self.value(device, w, l, *MISMATCH_POINT, "sigma_vos_pair")
+                self.value(device, w, l, *TYPICAL, "sigma_vos_pair")
 
 
 def _number(text, where):

@@ -4,7 +4,7 @@ from dataclasses import asdict, dataclass
 
 from .. import tech
 from ..blocks import strongarm as block
-from .devtable import MISMATCH_POINT, DevTableError, junction
+from .devtable import TYPICAL, DevTableError, junction
 
 # nets whose charge the model counts; the supplies and inputs hold still
 NODES = ("dp", "dn", "outp", "outn", "qp", "qn", "tail")
@@ -320,7 +320,7 @@ class Model:
         """The tail and pair's share: their part of dp and dn recharged from vdd, the tail node from
         vcm - V_TH, the pair's channel emptied into dp, dn and the tail node, and the tail's gate
         charge drawn by the clock from its driver's supply."""
-        front = self.front(sizes)[MISMATCH_POINT]
+        front = self.front(sizes)[TYPICAL]
         vdd = self.vdd
         tail_swing = max(self.spec.conditions["vcm"] - front.v_th, 0.0)
         supply = (vdd * (front.nodes["dp"] + front.nodes["dn"]) + tail_swing * front.nodes["tail"]
@@ -332,7 +332,7 @@ class Model:
         the other output recharged from one |V_THP| below, the channel of the latch nfet left on,
         and the reset gates and the clock route."""
         conditions = self.spec.conditions
-        back = self.back(sizes)[MISMATCH_POINT]
+        back = self.back(sizes)[TYPICAL]
         vdd = self.vdd
         nodes = back.nodes
         supply = (vdd * (nodes["dp"] + nodes["dn"]) + vdd * max(nodes["outp"], nodes["outn"])
@@ -344,19 +344,19 @@ class Model:
 
     def pair_offset(self, sizes):
         """The pair's offset sigma, V: two devices of pair_fingers fingers each."""
-        return math.sqrt(2 / sizes.pair_fingers) * self._value("pair", sizes.geometry("pair"), MISMATCH_POINT,
+        return math.sqrt(2 / sizes.pair_fingers) * self._value("pair", sizes.geometry("pair"), TYPICAL,
                                                                "sigma_vos_pair")
 
     def latch_offset(self, sizes):
         """The latch's offset sigma at its own input, V: both cross-coupled pairs."""
-        point = MISMATCH_POINT
+        point = TYPICAL
         latch_n = self._value("latch_n", sizes.geometry("latch_n"), point, "sigma_vos_mid")
         latch_p = self._value("latch_p", sizes.geometry("latch_p"), point, "sigma_vos_mid")
         return math.sqrt(2 / sizes.latch_fingers * (latch_n ** 2 + latch_p ** 2))
 
     def gain(self, front, back):
         """The pair's gain before the latch, output difference over input difference, at tt and 27 C."""
-        return self.join(front[MISMATCH_POINT], back[MISMATCH_POINT], MISMATCH_POINT).dv_o / self.spec.conditions["dvin"]
+        return self.join(front[TYPICAL], back[TYPICAL], TYPICAL).dv_o / self.spec.conditions["dvin"]
 
     def offset(self, sizes):
         """Input-referred offset sigma, V: the pair's, and the latch's through the pair's gain."""
