@@ -10,8 +10,8 @@ it. A row whose part is not built yet names the step that builds it and the row 
 ``signoff/pending`` that keeps it open. Figures in the failing cases are the reviews' own. Where a row
 names ``signoff run`` or a test, the run is ``bash .ci/run`` (``make venv gds``, then ``make test``) on
 a clean clone at commit 3ec6c15, for rows 9, U1 and U2 at commit 89819d5, for rows 2, U3 and the
-third review at commit 7a4217d, and for rows 3, 11, 12, U4, U5 and the fourth review at the commit that
-adds the sizing.
+third review at commit 7a4217d, and for rows 3, 11, 12, U4, U5 and the fourth review at commit
+d79979d.
 
 First review
 ------------

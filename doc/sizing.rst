@@ -55,7 +55,7 @@ ngspice thread and a fixed seed (``.option seed`` in the deck), and a deck holds
 instances, since ngspice's set-up time grows as their square. The figures go to
 ``runmatch/sizing/devtable.csv`` in SI units, one row a finger geometry and point, and the curves to
 ``devtable_curves.csv`` beside it in uA, uS and fC, one row a curve. ``make devtable`` made 137 runs
-in 1 min 34 s on 8 cores.
+in 1 min 34 s on 8 cores for commit d79979d.
 
 Model
 -----
@@ -134,8 +134,8 @@ and with the extraction ratio.
 Chosen sizes
 ------------
 
-Run: ``runmatch block strongarm --spec spec/strongarm.toml`` at the commit that adds this file, on
-the committed device table.
+Run: ``runmatch block strongarm --spec spec/strongarm.toml`` at commit d79979d, on the device table
+that ``make devtable`` wrote for that commit.
 
 .. list-table::
    :header-rows: 1
