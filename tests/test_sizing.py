@@ -476,6 +476,15 @@ def test_a_run_that_prints_nothing_stops_the_generator(tmp_path):
                           ngspice=ngspice)
 
 
+def test_a_garbled_figure_from_the_simulator_stops_the_generator(tmp_path):
+    spec_path = tmp_path / "small.toml"
+    spec_path.write_text(SMALL)
+    ngspice = _fake_ngspice(tmp_path, "echo '@m.xw1l1mid.msky130_fd_pr__nfet_01v8[vth] = 0.7x'; exit 0")
+    with pytest.raises(DevTableError, match="garbled number '0.7x'"):
+        devtable.generate(block_spec.read(str(spec_path)), str(tmp_path / "table.csv"), str(tmp_path / "runs"), 2,
+                          ngspice=ngspice)
+
+
 def test_a_missing_simulator_stops_the_generator(tmp_path):
     spec_path = tmp_path / "small.toml"
     spec_path.write_text(SMALL)

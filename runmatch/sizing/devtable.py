@@ -219,13 +219,7 @@ def _read_output(deck, output, path):
         match = PRINTED.match(line.strip())
         if match:
             instance, parameter, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise DevTableError(f"{deck.name}: '{line.strip()}' holds no number") from None
-            if not math.isfinite(value):
-                raise DevTableError(f"{deck.name}: '{line.strip()}' is not finite")
-            printed[(instance[1:], parameter)] = value
+            printed[(instance[1:], parameter)] = _number(text, f"{deck.name}: '{line.strip()}'")
     figures = []
     for instance, parameter, device, w, l, figure in deck.reads:
         if (instance, parameter) not in printed:
