@@ -457,40 +457,21 @@ def test_generator_run_matches_the_committed_table(tmp_path, table):
         pytest.approx(table.value("nfet_01v8", 1.3, 1.0, "tt", 27, "sigma_vos_pair"), rel=0.25)
 
 
-def test_a_model_error_stops_the_generator_and_writes_nothing(tmp_path):
+@pytest.mark.parametrize("body, message", [
+    ("echo 'Fatal error: Pclm = -0.1 is not positive'; exit 0", "Pclm"),
+    ("exit 0", "printed no"),
+    ("echo '@m.xw1l1mid.msky130_fd_pr__nfet_01v8[vth] = 0.7x'; exit 0", "garbled number '0.7x'"),
+    ("exit 3", "exit status 3"),
+    (None, "not installed"),
+])
+def test_a_failed_run_stops_the_generator_and_writes_nothing(tmp_path, body, message):
     spec_path = tmp_path / "small.toml"
     spec_path.write_text(SMALL)
     out = tmp_path / "table.csv"
-    ngspice = _fake_ngspice(tmp_path, "echo 'Fatal error: Pclm = -0.1 is not positive'; exit 0")
-    with pytest.raises(DevTableError, match="Pclm"):
+    ngspice = _fake_ngspice(tmp_path, body) if body else str(tmp_path / "no-ngspice")
+    with pytest.raises(DevTableError, match=message):
         devtable.generate(block_spec.read(str(spec_path)), str(out), str(tmp_path / "runs"), 2, ngspice=ngspice)
-    assert not out.exists()
-
-
-def test_a_run_that_prints_nothing_stops_the_generator(tmp_path):
-    spec_path = tmp_path / "small.toml"
-    spec_path.write_text(SMALL)
-    ngspice = _fake_ngspice(tmp_path, "exit 0")
-    with pytest.raises(DevTableError, match="printed no"):
-        devtable.generate(block_spec.read(str(spec_path)), str(tmp_path / "table.csv"), str(tmp_path / "runs"), 2,
-                          ngspice=ngspice)
-
-
-def test_a_garbled_figure_from_the_simulator_stops_the_generator(tmp_path):
-    spec_path = tmp_path / "small.toml"
-    spec_path.write_text(SMALL)
-    ngspice = _fake_ngspice(tmp_path, "echo '@m.xw1l1mid.msky130_fd_pr__nfet_01v8[vth] = 0.7x'; exit 0")
-    with pytest.raises(DevTableError, match="garbled number '0.7x'"):
-        devtable.generate(block_spec.read(str(spec_path)), str(tmp_path / "table.csv"), str(tmp_path / "runs"), 2,
-                          ngspice=ngspice)
-
-
-def test_a_missing_simulator_stops_the_generator(tmp_path):
-    spec_path = tmp_path / "small.toml"
-    spec_path.write_text(SMALL)
-    with pytest.raises(DevTableError, match="not installed"):
-        devtable.generate(block_spec.read(str(spec_path)), str(tmp_path / "table.csv"), str(tmp_path / "runs"), 2,
-                          ngspice=str(tmp_path / "no-ngspice"))
+    assert not out.exists() and not os.path.exists(devtable.curves_path(str(out)))
 
 
 # ---- the spec file
