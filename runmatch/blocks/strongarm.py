@@ -31,6 +31,17 @@ class Sizes:
     inverter_w_p: float
     inverter_l: float
 
+    @property
+    def front(self):
+        """The tail's and the pair's fields, in order."""
+        return (self.tail_w, self.tail_l, self.tail_fingers, self.pair_w, self.pair_l, self.pair_fingers)
+
+    @property
+    def back(self):
+        """The latch's, reset pfets' and inverters' fields, in order."""
+        return (self.latch_w_n, self.latch_w_p, self.latch_l, self.latch_fingers, self.reset_w, self.reset_l,
+                self.inverter_w_n, self.inverter_w_p, self.inverter_l)
+
     def geometry(self, role):
         """(w, l, fingers) of one role's device, as the sizer names it."""
         return {

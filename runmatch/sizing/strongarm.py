@@ -151,13 +151,6 @@ def _charges(terminals, table, corner, temp):
     return nodes, clock
 
 
-def _keys(sizes):
-    """Sizes split into the front's fields (tail, pair) and the back's (latch, reset, inverters)."""
-    return ((sizes.tail_w, sizes.tail_l, sizes.tail_fingers, sizes.pair_w, sizes.pair_l, sizes.pair_fingers),
-            (sizes.latch_w_n, sizes.latch_w_p, sizes.latch_l, sizes.latch_fingers, sizes.reset_w, sizes.reset_l,
-             sizes.inverter_w_n, sizes.inverter_w_p, sizes.inverter_l))
-
-
 @dataclass(frozen=True)
 class Front:
     """Tail and pair at one point: branch current and pair gm, full and with a quarter of the tail,
@@ -222,13 +215,12 @@ class Model:
 
     def front_area(self, sizes):
         self.front(sizes)
-        front = _keys(sizes)[0]
-        return self.areas[("tail", front[:3])] + self.areas[("pair", front[3:])]
+        return self.areas[("tail", sizes.front[:3])] + self.areas[("pair", sizes.front[3:])]
 
     def area(self, sizes):
         """Bounding boxes of the drawn tail, pair and latch cells, um2."""
         self.back(sizes)
-        return self.front_area(sizes) + self.areas[("latch", _keys(sizes)[1][:4])]
+        return self.front_area(sizes) + self.areas[("latch", sizes.back[:4])]
 
     def _drawn(self, parts):
         result = {}
@@ -244,7 +236,7 @@ class Model:
         return result
 
     def front(self, sizes):
-        key = _keys(sizes)[0]
+        key = sizes.front
         if key not in self.fronts:
             drawn = self._drawn([self._part("tail", sizes, key[:3]), self._part("pair", sizes, key[3:])])
             tail_w, tail_l, tail_fingers = sizes.geometry("tail")
@@ -279,7 +271,7 @@ class Model:
         return self.fronts[key]
 
     def back(self, sizes):
-        key = _keys(sizes)[1]
+        key = sizes.back
         if key not in self.backs:
             drawn = self._drawn([self._part("latch", sizes, key[:4]), self._part("reset", sizes, key[4:6]),
                                  self._part("inverters", sizes, key[6:])])
