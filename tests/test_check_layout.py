@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from runmatch.check import centroid, check_cell, extract, run, spec
+from runmatch.check import centroid, check_cell, extract, guard_ring, run, spec
 from runmatch.check.groups import resolve
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +24,16 @@ LENGTH = 150
 PITCH = 500
 WIDTH = 1000
 CONTACT = 170
+# poly past the diffusion: the endcap below every row, the gate pad above it
+ENDCAP = 130
+PAD = 420
 IMPLANT = {"nmos": "nsdm", "pmos": "psdm"}
+
+
+def evenly(start, stop, pitch=2 * CONTACT):
+    """Points from start to stop, both included, at most `pitch` apart."""
+    count = max(1, -(-(stop - start) // pitch))
+    return [start + (stop - start) * index // count for index in range(count + 1)]
 
 
 class Sketch:
@@ -45,30 +54,36 @@ class Sketch:
         self.box("li", x - half - 40, y - half - 40, x + half + 40, y + half + 40)
         self.top.shapes(self.layout.layer(*LAYERS["li_label"])).insert(kdb.Text(net, kdb.Trans(x, y)))
 
-    def row(self, x, y, gates, columns, kind="nmos", width=WIDTH, moved=None):
-        """One diffusion with a gate for every entry of `gates` but None; `moved` shifts single gates in x."""
-        moved = moved or {}
+    def row(self, x, y, gates, columns, kind="nmos", width=WIDTH, moved=None, longer=None, extra=(), pad=PAD):
+        """One diffusion with a gate for every entry of `gates` but None; `moved` shifts single gates in x,
+        `longer` lengthens them, `extra` gives columns a second contact, and `pad` is the poly's reach above
+        the diffusion."""
+        moved, longer = moved or {}, longer or {}
         length = 2 * END + len(gates) * LENGTH + (len(gates) - 1) * (PITCH - LENGTH)
         self.box("diff", x, y, x + length, y + width)
         self.box(IMPLANT[kind], x - 125, y - 125, x + length + 125, y + width + 125)
         for index, net in enumerate(columns):
             centre = x + END // 2 if index == 0 else x + END + (index - 1) * PITCH + LENGTH + END // 2
             self.contact(net, centre, y + width // 2)
+            if index in extra:
+                self.contact(net, centre, y + width // 2 - 2 * CONTACT)
         for index, net in enumerate(gates):
             if net is None:
                 continue
             left = x + END + index * PITCH + moved.get(index, 0)
-            self.box("poly", left, y - 130, left + LENGTH, y + width + 150)
+            right = left + LENGTH + longer.get(index, 0)
+            self.box("poly", left, y - ENDCAP, right, y + width + 150)
             middle = left + LENGTH // 2
-            self.box("poly", middle - 135, y + width + 150, middle + 135, y + width + 420)
-            self.contact(net, middle, y + width + 285)
+            self.box("poly", middle - 135, y + width + 150, middle + 135, y + width + pad)
+            self.contact(net, middle, y + width + pad - 135)
         return length
 
-    def transistor(self, x, y, gate, source, drain, kind="nmos", width=WIDTH, shift=0):
-        return self.row(x, y, [gate], [source, drain], kind, width, {0: shift})
+    def transistor(self, x, y, gate, source, drain, kind="nmos", width=WIDTH, shift=0, longer=0, extra=()):
+        return self.row(x, y, [gate], [source, drain], kind, width, {0: shift}, {0: longer}, extra)
 
-    def ring(self, left, bottom, right, top, kind="p", width=340, net="b", gap=None, bare=None):
-        """A tap ring whose inner edge is the given box; `gap` cuts that side's tap, `bare` leaves a side uncontacted."""
+    def ring(self, left, bottom, right, top, kind="p", width=340, net="b", gap=None, bare=None, spaced=None):
+        """A tap ring whose inner edge is the given box; `gap` cuts that side's tap, `bare` leaves a side
+        uncontacted, and `spaced` (side, centre to centre) opens one wider space between two side contacts."""
         outer = kdb.Box(left - width, bottom - width, right + width, top + width)
         middle_y = (bottom + top) // 2
         sides = {
@@ -97,15 +112,28 @@ class Sketch:
             well = outer.enlarged(180, 180)
             self.box("nwell", well.left, well.bottom, well.right, well.top)
 
+        # contacts at most one contact pitch apart, the top and bottom lines through the corners
         half = width // 2
         centre = kdb.Box(left - half, bottom - half, right + half, top + half)
-        pitch = 2 * CONTACT
+        xs = evenly(centre.left, centre.right)
+        ys = evenly(centre.bottom, centre.top)[1:-1]
         lines = {
-            "top": [(x, centre.top) for x in range(centre.left, centre.right + 1, pitch)],
-            "bottom": [(x, centre.bottom) for x in range(centre.left, centre.right + 1, pitch)],
-            "left": [(centre.left, y) for y in range(centre.bottom + pitch, centre.top - pitch + 1, pitch)],
-            "right": [(centre.right, y) for y in range(centre.bottom + pitch, centre.top - pitch + 1, pitch)],
+            "top": [(x, centre.top) for x in xs],
+            "bottom": [(x, centre.bottom) for x in xs],
+            "left": [(centre.left, y) for y in ys],
+            "right": [(centre.right, y) for y in ys],
         }
+        if spaced:
+            # the contacts past the middle one move up, so that one space grows to the given pitch
+            side, pitch = spaced
+            axis = 1 if side in ("left", "right") else 0
+            points = lines[side]
+            middle = len(points) // 2
+            step = pitch - (points[middle][axis] - points[middle - 1][axis])
+            # a top or bottom line keeps its corner contact where it is
+            last = len(points) if axis else len(points) - 1
+            moved = [(x + step * (1 - axis), y + step * axis) for x, y in points[middle:last]]
+            lines[side] = points[:middle] + moved + points[last:]
         for side, points in lines.items():
             if side == bare:
                 continue
@@ -162,15 +190,16 @@ def quad(sketch, x=0, names=("a", "b"), move=(0, 0)):
 
 
 @pytest.mark.parametrize("move, fails", [
-    ((8, 0), False), ((10, 0), False), ((12, 0), True),
-    ((0, 8), False), ((0, 10), False), ((0, 12), True),
+    ((0, 0), False), ((1, 0), True), ((-1, 0), True), ((0, 1), True), ((0, -1), True),
 ])
-def test_centroid_limit_in_x_and_y(tmp_path, move, fails):
-    # moving one of two equal A fingers shifts the A centroid by half the move
+def test_centroids_must_coincide_exactly(tmp_path, move, fails):
+    # moving one of two equal A fingers by 1 nm shifts the A centroid by 0.5 nm
     sketch = Sketch()
     quad(sketch, move=move)
     findings = check(tmp_path, sketch, group())
     assert messages(findings) == (["CENTROID MISMATCH"] if fails else [])
+    if fails:
+        assert "centroids 0.5 nm apart" in findings[0].details
 
 
 @pytest.mark.parametrize("move", [(8, 12), (12, 8)])
@@ -186,10 +215,10 @@ def test_centroid_reports_the_larger_offset(tmp_path, move):
 
 
 @pytest.mark.parametrize("moves, failing", [
-    (((12, 0), (8, 0)), ["group 1"]),
-    (((8, 0), (12, 0)), ["group 2"]),
-    (((12, 0), (16, 0)), ["group 1", "group 2"]),
-    (((16, 0), (12, 0)), ["group 1", "group 2"]),
+    (((2, 0), (0, 0)), ["group 1"]),
+    (((0, 0), (2, 0)), ["group 2"]),
+    (((2, 0), (4, 0)), ["group 1", "group 2"]),
+    (((4, 0), (2, 0)), ["group 1", "group 2"]),
 ])
 def test_each_group_reports_its_own_centroid(tmp_path, moves, failing):
     sketch = Sketch()
@@ -197,7 +226,7 @@ def test_each_group_reports_its_own_centroid(tmp_path, moves, failing):
     quad(sketch, x=10000, names=("c", "d"), move=moves[1])
     findings = check(tmp_path, sketch, group(), group(devices=(("gc", "dc"), ("gd", "dd"))))
     assert messages(findings) == ["CENTROID MISMATCH"] * len(failing)
-    for finding, name, move in zip(findings, failing, [move for move in moves if move[0] > 10]):
+    for finding, name, move in zip(findings, failing, [move for move in moves if move[0]]):
         assert finding.details.startswith(name)
         assert f"centroids {move[0] // 2} nm apart" in finding.details
 
@@ -222,7 +251,8 @@ def test_centroid_against_hand_calculation(tmp_path):
     assert a == (2425, Fraction(6500, 3))
     assert b == (2425, 2000)
     assert centroid.offsets(extraction, members) == (0, Fraction(500, 3))
-    assert messages(findings) == ["CENTROID MISMATCH"]
+    # A's two widths are a size mismatch of their own
+    assert messages(findings) == ["CENTROID MISMATCH", "SIZE MISMATCH"]
     assert "166.7 nm" in findings[0].details
 
 
@@ -233,7 +263,7 @@ def test_centroid_of_an_l_shaped_gate():
     assert extract.centroid(polygon) == (110, 110)
 
 
-@pytest.mark.parametrize("shift, lift, fails", [(4, 0, False), (6, 0, True), (-6, 0, True), (0, 4, False), (0, 6, True)])
+@pytest.mark.parametrize("shift, lift, fails", [(0, 0, False), (1, 0, True), (-1, 0, True), (0, 1, True), (0, -1, True)])
 def test_mirror_placement(tmp_path, shift, lift, fails):
     # each transistor is symmetric about its gate, so B at 4 um is A's image about the centre line of the
     # two diffusions; moving B's gate inside its diffusion leaves that line where it is
@@ -250,6 +280,61 @@ def test_mirror_axis_ignores_wiring_past_the_rows(tmp_path):
     sketch.transistor(4000, 0, "gb", "s", "db")
     sketch.box("li", -3000, 3000, 5000, 3200)
     assert check(tmp_path, sketch, group(placement="mirror")) == []
+
+
+# finger sizes and contacts
+
+@pytest.mark.parametrize("longer, width, fails", [
+    ((0, 0), (WIDTH, WIDTH), False),
+    ((5, 0), (WIDTH, WIDTH), True),
+    ((0, 5), (WIDTH, WIDTH), True),
+    ((0, 0), (WIDTH + 5, WIDTH), True),
+    ((0, 0), (WIDTH, WIDTH + 5), True),
+])
+def test_finger_sizes_must_match(tmp_path, longer, width, fails):
+    # the last A finger and the last B finger of a quad, one grid step longer or wider
+    sketch = Sketch()
+    sketch.transistor(0, 0, "ga", "s", "da")
+    sketch.transistor(4000, 0, "gb", "s", "db")
+    sketch.transistor(0, 4000, "gb", "s", "db", width=width[1], longer=longer[1])
+    sketch.transistor(4000, 4000, "ga", "s", "da", width=width[0], longer=longer[0])
+    findings = [finding for finding in check(tmp_path, sketch, group()) if finding.message != "CENTROID MISMATCH"]
+    assert messages(findings) == (["SIZE MISMATCH"] if fails else [])
+    if fails:
+        device = "ga/da" if longer[0] or width[0] != WIDTH else "gb/db"
+        assert f"{device} has 1 finger with W/L" in findings[0].details
+        assert "0.155 um" in findings[0].details or "1.005/" in findings[0].details
+
+
+def test_finger_size_against_the_drawing(tmp_path):
+    # a 150 nm gate lengthened by 20 nm over a 1000 nm diffusion reads W/L 1.000/0.170 um
+    sketch = Sketch()
+    sketch.transistor(0, 0, "ga", "s", "da", longer=20)
+    sketch.transistor(4000, 0, "gb", "s", "db")
+    transistors = extract.read(sketch.write(tmp_path / "gds")).transistors
+    assert sorted((transistor.width, transistor.length) for transistor in transistors) == [(1000, 150), (1000, 170)]
+
+
+@pytest.mark.parametrize("extra, fails", [
+    (((), ()), False),
+    (((1,), (1,)), False),
+    (((1,), ()), True),
+    (((), (1,)), True),
+    (((0,), ()), True),
+    (((), (0,)), True),
+])
+def test_contact_counts_must_match(tmp_path, extra, fails):
+    # column 0 is the source, column 1 the drain; a second contact goes on the named columns
+    sketch = Sketch()
+    sketch.transistor(0, 0, "ga", "s", "da", extra=extra[0])
+    sketch.transistor(4000, 0, "gb", "s", "db", extra=extra[1])
+    findings = check(tmp_path, sketch, group(placement="mirror"))
+    assert messages(findings) == (["CONTACT MISMATCH"] if fails else [])
+    if fails:
+        device = "ga/da" if extra[0] else "gb/db"
+        column = "2 on the drain and 1 on the source" if 1 in extra[0] + extra[1] else \
+            "1 on the drain and 2 on the source"
+        assert f"{device} has 1 finger with {column}" in findings[0].details
 
 
 # guard ring
@@ -291,6 +376,18 @@ def test_ring_without_contacts_on_one_side_fails(tmp_path, side):
     assert f"no contact on its {side} side" in findings[0].details
 
 
+@pytest.mark.parametrize("side", ["left", "top"])
+@pytest.mark.parametrize("pitch, fails", [(510, False), (515, True)])
+def test_ring_contact_spacing_limit(tmp_path, side, pitch, fails):
+    # contacts 510 nm apart, centre to centre, leave 340 nm open between them, the limit
+    sketch = Sketch()
+    ringed_pair(sketch, spaced=(side, pitch))
+    findings = check(tmp_path, sketch, group(ring="p"))
+    assert messages(findings) == (["GUARD RING MISSING"] if fails else [])
+    if fails:
+        assert f"345 nm without a contact (limit 340 nm) on its {side} side" in findings[0].details
+
+
 def test_ring_of_the_wrong_type_fails(tmp_path):
     sketch = Sketch()
     ringed_pair(sketch)
@@ -324,18 +421,32 @@ ARRAY_GATES = ["b", "ga", "gb", "gb", "ga", "b"]
 ARRAY_COLUMNS = ["s", "da", "s", "db", "s", "da", "s"]
 
 
+# dummy rows sit at the check's gaps: 950 nm beside the array's gate pads (its nmos track gap, above the
+# 760 nm that poly.2 asks between a pad and an endcap) and 760 nm between a pad and an endcap elsewhere
+TRACK_GAP = 950
+PAD_GAP = PAD + 210 + ENDCAP
+
+
 def dummied_array(sketch, gates=ARRAY_GATES, columns=ARRAY_COLUMNS, above=1, below=1, top_row=None,
-                  top_moved=None, ring=True):
-    """An ABBA row with dummy rows stacked 2 um apart above and below it."""
-    sketch.row(0, 0, gates, columns)
+                  top_moved=None, ring=True, moved=None, pad=PAD):
+    """An ABBA row with dummy rows stacked above and below it at their gaps; `moved` gives a row ("above" or
+    "below", counted from the array) a further move away from the array in nm."""
+    moved = moved or {}
+    sketch.row(0, 0, gates, columns, pad=pad)
     count = len(ARRAY_GATES)
+    y = WIDTH + max(TRACK_GAP, pad + 210 + ENDCAP)
     for index in range(above):
         row = top_row if index == 0 and top_row is not None else ["b"] * count
-        sketch.row(0, 2000 * (index + 1), row, ["b"] * (len(row) + 1), moved=top_moved if index == 0 else None)
+        y += moved.get(("above", index), 0)
+        sketch.row(0, y, row, ["b"] * (len(row) + 1), moved=top_moved if index == 0 else None)
+        y += WIDTH + PAD_GAP
+    top = y
+    y = 0
     for index in range(below):
-        sketch.row(0, -2000 * (index + 1), ["b"] * count, ["b"] * (count + 1))
+        y -= PAD_GAP + WIDTH + moved.get(("below", index), 0)
+        sketch.row(0, y, ["b"] * count, ["b"] * (count + 1))
     if ring:
-        sketch.ring(-1000, -2000 * below - 1000, 4050, 2000 * above + 2500)
+        sketch.ring(-1000, y - 1000, 4050, top)
 
 
 def test_complete_dummies_pass(tmp_path):
@@ -416,11 +527,69 @@ def test_dummy_row_holding_a_device_fails(tmp_path):
 def test_other_row_between_array_and_dummy_row_fails(tmp_path):
     sketch = Sketch()
     dummied_array(sketch, above=0, ring=False)
-    sketch.row(0, 2000, ["gx"] * len(ARRAY_GATES), ["s"] * (len(ARRAY_GATES) + 1))
-    sketch.row(0, 4000, ["b"] * len(ARRAY_GATES), ["b"] * (len(ARRAY_GATES) + 1))
+    sketch.row(0, WIDTH + TRACK_GAP, ["gx"] * len(ARRAY_GATES), ["s"] * (len(ARRAY_GATES) + 1))
+    sketch.row(0, 2 * WIDTH + TRACK_GAP + PAD_GAP, ["b"] * len(ARRAY_GATES), ["b"] * (len(ARRAY_GATES) + 1))
     findings = check(tmp_path, sketch, group(dummy="b", fingers=1, rows=1))
     assert messages(findings) == ["DUMMY ROW MISSING"]
     assert "not dummies" in findings[0].details
+
+
+@pytest.mark.parametrize("row, move, fails", [
+    (("above", 0), 0, False), (("above", 0), 5, True), (("above", 0), -5, True), (("above", 0), 150, True),
+    (("above", 1), 5, True), (("above", 1), -5, True),
+    (("below", 0), 5, True), (("below", 0), -5, True), (("below", 1), 150, True),
+])
+def test_dummy_row_sits_exactly_at_its_gap(tmp_path, row, move, fails):
+    sketch = Sketch()
+    dummied_array(sketch, above=2, below=2, moved={row: move})
+    findings = check(tmp_path, sketch, group(dummy="b", ring="p", fingers=1, rows=2))
+    assert messages(findings) == (["DUMMY ROW MISSING"] if fails else [])
+    if fails:
+        assert f"the row {row[0]} the array" in findings[0].details
+
+
+@pytest.mark.parametrize("pad, gap, fails", [
+    (PAD, TRACK_GAP, False), (PAD, PAD_GAP, True),
+    (1000, 1000 + 210 + ENDCAP, False), (1000, 1200, True), (1000, 1000 + 210 + ENDCAP + 5, True),
+])
+def test_gate_side_gap_is_the_larger_of_tracks_and_pads(tmp_path, pad, gap, fails):
+    # with a 420 nm pad the gate tracks set the gap (950 nm), with a 1000 nm pad the poly does (1340 nm)
+    sketch = Sketch()
+    dummied_array(sketch, above=0, below=0, ring=False, pad=pad)
+    sketch.row(0, WIDTH + gap, ["b"] * len(ARRAY_GATES), ["b"] * (len(ARRAY_GATES) + 1))
+    findings = check(tmp_path, sketch, group(dummy="b", fingers=1, rows=1))
+    assert messages(findings) == ["DUMMY ROW MISSING"] * (1 if fails else 0) + ["DUMMY ROW MISSING"]
+    assert "0 diffusion rows below" in findings[-1].details
+    if fails:
+        assert f"sits {gap} nm from its neighbour's diffusion" in findings[0].details
+
+
+@pytest.mark.parametrize("gate", [1, 4])
+def test_gate_side_gap_follows_the_highest_pad(tmp_path, gate):
+    # one pad of the row rises to 1000 nm, first or last, and sets a 1340 nm gap
+    sketch = Sketch()
+    dummied_array(sketch, above=0, below=0, ring=False)
+    middle = END + gate * PITCH + LENGTH // 2
+    sketch.box("poly", middle - 135, WIDTH + PAD, middle + 135, WIDTH + 1000)
+    sketch.row(0, WIDTH + 1000 + 210 + ENDCAP, ["b"] * len(ARRAY_GATES), ["b"] * (len(ARRAY_GATES) + 1))
+    findings = check(tmp_path, sketch, group(dummy="b", fingers=1, rows=1))
+    assert [finding.details for finding in findings if "above" in finding.details] == []
+
+
+@pytest.mark.parametrize("spans, longest", [
+    ([(0, 10), (30, 40), (45, 50)], 20), ([(0, 5), (10, 20), (40, 50)], 20),
+    ([(15, 20), (25, 50)], 15), ([(0, 20), (25, 30)], 20), ([], 50), ([(10, 20), (0, 5)], 30),
+])
+def test_longest_open_stretch(spans, longest):
+    assert guard_ring._longest_open(spans, 0, 50) == longest
+
+
+def test_poly_across_the_gap_fails(tmp_path):
+    sketch = Sketch()
+    dummied_array(sketch, above=1, below=0, ring=False)
+    sketch.box("poly", 500, WIDTH, 650, WIDTH + TRACK_GAP)
+    findings = check(tmp_path, sketch, group(dummy="b", fingers=1, rows=1))
+    assert "joined to its neighbour by poly" in " ".join(finding.details for finding in findings)
 
 
 # inputs that cannot be checked

@@ -214,7 +214,9 @@ def _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring_nm,
         previous, previous_frame = row, frame
         for _ in range(dummies):
             dummy = Row(type, width, length, ["b"] * (count + 1), ["b"] * count, [(0, count - 1)])
-            li_facing = R["li.5"] - dummy.contacts_y()[0]
+            # li reaches at most li.5 - licon.5c past a diffusion, whatever the width; the bound rather than
+            # the drawn reach keeps every dummy row of a device at one gap from its neighbour
+            li_facing = R["li.5"] - R["licon.5c"]
             if previous_frame is not None:
                 gap = max(previous.pad_top + R["poly.2"] + R["poly.8"], previous.li_top + R["li.3"] + li_facing)
                 start = previous_frame.y(previous.w + gap)

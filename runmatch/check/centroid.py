@@ -4,8 +4,6 @@ import klayout.db as kdb
 
 from .findings import Finding, nm
 
-TOLERANCE_NM = 5
-
 
 def centroid(transistors):
     """Gate-area centroid of some transistors, in database units."""
@@ -37,10 +35,10 @@ def offsets(extraction, members):
 
 
 def check(extraction, members):
+    # drawn on the grid, matched centroids coincide exactly, so any offset at all is a finding
     x, y = offsets(extraction, members)
-    worst = max(x, y)
-    if worst <= TOLERANCE_NM:
+    if not x and not y:
         return []
     what = "from the mirror image" if members.group.placement == "mirror" else "apart"
-    return [Finding("CENTROID MISMATCH", f"{members.group}: centroids {nm(worst)} {what} "
-                                         f"(x {nm(x)}, y {nm(y)}; limit {TOLERANCE_NM} nm)")]
+    return [Finding("CENTROID MISMATCH", f"{members.group}: centroids {nm(max(x, y))} {what} "
+                                         f"(x {nm(x)}, y {nm(y)}; they must coincide exactly)")]

@@ -1,11 +1,23 @@
-from .findings import Finding, count, um
+import klayout.db as kdb
+
+from .findings import Finding, count, nm, um
 
 TOLERANCE_NM = 5
 
+# where a dummy row sits, in nm: poly.2 between the poly that the two rows reach into the gap, and beside an
+# array row's gate side the gap that its far gate track's li needs (li.3, and 20 nm of li past the dummy's
+# first contact)
+POLY_SPACE_NM = 210
+ENDCAP_NM = 130
+TRACK_GAP_NM = {"nmos": 950, "pmos": 995}
+
+
+def _at_box(extraction, box):
+    return f"y {um(extraction.to_nm(box.bottom))} to {um(extraction.to_nm(box.top))} um"
+
 
 def _at(extraction, index):
-    box = extraction.diffusions[index].bbox()
-    return f"y {um(extraction.to_nm(box.bottom))} to {um(extraction.to_nm(box.top))} um"
+    return _at_box(extraction, extraction.diffusions[index].bbox())
 
 
 def _x(extraction, value):
@@ -57,6 +69,43 @@ class _Array:
                 found.append((row.bottom - box.top, index))
         return [index for _, index in sorted(found)]
 
+    def reach(self, channel, edge, toward):
+        """How far the poly that leaves a row's edge at y `edge` reaches into the channel, in nm; None where
+        some poly crosses the channel."""
+        poly = self.extraction.poly & kdb.Region(channel)
+        far = channel.top if toward > 0 else channel.bottom
+        reach = 0
+        for piece in poly.each():
+            box = piece.bbox()
+            ends = (box.bottom, box.top) if toward > 0 else (box.top, box.bottom)
+            if ends[0] == edge and ends[1] == far:
+                return None
+            if ends[0] == edge:
+                reach = max(reach, abs(ends[1] - edge))
+        return self.extraction.to_nm(reach)
+
+    def gap(self, near, far, side, array_row):
+        """A finding where the diffusion `far` does not sit at its gap from the row `near`."""
+        if side == "above":
+            edges = near.top, far.bottom
+        else:
+            edges = near.bottom, far.top
+        low, high = sorted(edges)
+        channel = kdb.Box(max(near.left, far.left), low, min(near.right, far.right), high)
+        toward = 1 if side == "above" else -1
+        reaches = self.reach(channel, edges[0], toward), self.reach(channel, edges[1], -toward)
+        where = f"{self.group}: the row {side} the array at {_at_box(self.extraction, far)}"
+        if None in reaches:
+            return Finding("DUMMY ROW MISSING", f"{where} is joined to its neighbour by poly")
+        expected = reaches[0] + POLY_SPACE_NM + reaches[1]
+        if array_row and reaches[0] > ENDCAP_NM:
+            expected = max(expected, TRACK_GAP_NM[self.group.kind])
+        drawn = self.extraction.to_nm(high - low)
+        if drawn != expected:
+            return Finding("DUMMY ROW MISSING", f"{where} sits {nm(drawn)} from its neighbour's diffusion, "
+                                                f"{nm(expected)} expected")
+        return None
+
     def dummy_rows(self):
         boxes = [self.extraction.diffusions[index].bbox() for index in self.rows]
         top = max(boxes, key=lambda box: box.top)
@@ -75,7 +124,14 @@ class _Array:
             if len(found) < needed:
                 findings.append(Finding("DUMMY ROW MISSING", f"{self.group}: {count(len(found), 'diffusion row')} "
                                                              f"{side} the array, {count(needed, 'dummy row')} needed"))
-            for index in found[:needed]:
+            near = row
+            for number, index in enumerate(found[:needed]):
+                far = self.extraction.diffusions[index].bbox()
+                misplaced = self.gap(near, far, side, number == 0)
+                near = far
+                if misplaced:
+                    findings.append(misplaced)
+                    continue
                 where = f"{self.group}: the row {side} the array at {_at(self.extraction, index)}"
                 transistors = self.on[index]
                 others = [transistor for transistor in transistors if id(transistor) not in self.dummies]

@@ -40,6 +40,10 @@ class Transistor:
     polygon: kdb.Polygon
     area: int
     centre: tuple
+    width: Fraction
+    length: Fraction
+    contacts: tuple
+    columns: tuple
     diffusion: int = -1
 
     @property
@@ -60,6 +64,7 @@ class Extraction:
     diffusions: list
     taps: dict
     licon: kdb.Region
+    poly: kdb.Region
     errors: list = field(default_factory=list)
 
     def to_nm(self, value):
@@ -152,7 +157,7 @@ def _connect(layout, top, bbox):
     return l2n, labels
 
 
-def _transistors(l2n, circuit, labels, errors):
+def _transistors(l2n, circuit, labels, licon, scale, errors):
     # a net that carries two labels answers to both names
     names = {}
     for net in circuit.each_net():
@@ -165,22 +170,28 @@ def _transistors(l2n, circuit, labels, errors):
         net = device.net_for_terminal(terminal)
         return names.get(net.cluster_id, frozenset()) if net else frozenset()
 
-    gates = {}
+    terminals = {}
     for net in circuit.each_net():
         for reference in net.each_terminal():
-            if reference.terminal_id() == MOS.TERMINAL_G:
-                gates[reference.device().id()] = reference
+            terminals.setdefault(reference.device().id(), {})[reference.terminal_id()] = reference
+
+    def shapes(device, terminal):
+        region = kdb.Region()
+        for found in l2n.shapes_of_terminal(terminals[device.id()][terminal]).values():
+            region += found
+        return region
 
     transistors = []
     for device in circuit.each_device():
-        region = kdb.Region()
-        for shapes in l2n.shapes_of_terminal(gates[device.id()]).values():
-            region += shapes
-        polygons = list(region.merged().each())
+        polygons = list(shapes(device, MOS.TERMINAL_G).merged().each())
         if len(polygons) != 1:
             errors.append(f"device {device.expanded_name()} has {len(polygons)} gate polygons")
             continue
         polygon = polygons[0]
+        # the extractor's W in um is a sum of edge lengths, so two decimals of a nm hold it exactly
+        width = Fraction(round(device.parameter("W") * 100000), 100)
+        length = polygon.area() * scale * scale / width
+        columns = tuple(shapes(device, terminal) for terminal in (MOS.TERMINAL_S, MOS.TERMINAL_D))
         transistors.append(Transistor(
             kind=device.device_class().name,
             gate=named(device, MOS.TERMINAL_G),
@@ -188,6 +199,10 @@ def _transistors(l2n, circuit, labels, errors):
             polygon=polygon,
             area=polygon.area(),
             centre=centroid(polygon),
+            width=width,
+            length=length,
+            contacts=tuple(licon.interacting(column).count() for column in columns),
+            columns=tuple(column.bbox() for column in columns),
         ))
     return transistors, set().union(*names.values())
 
@@ -197,13 +212,15 @@ def read(path):
     layout, top = _read(path)
     bbox = top.bbox()
     flat = {name: kdb.Region(top.begin_shapes_rec(layout.layer(*spec))) for name, spec in LAYERS.items()}
+    licon = flat["licon"].merged()
+    scale = Fraction(repr(layout.dbu)) * 1000
 
     l2n, labels = _connect(layout, top, bbox)
     errors = [str(error) for error in l2n.each_error()]
     circuit = l2n.netlist().circuit_by_name(top.name)
     if circuit is None:
         raise LayoutError(f"no circuit for top cell {top.name}")
-    transistors, nets = _transistors(l2n, circuit, labels, errors)
+    transistors, nets = _transistors(l2n, circuit, labels, licon, scale, errors)
 
     diffusions = list(flat["diff"].merged().each())
     for transistor in transistors:
@@ -221,12 +238,13 @@ def read(path):
     }
     return Extraction(
         cell=top.name,
-        nm=Fraction(repr(layout.dbu)) * 1000,
+        nm=scale,
         bbox=bbox,
         transistors=transistors,
         nets=nets,
         diffusions=diffusions,
         taps=taps,
-        licon=flat["licon"].merged(),
+        licon=licon,
+        poly=flat["poly"].merged(),
         errors=errors,
     )

@@ -12,8 +12,11 @@ class Finding:
 
 
 def nm(value):
-    """A length in nm for a finding, to 0.1 nm."""
-    text = f"{float(Fraction(value)):.1f}".removesuffix(".0")
+    """A length in nm for a finding, to 0.1 nm, or to three digits where that would read 0."""
+    value = float(Fraction(value))
+    text = f"{value:.1f}".removesuffix(".0")
+    if value and text in ("0", "-0"):
+        text = f"{value:.3g}"
     return f"{text} nm"
 
 

@@ -1,8 +1,11 @@
 import klayout.db as kdb
 
-from .findings import Finding, count
+from .findings import Finding, count, nm
 
 NAMES = {"p": "P+ tap ring (psdm, outside nwell)", "n": "N+ tap ring (nsdm, inside nwell)"}
+
+# one contact pitch (licon.1 + licon.2); a ring drawn at that pitch leaves at most this much open at a corner
+RING_GAP_NM = 340
 
 
 def rings(extraction, kind):
@@ -14,17 +17,47 @@ def rings(extraction, kind):
     return found
 
 
+def _longest_open(spans, start, stop):
+    """Longest stretch of [start, stop] that no span covers."""
+    longest, reached = 0, start
+    for low, high in sorted(spans):
+        longest = max(longest, low - reached)
+        reached = max(reached, high)
+    return max(longest, stop - reached)
+
+
 def open_sides(extraction, polygon, hole):
-    """Sides of a ring around one hole that have no licon on the tap."""
+    """(side, problem) for every side of a ring whose contacts are missing or too far apart.
+
+    A side is the tap between the ring's inner corners, and only a contact wholly on it counts as its own.
+    Its stretch runs from outer corner to outer corner, covered by every contact that reaches into it."""
     outer, inner = polygon.bbox(), hole.bbox()
-    contacts = extraction.licon & kdb.Region(polygon)
-    bands = {
-        "left": kdb.Box(outer.left, inner.bottom, inner.left, inner.top),
-        "right": kdb.Box(inner.right, inner.bottom, outer.right, inner.top),
-        "bottom": kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom),
-        "top": kdb.Box(inner.left, inner.top, inner.right, outer.top),
+    contacts = [shape.bbox() for shape in extraction.licon.inside(kdb.Region(polygon)).each()]
+    sides = {
+        "left": (kdb.Box(outer.left, inner.bottom, inner.left, inner.top),
+                 kdb.Box(outer.left, outer.bottom, inner.left, outer.top), False),
+        "right": (kdb.Box(inner.right, inner.bottom, outer.right, inner.top),
+                  kdb.Box(inner.right, outer.bottom, outer.right, outer.top), False),
+        "bottom": (kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+                   kdb.Box(outer.left, outer.bottom, outer.right, inner.bottom), True),
+        "top": (kdb.Box(inner.left, inner.top, inner.right, outer.top),
+                kdb.Box(outer.left, inner.top, outer.right, outer.top), True),
     }
-    return [side for side, band in bands.items() if band.empty() or (contacts & kdb.Region(band)).is_empty()]
+    found = []
+    for side, (band, strip, along_x) in sides.items():
+        own = [box for box in contacts if band.contains(box.p1) and band.contains(box.p2)]
+        if band.empty() or not own:
+            found.append((side, "no contact"))
+            continue
+        reaching = [box for box in contacts if box.overlaps(strip)]
+        if along_x:
+            spans, start, stop = [(box.left, box.right) for box in reaching], strip.left, strip.right
+        else:
+            spans, start, stop = [(box.bottom, box.top) for box in reaching], strip.bottom, strip.top
+        longest = extraction.to_nm(_longest_open(spans, start, stop))
+        if longest > RING_GAP_NM:
+            found.append((side, f"{nm(longest)} without a contact (limit {RING_GAP_NM} nm)"))
+    return found
 
 
 def check(extraction, members):
@@ -45,10 +78,11 @@ def check(extraction, members):
     if not candidates:
         return [Finding("GUARD RING MISSING", f"{group}: no closed {name} holds the group")]
     sides = [open_sides(extraction, polygon, hole) for _, polygon, hole, _ in candidates]
-    contacted = [space for (_, _, _, space), missing in zip(candidates, sides) if not missing]
+    contacted = [space for (_, _, _, space), problems in zip(candidates, sides) if not problems]
     if not contacted:
+        problems = ", ".join(f"{problem} on its {side} side" for side, problem in sides[0])
         return [Finding("GUARD RING MISSING", f"{group}: the innermost closed {name} around the group has "
-                                              f"no contact on its {', '.join(sides[0])} side")]
+                                              f"{problems}")]
     innermost = contacted[0]
 
     own = set(map(id, matched)) | set(map(id, members.dummies))

@@ -3,7 +3,7 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import centroid, dummy_rows, extract, guard_ring, spec
+from . import centroid, dummy_rows, extract, fingers, guard_ring, spec
 from .findings import Finding
 from .groups import resolve
 
@@ -37,7 +37,7 @@ def check_cell(gds, spec_folder):
         findings += stops
         if members is None:
             continue
-        for module in (centroid, guard_ring, dummy_rows):
+        for module in (centroid, fingers, guard_ring, dummy_rows):
             findings += module.check(extraction, members)
     return findings
 

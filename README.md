@@ -151,10 +151,27 @@ one of its diffusions, so the two devices of a mirror are told apart by their dr
 
 | finding | raised when |
 |---|---|
-| `CENTROID MISMATCH` | the gate-area centroids of a `centroid` group's devices lie more than 5 nm apart in x or y, or those of a `mirror` group's two devices are more than 5 nm from each other's image about the vertical centre line of the diffusions that hold the group |
-| `GUARD RING MISSING` | no closed tap ring of the required type, contacted on all four sides, holds the group, or the innermost one also holds a transistor that is neither the group's nor one of its dummies |
-| `DUMMY ROW MISSING` | a row of the group lacks its dummy fingers at either end, or the nearest diffusions above and below the array are not full-width rows of dummies, gate for gate |
+| `CENTROID MISMATCH` | the gate-area centroids of a `centroid` group's devices do not coincide exactly, or those of a `mirror` group's two devices are not exact images of each other about the vertical centre line of the diffusions that hold the group |
+| `SIZE MISMATCH` | the fingers of a group's devices do not all have one W and one L |
+| `CONTACT MISMATCH` | the fingers of a group's devices do not all have the same number of contacts on their drain column and the same on their source column |
+| `GUARD RING MISSING` | no closed tap ring of the required type holds the group, or the innermost one is open, or it also holds a transistor that is neither the group's nor one of its dummies |
+| `DUMMY ROW MISSING` | a row of the group lacks its dummy fingers at either end, or the nearest diffusions above and below the array are not full-width rows of dummies, gate for gate, each at its gap |
 | `LAYOUT UNREADABLE`, `EXTRACTION ERROR`, `SPEC MISSING`, `SPEC UNREADABLE`, `NET MISSING`, `NO DEVICES`, `NO LAYOUTS`, `CHECK CRASHED` | the check could not run, which is never a pass |
+
+Centroids, sizes and gaps are compared in exact arithmetic on the drawn grid, because a correct drawing
+meets them exactly. A ring is open when a side, taken between the ring's inner corners, holds no
+contact that lies wholly on it, or when a stretch of a side longer than 340 nm (one contact pitch,
+licon.1 + licon.2) has no contact. That stretch runs from outer corner to outer corner, and every
+contact that reaches into the side covers its part of it, so a drawn ring leaves at most 340 nm open
+next to a corner and 170 nm between two contacts.
+
+A dummy row must sit exactly at its gap from its neighbour, diffusion to diffusion. The gap is the poly
+that both rows reach into it plus the 210 nm of poly.2, so 470 nm where two 130 nm poly.8 endcaps face
+each other and 780 nm (nmos) or 825 nm (pmos) where an endcap faces a dummy row's gate pad. Beside the
+gate pads of an array row the gap is never less than the room its far gate track needs: the track's li,
+li.3 and 20 nm of li past the dummy row's first contact (li.5 less licon.5c), which gives 950 nm for
+nmos and 995 nm for pmos. Where the array's pads are staggered onto a second level, their poly sets a
+larger gap (1320 nm for nmos and 1365 nm for pmos as drawn).
 
 The latch's pairs are `mirror` groups, because its devices are drawn either side of the axis. The
 planted faults `finger_out_of_pattern`, `guard_ring_deleted` and `dummy_row_deleted` in
