@@ -1,16 +1,24 @@
 import argparse
+import json
 import os
+import re
 import sys
 
 from . import tech
 from .cells.latch import Latch, _fingers, _float, _two
-from .cells.pair import Pair
+from .cells.pair import MAX_DUMMIES, MAX_FINGERS, Pair
 from .errors import OptionError
 from .layout import NAME_RULE
 
 
 class _Parser(argparse.ArgumentParser):
     """Argument errors end in one line and exit status 2."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        # argparse reads -inf, -nan and -1e3 as options and refuses them without the allowed values, so
+        # every word that starts with a minus and a digit, a point, inf or nan is read as a value instead
+        self._negative_number_matcher = re.compile(r"^-(\d|\.\d|inf|nan)", re.IGNORECASE)
 
     def error(self, message):
         message = message.replace("argument ", "").replace("expected one argument", "expects one value")
@@ -24,14 +32,20 @@ def _number(text):
         raise argparse.ArgumentTypeError(f"'{text}' is not a number (allowed: a length in um)") from None
 
 
-def _whole(least):
+def _whole(least, most):
     def parse(text):
         try:
             return int(text)
         except ValueError:
             raise argparse.ArgumentTypeError(
-                f"'{text}' is not a whole number (allowed: a whole number, {least} or more)") from None
+                f"'{text}' is not a whole number (allowed: a whole number from {least} to {most})") from None
     return parse
+
+
+def _span(key):
+    least = min(spec[f"{key}min"] for spec in tech.MOS.values())
+    most = max(spec[f"{key}max"] for spec in tech.MOS.values())
+    return f"{least / 1000:g} to {most / 1000:g} um"
 
 
 def _token(value):
@@ -83,15 +97,18 @@ def parser():
                                "as 'p' and '/' as '_', unless --name gives it.")
     pair.add_argument("--type", required=True, choices=list(tech.MOS), metavar="DEVICE",
                       help=f"kit device: {', '.join(tech.MOS)}")
-    pair.add_argument("--w", required=True, type=_number, help="width of one finger, um")
-    pair.add_argument("--l", required=True, type=_number, help="gate length, um")
-    pair.add_argument("--fingers", required=True, type=_whole(2),
-                      help="fingers of each device, a whole number in every unit; an odd number a unit only "
-                      "where every boundary between an A and a B unit can be the source")
+    pair.add_argument("--w", required=True, type=_number,
+                      help=f"width of one finger, {_span('w')}, the range of the kit's models")
+    pair.add_argument("--l", required=True, type=_number,
+                      help=f"gate length, {_span('l')}, the range of the kit's models")
+    pair.add_argument("--fingers", required=True, type=_whole(2, MAX_FINGERS),
+                      help=f"fingers of each device, 2 to {MAX_FINGERS}, a whole number in every unit; an odd "
+                      "number a unit only where every boundary between an A and a B unit can be the source")
     pair.add_argument("--pattern", required=True,
                       help="units top row first, such as ABBA/BAAB; at most two rows")
-    pair.add_argument("--dummies", type=_whole(0), default=1,
-                      help="dummy fingers at each row end, and dummy rows above and below when not 0 (default 1)")
+    pair.add_argument("--dummies", type=_whole(0, MAX_DUMMIES), default=1,
+                      help=f"dummy fingers at each row end, and dummy rows above and below when not 0; 0 to "
+                      f"{MAX_DUMMIES} (default 1)")
     pair.add_argument("--ring", required=True, choices=list(tech.RINGS), metavar="TYPE",
                       help="guard ring: p (P+ tap on the substrate, nfet) or n (N+ tap in the n-well, pfet)")
     pair.add_argument("--name", help=f"cell name, {NAME_RULE} (default: formed from the options)")
@@ -105,9 +122,10 @@ def parser():
                                 "with '.' written as 'p' and ',' as '_', unless --name gives it.")
     latch.add_argument("--cross", required=True, metavar="NFET,PFET",
                        help=f"kit devices, an nfet then a pfet: {','.join(tech.MOS)}")
-    latch.add_argument("--w", required=True, help="finger widths in um, nfet,pfet")
-    latch.add_argument("--l", required=True, help="gate lengths in um, one or nfet,pfet")
-    latch.add_argument("--fingers", default="2", help="fingers of each device, one or nfet,pfet (default 2)")
+    latch.add_argument("--w", required=True, help=f"finger widths, one or nfet,pfet, each {_span('w')}")
+    latch.add_argument("--l", required=True, help=f"gate lengths, one or nfet,pfet, each {_span('l')}")
+    latch.add_argument("--fingers", default="2",
+                       help=f"fingers of each device, one or nfet,pfet, each 1 to {MAX_FINGERS} (default 2)")
     latch.add_argument("--name", help=f"cell name, {NAME_RULE} (default: formed from the options)")
     latch.add_argument("--out", default="build", help="build folder (default: build)")
     latch.set_defaults(draw=_latch, folder="latch")
@@ -122,14 +140,38 @@ def parser():
     return top
 
 
+TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "sizing", "devtable.csv")
+
+
+def build_strongarm(spec_path, out, table_path=TABLE):
+    """Size the comparator and write its schematic and the sizing report; return their paths."""
+    from .blocks import strongarm as block
+    from .sizing import devtable, spec as block_spec, strongarm as sizing
+
+    spec = block_spec.read(spec_path)
+    prediction = sizing.size(spec, devtable.load(table_path))
+    spice = os.path.join(out, "spice", "strongarm.spice")
+    report = os.path.join(out, "sizing", "strongarm.json")
+    options = {role: dict(spec.roles[role].options) for role in ("tail", "pair")}
+    schematic = block.flat("strongarm", block.parts(prediction.sizes, options["tail"], options["pair"]))
+    schematic.write(spice, generator="runmatch block strongarm")
+    data = {"spec": str(spec_path), "table": os.path.relpath(table_path), **prediction.as_dict(spec.targets)}
+    os.makedirs(os.path.dirname(report), exist_ok=True)
+    temporary = f"{report}.tmp{os.getpid()}"
+    with open(temporary, "w") as handle:
+        json.dump(data, handle, indent=1)
+        handle.write("\n")
+    os.replace(temporary, report)
+    return spice, report
+
+
 def _block(args):
-    from .blocks import strongarm
     from .sizing.devtable import DevTableError
     from .sizing.spec import SpecError
     from .sizing.strongarm import SizingError
 
     try:
-        paths = strongarm.build(args.spec, args.out)
+        paths = build_strongarm(args.spec, args.out)
     except SpecError as error:
         print(f"runmatch block: --spec: {error}", file=sys.stderr)
         return 2

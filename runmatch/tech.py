@@ -1,3 +1,5 @@
+import math
+
 # lengths are integers in nm, the database unit
 DBU = 0.001
 GRID = 5
@@ -87,11 +89,13 @@ RULES = {
     "met2.6": 67600,
 }
 
+# lmax and wmax close the bins of the continuous models in the kit's combined library, so ngspice
+# finds no model for a device past them
 MOS = {
     "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "implant": "nsdm", "well": None,
-                  "lmin": 150, "wmin": 420, "pad_rule": "licon.14"},
+                  "lmin": 150, "lmax": 20200, "wmin": 420, "wmax": 1010000, "pad_rule": "licon.14"},
     "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "implant": "psdm", "well": "nwell",
-                  "lmin": 150, "wmin": 420, "pad_rule": "licon.9+psdm.5a"},
+                  "lmin": 150, "lmax": 20200, "wmin": 420, "wmax": 1010000, "pad_rule": "licon.9+psdm.5a"},
 }
 
 # ring type: tap implant, well
@@ -103,6 +107,8 @@ RINGS = {
 
 def nm(value_um):
     """Convert um to nm, refusing values off the 5 nm grid."""
+    if not math.isfinite(value_um):
+        raise ValueError(f"{value_um} um is not a finite length")
     value = round(value_um * 1000)
     if abs(value - value_um * 1000) > 1e-6 or value % GRID:
         raise ValueError(f"{value_um} um is off the {GRID} nm grid")

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -73,10 +74,12 @@ def test_readme_command_draws_the_signed_off_pair(tmp_path):
     assert drawn.splitlines()[1:] == signed.subckt.text().splitlines()
 
 
+NOT_FINITE = [(option, value) for option in ("--w", "--l") for value in ("inf", "-inf", "nan")]
 GARBLED = [
     ("--type", "nokit_nfet"), ("--w", "-2"), ("--w", "2.0001"), ("--w", "two"), ("--l", "0.1"),
     ("--l", "1e"), ("--fingers", "6"), ("--fingers", "8.5"), ("--pattern", "ABBB/ABBB"),
     ("--pattern", "ABCA/BAAB"), ("--dummies", "-1"), ("--dummies", "x"), ("--ring", "q"), ("--ring", "n"),
+    ("--w", "1e9"), ("--l", "1e7"), ("--fingers", "100000"), ("--dummies", "100000"), *NOT_FINITE,
 ]
 
 
@@ -85,28 +88,82 @@ LATCH_NAME = "latch_nfet_01v8_pfet_01v8_w1_2_l0p15_f2"
 LATCH_GARBLED = [
     ("--cross", "pfet_01v8,nfet_01v8"), ("--cross", "nokit_nfet,pfet_01v8"), ("--cross", "nfet_01v8,"),
     ("--w", "1,2,3"), ("--w", "one,2"), ("--w", "1,0.3"), ("--l", "0.1"), ("--l", "0.15,x"),
-    ("--fingers", "0"), ("--fingers", "2,2.5"), ("--name", "../x"),
+    ("--fingers", "0"), ("--fingers", "2,2.5"), ("--name", "../x"), ("--w", "1e9,2"), ("--w", "1,nan"),
+    ("--l", "0.15,inf"), ("--fingers", "2,100000"), *NOT_FINITE,
 ]
+
+# the kit's model ranges for W and L, and the count limits; the pair's next count of fingers past 64 that
+# ABBA/BAAB divides is 68
+JUST_PAST = [
+    (COMMAND, "--w", "0.415", "from 0.42 to 1010"), (COMMAND, "--w", "1015", "from 0.42 to 1010"),
+    (COMMAND, "--l", "0.145", "from 0.15 to 20.2"), (COMMAND, "--l", "20.25", "from 0.15 to 20.2"),
+    (COMMAND, "--fingers", "68", "from 2 to 64"), (COMMAND, "--dummies", "9", "from 0 to 8"),
+    (LATCH, "--w", "1,0.415", "from 0.42 to 1010"), (LATCH, "--w", "1015,2", "from 0.42 to 1010"),
+    (LATCH, "--l", "0.145", "from 0.15 to 20.2"), (LATCH, "--l", "0.15,20.25", "from 0.15 to 20.2"),
+    (LATCH, "--fingers", "65", "from 1 to 64"), (LATCH, "--fingers", "2,65", "from 1 to 64"),
+]
+# a width of 1010 um takes about 2 s a draw with few fingers and no dummy rows
+JUST_INSIDE = [
+    (COMMAND, {"--w": "0.42"}), (COMMAND, {"--w": "1010", "--fingers": "4", "--dummies": "0"}),
+    (COMMAND, {"--l": "0.15"}), (COMMAND, {"--l": "20.2"}), (COMMAND, {"--fingers": "64"}),
+    (COMMAND, {"--dummies": "8"}), (LATCH, {"--w": "0.42,1010", "--fingers": "1"}), (LATCH, {"--l": "20.2"}),
+    (LATCH, {"--fingers": "64,1"}),
+]
+
+
+def given(command, values):
+    args = list(command)
+    for option, value in values.items():
+        if option in args:
+            args[args.index(option) + 1] = value
+        else:
+            args += [option, value]
+    return args
+
+
+def refusal(tmp_path, args):
+    """Run a command that must be refused and return its one line of error."""
+    folder = tmp_path / "build" / args[0]
+    folder.mkdir(parents=True)
+    (folder / "kept.gds").write_bytes(b"kept")
+    before = tree(tmp_path / "build")
+    result = runmatch(args, tmp_path)
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert result.stdout == ""
+    assert tree(tmp_path / "build") == before
+    return lines[0]
 
 
 @pytest.mark.parametrize("command, option, value", [(COMMAND, *case) for case in GARBLED]
                          + [(LATCH, *case) for case in LATCH_GARBLED])
 def test_garbled_value_fails_with_one_line(tmp_path, command, option, value):
-    folder = tmp_path / "build" / command[0]
-    folder.mkdir(parents=True)
-    (folder / "kept.gds").write_bytes(b"kept")
-    before = tree(tmp_path / "build")
-    args = list(command)
-    if option in args:
-        args[args.index(option) + 1] = value
-    else:
-        args += [option, value]
-    result = runmatch(args, tmp_path)
-    assert result.returncode == 2
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1 and option in lines[0], result.stderr
-    assert result.stdout == ""
-    assert tree(tmp_path / "build") == before
+    assert option in refusal(tmp_path, given(command, {option: value}))
+
+
+@pytest.mark.parametrize("command, option, value, allowed", JUST_PAST)
+def test_value_just_past_a_limit_is_refused_with_the_range(tmp_path, command, option, value, allowed):
+    line = refusal(tmp_path, given(command, {option: value}))
+    assert line.startswith(f"runmatch {command[0]}: {option}: ") and f"allowed: " in line and allowed in line
+
+
+@pytest.mark.parametrize("command, values", JUST_INSIDE)
+def test_value_just_inside_a_limit_is_drawn(tmp_path, command, values):
+    result = runmatch(given(command, values), tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert len(os.listdir(tmp_path / "build" / command[0])) == 2
+
+
+@pytest.mark.parametrize("command, option, limit", [
+    (COMMAND, "--w", "0.42 to 1010 um"), (COMMAND, "--l", "0.15 to 20.2 um"), (COMMAND, "--fingers", "2 to 64"),
+    (COMMAND, "--dummies", "0 to 8"), (LATCH, "--w", "0.42 to 1010 um"), (LATCH, "--l", "0.15 to 20.2 um"),
+    (LATCH, "--fingers", "1 to 64")])
+def test_help_gives_the_limits(tmp_path, command, option, limit):
+    result = runmatch([command[0], "--help"], tmp_path)
+    assert result.returncode == 0
+    entry = re.search(rf"^  {option} .*?(?=^  -|\Z)", result.stdout, re.MULTILINE | re.DOTALL)
+    assert limit in " ".join(entry.group().split())
 
 
 @pytest.mark.parametrize("option", ["--type", "--w", "--l", "--fingers", "--pattern", "--ring"])

@@ -92,7 +92,9 @@ def test_catalog_latch_is_what_the_readme_command_draws():
     (dict(cross="nfet_01v8,pfet_01v8,nfet_01v8"), "cross"), (dict(w="1,2,3"), "w"), (dict(w="0.41,2"), "w"),
     (dict(w="1,0.41"), "w"), (dict(w="1,"), "w"), (dict(l=0.1), "l"), (dict(l="0.15,0.155"), "l"),
     (dict(l="0.152"), "l"), (dict(fingers=0), "fingers"), (dict(fingers="2,x"), "fingers"),
-    (dict(fingers=1.5), "fingers"), (dict(name="1latch"), "name")])
+    (dict(fingers=1.5), "fingers"), (dict(name="1latch"), "name"), (dict(w="1e9,2"), "w"), (dict(w="1015"), "w"),
+    (dict(w=(1.0, float("inf"))), "w"), (dict(l="nan"), "l"), (dict(l="0.15,20.25"), "l"), (dict(l=float("-inf")), "l"),
+    (dict(fingers=65), "fingers"), (dict(fingers="2,65"), "fingers")])
 def test_bad_options_name_themselves(kwargs, option):
     with pytest.raises(OptionError) as error:
         Latch(**kwargs)

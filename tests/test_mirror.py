@@ -55,11 +55,22 @@ def test_ratio_check_counts_units_in_both_directions():
 
 @pytest.mark.parametrize("kwargs, option", [
     (dict(ratio=0), "ratio"), (dict(ratio=2.5), "ratio"), (dict(ratio=True), "ratio"), (dict(fingers=0), "fingers"),
-    (dict(type="nokit_nfet"), "type"), (dict(ring="n"), "ring"), (dict(w=0.3), "w"), (dict(name="a b"), "name")])
+    (dict(type="nokit_nfet"), "type"), (dict(ring="n"), "ring"), (dict(w=0.3), "w"), (dict(name="a b"), "name"),
+    (dict(w=1015), "w"), (dict(l=float("nan")), "l"), (dict(dummies=9), "dummies"), (dict(ratio=65), "ratio")])
 def test_bad_options_name_themselves(kwargs, option):
     with pytest.raises(OptionError) as error:
         Mirror(**kwargs)
     assert error.value.option == option
+
+
+def test_output_fingers_count_against_the_limit_of_one_device():
+    # 2 A and 10 B units with coinciding centroids, so only the count refuses 16 fingers at 1:5
+    check("BBABBB/BBBABB", 16, ratio=5)
+    with pytest.raises(OptionError, match="80 in the output") as error:
+        Mirror(fingers=16, ratio=5, pattern="BBABBB/BBBABB")
+    assert error.value.option == "fingers" and "from 1 to 12" in error.value.allowed
+    devices = Mirror(fingers=16, ratio=4, pattern="BBABB").subckt.devices
+    assert sum("dout" in device.nets for device in devices) == 64
 
 
 def test_one_finger_units_refused_where_a_drain_would_sit_between_reference_and_output():

@@ -90,7 +90,10 @@ def test_ab_ba_keeps_drains_apart(tmp_path):
 @pytest.mark.parametrize("kwargs, option", [
     (dict(type="nokit_nfet"), "type"), (dict(w=-2), "w"), (dict(w=2.0001), "w"), (dict(l=0.1), "l"),
     (dict(fingers=6), "fingers"), (dict(pattern="ABAB/BABA", fingers=4), "fingers"), (dict(fingers=2.5), "fingers"),
-    (dict(dummies=-1), "dummies"), (dict(ring="n"), "ring"), (dict(pattern="ABBB/ABBB"), "pattern")])
+    (dict(dummies=-1), "dummies"), (dict(ring="n"), "ring"), (dict(pattern="ABBB/ABBB"), "pattern"),
+    (dict(w=1015), "w"), (dict(w=0.415), "w"), (dict(l=20.25), "l"), (dict(l=0.145), "l"), (dict(w=float("inf")), "w"),
+    (dict(w=float("-inf")), "w"), (dict(l=float("nan")), "l"), (dict(fingers=68), "fingers"),
+    (dict(dummies=9), "dummies"), (dict(ring_width_um=float("inf")), "ring-width")])
 def test_bad_options_name_themselves(kwargs, option):
     with pytest.raises(OptionError) as error:
         Pair(**kwargs)

@@ -512,6 +512,24 @@ def test_unmet_targets_stop_the_command_with_their_reason(tmp_path):
     assert not (tmp_path / "build").exists()
 
 
+# ---- the block and its sizer
+
+def test_block_module_loads_without_the_sizer():
+    code = "import sys, runmatch.blocks.strongarm; print('runmatch.sizing.strongarm' in sys.modules)"
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=dict(os.environ, PYTHONPATH=ROOT),
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "False"
+
+
+@pytest.mark.parametrize("first, second", [("blocks", "sizing"), ("sizing", "blocks")])
+def test_block_and_sizer_import_either_first(first, second):
+    code = f"import runmatch.{first}.strongarm, runmatch.{second}.strongarm"
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=dict(os.environ, PYTHONPATH=ROOT),
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+
+
 # ---- the command as typed, and the committed schematic
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,3 @@
-import json
-import os
 from dataclasses import dataclass
 
 from .. import tech
@@ -118,30 +116,3 @@ def flat(name, pieces):
             block.devices.append(Device(f"M{len(block.devices) + 1}", device.model, renamed, device.params))
     return block
 
-
-GENERATOR = "runmatch block strongarm"
-TABLE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sizing", "devtable.csv")
-
-
-def schematic(prediction, spec):
-    options = {role: dict(spec.roles[role].options) for role in ("tail", "pair")}
-    return flat("strongarm", parts(prediction.sizes, options["tail"], options["pair"]))
-
-
-def build(spec_path, out, table_path=TABLE):
-    """Size the comparator and write its schematic and the sizing report; return their paths."""
-    from ..sizing import devtable, spec as block_spec, strongarm as sizing
-
-    spec = block_spec.read(spec_path)
-    prediction = sizing.size(spec, devtable.load(table_path))
-    spice = os.path.join(out, "spice", "strongarm.spice")
-    report = os.path.join(out, "sizing", "strongarm.json")
-    schematic(prediction, spec).write(spice, generator=GENERATOR)
-    data = {"spec": str(spec_path), "table": os.path.relpath(table_path), **prediction.as_dict(spec.targets)}
-    os.makedirs(os.path.dirname(report), exist_ok=True)
-    temporary = f"{report}.tmp{os.getpid()}"
-    with open(temporary, "w") as handle:
-        json.dump(data, handle, indent=1)
-        handle.write("\n")
-    os.replace(temporary, report)
-    return spice, report

@@ -4,7 +4,7 @@ from ..devices import CONTACT, GATE_TRACK, STRIP, TRACK, TRACK_PITCH, VIA_PAD, V
 from ..layout import Cell
 from ..netlist import Subckt
 from .guard_ring import CLEARANCE, draw_ring
-from .pair import BULK_RING, _ring_option, _size
+from .pair import BULK_RING, MAX_FINGERS, _ring_option, _size
 
 R = tech.RULES
 
@@ -31,8 +31,8 @@ def _fingers(value):
         count = int(value) if isinstance(value, str) else value
     except ValueError:
         count = value
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise OptionError("fingers", f"{value!r} fingers", "a whole number of at least 1 for each device")
+    if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= MAX_FINGERS:
+        raise OptionError("fingers", f"{value!r} fingers", f"a whole number from 1 to {MAX_FINGERS} for each device")
     return count
 
 
@@ -98,9 +98,9 @@ def Latch(cross=("nfet_01v8", "pfet_01v8"), w=(1.0, 2.0), l=0.15, fingers=2, nam
     if BULK_RING[ntype] != "p" or BULK_RING[ptype] != "n":
         raise OptionError("cross", f"'{ntype},{ptype}' is not an nfet and a pfet in that order",
                           "nfet_01v8,pfet_01v8")
-    w_n, w_p = [_size("w", value, tech.MOS[kind]["wmin"])
+    w_n, w_p = [_size("w", value, tech.MOS[kind]["wmin"], tech.MOS[kind]["wmax"])
                 for value, kind in zip(_two("w", w, lambda value: _float("w", value)), (ntype, ptype))]
-    l_n, l_p = [_size("l", value, tech.MOS[kind]["lmin"])
+    l_n, l_p = [_size("l", value, tech.MOS[kind]["lmin"], tech.MOS[kind]["lmax"])
                 for value, kind in zip(_two("l", l, lambda value: _float("l", value)), (ntype, ptype))]
     f_n, f_p = _two("fingers", fingers, _fingers)
     ring = _ring_option(ring_width_um)

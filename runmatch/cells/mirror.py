@@ -15,7 +15,7 @@ def Mirror(type="nfet_01v8", w=1.0, l=0.5, fingers=2, ratio=4, pattern="BBABB", 
     `fingers` counts the fingers of the reference, so the output holds ratio times as many."""
     if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
         raise OptionError("ratio", f"{ratio!r} is not a ratio", "a whole number N of at least 1, for 1:N")
-    width, length, ring_nm = _options(type, w, l, fingers, dummies, ring, ring_width_um, 1)
+    width, length, ring_nm = _options(type, w, l, fingers, dummies, ring, ring_width_um, 1, ratio)
     rows, per_unit, parities = place.check(pattern, fingers, ratio=ratio)
     name = "mirror" if name is None else name
     cell = Cell(name, Subckt(name, PORTS))

@@ -12,14 +12,23 @@ PORTS = ["ga", "gb", "da", "db", "s", "b"]
 BULK_RING = {"nfet_01v8": "p", "pfet_01v8": "n"}
 
 
-def _size(name, value, least):
-    allowed = f"a length in um on the {tech.GRID / 1000} um grid, at least {least / 1000}"
+# most fingers of one device, most dummy fingers at a row end
+MAX_FINGERS = 64
+MAX_DUMMIES = 8
+
+
+def _size(name, value, least, most):
+    allowed = f"a length in um on the {tech.GRID / 1000} um grid, from {least / 1000:g} to {most / 1000:g}"
     try:
         size = tech.nm(value)
-    except (TypeError, ValueError):
-        raise OptionError(name, f"{value!r} is not a length on the grid", allowed) from None
+    except ValueError as error:
+        raise OptionError(name, str(error), allowed) from None
+    except TypeError:
+        raise OptionError(name, f"{value!r} is not a length", allowed) from None
     if size < least:
-        raise OptionError(name, f"{value} um is under the least {least / 1000} um", allowed)
+        raise OptionError(name, f"{value} um is under the least {least / 1000:g} um", allowed)
+    if size > most:
+        raise OptionError(name, f"{value} um is past the kit's models, which end at {most / 1000:g} um", allowed)
     return size
 
 
@@ -76,16 +85,27 @@ class _Array:
         return max(2 * R["poly.8"] + R["poly.2"], li_first + li_second + R["li.3"], metal, R["difftap.3"])
 
 
-def _options(type, w, l, fingers, dummies, ring, ring_width_um, least_fingers):
+def _options(type, w, l, fingers, dummies, ring, ring_width_um, least_fingers, ratio=1):
     if type not in tech.MOS:
         raise OptionError("type", f"'{type}' is not a device of this library", ", ".join(tech.MOS))
     spec = tech.MOS[type]
-    width = _size("w", w, spec["wmin"])
-    length = _size("l", l, spec["lmin"])
+    width = _size("w", w, spec["wmin"], spec["wmax"])
+    length = _size("l", l, spec["lmin"], spec["lmax"])
+
+    if ratio > MAX_FINGERS:
+        raise OptionError("ratio", f"1:{ratio} gives the output more than {MAX_FINGERS} fingers",
+                          f"a whole number N from 1 to {MAX_FINGERS}, for 1:N")
+    allowed = f"a whole number from {least_fingers} to {MAX_FINGERS // ratio}"
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < least_fingers:
-        raise OptionError("fingers", f"{fingers!r} fingers", f"a whole number of at least {least_fingers}")
-    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
-        raise OptionError("dummies", f"{dummies!r} dummies", "a whole number, 0 or more")
+        raise OptionError("fingers", f"{fingers!r} fingers", allowed)
+    if fingers * ratio > MAX_FINGERS:
+        held = f"{fingers} fingers"
+        if ratio > 1:
+            held += f" at 1:{ratio} ({fingers * ratio} in the output)"
+        raise OptionError("fingers", f"{held} exceed the {MAX_FINGERS} of one device", allowed)
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or not 0 <= dummies <= MAX_DUMMIES:
+        raise OptionError("dummies", f"{dummies!r} dummies", f"a whole number from 0 to {MAX_DUMMIES}")
+
     if ring != BULK_RING[type]:
         raise OptionError("ring", f"ring '{ring}' cannot hold the body of {type}", BULK_RING[type])
     return width, length, _ring_option(ring_width_um)

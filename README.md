@@ -47,6 +47,11 @@ draws the latch of a StrongArm comparator into `build/latch/NAME.gds` and `build
 (here `latch_nfet_01v8_pfet_01v8_w1_2_l0p15_f2`). A value given once serves both devices, and two
 values separated by a comma give the nfet's and then the pfet's. `--fingers` defaults to 2.
 
+In both commands W is held between 0.42 and 1010 um and L between 0.15 and 20.2 um, on the 5 nm grid.
+These are the ranges of the kit's continuous nfet_01v8 and pfet_01v8 models in the combined library
+(`libs.tech/combined/sky130.lib.spice`), and ngspice finds no model for a device outside them. A device
+holds at most 64 fingers, and `--dummies` is at most 8.
+
 Bad input stops either command with one line that names the option and the values allowed there, and
 exit status 2, and nothing is written.
 
@@ -91,13 +96,15 @@ has on `db`, and the two-row `ABBA/BAAB` balances them. A one-gate bar at a shor
 contact pad, and neighbouring narrow pads are placed at two heights to keep the poly and li spacing.
 
 `dummies N` puts N dummy fingers at both ends of every row and N full-width dummy rows above and below
-the array, with every dummy gate on the body.
+the array, with every dummy gate on the body. `Pair`, `Mirror` and `Latch` hold W, L, fingers and dummies
+to the limits of the commands and raise `OptionError` past them.
 
 `Mirror(type, w, l, fingers, ratio, pattern, dummies, ring)` returns a 1:N current mirror with the
 pins `g dref dout s b`. It is drawn like the pair from equal units, with A the reference (`dref`) and
 B the output (`dout`) on the one gate `g`. `fingers` counts the reference's fingers, the pattern must
 hold `ratio` B units for every A unit with coinciding centroids, and the same rules for odd units
-apply. `Mirror(fingers=2, ratio=4, pattern="BBABB")` gives 2 reference and 8 output fingers.
+apply. `Mirror(fingers=2, ratio=4, pattern="BBABB")` gives 2 reference and 8 output fingers. The output's
+`ratio` times `fingers` counts against the limit of 64 fingers in one device.
 
 `Latch(cross, w, l, fingers)` returns the cross-coupled pairs of the StrongArm latch with the pins
 `p n sp sn vdd b`:
