@@ -93,11 +93,16 @@ def test_ab_ba_keeps_drains_apart(tmp_path):
     (dict(dummies=-1), "dummies"), (dict(ring="n"), "ring"), (dict(pattern="ABBB/ABBB"), "pattern"),
     (dict(w=1015), "w"), (dict(w=0.415), "w"), (dict(l=20.25), "l"), (dict(l=0.145), "l"), (dict(w=float("inf")), "w"),
     (dict(w=float("-inf")), "w"), (dict(l=float("nan")), "l"), (dict(fingers=68), "fingers"),
-    (dict(dummies=9), "dummies"), (dict(ring_width_um=float("inf")), "ring-width")])
+    (dict(dummies=9), "dummies"), (dict(ring_width_um=float("inf")), "ring-width"),
+    (dict(ring_width_um=10.01), "ring-width"), (dict(ring_width_um=1e6), "ring-width")])
 def test_bad_options_name_themselves(kwargs, option):
     with pytest.raises(OptionError) as error:
         Pair(**kwargs)
     assert error.value.option == option
+
+
+def test_widest_ring_draws():
+    assert Pair(fingers=4, pattern="AB/BA", ring_width_um=10).bbox().width() > 20000
 
 
 def test_guard_ring_is_closed_and_contacted():

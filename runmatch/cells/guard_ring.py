@@ -12,10 +12,16 @@ WIDTH = 340
 CLEARANCE = 300
 
 
+# a wider ring adds nothing to the tie but contacts along its centre line, a few for every um of width
+MAX_WIDTH = 10000
+
+
 def ring_width(width_um):
     width = tech.nm(width_um)
     if width < CONTACT + 2 * 40:
         raise ValueError(f"a ring of {width_um} um holds no contact; the least is {(CONTACT + 80) / 1000} um")
+    if width > MAX_WIDTH:
+        raise ValueError(f"a ring of {width_um} um is wider than the {MAX_WIDTH / 1000:g} um drawn at most")
     return width
 
 

@@ -115,7 +115,7 @@ def _ring_option(width_um):
     try:
         return ring_width(width_um)
     except ValueError as error:
-        raise OptionError("ring-width", str(error), "a width in um on the grid, at least 0.25") from None
+        raise OptionError("ring-width", str(error), "a width in um on the grid, from 0.25 to 10") from None
 
 
 def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies=1, ring="p",

@@ -97,7 +97,8 @@ contact pad, and neighbouring narrow pads are placed at two heights to keep the 
 
 `dummies N` puts N dummy fingers at both ends of every row and N full-width dummy rows above and below
 the array, with every dummy gate on the body. `Pair`, `Mirror` and `Latch` hold W, L, fingers and dummies
-to the limits of the commands and raise `OptionError` past them.
+to the limits of the commands and raise `OptionError` past them. Their guard rings are 0.34 um wide
+unless `ring_width_um` gives a width from 0.25 to 10 um.
 
 `Mirror(type, w, l, fingers, ratio, pattern, dummies, ring)` returns a 1:N current mirror with the
 pins `g dref dout s b`. It is drawn like the pair from equal units, with A the reference (`dref`) and
