@@ -140,7 +140,11 @@ class Sketch:
             for x, y in points:
                 if any(piece.contains(kdb.Point(x, y)) for pieces in sides.values() for piece in pieces):
                     self.box("licon", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
-        self.box("li", outer.left + 50, top + 50, outer.right - 50, outer.top - 50)
+        for side in (kdb.Box(outer.left, top, outer.right, outer.top),
+                     kdb.Box(outer.left, outer.bottom, outer.right, bottom),
+                     kdb.Box(outer.left, outer.bottom, left, outer.top),
+                     kdb.Box(right, outer.bottom, outer.right, outer.top)):
+            self.box("li", side.left + 50, side.bottom + 50, side.right - 50, side.top - 50)
         self.top.shapes(self.layout.layer(*LAYERS["li_label"])).insert(
             kdb.Text(net, kdb.Trans(centre.center().x, centre.top)))
 
@@ -306,6 +310,22 @@ def test_finger_sizes_must_match(tmp_path, longer, width, fails):
         assert "0.155 um" in findings[0].details or "1.005/" in findings[0].details
 
 
+@pytest.mark.parametrize("ratio, fails", [(None, True), ((2, 1), False), ((1, 2), True), ((3, 1), True)])
+def test_gate_areas_stand_in_the_group_ratio(tmp_path, ratio, fails):
+    # A holds two fingers either side of B's one, so the centroids coincide and only the areas differ
+    sketch = Sketch()
+    sketch.transistor(0, 0, "ga", "s", "da")
+    sketch.transistor(2000, 0, "gb", "s", "db")
+    sketch.transistor(4000, 0, "ga", "s", "da")
+    text = group()
+    if ratio:
+        text = text.replace("dummy_rows = 0\n", f"dummy_rows = 0\nratio = [{ratio[0]}, {ratio[1]}]\n")
+    findings = check(tmp_path, sketch, text)
+    assert messages(findings) == (["SIZE MISMATCH"] if fails else [])
+    if fails:
+        assert "gate areas ga/da 0.3 um2 in 2 fingers, gb/db 0.15 um2 in 1 finger" in findings[0].details
+
+
 def test_finger_size_against_the_drawing(tmp_path):
     # a 150 nm gate lengthened by 20 nm over a 1000 nm diffusion reads W/L 1.000/0.170 um
     sketch = Sketch()
@@ -386,6 +406,30 @@ def test_ring_contact_spacing_limit(tmp_path, side, pitch, fails):
     assert messages(findings) == (["GUARD RING MISSING"] if fails else [])
     if fails:
         assert f"345 nm without a contact (limit 340 nm) on its {side} side" in findings[0].details
+
+
+@pytest.mark.parametrize("side", ["left", "bottom"])
+def test_contacts_without_li_do_not_count(tmp_path, side):
+    # the side keeps its contacts, but no li covers them
+    sketch = Sketch()
+    ringed_pair(sketch)
+    sketch.write(tmp_path / "gds")
+    layer = sketch.layout.layer(*LAYERS["li"])
+    li = kdb.Region(sketch.top.shapes(layer))
+    band = {"left": kdb.Box(-1340, -1000, -1000, 2500), "bottom": kdb.Box(-1000, -1340, 3350, -1000)}[side]
+    sketch.top.shapes(layer).clear()
+    sketch.top.shapes(layer).insert(li - kdb.Region(band))
+    findings = check(tmp_path, sketch, group(ring="p"))
+    assert messages(findings) == ["GUARD RING MISSING"]
+    assert f"no contact on its {side} side" in findings[0].details
+
+
+@pytest.mark.parametrize("width", [0.34, 0.5, 0.75, 1.0])
+def test_wider_drawn_rings_are_closed(tmp_path, width):
+    from runmatch import Pair
+    cell = Pair(fingers=4, pattern="AB/BA", name="pair_ab", ring_width_um=width)
+    cell.write_gds(str(tmp_path / "pair_ab.gds"))
+    assert check_cell(tmp_path / "pair_ab.gds", ROOT / "spec") == []
 
 
 def test_ring_of_the_wrong_type_fails(tmp_path):
@@ -690,6 +734,10 @@ def test_missing_spec_fails(tmp_path):
     group(dummy="ga"),
     group().replace('gate = "ga"', "gate = 3"),
     group().replace('drain = "da"', 'drain = ""'),
+    group().replace("dummy_rows = 0\n", "dummy_rows = 0\nratio = [1]\n"),
+    group().replace("dummy_rows = 0\n", "dummy_rows = 0\nratio = [0, 1]\n"),
+    group().replace("dummy_rows = 0\n", "dummy_rows = 0\nratio = [1, true]\n"),
+    group().replace("dummy_rows = 0\n", 'dummy_rows = 0\nratio = "1:4"\n'),
     "[group]\nkind = 'nmos'\n",
 ])
 def test_bad_spec_fails(tmp_path, text):

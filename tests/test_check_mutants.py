@@ -10,7 +10,7 @@ from runmatch.check.guard_ring import rings
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec"
 
-DIFF, POLY, LICON, LI, NPC = (65, 20), (66, 20), (66, 44), (67, 20), (95, 20)
+DIFF, POLY, LICON, LI, MCON, MET1, NPC = (65, 20), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (95, 20)
 ENDCAP = 130
 
 
@@ -144,6 +144,36 @@ def test_ring_side_thinned_to_one_contact(tmp_path, drawn, cell, kind, side):
     found = findings(copy, tmp_path)
     assert [finding.message for finding in found] == ["GUARD RING MISSING"], found
     assert f"without a contact (limit 340 nm) on its {side} side" in found[0].details
+
+
+def test_ring_sides_stripped_of_their_li_and_metal(tmp_path, drawn):
+    # the tap and every contact stay; li, mcon and met1 go from three sides between the corners
+    copy = Copy(drawn("pair_abba"))
+    outer, inner = copy.ring("p")
+    sides = kdb.Region(kdb.Box(outer.left, inner.bottom, inner.left, inner.top))
+    sides += kdb.Region(kdb.Box(inner.right, inner.bottom, outer.right, inner.top))
+    sides += kdb.Region(kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom))
+    for layer in (LI, MCON, MET1):
+        copy.replace(layer, copy.region(layer) - sides)
+    found = findings(copy, tmp_path)
+    # the dummies' ties to the ring go with its li, so their gates float as well
+    assert [finding.message for finding in found][0] == "GUARD RING MISSING", found
+    assert {finding.message for finding in found} == {"GUARD RING MISSING", "DUMMY ROW MISSING"}, found
+    for side in ("left", "right", "bottom"):
+        assert f"no contact on its {side} side" in found[0].details
+
+
+def test_drain_columns_half_without_li(tmp_path, drawn):
+    # the lower half of the li over the drain columns of two A fingers goes, so half their contacts tie nothing
+    copy = Copy(drawn("pair_abba"))
+    fingers = copy.fingers("nmos", "ga", "da")
+    cut = kdb.Region()
+    for finger in (fingers[0], fingers[-1]):
+        column = finger.columns[0 if "da" in finger.diffusions[0] else 1]
+        cut += kdb.Region(kdb.Box(column.left, column.bottom - 100, column.right, column.center().y))
+    copy.replace(LI, copy.region(LI) - cut)
+    found = findings(copy, tmp_path)
+    assert [finding.message for finding in found] == ["CONTACT MISMATCH"], found
 
 
 @pytest.mark.parametrize("cell, kind, gate, drain", [

@@ -3,6 +3,7 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -495,6 +496,11 @@ def test_bad_spec_stops_the_command_with_one_line_and_exit_2(tmp_path, edit, mes
     assert len(result.stderr.strip().splitlines()) == 1
     assert message in result.stderr
     assert not (tmp_path / "build").exists()
+
+
+def test_spec_may_hold_the_layout_checks_groups():
+    groups = '\n[[group]]\nkind = "nmos"\n\n[[group.device]]\ngate = "inp"\ndrain = "dp"\n'
+    assert block_spec.parse(tomllib.loads(SMALL + groups)) == block_spec.parse(tomllib.loads(SMALL))
 
 
 def test_missing_spec_stops_the_command_with_exit_2(tmp_path):

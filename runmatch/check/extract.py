@@ -212,7 +212,8 @@ def read(path):
     layout, top = _read(path)
     bbox = top.bbox()
     flat = {name: kdb.Region(top.begin_shapes_rec(layout.layer(*spec))) for name, spec in LAYERS.items()}
-    licon = flat["licon"].merged()
+    # a contact ties nothing unless li covers it, so only covered contacts are counted
+    licon = flat["licon"].merged().inside(flat["li"].merged())
     scale = Fraction(repr(layout.dbu)) * 1000
 
     l2n, labels = _connect(layout, top, bbox)

@@ -1,4 +1,5 @@
 from collections import Counter
+from fractions import Fraction
 
 from .findings import Finding, count, um
 
@@ -31,10 +32,23 @@ def _tally(members, describe):
     return "; ".join(parts)
 
 
+def _areas(extraction, members):
+    """The devices' gate areas where they do not stand in the group's ratio."""
+    group = members.group
+    areas = [sum(transistor.area for transistor in transistors) * extraction.nm ** 2 / 10 ** 6
+             for transistors in members.devices]
+    if len({Fraction(area) / part for area, part in zip(areas, group.ratio)}) < 2:
+        return None
+    found = ", ".join(f"{device} {float(area):.4g} um2 in {count(len(transistors), 'finger')}"
+                      for device, area, transistors in zip(group.devices, areas, members.devices))
+    return f"gate areas {found}, not in the ratio {':'.join(map(str, group.ratio))}"
+
+
 def check(extraction, members):
-    """Every finger of a group's devices has one W and L, and the same contacts on its drain and source."""
+    """Every finger of a group's devices has one W and L, and the same contacts on its drain and source,
+    and the devices' gate areas stand in the group's ratio."""
     findings = []
-    sizes = _tally(members, lambda transistor, device: _size(transistor))
+    sizes = _tally(members, lambda transistor, device: _size(transistor)) or _areas(extraction, members)
     if sizes:
         findings.append(Finding("SIZE MISMATCH", f"{members.group}: {sizes}"))
     contacts = _tally(members, lambda transistor, device: _contacts(transistor, device.drain))

@@ -4,7 +4,7 @@ from .findings import Finding, count, nm
 
 NAMES = {"p": "P+ tap ring (psdm, outside nwell)", "n": "N+ tap ring (nsdm, inside nwell)"}
 
-# one contact pitch (licon.1 + licon.2); a ring drawn at that pitch leaves at most this much open at a corner
+# one contact pitch (licon.1 + licon.2)
 RING_GAP_NM = 340
 
 
@@ -30,8 +30,11 @@ def open_sides(extraction, polygon, hole):
     """(side, problem) for every side of a ring whose contacts are missing or too far apart.
 
     A side is the tap between the ring's inner corners, and only a contact wholly on it counts as its own.
-    Its stretch runs from outer corner to outer corner, covered by every contact that reaches into it."""
+    Its stretch runs along the ring's centre line from corner to corner, covered by every contact that
+    reaches into the side."""
     outer, inner = polygon.bbox(), hole.bbox()
+    centre = kdb.Box((outer.left + inner.left) // 2, (outer.bottom + inner.bottom) // 2,
+                     (outer.right + inner.right) // 2, (outer.top + inner.top) // 2)
     contacts = [shape.bbox() for shape in extraction.licon.inside(kdb.Region(polygon)).each()]
     sides = {
         "left": (kdb.Box(outer.left, inner.bottom, inner.left, inner.top),
@@ -51,9 +54,9 @@ def open_sides(extraction, polygon, hole):
             continue
         reaching = [box for box in contacts if box.overlaps(strip)]
         if along_x:
-            spans, start, stop = [(box.left, box.right) for box in reaching], strip.left, strip.right
+            spans, start, stop = [(box.left, box.right) for box in reaching], centre.left, centre.right
         else:
-            spans, start, stop = [(box.bottom, box.top) for box in reaching], strip.bottom, strip.top
+            spans, start, stop = [(box.bottom, box.top) for box in reaching], centre.bottom, centre.top
         longest = extraction.to_nm(_longest_open(spans, start, stop))
         if longest > RING_GAP_NM:
             found.append((side, f"{nm(longest)} without a contact (limit {RING_GAP_NM} nm)"))

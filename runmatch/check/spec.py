@@ -5,6 +5,7 @@ KINDS = ("nmos", "pmos")
 PLACEMENTS = ("centroid", "mirror")
 RINGS = ("p", "n", "")
 GROUP_KEYS = ("kind", "placement", "dummy", "ring", "dummy_fingers", "dummy_rows", "device")
+OPTIONAL_KEYS = ("ratio",)
 DEVICE_KEYS = ("gate", "drain")
 
 
@@ -31,18 +32,19 @@ class Group:
     dummy_fingers: int
     dummy_rows: int
     devices: tuple
+    ratio: tuple
 
     def __str__(self):
         return f"group {self.number} ({', '.join(str(device) for device in self.devices)})"
 
 
-def _keys(table, allowed, where):
+def _keys(table, allowed, where, optional=()):
     if not isinstance(table, dict):
         raise SpecError(f"{where} is not a table")
-    unknown = [key for key in table if key not in allowed]
+    unknown = [key for key in table if key not in allowed + optional]
     if unknown:
         raise SpecError(f"{where}: unknown key {', '.join(repr(key) for key in unknown)} "
-                        f"(allowed: {', '.join(allowed)})")
+                        f"(allowed: {', '.join(allowed + optional)})")
     missing = [key for key in allowed if key not in table]
     if missing:
         raise SpecError(f"{where}: missing key {', '.join(repr(key) for key in missing)}")
@@ -72,7 +74,7 @@ def _count(table, key, where):
 
 def _group(table, number):
     where = f"group {number}"
-    _keys(table, GROUP_KEYS, where)
+    _keys(table, GROUP_KEYS, where, OPTIONAL_KEYS)
     kind = _choice(table, "kind", KINDS, where)
     placement = _choice(table, "placement", PLACEMENTS, where)
     ring = _choice(table, "ring", RINGS, where)
@@ -99,7 +101,13 @@ def _group(table, number):
         raise SpecError(f"{where}: a mirror group holds exactly 2 devices, not {len(devices)}")
     if len(devices) < 2:
         raise SpecError(f"{where}: a matched group holds at least 2 devices, not {len(devices)}")
-    return Group(number, kind, placement, dummy, ring, dummy_fingers, dummy_rows, tuple(devices))
+
+    # the devices' gate areas stand in this ratio, equal unless given
+    ratio = table.get("ratio", [1] * len(devices))
+    if (not isinstance(ratio, list) or len(ratio) != len(devices)
+            or any(isinstance(part, bool) or not isinstance(part, int) or part < 1 for part in ratio)):
+        raise SpecError(f"{where}: ratio = {ratio!r} is not a list of {len(devices)} whole numbers, 1 or more")
+    return Group(number, kind, placement, dummy, ring, dummy_fingers, dummy_rows, tuple(devices), tuple(ratio))
 
 
 def read(path):

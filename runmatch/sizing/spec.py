@@ -127,7 +127,8 @@ def _cross(name, table):
 
 
 def parse(data, path="spec"):
-    unknown = [key for key in data if key not in KEYS]
+    # [[group]] tables are the own layout checks' matched groups of the drawn block
+    unknown = [key for key in data if key not in KEYS and key != "group"]
     if unknown:
         raise SpecError(f"unknown key {', '.join(unknown)} (allowed: {', '.join(KEYS)})")
     conditions = dict(_table(data, "conditions"))

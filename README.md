@@ -49,8 +49,9 @@ values separated by a comma give the nfet's and then the pfet's. `--fingers` def
 
 In both commands W is held between 0.42 and 1010 um and L between 0.15 and 20.2 um, on the 5 nm grid.
 These are the ranges of the kit's continuous nfet_01v8 and pfet_01v8 models in the combined library
-(`libs.tech/combined/sky130.lib.spice`), and ngspice finds no model for a device outside them. A device
-holds at most 64 fingers, and `--dummies` is at most 8.
+(`libs.tech/combined/sky130.lib.spice`), which sign-off and the device table simulate with, and ngspice
+finds no model for a device outside them. Note that the kit's other library, `libs.tech/ngspice`, bins
+W only up to 100 um. A device holds at most 64 fingers, and `--dummies` is at most 8.
 
 Bad input stops either command with one line that names the option and the values allowed there, and
 exit status 2, and nothing is written.
@@ -149,6 +150,7 @@ there was any.
     ring = "p"              # tap type of the group's own ring, "p", "n" or "" for none
     dummy_fingers = 1       # dummy fingers at each end of every row
     dummy_rows = 1          # full-width dummy rows above and below the array
+    # ratio = [1, 4]        # gate areas of the devices in order, for a 1:4 mirror; equal when left out
 
     [[group.device]]
     gate = "ga"
@@ -160,18 +162,19 @@ one of its diffusions, so the two devices of a mirror are told apart by their dr
 | finding | raised when |
 |---|---|
 | `CENTROID MISMATCH` | the gate-area centroids of a `centroid` group's devices do not coincide exactly, or those of a `mirror` group's two devices are not exact images of each other about the vertical centre line of the diffusions that hold the group |
-| `SIZE MISMATCH` | the fingers of a group's devices do not all have one W and one L |
+| `SIZE MISMATCH` | the fingers of a group's devices do not all have one W and one L, or the devices' gate areas do not stand in the group's `ratio` |
 | `CONTACT MISMATCH` | the fingers of a group's devices do not all have the same number of contacts on their drain column and the same on their source column |
 | `GUARD RING MISSING` | no closed tap ring of the required type holds the group, or the innermost one is open, or it also holds a transistor that is neither the group's nor one of its dummies |
 | `DUMMY ROW MISSING` | a row of the group lacks its dummy fingers at either end, or the nearest diffusions above and below the array are not full-width rows of dummies, gate for gate, each at its gap |
 | `LAYOUT UNREADABLE`, `EXTRACTION ERROR`, `SPEC MISSING`, `SPEC UNREADABLE`, `NET MISSING`, `NO DEVICES`, `NO LAYOUTS`, `CHECK CRASHED` | the check could not run, which is never a pass |
 
 Centroids, sizes and gaps are compared in exact arithmetic on the drawn grid, because a correct drawing
-meets them exactly. A ring is open when a side, taken between the ring's inner corners, holds no
-contact that lies wholly on it, or when a stretch of a side longer than 340 nm (one contact pitch,
-licon.1 + licon.2) has no contact. That stretch runs from outer corner to outer corner, and every
-contact that reaches into the side covers its part of it, so a drawn ring leaves at most 340 nm open
-next to a corner and 170 nm between two contacts.
+meets them exactly. Only a contact that li covers wholly is counted, in a ring and in a source or
+drain column, because any other ties nothing. A ring is open when a side, taken between the ring's
+inner corners, holds no contact that lies wholly on it, or when a stretch of a side longer than 340 nm
+(one contact pitch, licon.1 + licon.2) has no contact. That stretch runs along the ring's centre line
+from corner to corner, and every contact that reaches into the side covers its part of it, so a drawn
+ring of any width leaves under 340 nm open next to a corner and 170 nm between two contacts.
 
 A dummy row must sit exactly at its gap from its neighbour, diffusion to diffusion. The gap is the poly
 that both rows reach into it plus the 210 nm of poly.2, so 470 nm where two 130 nm poly.8 endcaps face
