@@ -3,15 +3,17 @@ Design review
 
 The plan was reviewed before design work in three passes (ordinary operation, limits and error
 cases, budgets), and a second review of the plan and the specification added four more cases. A third
-review read the change that brought the latch, the mirror and the own layout checks, and a fourth the
-change that sizes the comparator. Faults found while the commands were tried follow the reviews. Each row
-gives the failing case, its severity, the fix or the reason for none, and the test or run that covers
-it. A row whose part is not built yet names the step that builds it and the row of
-``signoff/pending`` that keeps it open. Figures in the failing cases are the reviews' own. Where a row
-names ``signoff run`` or a test, the run is ``bash .ci/run`` (``make venv gds``, then ``make test``) on
-a clean clone at commit 3ec6c15, for rows 9, U1 and U2 at commit 89819d5, for rows 2, U3 and the
-third review at commit 7a4217d, and for rows 3, 11, 12, U4, U5 and the fourth review at commit
-d79979d.
+review read the change that brought the latch, the mirror and the own layout checks, a fourth the
+change that sizes the comparator, and a fifth the repair of the own checks and the limits of the
+commands. Faults found while the commands were tried follow the reviews, and then the plan's own review
+of the offset change and the faults of a mutant draw of the own checks. Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose
+part is not built yet names the step that builds it and the row of ``signoff/pending`` that keeps it
+open. Figures in the failing cases are the reviews' own. Where a row names ``signoff run`` or a test,
+the run is ``bash .ci/run`` (``make venv gds``, then ``make test``) on a clean clone at commit 3ec6c15,
+for rows 9, U1 and U2 at commit 89819d5, for rows 2, U3 and the third review at commit 7a4217d, for
+rows 3, 11, 12, U4, U5 and the fourth review at commit d79979d, and for rows 14, U6 to U8, M1 to M6 and
+the fifth review at commit fd14793.
 
 First review
 ------------
@@ -346,6 +348,104 @@ the answer that the sizer and its tests give. The figures are those of the chose
      - ``tests/test_sizing.py``: an off finger with its drain at 0.9 V reads a drain charge under 1%
        of its overlap charge.
 
+Fifth review
+------------
+
+The repair of the own checks and the limits of the commands changed the plan, and one reviewer read
+only the requirements, the plan and the README's sections on the commands and the own checks. It drew
+catalog cells, changed copies of them with klayout.db and ran the check and the commands on them, and
+worked the other cases by arithmetic. Its rows are given with the answer that the check and its tests
+now give. The reviewer's changed layouts of rows W2, W3, W4 and W6 were checked again with
+``python -m runmatch.check`` at commit fd14793, outside the repository: the three faults read
+``GUARD RING MISSING``, ``CONTACT MISMATCH`` and ``SIZE MISMATCH`` (4 against 8 um² of gate), and the
+0.5 um ring passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The comparator's layout could never pass: the check wants ``[[group]]`` tables in
+       ``spec/strongarm.toml``, and the sizer refused the file with ``unknown key group``.
+     - serious
+     - The sizer's spec reader leaves ``[[group]]`` tables to the layout checks.
+     - ``tests/test_sizing.py``: ``test_spec_may_hold_the_layout_checks_groups``. The block's groups are
+       written in the whole-comparator step. Pending: ``runmatch:cli:block``.
+   * - W2
+     - ``pair_abba`` with the li, mcon and met1 of its ring removed on three sides, tap and contacts
+       kept, passed, although those sides tie nothing.
+     - serious
+     - Only a contact that li covers wholly is counted.
+     - ``tests/test_check_mutants.py``: ``test_ring_sides_stripped_of_their_li_and_metal``.
+       ``tests/test_check_layout.py``: ``test_contacts_without_li_do_not_count`` (a left and a bottom
+       side).
+   * - W3
+     - The li over the lower half of two A drain columns of ``pair_abba`` removed, so half their
+       contacts tie nothing, passed.
+     - minor
+     - As W2, for source and drain columns.
+     - ``tests/test_check_mutants.py``: ``test_drain_columns_half_without_li``.
+   * - W4
+     - Four A fingers of ``pair_abba`` cut from their pad and tied to the body, symmetric, passed: the
+       centroids, sizes and contacts agree, and the cut fingers count as dummies.
+     - serious
+     - ``SIZE MISMATCH`` also when the devices' gate areas do not stand in the group's ``ratio`` (equal
+       unless the spec gives it, 1:4 and 1:2 in the two mirrors).
+     - ``tests/test_check_layout.py``: ``test_gate_areas_stand_in_the_group_ratio`` (two A fingers
+       against one B with coinciding centroids, without a ratio, at 2:1, 1:2 and 3:1), and four garbled
+       ratios refused.
+   * - W5
+     - The plan's matched-length check (``LENGTH MISMATCH``) is not in the README.
+     - serious
+     - None in this step: the check measures the router's differential nets and comes with the router.
+     - Not built yet: router step. Pending: ``runmatch:api:route``, whose reason now names the check.
+   * - W6
+     - Rings that ``GuardRing`` draws 0.5, 0.75 and 1.0 um wide read as open, 355 to 435 nm without a
+       contact, because the stretch was taken from the ring's outer corner.
+     - minor
+     - The stretch runs along the ring's centre line from corner to corner.
+     - ``tests/test_check_layout.py``: ``test_wider_drawn_rings_are_closed`` (0.34 to 1.0 um).
+   * - W7
+     - ``--w 150`` drew a cell that ngspice could not simulate (no model found), and W = 100 um is the
+       widest bin of the model card.
+     - serious
+     - None needed: the reviewer simulated with the kit's ``libs.tech/ngspice`` library, whose bins end
+       at 100 um. The project simulates with the combined library, which ngspice runs at W = 150 and
+       1010 um and refuses at 1015 um. The README now names the other library's range.
+     - ngspice at tt on the combined and the ``libs.tech/ngspice`` library, a one-device deck run
+       outside the repository at W = 101, 150, 1010 and 1015 um.
+   * - W8
+     - ``--l 25`` was refused as past the kit's models, yet ngspice simulates L = 25 and 100 um.
+     - minor
+     - None needed, as W7: the combined library refuses L = 25 um and runs L = 20.2 um.
+     - As W7, at L = 20.2, 20.25 and 25 um.
+   * - W9
+     - A dummy row 5 or 50 nm further than drawn is reported, although so small a move does not matter
+       for matching.
+     - minor
+     - None made: row 14 asks for the exact gap, so that any change to where the generator places a
+       dummy row is seen and the check's named values are changed with it.
+     - ``tests/test_check_layout.py``: ``test_dummy_row_sits_exactly_at_its_gap``.
+   * - W10
+     - The plan's table still asks for centroids within 5 nm.
+     - minor
+     - None in the repository: the plan is kept outside it and read-only. The README and row M5 state
+       the exact rule.
+     - Row M5.
+   * - W11
+     - ``pair_unit1`` (one row ``ABBA``, one finger a unit) passes with 0.56 um² of drain on ``da``
+       against 0.28 um² on ``db``, end dummies included.
+     - minor
+     - None made: the README states the imbalance, its twin ``pair_unit2`` and the two-row
+       ``pair_rows_unit1`` balance it, and the comparator uses ``ABBA/BAAB``. A junction check would
+       report a catalog cell that is drawn so on purpose, and is left to the step that needs it.
+     - No test measures it. The README's section on the library states the imbalance.
+
 Faults found in use
 -------------------
 
@@ -403,4 +503,147 @@ Faults found in use
      - minor
      - Every deck sets ``.option seed``, one fixed seed a deck.
      - ``tests/test_sizing.py``: a small table generated twice is the same, byte for byte.
+
+   * - U6
+     - ``runmatch pair --w inf`` and ``runmatch latch --l inf`` ended in an ``OverflowError`` traceback,
+       ``runmatch latch --w 1e9,2`` in a ``TypeError`` traceback, ``runmatch pair --l 1e7`` was killed
+       for memory, and ``--fingers 100000`` or ``--dummies 100000`` still ran after 120 s.
+     - serious
+     - W and L are held to the ranges of the kit's continuous models (L 0.15 to 20.2 um, W 0.42 to
+       1010 um), non-finite values are refused, and a device holds at most 64 fingers and a row end at
+       most 8 dummies. Each is refused with one line and exit status 2.
+     - ``tests/test_cli.py``: every limit just inside and just past, and ``inf``, ``-inf`` and ``nan``.
+   * - U7
+     - ``runmatch/blocks/strongarm.py`` and ``runmatch/sizing/strongarm.py`` imported each other.
+     - minor
+     - The command's steps moved into the command module, above the sizer and the block's parts.
+     - ``tests/test_sizing.py``: the block module loads without the sizer.
+   * - U8
+     - ``Pair(ring_width_um=1e6)`` was still drawing contacts along a ring several metres long after
+       120 s. Found while the limits of row U6 were tried.
+     - minor
+     - A guard ring is at most 10 um wide.
+     - ``tests/test_pair.py``: 10 um draws, 10.01 um and 1e6 um are refused naming ``ring-width``.
+
+Review of the offset change
+---------------------------
+
+The plan's own review of the offset change and the three steps after it found five serious faults,
+each fixed in the plan before the steps were taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 14
+     - A dummy-row check at the array's row pitch rejects every correct cell, because ``pair_abba``
+       has its array rows 470 nm apart and its dummy rows 945 nm away, and a single row has no pitch.
+     - serious
+     - Each dummy row is held to its gap from its neighbour, diffusion to diffusion, exact on the grid.
+       One named value a side could not serve, because the gate-pad side's gap depends on the device
+       (950 nm for nmos, 995 nm for pmos) and grows where pads are staggered (1320 and 1365 nm), and a
+       single value would have moved most dummy rows 370 nm or more away. The gap is therefore the poly
+       that both rows reach into it plus poly.2, and never less than the named track gap beside an
+       array's gate pads, as the README states. The generator's gap no longer follows the finger width,
+       so every dummy row of a device sits at one of these values (``pair_abba`` moved from 945 to
+       950 nm).
+     - ``tests/test_check_layout.py``: ``test_dummy_row_sits_exactly_at_its_gap`` (the gap, 5 nm
+       further, 5 nm nearer and 150 nm further, above and below, first and second row),
+       ``test_gate_side_gap_is_the_larger_of_tracks_and_pads``. ``tests/test_check_mutants.py``:
+       ``test_dummy_row_moved_away`` on four drawn cells. ``make check-layout``: 16 cells, no finding.
+   * - 15
+     - Choosing the design point by sigma over the 40 fixed samples that judge the row favours a lucky
+       draw.
+     - serious
+     - The point is chosen on 300 samples, and the offset holds with margin when the upper 95% bound
+       over 300 samples is at most 4 mV.
+     - Not built yet: offset step. Pending: ``strongarm:spec:offset``.
+   * - 16
+     - The slow cold crossing at 1.8 V repeats a CI point, and slow, cold and low supply was never run.
+     - serious
+     - The crossing runs ss at -40 °C with vdd 1.62 V, with CI's 1.8 V figure beside it.
+     - Not built yet: noise and crossing step.
+   * - 17
+     - The kickback known-answer case has no answer until the edge is stated.
+     - serious
+     - A 50 ps ramp and a 1 ps maximum step, 178.8 mV within 2%, and 18.0 mV for 1 fF.
+     - Not built yet: noise and kickback step. Pending: ``runmatch:stretch:kickback_20mv``.
+   * - 18
+     - A probit on two fixed input levels reads sigma 0 when every decision is right, or when an offset
+       after extraction puts both levels on one side.
+     - serious
+     - The levels are centred on the netlist's own threshold about one predicted sigma either side, and
+       a count of 0 or all voids the figure.
+     - Not built yet: noise step. Pending: ``runmatch:study:noise_from_noise``.
+
+Mutant draw of the own checks
+-----------------------------
+
+A random draw of 80 placement and matching mutants of the 16 signed-off cells (fixed seed 20261225, one
+mutation a cell) was caught 65 times by ``make check-layout``. Fourteen of the fifteen survivors are
+faults that a check of matched devices must report, and each is now a case drawn into a copy of the
+cell's GDS by ``tests/test_check_mutants.py``. The fifteenth removed the gate of the nfet axis dummy of
+``latch_unit``, which merges ``sp`` and ``sn`` into one diffusion, and LVS reports it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - ``latch_odd``, ``latch_unit``: one finger of one device 10 or 20 nm longer, its twin as drawn.
+       The gate sizes differ and the centroid does not move.
+     - serious
+     - ``SIZE MISMATCH``: every finger of a group's devices has one W and one L.
+     - ``tests/test_check_mutants.py``: ``test_longer_finger_is_a_size_mismatch`` (four cases).
+       ``tests/test_check_layout.py``: ``test_finger_sizes_must_match``, where equal
+       sizes pass, 5 nm longer or wider on A or on B fail. ``test_finger_size_against_the_drawing``:
+       a gate lengthened by 20 nm reads 1.000/0.170 um.
+   * - M2
+     - ``pair_pfet_ab``, ``pair_row``: every contact wholly on the top and the bottom side removed, the
+       corner contacts kept. A corner contact reaches into the side and was counted as its own.
+     - serious
+     - Only a contact that lies wholly on a side, between the ring's inner corners, counts as the
+       side's own.
+     - ``tests/test_check_mutants.py``: ``test_ring_with_only_its_corner_contacts_on_top_and_bottom``.
+   * - M3
+     - ``pair_rows_unit1``, ``latch``, ``pair_abba``: one side thinned to a single contact (1 of 21, 1
+       of 11, 1 of 34), which still counted as contacted.
+     - serious
+     - A stretch of a side longer than 340 nm (one contact pitch) without a contact opens the ring.
+     - ``tests/test_check_mutants.py``: ``test_ring_side_thinned_to_one_contact`` (four rings).
+       ``tests/test_check_layout.py``: ``test_ring_contact_spacing_limit``, where a
+       space of 510 nm centre to centre (340 nm open) passes and 515 nm fails, on a left and a top
+       side. ``test_longest_open_stretch``: the longest of unequal stretches in either order.
+   * - M4
+     - ``latch``, ``pair_pfet``: one of three contacts removed from one drain column of one device,
+       which neither LVS nor DRC compares.
+     - minor
+     - ``CONTACT MISMATCH``: every finger of a group's devices has the same contacts on its drain and on
+       its source.
+     - ``tests/test_check_mutants.py``: ``test_drain_column_short_of_one_contact`` (three cases).
+       ``tests/test_check_layout.py``: ``test_contact_counts_must_match``, where a
+       second contact on A's or B's drain or source fails, on both passes.
+   * - M5
+     - ``pair_min``, ``mirror_pfet_x2``, ``mirror_x4``, ``pair_abba``: one finger moved 20 or 40 nm
+       sideways moves the centroid by 2.5 or 5.0 nm, inside the 5 nm that the check allowed.
+     - serious
+     - Centroids must coincide exactly, in exact arithmetic on the drawn grid.
+     - ``tests/test_check_mutants.py``: ``test_finger_moved_sideways`` (four cells).
+       ``tests/test_check_layout.py``: ``test_centroids_must_coincide_exactly`` and
+       ``test_mirror_placement``: 1 nm in x or y either way fails.
+   * - M6
+     - Any pair: a dummy row moved 150 nm further from the array was still found.
+     - minor
+     - The gap rule of row 14.
+     - As row 14.
 
