@@ -623,6 +623,7 @@ def test_gate_side_gap_follows_the_highest_pad(tmp_path, gate):
 @pytest.mark.parametrize("spans, longest", [
     ([(0, 10), (30, 40), (45, 50)], 20), ([(0, 5), (10, 20), (40, 50)], 20),
     ([(15, 20), (25, 50)], 15), ([(0, 20), (25, 30)], 20), ([], 50), ([(10, 20), (0, 5)], 30),
+    ([(10, 20), (60, 70)], 30), ([(-20, -10), (5, 45)], 5),
 ])
 def test_longest_open_stretch(spans, longest):
     assert guard_ring._longest_open(spans, 0, 50) == longest

@@ -1,33 +1,40 @@
 from collections import Counter
-from fractions import Fraction
 
 from .findings import Finding, count, um
 
 
-def _size(transistor):
-    return f"W/L {um(transistor.width)}/{um(transistor.length)} um"
+def _size(transistor, device):
+    return transistor.width, transistor.length
 
 
-def _contacts(transistor, drain):
+def _size_text(size):
+    width, length = size
+    return f"W/L {um(width)}/{um(length)} um"
+
+
+def _contacts(transistor, device):
     """Contacts on a finger's drain and on its source."""
     source_names, drain_names = transistor.diffusions
-    source, on_drain = transistor.contacts
-    if drain in source_names and drain not in drain_names:
-        source, on_drain = on_drain, source
-    return f"{on_drain} on the drain and {source} on the source"
+    on_source, on_drain = transistor.contacts
+    if device.drain in source_names and device.drain not in drain_names:
+        on_source, on_drain = on_drain, on_source
+    return on_drain, on_source
 
 
-def _tally(members, describe):
-    """Every device with its fingers counted by what `describe` gives, or None when all agree."""
+def _contacts_text(contacts):
+    return f"{contacts[0]} on the drain and {contacts[1]} on the source"
+
+
+def _tally(members, key, text):
+    """Every device with its fingers counted by their exact `key`, written by `text`, or None when all agree."""
     tallies = []
     for device, transistors in zip(members.group.devices, members.devices):
-        tallies.append((device, Counter(describe(transistor, device) for transistor in transistors)))
-    kinds = set().union(*(tally for _, tally in tallies))
-    if len(kinds) < 2:
+        tallies.append((device, Counter(key(transistor, device) for transistor in transistors)))
+    if len(set().union(*(tally for _, tally in tallies))) < 2:
         return None
     parts = []
     for device, tally in tallies:
-        found = ", ".join(f"{count(number, 'finger')} with {kind}" for kind, number in sorted(tally.items()))
+        found = ", ".join(f"{count(number, 'finger')} with {text(value)}" for value, number in sorted(tally.items()))
         parts.append(f"{device} has {found}")
     return "; ".join(parts)
 
@@ -37,7 +44,7 @@ def _areas(extraction, members):
     group = members.group
     areas = [sum(transistor.area for transistor in transistors) * extraction.nm ** 2 / 10 ** 6
              for transistors in members.devices]
-    if len({Fraction(area) / part for area, part in zip(areas, group.ratio)}) < 2:
+    if len({area / part for area, part in zip(areas, group.ratio)}) < 2:
         return None
     found = ", ".join(f"{device} {float(area):.4g} um2 in {count(len(transistors), 'finger')}"
                       for device, area, transistors in zip(group.devices, areas, members.devices))
@@ -48,10 +55,10 @@ def check(extraction, members):
     """Every finger of a group's devices has one W and L, and the same contacts on its drain and source,
     and the devices' gate areas stand in the group's ratio."""
     findings = []
-    sizes = _tally(members, lambda transistor, device: _size(transistor)) or _areas(extraction, members)
+    sizes = _tally(members, _size, _size_text) or _areas(extraction, members)
     if sizes:
         findings.append(Finding("SIZE MISMATCH", f"{members.group}: {sizes}"))
-    contacts = _tally(members, lambda transistor, device: _contacts(transistor, device.drain))
+    contacts = _tally(members, _contacts, _contacts_text)
     if contacts:
         findings.append(Finding("CONTACT MISMATCH", f"{members.group}: {contacts}"))
     return findings

@@ -20,9 +20,10 @@ def rings(extraction, kind):
 def _longest_open(spans, start, stop):
     """Longest stretch of [start, stop] that no span covers."""
     longest, reached = 0, start
-    for low, high in sorted(spans):
-        longest = max(longest, low - reached)
-        reached = max(reached, high)
+    for low, high in sorted((max(low, start), min(high, stop)) for low, high in spans):
+        if low < high:
+            longest = max(longest, low - reached)
+            reached = max(reached, high)
     return max(longest, stop - reached)
 
 
