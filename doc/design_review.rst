@@ -13,7 +13,7 @@ open. Figures in the failing cases are the reviews' own. Where a row names ``sig
 the run is ``bash .ci/run`` (``make venv gds``, then ``make test``) on a clean clone at commit 3ec6c15,
 for rows 9, U1 and U2 at commit 89819d5, for rows 2, U3 and the third review at commit 7a4217d, for
 rows 3, 11, 12, U4, U5 and the fourth review at commit d79979d, and for rows 14, U6 to U8, M1 to M6 and
-the fifth review at commit fd14793.
+the fifth review at commit 28c3b27.
 
 First review
 ------------
@@ -356,7 +356,7 @@ only the requirements, the plan and the README's sections on the commands and th
 catalog cells, changed copies of them with klayout.db and ran the check and the commands on them, and
 worked the other cases by arithmetic. Its rows are given with the answer that the check and its tests
 now give. The reviewer's changed layouts of rows W2, W3, W4 and W6 were checked again with
-``python -m runmatch.check`` at commit fd14793, outside the repository: the three faults read
+``python -m runmatch.check`` at commit 28c3b27, outside the repository: the three faults read
 ``GUARD RING MISSING``, ``CONTACT MISMATCH`` and ``SIZE MISMATCH`` (4 against 8 um² of gate), and the
 0.5 um ring passes.
 
