@@ -83,10 +83,6 @@ def remove_contacts(copy, keep):
     copy.replace(LICON, kdb.Region([polygon for polygon in licon.merged().each() if keep(polygon.bbox())]))
 
 
-def inside(outer, box):
-    return outer.contains(box.p1) and outer.contains(box.p2)
-
-
 def move_rows(copy, band, by):
     """Move every shape of the drawing layers inside `band` by `by` in y; a shape that crosses the band's
     edge is cut there."""
@@ -119,7 +115,7 @@ def test_ring_with_only_its_corner_contacts_on_top_and_bottom(tmp_path, drawn, c
     outer, inner = copy.ring(kind)
     bands = [kdb.Box(inner.left, inner.top, inner.right, outer.top),
              kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom)]
-    remove_contacts(copy, lambda box: not any(inside(band, box) for band in bands))
+    remove_contacts(copy, lambda box: not any(box.inside(band) for band in bands))
     found = findings(copy, tmp_path)
     assert [finding.message for finding in found] == ["GUARD RING MISSING"], found
     assert "no contact on its bottom side" in found[0].details
@@ -137,10 +133,10 @@ def test_ring_side_thinned_to_one_contact(tmp_path, drawn, cell, kind, side):
             "top": kdb.Box(inner.left, inner.top, inner.right, outer.top),
             "bottom": kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom)}[side]
     on_side = sorted((box for box in (polygon.bbox() for polygon in copy.region(LICON).merged().each())
-                      if inside(band, box)), key=lambda box: (box.left, box.bottom))
+                      if box.inside(band)), key=lambda box: (box.left, box.bottom))
     assert len(on_side) > 5
     kept = on_side[len(on_side) // 2]
-    remove_contacts(copy, lambda box: box == kept or not inside(band, box))
+    remove_contacts(copy, lambda box: box == kept or not box.inside(band))
     found = findings(copy, tmp_path)
     assert [finding.message for finding in found] == ["GUARD RING MISSING"], found
     assert f"without a contact (limit 340 nm) on its {side} side" in found[0].details
@@ -183,7 +179,7 @@ def test_drain_column_short_of_one_contact(tmp_path, drawn, cell, kind, gate, dr
     copy = Copy(drawn(cell))
     finger = copy.fingers(kind, gate, drain)[0]
     column = finger.columns[0 if drain in finger.diffusions[0] else 1]
-    contacts = [polygon.bbox() for polygon in copy.region(LICON).merged().each() if inside(column, polygon.bbox())]
+    contacts = [polygon.bbox() for polygon in copy.region(LICON).merged().each() if polygon.bbox().inside(column)]
     assert len(contacts) >= 3
     remove_contacts(copy, lambda box: box != contacts[0])
     found = findings(copy, tmp_path)

@@ -49,7 +49,7 @@ def open_sides(extraction, polygon, hole):
     }
     found = []
     for side, (band, strip, along_x) in sides.items():
-        own = [box for box in contacts if band.contains(box.p1) and band.contains(box.p2)]
+        own = [box for box in contacts if box.inside(band)]
         if band.empty() or not own:
             found.append((side, "no contact"))
             continue
