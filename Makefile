@@ -4,7 +4,7 @@ export PYTHON
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv gds devtable cells check-layout study signoff test
+.PHONY: venv gds devtable cells check-layout study mc frontier signoff test
 
 venv:
 	python3 -m venv .venv
@@ -27,23 +27,69 @@ check-layout:
 	$(RUN) -m runmatch.check --gds build/gds --spec spec
 
 # the sizing model beside the transient bench on the committed schematic; the table names its run
+# signoff sim exits 1 where a row is missed; the study reads every figure it needs and fails without one
 study: gds
-	signoff sim signoff/strongarm.toml tran --schematic --samples 0 --out build/study
+	signoff sim signoff/strongarm.toml tran --schematic --samples 0 --out build/study \
+	  || echo "make study: signoff sim exited with status $$?; the study follows"
 	$(RUN) -m runmatch.sizing.study --prediction build/sizing/strongarm.json --values build/study/spec/values.csv \
 	  --run "signoff sim signoff/strongarm.toml tran --schematic --samples 0 at commit $$(git describe --always --dirty)" \
 	  --out doc/sizing_study.rst
 
+# mismatch samples of the offset and transient benches over every core, one ngspice thread a run.
+# N is a count of samples (CI's rows run 40). SCHEMATIC runs them on another sizing's netlist, which
+# is then simulated as a schematic; otherwise signoff takes the extracted netlist once there is a layout
+N ?= 40
+SCHEMATIC ?= cells/strongarm.spice
+MC_OUT ?= build/mc
+# signoff sim exits 1 where a row is missed or a run printed no figure; the statistics that follow
+# read every run and fail on a voided or missing one themselves
+mc:
+	signoff sim signoff/strongarm.toml offset tran --samples $(N) -j $$(nproc) --out $(MC_OUT) \
+	  -D strongarm_schematic=$(SCHEMATIC) $(if $(filter-out cells/strongarm.spice,$(SCHEMATIC)),--schematic) \
+	  || echo "make mc: signoff sim exited with status $$?; the statistics follow"
+	$(RUN) -m runmatch.sizing.mc --runs $(MC_OUT)/spec --samples $(N) --json $(MC_OUT)/summary.json
+
+# the energy and offset frontier of the sizing study (about 45 minutes on 8 cores, outside CI): the
+# sizer at every offset target, make mc N=300 at the simulated ones, and at the committed sizing the
+# offset with the mismatch on the pair alone and on the latch alone; doc/offset_study.rst names the run
+FRONTIER_PREDICTED := 2.5
+FRONTIER_SIMULATED := 3.0 3.5 3.68
+FRONTIER_CHOSEN := 3.5
+frontier:
+	for target in $(FRONTIER_PREDICTED) $(FRONTIER_SIMULATED); do \
+	  mkdir -p build/frontier/$$target && \
+	  sed "s/^offset_mv = .*/offset_mv = $$target/" spec/strongarm.toml > build/frontier/$$target/strongarm.toml && \
+	  $(RUN) -m runmatch.cli block strongarm --spec build/frontier/$$target/strongarm.toml \
+	    --out build/frontier/$$target || exit 1; \
+	done
+	for target in $(FRONTIER_SIMULATED); do \
+	  $(MAKE) mc N=300 SCHEMATIC=build/frontier/$$target/spice/strongarm.spice MC_OUT=build/frontier/$$target/mc \
+	    || exit 1; \
+	done
+	for group in pair latch; do \
+	  $(RUN) -m runmatch.sizing.variants only --keep $$group --out build/frontier/only_$$group.spice || exit 1; \
+	  signoff sim signoff/strongarm.toml offset --schematic --samples 300 -j $$(nproc) --out build/frontier/split_$$group \
+	    -D strongarm_schematic=build/frontier/only_$$group.spice \
+	    || echo "make frontier: signoff sim exited with status $$?; the tables follow"; \
+	done
+	$(RUN) -m runmatch.sizing.frontier $(foreach target,$(FRONTIER_PREDICTED) $(FRONTIER_SIMULATED),--point $(target)=build/frontier/$(target)) \
+	  --chosen $(FRONTIER_CHOSEN) --split pair=build/frontier/split_pair --split latch=build/frontier/split_latch \
+	  --run "make frontier at commit $$(git describe --always --dirty)" --out doc/offset_study.rst
+
 signoff:
 	signoff run signoff/$(CELL).toml
 
-# the bench's cross-check cases run on their own, so that the log shows each case's figures
+# the benches' cross-check cases run on their own, so that the log shows each case's figures
 test:
-	$(RUN) -m pytest -q --ignore=tests/test_tran_bench.py
-	$(RUN) -m pytest -v -rxXP tests/test_tran_bench.py
+	$(RUN) -m pytest -q --ignore=tests/test_tran_bench.py --ignore=tests/test_offset_bench.py
+	$(RUN) -m pytest -v -rxXP tests/test_tran_bench.py tests/test_offset_bench.py
 	$(MAKE) gds
 	$(MAKE) check-layout
 	status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); signoff run -v $$config || status=1; \
 	  echo "$$config: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 	done; \
+	echo; echo "the offset and delay samples that signoff ran for strongarm, with the metastability z:"; \
+	$(RUN) -m runmatch.sizing.mc --runs build/signoff/strongarm/spec --samples 40 \
+	  || echo "(the statistics exited with status $$?; signoff's rows above are the gate)"; \
 	echo; echo "signoff/pending:"; grep -v '^#' signoff/pending | sed '/^$$/d'; exit $$status

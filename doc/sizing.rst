@@ -44,7 +44,8 @@ fixed biases in an operating-point run:
      - drain junction of any drawn finger
    * - ``sigma_vos_mid``, ``sigma_vos_pair``
      - 256 samples of the kit's tt_mm section at 27 °C, at the mid and the pair bias
-     - offset of one finger, standard deviation of the current over the mean gm
+     - offset of one finger, standard deviation of the current over the mean gm, pooled into one
+       law a device (Model, below)
 
 The drain junction of a finger is ``cj_w·W + cj_area·AD + cj_perim·max(PD - W, 0)``, which is how the
 kit's models read a PD that excludes the gate edge. Every run also measures the drawn inner and end
@@ -115,8 +116,26 @@ the specification states it:
 - the gates on ``clk`` and the clock route estimate (``clock_route_ff``), counted as the clock driver
   draws them from its supply.
 
-The offset sigma is the pair's, sqrt(2 / fingers) times the finger figure, and the latch's through
-the pair's gain ΔV_o/ΔVin at tt and 27 °C (same reference, section III.C.3).
+The offset sigma is the pair's, sqrt(2 / fingers) times one finger's, and the latch's through the
+pair's gain ΔV_o/ΔVin at tt and 27 °C (same reference, section III.C.3) times ``latch_gain_factor``.
+One finger's sigma comes from a law of its device, σ·sqrt(W·L) = a0 + a1/L + a2/W + a3/(W·L), fitted
+by least squares over every geometry that the table sampled. The table's own figure of one geometry
+is the spread of 256 samples, so it is off by about 4.4% (one σ) of itself, and a sizer that reads
+each geometry's own figure picks the geometries whose draw came out low. The law pools every
+geometry of the device instead, and Pelgrom's area law with terms for the short and narrow edges is
+the form. Over the 120 pair geometries the table's figures scatter about the law by 4.3%, as the
+sampling predicts. At W = 1 um and L = 0.5 um the law gives 7.20 mV, and the kit's own expression
+worked by hand gives 7.15 mV (``sw_mm_vth0`` of 3.356 mV·um over sqrt(W·L), times its three size
+factors). The first sizing read that geometry's own figure, 6.54 mV, 8.5% low, and the Monte Carlo
+of that sizing found the pair's share 12% over the model (Offset, below).
+
+The factor ``latch_gain_factor`` (0.76) refers the latch's mismatch through less gain than the study's
+ΔV_o. It is the latch's input-referred share that the model gave at the first sizing (1.68 mV) over
+the one that the offset bench measured there with the mismatch on the latch alone (2.22 mV over 300
+samples). The study's ΔV_o is the difference that the pair builds by the end of t_o, while the latch
+nfets conduct from the moment ``dp`` has fallen by V_THN, so part of their mismatch acts when less
+difference has been built. The factor is fitted at one sizing, and the second sizing in the Offset
+section tests it.
 
 Search
 ------

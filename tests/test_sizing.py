@@ -222,22 +222,23 @@ def test_worst_of_nothing_fails():
 def _prediction(delay, offset=2e-3, energy=100e-15, area=200.0):
     points = [_point("tt", 27, 0.2e-9), _point("ss", -40, delay)]
     energies = {(point.corner, point.temp): energy for point in points}
-    return sizing.Prediction(SIZES, points, points, energy, offset, area, 1.3, energies, 0.0)
+    return sizing.Prediction(SIZES, points, points, energy, offset, area, 1.3, energies, 0.0, (offset, 0.0))
 
 
 @pytest.mark.parametrize("changed, reason", [
     (dict(delay=0.8e-9 / 1.3 * 1.001), "worst delay"),
-    (dict(delay=0.3e-9, offset=3.68e-3 * 1.001), "offset"),
+    (dict(delay=0.3e-9, offset=1.001), "offset"),
     (dict(delay=0.3e-9, area=250.1), "um2"),
 ])
 def test_a_sizing_just_past_a_target_is_refused(spec, changed, reason):
-    assert spec.targets["offset_mv"] == 3.68
+    # offset as a share of the spec's target
+    changed = dict(changed, offset=changed.get("offset", 0.5) * spec.targets["offset_mv"] * 1e-3)
     reasons = sizing.refuse(_prediction(**changed), spec.targets)
     assert len(reasons) == 1 and reason in reasons[0]
 
 
 def test_a_sizing_just_inside_the_targets_passes(spec):
-    prediction = _prediction(0.8e-9 / 1.3 * 0.999, offset=3.68e-3 * 0.999, area=249.9)
+    prediction = _prediction(0.8e-9 / 1.3 * 0.999, offset=spec.targets["offset_mv"] * 1e-3 * 0.999, area=249.9)
     assert sizing.refuse(prediction, spec.targets) == []
 
 
@@ -401,6 +402,7 @@ temps = [27]
 [targets]
 delay_ns = 0.8
 extraction_ratio = 1.3
+latch_gain_factor = 0.76
 offset_mv = 2.5
 energy_fj = 120.0
 primitives_area_um2 = 250.0
@@ -637,3 +639,54 @@ def test_table_figures_against_a_second_simulation(tmp_path, table):
     # the drain's terminal charge leaves the overlap out, so the energy counts the overlap once
     overlap = printed["@m.xoff.msky130_fd_pr__nfet_01v8[cgdo]"] * 0.9
     assert abs(printed["@m.xoff.msky130_fd_pr__nfet_01v8[qd]"]) < 0.01 * overlap
+
+
+# ---- the threshold's mismatch law
+
+def _law_samples(law, geometries, change=None):
+    return [(w, l, sizing.law_sigma(law, w, l) * (change if (w, l) == (1.0, 0.5) and change else 1.0))
+            for w, l in geometries]
+
+
+GEOMETRIES = [(w, l) for w in (0.42, 0.65, 1.0, 1.68, 3.0) for l in (0.15, 0.5, 1.0, 2.0)]
+
+
+def test_law_recovers_its_own_coefficients():
+    law = (3.3e-3, 0.1e-3, 0.7e-3, 0.4e-3)
+    fitted = sizing.mismatch_law(_law_samples(law, GEOMETRIES))
+    assert fitted == pytest.approx(law, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [0.9, 1.1])
+def test_one_low_or_high_draw_barely_moves_its_geometry(change):
+    law = (3.3e-3, 0.1e-3, 0.7e-3, 0.4e-3)
+    fitted = sizing.mismatch_law(_law_samples(law, GEOMETRIES, change))
+    # one of twenty geometries 10% off moves the law's figure there by well under half of it
+    assert abs(sizing.law_sigma(fitted, 1.0, 0.5) / sizing.law_sigma(law, 1.0, 0.5) - 1) < 0.04
+
+
+def test_law_of_the_table_beside_the_kits_figure(model):
+    # the kit's nfet_01v8 threshold mismatch at w = 1, l = 0.5 um: sw_mm_vth0 = 3.356 mV um over
+    # sqrt(w l), times its size factors 0.992 + 0.064/l, 0.965 + 0.245/w and 0.999 + 0.056/(w l),
+    # worked out by hand: 4.746 mV * 1.120 * 1.210 * 1.111 = 7.146 mV
+    fitted = sizing.law_sigma(model.law("nfet_01v8", "sigma_vos_pair"), 1.0, 0.5)
+    assert fitted == pytest.approx(7.146e-3, rel=0.03)
+
+
+@pytest.mark.parametrize("samples, message", [
+    ([(1.0, 0.5, 7e-3)] * 3, "cannot fix"),
+    ([(1.0, 0.5, 7e-3)] * 6, "do not fix"),
+])
+def test_law_from_too_few_geometries_fails(samples, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.mismatch_law(samples)
+
+
+def test_latch_share_falls_with_the_gain_factor(spec, table):
+    changed = dict(spec.targets, latch_gain_factor=spec.targets["latch_gain_factor"] / 2)
+    halved = sizing.Model(block_spec.Spec(spec.path, spec.conditions, changed, spec.roles), table)
+    model = sizing.Model(spec, table)
+    pair = model.pair_offset(SIZES)
+    latch = math.sqrt(model.offset(SIZES) ** 2 - pair ** 2)
+    latch_halved = math.sqrt(halved.offset(SIZES) ** 2 - pair ** 2)
+    assert latch_halved == pytest.approx(2 * latch, rel=1e-9)

@@ -1,8 +1,7 @@
 import os
-import shutil
-import subprocess
 
 import pytest
+from signoff_command import signoff
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "tests/cases/tran.toml"
@@ -11,14 +10,6 @@ CASES = ["tran_delay", "tran_delay_falling", "tran_energy_cap", "tran_energy_sup
 LINE_DELAY_NS = 0.5
 CLOCK_PERIOD_NS = 10.0
 ENERGY_FJ = 10.0 * 1.8 * 1.8
-
-
-def signoff(*args):
-    command = shutil.which("signoff")
-    assert command, "signoff is not on the PATH"
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    return subprocess.run([command, *args], cwd=ROOT, env=environment, capture_output=True,
-                          text=True, timeout=300)
 
 
 def printed(config, out, *options):

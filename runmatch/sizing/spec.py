@@ -6,7 +6,8 @@ from .. import tech
 
 KEYS = {
     "conditions": ("vdd", "vcm", "dvin", "fclk", "load_ff", "clock_route_ff", "corners", "temps"),
-    "targets": ("delay_ns", "extraction_ratio", "offset_mv", "energy_fj", "primitives_area_um2", "quarter_tail_ns"),
+    "targets": ("delay_ns", "extraction_ratio", "offset_mv", "latch_gain_factor", "energy_fj", "primitives_area_um2",
+                "quarter_tail_ns"),
     "tail": ("type", "l", "w", "fingers", "pattern", "dummies", "ring"),
     "pair": ("type", "l", "w", "fingers", "pattern", "dummies", "ring"),
     "latch": ("cross", "l", "fingers", "w_n", "w_p"),

@@ -106,6 +106,60 @@ def joined_offset(pair, latch, gain):
     return math.sqrt(pair ** 2 + (latch / gain) ** 2)
 
 
+# ---- the threshold's mismatch: one law a device, fitted over every sampled geometry
+
+LAW_TERMS = ("1", "1/L", "1/W", "1/(W L)")
+
+
+def _terms(w, l):
+    return (1.0, 1.0 / l, 1.0 / w, 1.0 / (w * l))
+
+
+def _solve(matrix, vector):
+    """Gaussian elimination with partial pivoting on a small square system."""
+    size = len(vector)
+    rows = [list(matrix[index]) + [vector[index]] for index in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda index: abs(rows[index][column]))
+        if abs(rows[pivot][column]) < 1e-30:
+            raise SizingError("the mismatch law's geometries do not fix its four terms")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for index in range(column + 1, size):
+            share = rows[index][column] / rows[column][column]
+            rows[index] = [a - share * b for a, b in zip(rows[index], rows[column])]
+    result = [0.0] * size
+    for index in reversed(range(size)):
+        result[index] = (rows[index][size] - sum(rows[index][k] * result[k] for k in range(index + 1, size))) \
+            / rows[index][index]
+    return result
+
+
+def mismatch_law(samples):
+    """Coefficients of sigma sqrt(W L) = a0 + a1/L + a2/W + a3/(W L), by least squares over
+    (w, l, sigma) with each point weighted by its own size, since every sampled sigma carries the
+    same relative error: Pelgrom's area law with terms for the narrow and short edges.
+
+    The table's figure of one geometry is the spread of a few hundred samples, 4.4% (one sigma) off
+    at 512; a sizer that takes each geometry's own figure picks the geometries whose draw came out
+    low.  The law pools every geometry of the device."""
+    if len(samples) < len(LAW_TERMS):
+        raise SizingError(f"{len(samples)} sampled geometries cannot fix a law of {len(LAW_TERMS)} terms")
+    normal = [[0.0] * len(LAW_TERMS) for _ in LAW_TERMS]
+    right = [0.0] * len(LAW_TERMS)
+    for w, l, sigma in samples:
+        target = sigma * math.sqrt(w * l)
+        terms = [term / target for term in _terms(w, l)]
+        for i, a in enumerate(terms):
+            right[i] += a
+            for j, b in enumerate(terms):
+                normal[i][j] += a * b
+    return tuple(_solve(normal, right))
+
+
+def law_sigma(law, w, l):
+    return sum(a * term for a, term in zip(law, _terms(w, l))) / math.sqrt(w * l)
+
+
 def worst(points):
     """The point of largest delay; the first of equal ones."""
     if not points:
@@ -204,6 +258,7 @@ class Model:
         self.areas = {}
         self.fronts = {}
         self.backs = {}
+        self.laws = {}
 
     def _value(self, role, geometry, point, quantity):
         w, l, _ = geometry
@@ -343,21 +398,38 @@ class Model:
         clock = back.clock + conditions["clock_route_ff"] * 1e-15 * vdd
         return vdd * (supply + clock)
 
+    def law(self, device, quantity):
+        """The mismatch law of a device, fitted over every geometry that the table sampled."""
+        if (device, quantity) not in self.laws:
+            samples = [(key[1], key[2], figures[quantity]) for key, figures in self.table.values.items()
+                       if key[0] == device and key[3:] == (TYPICAL[0], round(TYPICAL[1], 6))
+                       and quantity in figures]
+            self.laws[(device, quantity)] = mismatch_law(samples)
+        return self.laws[(device, quantity)]
+
+    def finger_offset(self, role, geometry, quantity):
+        """One finger's threshold mismatch sigma, V, from its device's law."""
+        w, l, _ = geometry
+        return law_sigma(self.law(self.spec.roles[role].device, quantity), w, l)
+
     def pair_offset(self, sizes):
         """The pair's offset sigma, V: two devices of pair_fingers fingers each."""
-        return math.sqrt(2 / sizes.pair_fingers) * self._value("pair", sizes.geometry("pair"), TYPICAL,
-                                                               "sigma_vos_pair")
+        return math.sqrt(2 / sizes.pair_fingers) * self.finger_offset("pair", sizes.geometry("pair"),
+                                                                      "sigma_vos_pair")
 
     def latch_offset(self, sizes):
-        """The latch's offset sigma at its own input, V: both cross-coupled pairs."""
-        point = TYPICAL
-        latch_n = self._value("latch_n", sizes.geometry("latch_n"), point, "sigma_vos_mid")
-        latch_p = self._value("latch_p", sizes.geometry("latch_p"), point, "sigma_vos_mid")
-        return math.sqrt(2 / sizes.latch_fingers * (latch_n ** 2 + latch_p ** 2))
+        """The latch's offset sigma at its own input, V: its cross-coupled nfets.  The pfets turn on
+        only once the nfets have pulled one output down, and their mismatch alone moved the offset
+        bench by 0.02 mV over 200 samples at two sizings, under its 39 uV bracket."""
+        latch_n = self.finger_offset("latch_n", sizes.geometry("latch_n"), "sigma_vos_mid")
+        return math.sqrt(2 / sizes.latch_fingers) * latch_n
 
     def gain(self, front, back):
-        """The pair's gain before the latch, output difference over input difference, at tt and 27 C."""
-        return self.join(front[TYPICAL], back[TYPICAL], TYPICAL).dv_o / self.spec.conditions["dvin"]
+        """The pair's gain before the latch, output difference over input difference, at tt and 27 C,
+        times the factor that the latch's share measured on the comparator gives; the study's form of
+        the output difference alone refers the latch's mismatch through too much gain."""
+        return (self.join(front[TYPICAL], back[TYPICAL], TYPICAL).dv_o / self.spec.conditions["dvin"]
+                * self.spec.targets["latch_gain_factor"])
 
     def offset(self, sizes):
         """Input-referred offset sigma, V: the pair's, and the latch's through the pair's gain."""
@@ -369,8 +441,10 @@ class Model:
         quarter = [self.point(sizes, point, quarter=True) for point in self.spec.points]
         route = self.vdd ** 2 * self.spec.conditions["clock_route_ff"] * 1e-15
         energies = {point: self.energy(sizes, point) for point in self.spec.points}
+        pair = self.pair_offset(sizes)
+        latch = self.latch_offset(sizes) / self.gain(self.front(sizes), self.back(sizes))
         return Prediction(sizes, points, quarter, self.energy(sizes), self.offset(sizes), self.area(sizes),
-                          self.spec.targets["extraction_ratio"], energies, route)
+                          self.spec.targets["extraction_ratio"], energies, route, (pair, latch))
 
 
 @dataclass
@@ -384,6 +458,7 @@ class Prediction:
     ratio: float
     energies: dict
     route: float
+    offset_parts: tuple          # the pair's sigma and the latch's referred to the input, V
 
     @property
     def worst(self):
@@ -416,6 +491,8 @@ class Prediction:
             "energy_fj": self.energy * 1e15,
             "energy_target_met": self.energy * 1e15 <= targets["energy_fj"],
             "offset_mv": self.offset * 1e3,
+            "offset_pair_mv": self.offset_parts[0] * 1e3,
+            "offset_latch_mv": self.offset_parts[1] * 1e3,
             "primitives_area_um2": self.area,
             "quarter_tail": {"points": [times(point) for point in self.quarter],
                              "corner": quarter_point.corner, "temp_c": quarter_point.temp,

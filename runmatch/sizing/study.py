@@ -26,30 +26,40 @@ def _point(where, path, number):
         raise StudyError(f"{path}:{number}: no temperature in {where!r}") from None
 
 
-def read_values(path):
-    """Simulated figures of the two rows from signoff's values.csv, {(row, corner, temp): value}."""
+def read_rows(path, rows, error=None):
+    """(row, where, value) of the named rows of signoff's values.csv, each a positive figure of the
+    schematic; error is the exception class to raise, StudyError without one."""
+    error = error or StudyError
     if not os.path.isfile(path):
-        raise StudyError(f"{path}: no such file")
-    found = {}
+        raise error(f"{path}: no such file")
+    found = []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-            raise StudyError(f"{path}: not a signoff values file")
+            raise error(f"{path}: not a signoff values file")
         for number, record in enumerate(reader, start=2):
-            if record["row"] not in (DELAY_ROW, ENERGY_ROW):
+            if record["row"] not in rows:
                 continue
             if record["netlist"] != "schematic":
-                raise StudyError(f"{path}:{number}: {record['netlist']!r} netlist, the study is of the schematic")
+                raise error(f"{path}:{number}: {record['netlist']!r} netlist, the study is of the schematic")
             try:
                 value = float(record["value"])
             except (TypeError, ValueError):
-                raise StudyError(f"{path}:{number}: no number in {record['value']!r}") from None
+                raise error(f"{path}:{number}: no number in {record['value']!r}") from None
             if not math.isfinite(value) or value <= 0:
-                raise StudyError(f"{path}:{number}: {value} is not a delay or an energy")
-            key = (record["row"], *_point(record["where"], path, number))
-            if key in found:
-                raise StudyError(f"{path}:{number}: {key} twice")
-            found[key] = value
+                raise error(f"{path}:{number}: {value} is not a delay or an energy")
+            found.append((record["row"], record["where"], value, number))
+    return found
+
+
+def read_values(path):
+    """Simulated figures of the two rows from signoff's values.csv, {(row, corner, temp): value}."""
+    found = {}
+    for row, where, value, number in read_rows(path, (DELAY_ROW, ENERGY_ROW)):
+        key = (row, *_point(where, path, number))
+        if key in found:
+            raise StudyError(f"{path}:{number}: {key} twice")
+        found[key] = value
     return found
 
 

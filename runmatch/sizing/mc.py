@@ -1,0 +1,290 @@
+"""Statistics of the mismatch samples that `signoff sim --samples N` leaves in its run folders.
+
+`make mc N=300` runs the offset and transient benches over N samples and then this module, which
+reads one figure from each sample's log, and prints the mean, the standard deviation s with its 95%
+interval from the chi-square distribution, the metastability figure of the delay, and every sample
+that printed no figure (a voided sample).  The limits are read from the specification's limit file.
+"""
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+
+GENERATOR = "python -m runmatch.sizing.mc"
+LEVEL = 0.95
+CI_SAMPLES = 40                  # the samples that judge the rows in CI
+SAMPLE = re.compile(r"^(?P<corner>[A-Za-z0-9]+)_sample_(?P<seed>[0-9]+)$")
+
+
+class McError(Exception):
+    pass
+
+
+# ---- reading the samples
+
+def read_log(path, figure):
+    """The one value printed as 'figure = number' in a run's log; None where none is printed."""
+    if not os.path.isfile(path):
+        raise McError(f"{path}: no such file")
+    values = []
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, start=1):
+            name, equals, value = line.partition("=")
+            if not equals or name.strip() != figure:
+                continue
+            try:
+                found = float(value.strip())
+            except ValueError:
+                raise McError(f"{path}:{number}: no number in {line.strip()!r}") from None
+            if not math.isfinite(found):
+                raise McError(f"{path}:{number}: {found} is not a figure")
+            values.append(found)
+    if len(values) > 1:
+        raise McError(f"{path}: {figure} printed {len(values)} times")
+    return values[0] if values else None
+
+
+def read_samples(folder, bench, figure):
+    """{seed: value or None} of every sample run of one bench under signoff's spec folder."""
+    runs = os.path.join(folder, bench)
+    if not os.path.isdir(runs):
+        raise McError(f"{runs}: no such folder; did signoff sim run the {bench} bench with samples?")
+    samples, corners = {}, set()
+    for name in sorted(os.listdir(runs)):
+        match = SAMPLE.match(name)
+        if not match:
+            continue
+        corners.add(match["corner"])
+        samples[int(match["seed"])] = read_log(os.path.join(runs, name, "run.log"), figure)
+    if not samples:
+        raise McError(f"{runs}: no sample runs")
+    if len(corners) != 1:
+        raise McError(f"{runs}: samples at {len(corners)} corners ({', '.join(sorted(corners))}), expected one")
+    return samples
+
+
+# ---- the statistics
+
+def _lower_gamma(a, x):
+    """The regularized lower incomplete gamma function P(a, x), by its series below a + 1 and by the
+    continued fraction of the upper function above."""
+    if x <= 0:
+        return 0.0
+    log_front = a * math.log(x) - x - math.lgamma(a)
+    if x < a + 1:
+        term = total = 1.0 / a
+        denominator = a
+        for _ in range(10000):
+            denominator += 1
+            term *= x / denominator
+            total += term
+            if abs(term) < abs(total) * 1e-15:
+                return total * math.exp(log_front)
+        raise McError(f"the gamma series for a = {a}, x = {x} does not converge")
+    tiny = 1e-300
+    b = x + 1 - a
+    c, d = 1 / tiny, 1 / b
+    h = d
+    for i in range(1, 10000):
+        an = -i * (i - a)
+        b += 2
+        d = an * d + b
+        d = tiny if abs(d) < tiny else d
+        c = b + an / c
+        c = tiny if abs(c) < tiny else c
+        d = 1 / d
+        step = d * c
+        h *= step
+        if abs(step - 1) < 1e-15:
+            return 1.0 - math.exp(log_front) * h
+    raise McError(f"the gamma continued fraction for a = {a}, x = {x} does not converge")
+
+
+def chi2_cdf(x, dof):
+    return _lower_gamma(dof / 2, x / 2)
+
+
+def chi2_quantile(p, dof):
+    """x at which the chi-square distribution of dof degrees of freedom reaches p, by bisection."""
+    if not 0 < p < 1 or dof < 1:
+        raise McError(f"no chi-square quantile for p = {p}, {dof} degrees of freedom")
+    low, high = 0.0, dof + 20 * math.sqrt(2 * dof) + 100
+    for _ in range(200):
+        middle = (low + high) / 2
+        if chi2_cdf(middle, dof) < p:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def sigma_interval(s, count, level=LEVEL):
+    """The interval of the true sigma at the given level from s over count samples."""
+    if count < 2:
+        raise McError(f"no interval of sigma from {count} sample")
+    dof, tail = count - 1, (1 - level) / 2
+    return s * math.sqrt(dof / chi2_quantile(1 - tail, dof)), s * math.sqrt(dof / chi2_quantile(tail, dof))
+
+
+def probability(z):
+    """The metastability probability of the reference study's erf form, 0.5 erfc(z / sqrt(2))."""
+    return 0.5 * math.erfc(z / math.sqrt(2))
+
+
+def summarize(samples):
+    """Mean, s (over count - 1) and the 95% interval of sigma over the samples that printed a figure."""
+    values = [value for _, value in sorted(samples.items()) if value is not None]
+    voided = sorted(seed for seed, value in samples.items() if value is None)
+    if len(values) < 2:
+        raise McError(f"{len(values)} sample printed a figure; at least two are needed")
+    mean = math.fsum(values) / len(values)
+    s = math.sqrt(math.fsum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    lower, upper = sigma_interval(s, len(values))
+    return {"count": len(values), "seeds": [min(samples), max(samples)], "voided": voided, "mean": mean,
+            "sigma": s, "sigma_lower": lower, "sigma_upper": upper}
+
+
+def first_seeds(samples, count=CI_SAMPLES):
+    """The samples of seeds 1 to count, the ones that CI judges; None when any is missing."""
+    if any(seed not in samples for seed in range(1, count + 1)):
+        return None
+    return {seed: samples[seed] for seed in range(1, count + 1)}
+
+
+# ---- the specification's limits
+
+def read_limits(path):
+    """The offset row's bound, the available time and the metastability goal's bound."""
+    if not os.path.isfile(path):
+        raise McError(f"{path}: no such file")
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+        offset = next(row for row in limits["spec"] if row["name"] == "offset")
+        goal = next(goal for goal in limits["goal"] if goal["figure"] == "metastability_z")
+        typical = next(corner for corner in limits["corner"] if corner["name"] == "tt")
+        return {"offset_mv": float(offset["max"]), "t_avl_ns": float(typical["params"]["tavl_ns"]),
+                "z_min": float(goal["min"]), "dvin_mv": float(typical["params"]["dvin"]) * 1e3}
+    except (tomllib.TOMLDecodeError, KeyError, StopIteration, TypeError, ValueError) as error:
+        raise McError(f"{path}: no offset row, metastability goal, tavl_ns or dvin in it ({error!r})") from None
+
+
+def signoff_sigma(path, row="offset"):
+    """The row's sigma as signoff computed it in values.csv, for the comparison; None without it."""
+    if not os.path.isfile(path):
+        return None
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "value"} <= set(reader.fieldnames):
+            raise McError(f"{path}: not a signoff values file")
+        for number, record in enumerate(reader, start=2):
+            if record["row"] == row:
+                try:
+                    return float(record["value"])
+                except (TypeError, ValueError):
+                    raise McError(f"{path}:{number}: no number in {record['value']!r}") from None
+    return None
+
+
+def beyond_input(voided, offsets, dvin_mv):
+    """{seed: offset} of the voided delay samples whose own offset lies at or beyond the transient
+    bench's input difference, so that one copy decides the wrong way: the two benches agree there."""
+    return {seed: offsets[seed] for seed in voided
+            if offsets.get(seed) is not None and abs(offsets[seed]) >= dvin_mv}
+
+
+def report(offset, delay, limits, offset_first=None, offsets=None):
+    """The figures of make mc, with the verdicts that the study reads."""
+    out = {"offset": offset, "delay": delay, "limits": limits}
+    explained = beyond_input(delay["voided"], offsets or {}, limits["dvin_mv"])
+    delay["beyond_input"] = {str(seed): value for seed, value in explained.items()}
+    delay["unexplained"] = [seed for seed in delay["voided"] if seed not in explained]
+    offset["holds_with_margin"] = offset["sigma_upper"] <= limits["offset_mv"]
+    if offset_first is not None:
+        offset["first_40"] = offset_first
+        offset_first["holds"] = offset_first["sigma"] <= limits["offset_mv"]
+    if delay["sigma"] <= 0:
+        raise McError("the delay samples have no spread, so z is not defined")
+    z = (limits["t_avl_ns"] - delay["mean"]) / delay["sigma"]
+    delay["z"], delay["probability"] = z, probability(z)
+    delay["z_met"] = z >= limits["z_min"]
+    return out
+
+
+def lines(figures):
+    offset, delay, limits = figures["offset"], figures["delay"], figures["limits"]
+    text = []
+
+    def voided(summary):
+        seeds = summary["voided"]
+        return f"{len(seeds)} voided (seeds {', '.join(map(str, seeds))})" if seeds else "none voided"
+
+    text.append(f"offset_mv: {offset['count']} samples at tt, seeds {offset['seeds'][0]} to {offset['seeds'][1]}, "
+                f"{voided(offset)}")
+    text.append(f"  mean {offset['mean']:+.3f} mV, sigma {offset['sigma']:.3f} mV, {LEVEL:.0%} interval of sigma "
+                f"{offset['sigma_lower']:.3f} to {offset['sigma_upper']:.3f} mV (chi-square, {offset['count'] - 1} "
+                f"degrees of freedom)")
+    verdict = "holds with margin" if offset["holds_with_margin"] else "does NOT hold with margin"
+    text.append(f"  upper bound {offset['sigma_upper']:.3f} mV against the {limits['offset_mv']:g} mV row: "
+                f"the offset {verdict}")
+    first = offset.get("first_40")
+    if first is not None:
+        text.append(f"  seeds 1 to {CI_SAMPLES}, which CI judges: sigma {first['sigma']:.3f} mV, {LEVEL:.0%} interval "
+                    f"{first['sigma_lower']:.3f} to {first['sigma_upper']:.3f} mV, "
+                    f"{'within' if first['holds'] else 'OVER'} the {limits['offset_mv']:g} mV row")
+    text.append(f"delay_ns: {delay['count']} samples at tt, seeds {delay['seeds'][0]} to {delay['seeds'][1]}, "
+                f"{voided(delay)}")
+    for seed, value in delay["beyond_input"].items():
+        text.append(f"  seed {seed}: its offset {value:+.3f} mV lies beyond the bench's {limits['dvin_mv']:g} mV input, "
+                    f"so one copy decides the wrong way")
+    text.append(f"  mean {delay['mean']:.4f} ns, sigma {delay['sigma']:.4f} ns, {LEVEL:.0%} interval of sigma "
+                f"{delay['sigma_lower']:.4f} to {delay['sigma_upper']:.4f} ns")
+    text.append(f"  metastability at t_avl = {limits['t_avl_ns']:g} ns: z = {delay['z']:.2f}, "
+                f"P = 0.5*erfc(z/sqrt(2)) = {delay['probability']:.3g} "
+                f"({'met' if delay['z_met'] else 'NOT met'}: z at least {limits['z_min']:g})")
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description=__doc__.splitlines()[0])
+    parser.add_argument("--runs", required=True, help="signoff sim's spec folder, e.g. build/mc/spec")
+    parser.add_argument("--samples", type=int, required=True, help="the count of samples that was asked for")
+    parser.add_argument("--limits", default="signoff/strongarm.limits.toml")
+    parser.add_argument("--json", help="write the figures here as well")
+    args = parser.parse_args(argv)
+    try:
+        limits = read_limits(args.limits)
+        offset_samples = read_samples(args.runs, "offset", "offset_mv")
+        delay_samples = read_samples(args.runs, "tran", "delay_ns")
+        for name, samples in (("offset", offset_samples), ("tran", delay_samples)):
+            if sorted(samples) != list(range(1, args.samples + 1)):
+                raise McError(f"{args.runs}/{name}: {len(samples)} sample runs, seeds {min(samples)} to "
+                              f"{max(samples)}, where seeds 1 to {args.samples} were asked for")
+        first = first_seeds(offset_samples) if args.samples > CI_SAMPLES else None
+        figures = report(summarize(offset_samples), summarize(delay_samples), limits,
+                         summarize(first) if first else None, offset_samples)
+        computed = signoff_sigma(os.path.join(args.runs, "values.csv"))
+        if computed is not None and not figures["offset"]["voided"]:
+            if abs(computed - figures["offset"]["sigma"]) > 1e-6 * max(1.0, computed):
+                raise McError(f"signoff's offset sigma {computed:.6g} mV and this count's "
+                              f"{figures['offset']['sigma']:.6g} mV differ")
+    except McError as error:
+        print(f"make mc: {error}", file=sys.stderr)
+        return 2
+    for line in lines(figures):
+        print(line)
+    if args.json:
+        with open(args.json, "w") as handle:
+            json.dump(figures, handle, indent=1)
+    if figures["offset"]["voided"] or figures["delay"]["unexplained"]:
+        print("make mc: voided samples leave the statistics short; see the runs' logs", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,211 @@
+import math
+import os
+import statistics
+
+import pytest
+
+from runmatch.sizing import mc
+from runmatch.sizing.mc import McError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS = os.path.join(ROOT, "signoff", "strongarm.limits.toml")
+
+
+def write_runs(folder, bench, values, figure, corner="tt"):
+    """One run folder a sample, as signoff sim leaves them; None prints no figure (a voided run)."""
+    for seed, value in enumerate(values, start=1):
+        run = folder / bench / f"{corner}_sample_{seed}"
+        run.mkdir(parents=True)
+        text = "trials = 12\n"
+        text += f"{figure} = {value}\n" if value is not None else "no flip of the decision inside the window\n"
+        (run / "run.log").write_text(text)
+    return str(folder)
+
+
+def samples_of(tmp_path, values, bench="offset", figure="offset_mv"):
+    return mc.read_samples(write_runs(tmp_path, bench, values, figure), bench, figure)
+
+
+def scaled(sigma, count=300):
+    """count values of mean zero whose s is exactly sigma."""
+    raw = [math.sin(1.7 * k) for k in range(count)]
+    mean = statistics.fmean(raw)
+    s = statistics.stdev(raw)
+    return [(value - mean) * sigma / s for value in raw]
+
+
+# ---- the chi-square interval against the review's worked factors and printed tables
+
+@pytest.mark.parametrize("count, lower, upper", [(40, 0.819, 1.284), (300, 0.926, 1.087)])
+def test_interval_factors_of_the_review(count, lower, upper):
+    low, high = mc.sigma_interval(1.0, count)
+    assert low == pytest.approx(lower, abs=0.0006) and high == pytest.approx(upper, abs=0.0006)
+
+
+@pytest.mark.parametrize("p, dof, value", [(0.025, 39, 23.654), (0.975, 39, 58.120), (0.05, 1, 0.0039321),
+                                           (0.95, 10, 18.307)])
+def test_chi_square_quantiles_from_the_tables(p, dof, value):
+    assert mc.chi2_quantile(p, dof) == pytest.approx(value, rel=2e-4)
+
+
+def test_probability_at_z_of_six():
+    # 0.5 * erfc(6 / sqrt(2)) = 9.866e-10, the review's worked figure
+    assert mc.probability(6.0) == pytest.approx(9.866e-10, rel=1e-3)
+
+
+# ---- the bound of the offset row, either side of it
+
+@pytest.mark.parametrize("sigma, held", [(4.0 / 1.0873 * 0.999, True), (4.0 / 1.0873 * 1.001, False)])
+def test_upper_bound_just_inside_and_just_past_the_row(tmp_path, sigma, held):
+    offset = mc.summarize(samples_of(tmp_path / "offset", scaled(sigma)))
+    delay = mc.summarize(samples_of(tmp_path / "tran", [0.5, 0.6, 0.55], "tran", "delay_ns"))
+    figures = mc.report(offset, delay, mc.read_limits(LIMITS))
+    assert figures["offset"]["holds_with_margin"] is held
+
+
+@pytest.mark.parametrize("z, met", [(5.998 * 1.001, True), (5.998 * 0.999, False)])
+def test_metastability_goal_just_inside_and_just_past(tmp_path, z, met):
+    limits = mc.read_limits(LIMITS)
+    sigma = 0.1
+    mean = limits["t_avl_ns"] - z * sigma
+    values = [mean + value for value in scaled(sigma, 40)]
+    delay = mc.summarize(samples_of(tmp_path / "tran", values, "tran", "delay_ns"))
+    offset = mc.summarize(samples_of(tmp_path / "offset", scaled(3.0, 40)))
+    figures = mc.report(offset, delay, limits)
+    assert figures["delay"]["z"] == pytest.approx(z, rel=1e-9)
+    assert figures["delay"]["z_met"] is met
+
+
+def test_sigma_is_over_count_less_one(tmp_path):
+    # the three samples of the first probe run; signoff printed 3.852427 mV for them
+    summary = mc.summarize(samples_of(tmp_path, [-2.79296, 4.90235, 1.38671]))
+    assert summary["sigma"] == pytest.approx(3.852427, rel=1e-6)
+    assert summary["mean"] == pytest.approx(1.165367, rel=1e-5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_seeds_in_either_order_give_the_same_figures(tmp_path, order):
+    values = [1.0, -3.0, 2.5, 0.5][::order]
+    summary = mc.summarize(samples_of(tmp_path, values))
+    assert summary["sigma"] == pytest.approx(statistics.stdev(values))
+    assert summary["seeds"] == [1, 4]
+
+
+# ---- voided, missing and garbled input
+
+def test_voided_sample_is_listed_and_left_out(tmp_path):
+    samples = samples_of(tmp_path, [1.0, None, 2.0, 4.0])
+    summary = mc.summarize(samples)
+    assert summary["voided"] == [2] and summary["count"] == 3
+    assert summary["sigma"] == pytest.approx(statistics.stdev([1.0, 2.0, 4.0]))
+
+
+def test_voided_sample_fails_the_command(tmp_path, capsys):
+    runs = tmp_path / "spec"
+    write_runs(runs, "offset", [1.0, None, 2.0], "offset_mv")
+    write_runs(runs, "tran", [0.5, 0.6, 0.7], "delay_ns")
+    assert mc.main(["--runs", str(runs), "--samples", "3", "--limits", LIMITS]) == 1
+    out = capsys.readouterr()
+    assert "1 voided (seeds 2)" in out.out and "voided samples" in out.err
+
+
+def test_whole_command_prints_the_figures(tmp_path, capsys):
+    runs = tmp_path / "spec"
+    write_runs(runs, "offset", [1.0, -1.0, 2.0], "offset_mv")
+    write_runs(runs, "tran", [0.5, 0.6, 0.7], "delay_ns")
+    assert mc.main(["--runs", str(runs), "--samples", "3", "--limits", LIMITS]) == 0
+    out = capsys.readouterr().out
+    assert "sigma 1.528 mV" in out and "z = 44.00" in out
+
+
+def test_fewer_samples_than_asked_fail(tmp_path, capsys):
+    runs = tmp_path / "spec"
+    write_runs(runs, "offset", [1.0, -1.0, 2.0], "offset_mv")
+    write_runs(runs, "tran", [0.5, 0.6, 0.7], "delay_ns")
+    assert mc.main(["--runs", str(runs), "--samples", "4", "--limits", LIMITS]) == 2
+    assert "seeds 1 to 4 were asked for" in capsys.readouterr().err
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(McError, match="no such folder"):
+        mc.read_samples(str(tmp_path), "offset", "offset_mv")
+
+
+def test_missing_log_fails(tmp_path):
+    (tmp_path / "offset" / "tt_sample_1").mkdir(parents=True)
+    with pytest.raises(McError, match="no such file"):
+        mc.read_samples(str(tmp_path), "offset", "offset_mv")
+
+
+def test_no_sample_runs_fail(tmp_path):
+    (tmp_path / "offset" / "tt").mkdir(parents=True)
+    with pytest.raises(McError, match="no sample runs"):
+        mc.read_samples(str(tmp_path), "offset", "offset_mv")
+
+
+@pytest.mark.parametrize("text", ["offset_mv = 1.2.3\n", "offset_mv = nan\n", "offset_mv = \n"])
+def test_garbled_figure_fails(tmp_path, text):
+    run = tmp_path / "offset" / "tt_sample_1"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(text)
+    with pytest.raises(McError):
+        mc.read_samples(str(tmp_path), "offset", "offset_mv")
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    run = tmp_path / "offset" / "tt_sample_1"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("offset_mv = 1.0\noffset_mv = 2.0\n")
+    with pytest.raises(McError, match="2 times"):
+        mc.read_samples(str(tmp_path), "offset", "offset_mv")
+
+
+def test_samples_at_two_corners_fail(tmp_path):
+    write_runs(tmp_path, "offset", [1.0, 2.0], "offset_mv")
+    write_runs(tmp_path / "other", "offset", [1.0], "offset_mv", corner="ss")
+    os.rename(tmp_path / "other" / "offset" / "ss_sample_1", tmp_path / "offset" / "ss_sample_1")
+    with pytest.raises(McError, match="2 corners"):
+        mc.read_samples(str(tmp_path), "offset", "offset_mv")
+
+
+def test_one_figure_gives_no_sigma(tmp_path):
+    with pytest.raises(McError, match="at least two"):
+        mc.summarize(samples_of(tmp_path, [1.0, None]))
+
+
+def test_missing_and_garbled_limits_fail(tmp_path):
+    with pytest.raises(McError, match="no such file"):
+        mc.read_limits(str(tmp_path / "none.toml"))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("kind = 'analog'\n[[spec]]\nname = 'delay'\n")
+    with pytest.raises(McError, match="no offset row"):
+        mc.read_limits(str(garbled))
+
+
+def test_signoff_sigma_that_differs_fails(tmp_path, capsys):
+    runs = tmp_path / "spec"
+    write_runs(runs, "offset", [1.0, -1.0, 2.0], "offset_mv")
+    write_runs(runs, "tran", [0.5, 0.6, 0.7], "delay_ns")
+    (runs / "values.csv").write_text('row,where,value,unit,netlist\noffset,"tt, sigma of 3 samples",3.0,mV,schematic\n')
+    assert mc.main(["--runs", str(runs), "--samples", "3", "--limits", LIMITS]) == 2
+    assert "differ" in capsys.readouterr().err
+
+
+def test_first_forty_seeds_are_reported_beside(tmp_path):
+    values = scaled(3.0, 300)
+    samples = samples_of(tmp_path, values)
+    first = mc.first_seeds(samples)
+    assert sorted(first) == list(range(1, 41))
+    assert mc.summarize(first)["sigma"] == pytest.approx(statistics.stdev(values[:40]))
+    assert mc.first_seeds({seed: 1.0 for seed in range(2, 50)}) is None
+
+
+@pytest.mark.parametrize("offset, status", [(10.3, 0), (-10.001, 0), (9.99, 1), (None, 1)])
+def test_voided_delay_sample_explained_only_by_an_offset_beyond_the_input(tmp_path, capsys, offset, status):
+    runs = tmp_path / "spec"
+    write_runs(runs, "offset", [1.0, offset, 2.0, -1.5], "offset_mv")
+    write_runs(runs, "tran", [0.5, None, 0.7, 0.6], "delay_ns")
+    assert mc.main(["--runs", str(runs), "--samples", "4", "--limits", LIMITS]) == status
+    out = capsys.readouterr().out
+    assert "1 voided (seeds 2)" in out
+    assert ("lies beyond the bench's 10 mV input" in out) is (status == 0)

@@ -75,8 +75,10 @@ StrongArm sizing.
 | `make cells` | `make gds`, then copies the netlists into `cells/`, the committed schematics |
 | `make check-layout` | the own layout checks on every GDS under `build/gds` |
 | `make study` | `make gds`, the transient bench on `cells/strongarm.spice` at every corner and temperature, and the model's prediction beside it in `doc/sizing_study.rst` (about 30 s on 8 cores) |
+| `make mc N=300` | N mismatch samples of the offset and transient benches and their statistics (Benches, below); about 11 minutes on 8 cores for 300 |
+| `make frontier` | the offset study's energy and offset frontier and the offset of the committed sizing with the mismatch on the pair alone and on the latch alone, into `doc/offset_study.rst` (about 45 minutes on 8 cores, outside CI) |
 | `make signoff CELL=strongarm` | `signoff run signoff/strongarm.toml` |
-| `make test` | unit tests, the transient bench's cross-check cases with their figures, `make gds`, `make check-layout`, `signoff run` on every configuration, then `signoff/pending` |
+| `make test` | unit tests, the benches' cross-check cases with their figures, `make gds`, `make check-layout`, `signoff run` on every configuration, the statistics of the offset and delay samples that signoff ran, then `signoff/pending` |
 
 ## Library
 
@@ -227,6 +229,46 @@ which takes the netlist's name as `-D case=NAME`, and each figure must lie withi
 `tests/faults/` keeps one of every four clocked tail fingers, in the block command and in the committed
 schematic, and must break the delay row.
 
+`benches/strongarm_offset.sp` is the offset bench. It holds one comparator behind `rsrc` on each
+input, with 5 fF on each output. A trial is one clock period at the input difference `vid`
+(`inp` minus `inn`, about `vcm`): half a period of reset, then the clock's high phase. The decision is
+read at the end of the high phase, and only where one output is above 90% of vdd and the other under
+10%. Where both rise, or either sits between, the trial has no decision and the run is void, because
+near the flip point both outputs can start to rise and one fall back. `alterparam` and `reset` set
+`vid` for each trial, and the sample's mismatch holds across them. The first two trials are the ends of a
+window from -20 to +20 mV, which must read -1 and +1. Ten halvings follow, to a 39 µV bracket, and
+`offset_mv` is its middle: positive when `inp` must sit above `inn` for `qp` to rise. A sample whose
+decision does not change inside the window prints no offset, so the row fails. The trials run with
+a 5 ps largest step. Eight samples read the same offsets with 5 ps as with 2 ps, in half the time.
+
+| figure | meaning |
+|---|---|
+| `offset_mv` | the middle of the last bracket, mV |
+| `bracket_uv` | the last bracket, 39.06 µV |
+| `trials` | the trials that ran: 12, or fewer where the run was voided |
+
+`tests/test_offset_bench.py` runs the bench on `tests/cases/offset.toml` (the netlist as
+`-D schematic=FILE`):
+
+| case | answer |
+|---|---|
+| `offset_ideal` | an ideal comparator flipping at 7.3 mV; reads within half a bracket of it |
+| `offset_beyond` | flips at 25 mV, outside the window; void after two trials |
+| `offset_both_high` | both outputs follow the clock; void after one trial |
+| `tran_wrong_sense` | decides in the wrong sense; void after one trial |
+| `offset_lifted` | the committed schematic with a 3 mV source between `inp` and the gates of its input devices, written by `python -m runmatch.sizing.variants lifted`; over five samples each reads 3.0 ± 0.1 mV below the committed schematic of the same seed |
+| committed schematic, `--samples 0` | within ±0.2 mV of zero |
+| committed schematic, three samples, `tests/cases/offset_probe.toml` | the threshold of input device `xm20` is printed in every trial; it is the same in all twelve trials of a sample and differs between samples |
+
+`make mc N=300` runs N samples of the offset and transient benches with `signoff sim --samples N` over
+every core, one ngspice thread a run, and `python -m runmatch.sizing.mc` prints the offset's mean, its
+σ with the 95% interval from the chi-square distribution, σ over seeds 1 to 40 (the samples that CI
+judges), the delay's mean and σ, the metastability figure z with P = 0.5·erfc(z/√2), and every voided
+sample. It fails where a sample is voided, where a sample run is missing, and where its σ of the
+offset differs from signoff's. `make mc` with no N runs 40. Signoff's seeds are 1 to N, so 300 samples
+include CI's 40. `SCHEMATIC=FILE` runs another sizing's netlist as a schematic, and `MC_OUT` names the
+folder (default `build/mc`).
+
 ## Layout of the repository
 
 | path | contents |
@@ -234,7 +276,7 @@ schematic, and must break the delay row.
 | `runmatch/` | the library: `tech.py`, `devices.py`, `place.py`, `layout.py`, `netlist.py`, `cells/`, `cli.py` |
 | `runmatch/catalog.py` | the cells that are signed off |
 | `runmatch/check/` | the own layout checks |
-| `runmatch/sizing/` | the device table, its generator (`devtable.py`) and the StrongArm sizing model |
+| `runmatch/sizing/` | the device table, its generator (`devtable.py`), the StrongArm sizing model, the sizing study (`study.py`), the mismatch statistics (`mc.py`), the frontier tables (`frontier.py`) and the schematic variants of the offset study (`variants.py`) |
 | `runmatch/blocks/` | the comparator's netlist, composed from the primitives' netlists |
 | `spec/` | the matched groups of every signed-off cell, read by the own layout checks, and `strongarm.toml`, the comparator's design inputs |
 | `cells/` | committed schematics, generated by `python -m runmatch.build` and `runmatch block strongarm` (`make cells`) |
