@@ -54,7 +54,7 @@ mc:
 # offset with the mismatch on the pair alone and on the latch alone; doc/offset_study.rst names the run
 FRONTIER_PREDICTED := 2.5
 FRONTIER_SIMULATED := 3.0 3.5 3.68
-FRONTIER_CHOSEN := 3.5
+FRONTIER_CHOSEN := 3.68
 frontier:
 	for target in $(FRONTIER_PREDICTED) $(FRONTIER_SIMULATED); do \
 	  mkdir -p build/frontier/$$target && \

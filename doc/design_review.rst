@@ -644,6 +644,57 @@ Faults found in use
      - minor
      - A guard ring is at most 10 um wide.
      - ``tests/test_pair.py``: 10 um draws, 10.01 um and 1e6 um are refused naming ``ring-width``.
+   * - U9
+     - The first Monte Carlo of the committed sizing (commit c5cabc6, model 3.63 mV) read σ = 4.34 mV
+       over 300 samples, and 4.20 mV over the 40 seeds that judge the row. With the mismatch on the
+       pair alone it read 3.65 mV, 12% over the model's 3.27 mV. The table's figure of that geometry
+       (6.54 mV a finger) is the spread of 256 draws, 8.5% under the kit's own 7.15 mV, and the sizer,
+       which read each geometry's own figure, had picked the geometries whose draws came out low.
+     - serious
+     - The model reads one law a device, fitted over every sampled geometry (document StrongArm
+       sizing, section Model). At that sizing the law gives 3.60 mV for the pair.
+     - ``tests/test_sizing.py``: the law against the kit's figure worked by hand, its own
+       coefficients, and one draw 10% off either way. ``make frontier``: the pair alone at the chosen
+       sizing, beside the model.
+   * - U10
+     - The latch's share was the study's form through the full ΔV_o gain, with the nfets and pfets
+       together: 1.68 mV against 2.22 mV measured at the c5cabc6 sizing. With the mismatch on the latch
+       pfets alone the offset bench read 0.02 mV at two sizings (200 samples each), under its 39 µV
+       bracket, and on the latch nfets alone 2.18 mV and 1.31 mV.
+     - serious
+     - The latch's share counts its nfets alone, through the study's gain times
+       ``latch_gain_factor`` = 0.67, the geometric mean of the 0.611 and 0.740 that the two sizings
+       gave. A single factor fitted with the pfets counted gave 0.76 at one sizing and 1.07 at the
+       other.
+     - ``make frontier``: the latch alone at the chosen sizing, beside the model. The runs of the
+       two sizings are named in document StrongArm sizing, section Offset.
+   * - U11
+     - The ``tail_quarter_width`` patch cut the fingers in ``tail()``, which the sizer's model reads
+       too, so the patched command sized a different comparator. At the 3.5 mV sizing it wrote a tail of
+       two 0.42 um fingers for the committed four of 0.5 um, and the fault read 0.862 ns, not caught.
+       At commit c5cabc6 both sizings happened to agree.
+     - serious
+     - The patch cuts the fingers in ``parts()``, which only the written schematic reads, so every
+       other size stays that of the committed design. The fault then reads 1.058 ns at ss and 175 °C.
+     - ``tests/test_faults.py``: the patched command writes the patched committed schematic, with one
+       clocked tail finger of four. ``signoff run``: fault ``tail_quarter_width``.
+   * - U12
+     - ``make study`` and ``make mc`` stopped when ``signoff sim`` exited 1 for a missed row (the energy
+       over 150 fJ), before their own tables.
+     - minor
+     - Both go on to their own step, which reads every run and fails on a missing or voided one.
+     - ``tests/test_mc.py``: fewer sample runs than asked, a voided sample, a garbled figure.
+   * - U13
+     - A sample whose offset lies beyond the transient bench's 10 mV input decides the wrong way in one
+       copy, so its delay is void. Seed 168 reads 10.33 mV on the offset bench at the first 3.5 mV
+       sizing of this step and decides -1 for +10 mV on the transient bench. At σ = 3.5 mV about 0.4%
+       of comparators do so. The metastability figure of the specification counts only the delays
+       of the others.
+     - minor
+     - ``make mc`` prints each voided delay sample beside its own offset and fails only on one that
+       no offset beyond the input explains. The specification's figure is left as it is.
+     - ``tests/test_mc.py``: an offset of 10.3 mV and of -10.001 mV explains a voided delay sample,
+       9.99 mV and a missing offset do not.
 
 Review of the offset change
 ---------------------------

@@ -161,11 +161,10 @@ and with the extraction ratio.
 Chosen sizes
 ------------
 
-Run: ``runmatch block strongarm --spec spec/strongarm.toml`` at commit c5cabc6, on the device table
-that ``make devtable`` wrote for that commit. The offset target is 3.68 mV, the highest σ at which
-the offset still holds with margin (the upper 95% bound over 300 samples at 4 mV), because the energy
-falls with the pair's area (Energy, below). The offset step's Monte Carlo decides whether the model's
-offset holds there.
+Run: ``runmatch block strongarm --spec spec/strongarm.toml`` at commit 99373c9, on the device table
+that ``make devtable`` wrote for commit c5cabc6. The offset target is 3.5 mV. It was chosen on the
+frontier's 300-sample runs (Offset, below): the 3.68 mV sizing, the highest target that could hold
+with margin, read an upper 95% bound over 4 mV there.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +181,7 @@ offset holds there.
      - 4
      - ``clk``, ``tail``, ``vss``
    * - input pair, each device
-     - 1.0
+     - 1.3
      - 0.5
      - 8
      - ``inp``/``inn``, ``dp``/``dn``, ``tail``
@@ -192,7 +191,7 @@ offset holds there.
      - 1
      - ``outn``/``outp``, ``outp``/``outn``, ``dp``/``dn``
    * - latch pfets, each
-     - 0.65
+     - 0.42
      - 0.5
      - 1
      - ``outn``/``outp``, ``outp``/``outn``, ``vdd``
@@ -212,19 +211,21 @@ offset holds there.
      - 1
      - ``outp``/``outn``, ``qp``/``qn``, ``vdd``
 
-The worst predicted delay is 0.613 ns at ss and 175 °C, 0.797 ns with the assumed extraction ratio of
-1.3, just under the 0.8 ns design target. The offset sigma is 3.63 mV (3.27 mV from the pair, 23.0 mV
-from the latch through a gain of 14.5), and the tail, pair and latch cells hold 170 um². With three of
-the four tail fingers removed the worst predicted delay is 1.072 ns at ss and 175 °C, over the 1.0 ns
-row on the schematic.
+The worst predicted delay is 0.582 ns at ss and 175 °C, 0.757 ns with the assumed extraction ratio of
+1.3, under the 0.8 ns design target. The offset sigma is 3.49 mV: 2.94 mV from the pair, and 1.89 mV
+from the latch nfets (19.3 mV at the latch through a gain of 10.2, the study's 15.3 times
+``latch_gain_factor``). The tail, pair and latch cells hold 185 um². With three of the four tail
+fingers removed the worst predicted delay is 1.071 ns at ss and 175 °C. The schematic with that
+fault reads 1.058 ns there, over the 1.0 ns row (``signoff sim signoff/strongarm.toml tran
+--schematic --samples 0`` on the patched schematic at commit 99373c9).
 
 Energy
 ------
 
-The predicted energy at tt and 27 °C is 137.0 fJ, 127.3 fJ without the clock route estimate, and the
-schematic reads 141.9 fJ on the transient bench (``make study`` at commit c5cabc6). Both are over the
-120 fJ that the schematic must reach before layout, and under the specification's 150 fJ. The
-prediction splits as follows:
+The predicted energy at tt and 27 °C is 153.9 fJ, 144.2 fJ without the clock route estimate, and the
+schematic reads 161.4 fJ on the transient bench (``make study`` at commit 99373c9). This is over the
+specification's 150 fJ before any wiring, and over the 120 fJ that the schematic must reach before
+layout. The offset sets it (Offset, below). The prediction splits as follows:
 
 .. list-table::
    :header-rows: 1
@@ -233,11 +234,11 @@ prediction splits as follows:
    * - charge
      - energy (fJ)
    * - ``dp`` and ``dn``: junctions and overlaps
-     - 33.9
+     - 41.9
    * - the pair's channel
-     - 31.9
+     - 42.0
    * - ``outp`` and ``outn``
-     - 22.6
+     - 19.4
    * - ``q`` with its 5 fF load
      - 17.8
    * - gates on ``clk``
@@ -245,19 +246,17 @@ prediction splits as follows:
    * - clock route estimate, 3 fF
      - 9.7
    * - the tail node
-     - 6.9
+     - 8.8
    * - the latch nfet's channel
      - 4.3
 
 The pair's channel and the junctions on ``dp`` and ``dn`` grow with the pair's area, which the
-offset sets as 1/σ², and together they are half of the total. The ``q`` loads, the gates on the clock
-and the outputs take 50.4 fJ whatever the pair, so 120 fJ on a schematic, which has no clock route,
-leaves the pair, the tail and the latch 69.6 fJ, against 77.0 fJ predicted here, and the model reads
-about 10% short (Model against simulation, below).
+offset sets as 1/σ², and together they take 83.9 fJ, more than half of the total. The ``q`` loads,
+the gates on the clock and the outputs take 47.2 fJ whatever the pair.
 
-Three sizings were simulated on the way to the present one, each with ``signoff sim CONFIG tran
---schematic --samples 0`` at commit c5cabc6 on a configuration under ``build/`` that points at its
-schematic:
+The sizings simulated before this step follow, each with ``signoff sim CONFIG tran --schematic
+--samples 0`` at commit c5cabc6 on a configuration under ``build/`` that points at its schematic. Their
+offsets are the model's of that commit. The first mismatch run found it 16% short (Offset, below).
 
 .. list-table::
    :header-rows: 1
@@ -296,12 +295,10 @@ schematic:
      - written by ``runmatch block strongarm`` from that spec
 
 Even at the specification's 4 mV, which is never a candidate, the least-energy sizing of the wider
-lists reads 126.0 fJ on the schematic (0.654 ns worst delay, the same command on
+lists read 126.0 fJ on the schematic (0.654 ns worst delay, the same command on
 ``build/attempt/w4.0.toml``), so the 120 fJ target is out of reach for this circuit and its
 candidates. The miss is listed as ``runmatch:miss:schematic_energy_120``, whose test simulates the
-committed schematic. The 150 fJ row after extraction has 8.1 fJ left on the schematic's 141.9 fJ,
-less than the 9.7 fJ of the 3 fF clock route estimate alone, so the row is at risk after extraction
-at any offset target that holds the offset with margin. ``strongarm:spec:energy`` stays pending.
+committed schematic.
 
 Model against simulation
 ------------------------

@@ -264,8 +264,10 @@ a 5 ps largest step. Eight samples read the same offsets with 5 ps as with 2 ps,
 every core, one ngspice thread a run, and `python -m runmatch.sizing.mc` prints the offset's mean, its
 σ with the 95% interval from the chi-square distribution, σ over seeds 1 to 40 (the samples that CI
 judges), the delay's mean and σ, the metastability figure z with P = 0.5·erfc(z/√2), and every voided
-sample. It fails where a sample is voided, where a sample run is missing, and where its σ of the
-offset differs from signoff's. `make mc` with no N runs 40. Signoff's seeds are 1 to N, so 300 samples
+sample. A voided delay sample is printed beside the same seed's offset: where that offset lies beyond
+the transient bench's 10 mV input, one copy decides the wrong way and the two benches agree. It fails
+where an offset sample is voided, where a delay sample is voided without such an offset, where a
+sample run is missing, and where its σ of the offset differs from signoff's. `make mc` with no N runs 40. Signoff's seeds are 1 to N, so 300 samples
 include CI's 40. `SCHEMATIC=FILE` runs another sizing's netlist as a schematic, and `MC_OUT` names the
 folder (default `build/mc`).
 
