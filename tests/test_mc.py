@@ -209,3 +209,12 @@ def test_voided_delay_sample_explained_only_by_an_offset_beyond_the_input(tmp_pa
     out = capsys.readouterr().out
     assert "1 voided (seeds 2)" in out
     assert ("lies beyond the bench's 10 mV input" in out) is (status == 0)
+
+
+@pytest.mark.parametrize("count, verdict", [(299, None), (300, True)])
+def test_margin_is_judged_over_three_hundred_samples(tmp_path, count, verdict):
+    offset = mc.summarize(samples_of(tmp_path / "offset", scaled(3.0, count)))
+    delay = mc.summarize(samples_of(tmp_path / "tran", [0.5, 0.6, 0.55], "tran", "delay_ns"))
+    figures = mc.report(offset, delay, mc.read_limits(LIMITS))
+    assert figures["offset"]["holds_with_margin"] is verdict
+    assert ("judged on the upper bound over 300" in "\n".join(mc.lines(figures))) is (verdict is None)

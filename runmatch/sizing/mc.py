@@ -17,6 +17,7 @@ import tomllib
 GENERATOR = "python -m runmatch.sizing.mc"
 LEVEL = 0.95
 CI_SAMPLES = 40                  # the samples that judge the rows in CI
+MARGIN_SAMPLES = 300             # the offset holds with margin when its upper bound over these is under the row
 SAMPLE = re.compile(r"^(?P<corner>[A-Za-z0-9]+)_sample_(?P<seed>[0-9]+)$")
 
 
@@ -203,7 +204,9 @@ def report(offset, delay, limits, offset_first=None, offsets=None):
     explained = beyond_input(delay["voided"], offsets or {}, limits["dvin_mv"])
     delay["beyond_input"] = {str(seed): value for seed, value in explained.items()}
     delay["unexplained"] = [seed for seed in delay["voided"] if seed not in explained]
-    offset["holds_with_margin"] = offset["sigma_upper"] <= limits["offset_mv"]
+    # the margin is the upper 95% bound over 300 samples; fewer samples give no verdict on it
+    offset["holds_with_margin"] = (offset["sigma_upper"] <= limits["offset_mv"]
+                                   if offset["count"] >= MARGIN_SAMPLES else None)
     if offset_first is not None:
         offset["first_40"] = offset_first
         offset_first["holds"] = offset_first["sigma"] <= limits["offset_mv"]
@@ -228,9 +231,14 @@ def lines(figures):
     text.append(f"  mean {offset['mean']:+.3f} mV, sigma {offset['sigma']:.3f} mV, {LEVEL:.0%} interval of sigma "
                 f"{offset['sigma_lower']:.3f} to {offset['sigma_upper']:.3f} mV (chi-square, {offset['count'] - 1} "
                 f"degrees of freedom)")
-    verdict = "holds with margin" if offset["holds_with_margin"] else "does NOT hold with margin"
-    text.append(f"  upper bound {offset['sigma_upper']:.3f} mV against the {limits['offset_mv']:g} mV row: "
-                f"the offset {verdict}")
+    if offset["holds_with_margin"] is None:
+        text.append(f"  s {'within' if offset['sigma'] <= limits['offset_mv'] else 'OVER'} the "
+                    f"{limits['offset_mv']:g} mV row; the margin is judged on the upper bound over "
+                    f"{MARGIN_SAMPLES} samples (make mc N={MARGIN_SAMPLES})")
+    else:
+        verdict = "holds with margin" if offset["holds_with_margin"] else "does NOT hold with margin"
+        text.append(f"  upper bound {offset['sigma_upper']:.3f} mV over {offset['count']} samples against the "
+                    f"{limits['offset_mv']:g} mV row: the offset {verdict}")
     first = offset.get("first_40")
     if first is not None:
         text.append(f"  seeds 1 to {CI_SAMPLES}, which CI judges: sigma {first['sigma']:.3f} mV, {LEVEL:.0%} interval "
