@@ -14,7 +14,8 @@ the run is ``bash .ci/run`` (``make venv gds``, then ``make test``) on a clean c
 for rows 9, U1 and U2 at commit 89819d5, for rows 2, U3 and the third review at commit 7a4217d, for
 rows 12, U5 and the fourth review at commit d79979d, for rows 14, U6 to U8, M1 to M6 and the fifth
 review at commit 28c3b27, for rows 1, 3, 5, 11, S1, U4, V1 and V2, which the transient bench step
-covers, at commit c5cabc6, and for the sixth review at commit dc89368.
+covers, at commit c5cabc6, for the sixth review at commit dc89368, and for rows 15, X3 to X5 and U9
+to U13, which the offset step covers, at commit 58a16b8.
 
 First review
 ------------
@@ -500,20 +501,28 @@ step. The others are risks that the later steps inherit.
      - serious
      - The offset step runs 300 samples on the 3.37 mV and 3.63 mV schematics that exist and moves
        the point back where the bound fails. A retreat of 0.2 mV costs about 7.5 fJ.
-     - Not built yet: offset step. Pending: ``strongarm:spec:offset``, ``runmatch:make:mc``.
+     - The 3.63 mV schematic of commit c5cabc6 read 4.34 mV over 300 samples, and the model was
+       mended (rows U9 and U10). ``make frontier`` at commit 58a16b8: with the mended model the
+       3.5 mV sizing reads an upper bound of 4.007 mV and the 3.68 mV sizing 3.954 mV, which is the
+       design point (document StrongArm sizing, section Offset). Pending: ``strongarm:spec:offset``
+       after extraction.
    * - X4
      - The row judges 40 fixed seeds. At a true σ of 3.63 mV, s over 40 samples exceeds 4 mV about
        17% of the time, and the σ that passes with 95% is 3.38 mV.
      - serious
      - The offset step reports s over the 40 seeds beside the 300-sample s and accepts a point only
        when both hold.
-     - Not built yet: offset step. Pending: ``strongarm:spec:offset``.
+     - ``make mc`` prints s over seeds 1 to 40 beside s over all samples, and the frontier table
+       gives both: 3.59 and 3.64 mV at the design point (``make frontier`` at commit 58a16b8).
+       ``signoff run``: ``offset/schematic`` over the 40 seeds.
    * - X5
      - The latch's share of the offset uses a gain of 14.5 from the study's ΔV_o form, never set
        against simulation. A gain of 10 gives 4.00 mV.
      - minor
      - The offset step measures the latch's share with the pair's mismatch off.
-     - Not built yet: offset step.
+     - The latch alone and its nfets alone at two sizings, which set ``latch_gain_factor``, and the
+       latch alone at the design point in ``make frontier`` at commit 58a16b8 (document StrongArm
+       sizing, section Offset).
    * - X6
      - The quarter-tail fault reads 1.049 ns against the 1.0 ns row, 4.9% over, and the model errs
        long on it (1.072 ns) while it errs short on the design.
@@ -733,7 +742,9 @@ each fixed in the plan before the steps were taken.
      - serious
      - The point is chosen on 300 samples, and the offset holds with margin when the upper 95% bound
        over 300 samples is at most 4 mV.
-     - Not built yet: offset step. Pending: ``strongarm:spec:offset``.
+     - ``make frontier`` at commit 58a16b8: three sizings over 300 samples each, and the design
+       point chosen on them (document StrongArm sizing, section Offset). ``signoff run``:
+       ``offset/schematic`` over the 40 seeds. Pending: ``strongarm:spec:offset`` after extraction.
    * - 16
      - The slow cold crossing at 1.8 V repeats a CI point, and slow, cold and low supply was never run.
      - serious

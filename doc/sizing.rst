@@ -129,13 +129,15 @@ worked by hand gives 7.15 mV (``sw_mm_vth0`` of 3.356 mV·um over sqrt(W·L), ti
 factors). The first sizing read that geometry's own figure, 6.54 mV, 8.5% low, and the Monte Carlo
 of that sizing found the pair's share 12% over the model (Offset, below).
 
-The factor ``latch_gain_factor`` (0.76) refers the latch's mismatch through less gain than the study's
-ΔV_o. It is the latch's input-referred share that the model gave at the first sizing (1.68 mV) over
-the one that the offset bench measured there with the mismatch on the latch alone (2.22 mV over 300
-samples). The study's ΔV_o is the difference that the pair builds by the end of t_o, while the latch
-nfets conduct from the moment ``dp`` has fallen by V_THN, so part of their mismatch acts when less
-difference has been built. The factor is fitted at one sizing, and the second sizing in the Offset
-section tests it.
+The latch's share counts its cross-coupled nfets alone, sqrt(2 / fingers) times one finger's σ: with
+the mismatch on the pfets alone the offset bench read 0.02 mV at two sizings, most likely because the
+pfets turn on only once the nfets have pulled one output down (not probed). The factor
+``latch_gain_factor`` (0.67) refers the nfets' mismatch through less gain than the study's ΔV_o,
+the difference that the pair builds by the end of t_o. The nfets conduct from the moment ``dp`` has
+fallen by V_THN, so part of their mismatch acts when less difference has been built, which would
+explain a factor under one. The factor is the geometric mean of the 0.611 and
+0.740 that the offset bench gave at two sizings with the mismatch on the latch nfets alone (Offset,
+below).
 
 Search
 ------
@@ -161,10 +163,10 @@ and with the extraction ratio.
 Chosen sizes
 ------------
 
-Run: ``runmatch block strongarm --spec spec/strongarm.toml`` at commit 99373c9, on the device table
-that ``make devtable`` wrote for commit c5cabc6. The offset target is 3.5 mV. It was chosen on the
-frontier's 300-sample runs (Offset, below): the 3.68 mV sizing, the highest target that could hold
-with margin, read an upper 95% bound over 4 mV there.
+Run: ``runmatch block strongarm --spec spec/strongarm.toml`` at commit 58a16b8, on the device table
+that ``make devtable`` wrote for commit c5cabc6. The offset target is 3.68 mV. It was chosen on the
+frontier's 300-sample runs (Offset, below): of the sizings whose upper 95% bound of σ over 300
+samples stays at or under 4 mV, it reads the least energy.
 
 .. list-table::
    :header-rows: 1
@@ -176,23 +178,23 @@ with margin, read an upper 95% bound over 4 mV there.
      - fingers
      - nets
    * - tail
-     - 0.5
+     - 0.42
      - 0.15
      - 4
      - ``clk``, ``tail``, ``vss``
    * - input pair, each device
-     - 1.3
+     - 1.15
      - 0.5
      - 8
      - ``inp``/``inn``, ``dp``/``dn``, ``tail``
    * - latch nfets, each
-     - 0.5
-     - 0.5
+     - 1.0
+     - 0.25
      - 1
      - ``outn``/``outp``, ``outp``/``outn``, ``dp``/``dn``
    * - latch pfets, each
      - 0.42
-     - 0.5
+     - 0.25
      - 1
      - ``outn``/``outp``, ``outp``/``outn``, ``vdd``
    * - reset pfets, four
@@ -211,19 +213,19 @@ with margin, read an upper 95% bound over 4 mV there.
      - 1
      - ``outp``/``outn``, ``qp``/``qn``, ``vdd``
 
-The worst predicted delay is 0.582 ns at ss and 175 °C, 0.757 ns with the assumed extraction ratio of
-1.3, under the 0.8 ns design target. The offset sigma is 3.49 mV: 2.94 mV from the pair, and 1.89 mV
-from the latch nfets (19.3 mV at the latch through a gain of 10.2, the study's 15.3 times
-``latch_gain_factor``). The tail, pair and latch cells hold 185 um². With three of the four tail
-fingers removed the worst predicted delay is 1.071 ns at ss and 175 °C. The schematic with that
-fault reads 1.058 ns there, over the 1.0 ns row (``signoff sim signoff/strongarm.toml tran
---schematic --samples 0`` on the patched schematic at commit 99373c9).
+The worst predicted delay is 0.574 ns at ss and -40 °C, 0.746 ns with the assumed extraction ratio of
+1.3, under the 0.8 ns design target. The offset sigma is 3.66 mV: 3.22 mV from the pair, and 1.73 mV
+from the latch nfets (18.0 mV at the latch through a gain of 10.4, the study's 15.5 times
+``latch_gain_factor``). The tail, pair and latch cells hold 170 um². With three of the four tail
+fingers removed the worst predicted delay is 1.212 ns at ss and -40 °C. The schematic with that fault
+reads 1.056 ns at ss and 175 °C, over the 1.0 ns row (``signoff sim signoff/strongarm.toml tran
+--schematic --samples 0`` on the patched schematic of this sizing).
 
 Energy
 ------
 
-The predicted energy at tt and 27 °C is 153.9 fJ, 144.2 fJ without the clock route estimate, and the
-schematic reads 161.4 fJ on the transient bench (``make study`` at commit 99373c9). This is over the
+The predicted energy at tt and 27 °C is 148.2 fJ, 138.5 fJ without the clock route estimate, and the
+schematic reads 152.9 fJ on the transient bench (``make study`` at commit 58a16b8). This is over the
 specification's 150 fJ before any wiring, and over the 120 fJ that the schematic must reach before
 layout. The offset sets it (Offset, below). The prediction splits as follows:
 
@@ -234,29 +236,30 @@ layout. The offset sets it (Offset, below). The prediction splits as follows:
    * - charge
      - energy (fJ)
    * - ``dp`` and ``dn``: junctions and overlaps
-     - 41.9
+     - 43.4
    * - the pair's channel
-     - 42.0
+     - 37.0
    * - ``outp`` and ``outn``
-     - 19.4
+     - 19.5
    * - ``q`` with its 5 fF load
      - 17.8
-   * - gates on ``clk``
-     - 10.0
    * - clock route estimate, 3 fF
      - 9.7
+   * - gates on ``clk``
+     - 9.2
    * - the tail node
-     - 8.8
+     - 7.7
    * - the latch nfet's channel
-     - 4.3
+     - 3.9
 
 The pair's channel and the junctions on ``dp`` and ``dn`` grow with the pair's area, which the
-offset sets as 1/σ², and together they take 83.9 fJ, more than half of the total. The ``q`` loads,
-the gates on the clock and the outputs take 47.2 fJ whatever the pair.
+offset sets as 1/σ², and together they take 80.4 fJ, more than half of the total. The ``q`` loads,
+the gates on the clock and the outputs take 46.5 fJ whatever the pair.
 
-The sizings simulated before this step follow, each with ``signoff sim CONFIG tran --schematic
---samples 0`` at commit c5cabc6 on a configuration under ``build/`` that points at its schematic. Their
-offsets are the model's of that commit. The first mismatch run found it 16% short (Offset, below).
+The sizings simulated before the offset bench existed follow, each with ``signoff sim CONFIG tran
+--schematic --samples 0`` at commit c5cabc6 on a configuration under ``build/`` that points at its
+schematic. Their offsets are the model's of that commit, which the first mismatch run found 16% short
+(Offset, below).
 
 .. list-table::
    :header-rows: 1
@@ -300,6 +303,136 @@ lists read 126.0 fJ on the schematic (0.654 ns worst delay, the same command on
 candidates. The miss is listed as ``runmatch:miss:schematic_energy_120``, whose test simulates the
 committed schematic.
 
+Offset
+------
+
+``benches/strongarm_offset.sp`` finds the input difference at which the decision flips, by bisection
+over twelve one-period trials (README, section Benches). Its proofs, each a test in
+``tests/test_offset_bench.py`` that CI runs:
+
+- the threshold of input device ``xm20`` is printed in every trial over three samples, and it is the
+  same in all twelve trials of a sample and differs between samples (0.6291, 0.6332 and 0.6377 V,
+  ``bash .ci/run`` on a clean clone at commit 58a16b8), so the mismatch is drawn once a sample and
+  held across ``alterparam`` and ``reset``;
+- with a 3 mV source between ``inp`` and the gates of the input devices, each of five samples reads
+  3.0 ± 0.1 mV below its own reading without the source;
+- without mismatch the committed schematic reads +0.02 mV, half a bracket from zero;
+- an ideal comparator that flips at 7.3 mV reads 7.285 mV, inside half a 39 µV bracket.
+
+The variants of the comparator used below keep the kit's mismatch on one group of devices and set
+``mult = 1e6`` on the others, which in the kit's subcircuits divides only the mismatch term
+(``python -m runmatch.sizing.variants only``). Without mismatch they read the schematic's own
+offset and delay, to the last digit (``tests/test_offset_bench.py``).
+
+The first mismatch runs
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs below were made with the benches of commit 99373c9 on the working tree before that commit,
+with ``signoff sim signoff/strongarm.toml offset --schematic --samples N -D
+strongarm_schematic=FILE`` and, where energy and delay are given, ``make mc N=300
+SCHEMATIC=FILE``. Their sizings came from the model as it stood at each run, so only the figures
+are kept here.
+
+The sizing of commit c5cabc6 (model 3.63 mV) read σ = 4.34 mV over 300 samples (95% interval 4.02
+to 4.72 mV), and 4.20 mV over seeds 1 to 40, so it failed the row. Split by group over the same seeds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - mismatch on
+     - samples
+     - s (mV)
+     - model of commit c5cabc6 (mV)
+   * - the pair alone
+     - 300
+     - 3.65
+     - 3.27
+   * - the latch alone
+     - 300
+     - 2.22
+     - 1.58
+   * - the latch nfets alone
+     - 200
+     - 2.18
+     - not split
+   * - the latch pfets alone
+     - 200
+     - 0.02
+     - not split
+   * - every other device
+     - 100
+     - 0.17
+     - 0
+
+Two faults of the model follow, and both are mended (Model, above; document Design review, rows U9
+and U10). The pair's figure came from the table's own draw for that geometry, 8.5% low. The law
+pooled over every geometry gives 3.60 mV, inside the interval of the pair alone (3.38 to 3.97 mV).
+The latch's share comes from its nfets alone, and reaches the input through less gain than the
+study's ΔV_o. A second sizing of this step (pair 1.3/0.5 um × 8, latch nfets 0.84/0.35 um) read
+1.31 mV with the mismatch on the latch nfets alone (200 samples) and again 0.02 mV on the pfets
+alone. Against the study's gain the two sizings give factors of 0.611 and 0.740, and the model takes
+their geometric mean, 0.67.
+
+The frontier
+~~~~~~~~~~~~
+
+``make frontier`` sizes the comparator at every offset target with the mended model, runs ``make mc
+N=300`` at 3.0, 3.5 and 3.68 mV, and runs the committed sizing with the mismatch on the pair alone
+and on the latch alone. ``python -m runmatch.sizing.frontier`` writes both tables below from its
+runs. The first table sets the model's σ beside s over 300 samples at the committed sizing.
+
+The second table gives the energy and delay on the schematic from the same ``make mc`` runs. The
+energy is also given with the 3 fF clock route estimate, and the worst delay times the assumed
+extraction ratio of 1.3. "Holds with margin" names the rows held after those: the offset when the
+upper 95% bound of σ over 300 samples is at most 4 mV, the delay when the worst delay times 1.3 is
+at most 1.0 ns, and the energy when the energy with the route is at most 150 fJ.
+
+.. include:: offset_study.rst
+
+Signoff draws the samples from seeds 1 to N, so the 300 samples of each point include the 40 that
+judge the row in CI. The column of seeds 1 to 40 gives the figure that CI reads, and CI's own run of
+the design point reads the same 3.590 mV (``bash .ci/run`` at commit 58a16b8).
+
+At the design point the pair alone reads 3.28 mV against the model's 3.22 mV, inside its interval,
+and the latch alone 1.46 mV against 1.73 mV, outside it: the model reads the latch of 1.0/0.25 um
+nfets 18% high, as it read the 0.5/0.5 um nfets low, so a factor of 0.79 would fit this latch. The
+total is inside its interval at every simulated point, so the factor was not fitted again on this
+sizing.
+
+The model reads within the 300-sample interval of σ at every simulated point: 3.00 mV against 3.03
+mV at 3.0, 3.49 against 3.69 at 3.5, and 3.66 against 3.64 at 3.68. The 3.5 mV sizing reads 4.007 mV
+for its upper bound, 0.2% over, and the 3.68 mV sizing 3.954 mV, under. The two sizings share
+neither the tail nor the latch. The 3.5 mV sizing has the latch nfets of commit c5cabc6 (0.5/0.5 um),
+whose factor was 0.611, under the mean that the model takes, so its latch's share reads high. The
+3.68 mV sizing has nfets of 1.0/0.25 um. A factor that follows the latch's geometry would need
+more sizings than the two measured. The design point is the 3.68 mV sizing: of the points whose
+offset holds with margin, it reads the least energy. Five points were compared, so its bound of
+3.954 mV is a choice among readings, and it lies 1.2% under 4 mV.
+
+No point holds all three rows. The energy gives way. The design point reads 152.9 fJ on the
+schematic, 2.9 fJ over the 150 fJ row before any wiring and 12.6 fJ over it with the clock route
+estimate. The pair's channel and the junctions on ``dp`` and ``dn`` take 80.4 fJ of the 148.2 fJ
+predicted, and they grow as 1/σ² of the pair. The sizing of commit c5cabc6 read 141.9 fJ and σ =
+4.34 mV, and every point whose offset held read more than 150 fJ. The model reads the energy 9%
+to 13% short at the design point (Model against simulation, below), so a sizing meant to read 150 fJ
+on the schematic would need a prediction of about 137 fJ, and the predictions of the sizings that
+hold the offset start at 138.5 fJ. ``strongarm:spec:energy/schematic`` is listed in
+``signoff/pending`` as out of reach with the design point's figure.
+
+The delay holds at every point: 0.574 ns at the design point, 0.746 ns after the ratio.
+
+The delay samples give the metastability figure of the specification. Over 300 samples at the design
+point the mean is 0.455 ns and σ 0.024 ns, so z = 188 and P = 0.5·erfc(z/√2) is 0 in double
+precision, far under 1e-9. One sample of the 300 (seed 168) decides the wrong way on the transient
+bench: its own offset, 11.35 mV on the offset bench, lies beyond the bench's 10 mV input, and
+``make mc`` prints it beside that offset. The specification's figure counts only the samples that
+decide, and about 0.6% of comparators at σ = 3.64 mV have an offset over 10 mV.
+
+``make mc N=300`` took 10 min 22 s to 10 min 51 s a point on 8 cores for the 300 samples of both
+benches, from its first run folder to its statistics, in ``make frontier`` at commit 58a16b8 (43 min
+31 s in all), while a CI run shared the cores at a lower priority.
+
 Model against simulation
 ------------------------
 
@@ -310,19 +443,18 @@ no route.
 
 .. include:: sizing_study.rst
 
-The model reads 3% to 15% short on the delay and 10% to 19% short on the energy, and both errors grow
-with temperature. At tt and 27 °C the energy is 14.6 fJ short. About 4.6 fJ of it is the clock pin,
-which draws 8.1 fC on the bench against 5.5 fC of gate charge in the table, and about 3.6 fJ is the
-2.0 fC that ``vdd`` delivers in the last 3.5 ns of the reset phase, when nothing switches (a probe
-of the same deck with ``meas`` lines added, schematic of commit c5cabc6). The rest is most likely
-crowbar current in the inverters and the latch while the losing output falls slowly, which the
-model does not count. The error on the earlier sizing was 3%, and the present one has a latch of
-one finger and a pair at L = 0.5 um, so the unmodelled share changes with the sizing.
+The model reads 0% to 16% short on the delay and 9% to 13% short on the energy at commit 58a16b8,
+and both errors grow with temperature. At tt and 27 °C the energy is 14.4 fJ short. At the sizing of
+commit c5cabc6 it was 14.6 fJ short, of which about 4.6 fJ was the clock pin, which drew 8.1 fC on the
+bench against 5.5 fC of gate charge in the table, and about 3.6 fJ the 2.0 fC that ``vdd`` delivered
+in the last 3.5 ns of the reset phase, when nothing switches (a probe of the same deck with ``meas``
+lines added, schematic of commit c5cabc6). The rest is most likely crowbar current in the inverters
+and the latch while the losing output falls slowly, which the model does not count. The probe was
+not repeated on the present sizing.
 
-The worst simulated delay, 0.712 ns, projects to 0.93 ns with the assumed extraction ratio of 1.3,
-over the 0.8 ns design target and 7% under the 1.0 ns row, while the model's 0.613 ns projects to
-0.797 ns. The ratio measured on the first layout is fed back into the sizer in the whole-comparator
-step.
+The worst simulated delay, 0.574 ns at ss and -40 °C, projects to 0.746 ns with the assumed
+extraction ratio of 1.3, under the 0.8 ns design target, and the model's 0.574 ns there is the same.
+The ratio measured on the first layout is fed back into the sizer in the whole-comparator step.
 
 The study's own delay model, before the two changes above, read 32% to 34% short at all nine points
 on the schematic of commit 587c37d (0.458 ns predicted against 0.690 ns simulated at tt and 27 °C,
@@ -347,5 +479,7 @@ What the model leaves out
 The model does not see crowbar current in the latch and the inverters, the clock's coupling into
 ``dp`` and ``dn`` through the reset pfets, current in the reset phase, or the branch current falling
 as the tail enters triode late in the decision. The delay with a quarter of the tail is predicted by
-the same steps, and the schematic run of the planted fault ``tail_quarter_width`` reads 1.049 ns at
-ss and 175 °C (``signoff run signoff/strongarm.toml`` at commit c5cabc6) against 1.072 ns predicted.
+the same steps, and the schematic run of the planted fault ``tail_quarter_width`` reads 1.056 ns at
+ss and 175 °C against 1.212 ns predicted at ss and -40 °C, 15% long, where the model of commit
+c5cabc6 erred 2% long on its own sizing (1.072 ns predicted, 1.049 ns simulated). The offset model
+does not follow the latch's geometry in its factor (Offset, above).

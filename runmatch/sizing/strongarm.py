@@ -418,9 +418,9 @@ class Model:
                                                                       "sigma_vos_pair")
 
     def latch_offset(self, sizes):
-        """The latch's offset sigma at its own input, V: its cross-coupled nfets.  The pfets turn on
-        only once the nfets have pulled one output down, and their mismatch alone moved the offset
-        bench by 0.02 mV over 200 samples at two sizings, under its 39 uV bracket."""
+        """The latch's offset sigma at its own input, V: its cross-coupled nfets.  The pfets' mismatch
+        alone moved the offset bench by 0.02 mV over 200 samples at two sizings, under its 39 uV
+        bracket, most likely because they turn on only once the nfets have pulled one output down."""
         latch_n = self.finger_offset("latch_n", sizes.geometry("latch_n"), "sigma_vos_mid")
         return math.sqrt(2 / sizes.latch_fingers) * latch_n
 
