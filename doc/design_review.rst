@@ -662,7 +662,7 @@ Faults found in use
      - serious
      - The model reads one law a device, fitted over every sampled geometry (document StrongArm
        sizing, section Model). At that sizing the law gives 3.60 mV for the pair.
-     - ``tests/test_sizing.py``: the law against the kit's figure worked by hand, its own
+     - ``tests/test_sizing.py``: the law against the kit's figure worked out from its expression, its own
        coefficients, and one draw 10% off either way. ``make frontier``: the pair alone at the chosen
        sizing, beside the model.
    * - U10

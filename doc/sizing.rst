@@ -125,7 +125,7 @@ each geometry's own figure picks the geometries whose draw came out low. The law
 geometry of the device instead, and Pelgrom's area law with terms for the short and narrow edges is
 the form. Over the 120 pair geometries the table's figures scatter about the law by 4.3%, as the
 sampling predicts. At W = 1 um and L = 0.5 um the law gives 7.20 mV, and the kit's own expression
-worked by hand gives 7.15 mV (``sw_mm_vth0`` of 3.356 mV·um over sqrt(W·L), times its three size
+worked out in ``tests/test_sizing.py`` gives 7.15 mV (``sw_mm_vth0`` of 3.356 mV·um over sqrt(W·L), times its three size
 factors). The first sizing read that geometry's own figure, 6.54 mV, 8.5% low, and the Monte Carlo
 of that sizing found the pair's share 12% over the model (Offset, below).
 

@@ -117,7 +117,7 @@ def test_missing_summary_fails(tmp_path):
     ((("ss temp=175", "fast"),), 140.0, "no number"),
     ((), 140.0, "no delay"),
     ((("ss temp=175", 0.7),), None, "no single energy"),
-    ((("ss temp=175", -0.7),), 140.0, "not a delay"),
+    ((("ss temp=175", -0.7),), 140.0, "not a positive figure"),
 ])
 def test_garbled_values_fail(tmp_path, delays, energy, message):
     with pytest.raises(FrontierError, match=message):

@@ -178,7 +178,7 @@ def test_missing_and_garbled_limits_fail(tmp_path):
         mc.read_limits(str(tmp_path / "none.toml"))
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("kind = 'analog'\n[[spec]]\nname = 'delay'\n")
-    with pytest.raises(McError, match="no offset row"):
+    with pytest.raises(McError, match="no offset, delay or energy row"):
         mc.read_limits(str(garbled))
 
 
@@ -218,3 +218,12 @@ def test_margin_is_judged_over_three_hundred_samples(tmp_path, count, verdict):
     figures = mc.report(offset, delay, mc.read_limits(LIMITS))
     assert figures["offset"]["holds_with_margin"] is verdict
     assert ("judged on the upper bound over 300" in "\n".join(mc.lines(figures))) is (verdict is None)
+
+
+def test_signoff_sigma_read_from_values_of_either_netlist(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\noffset,"tt, sigma of 40 samples",3.59,mV,extracted\n')
+    assert mc.signoff_sigma(str(path)) == 3.59
+    path.write_text('row,where,value,unit,netlist\noffset,"tt, sigma of 40 samples",wide,mV,schematic\n')
+    with pytest.raises(McError, match="no number"):
+        mc.signoff_sigma(str(path))

@@ -48,7 +48,7 @@ def test_lifted_case_is_written_from_the_committed_schematic():
         assert handle.read() == written, "rewrite it: python -m runmatch.sizing.variants lifted --lift 3m --out " + LIFTED
 
 
-# ---- the bisection against a flip point worked out by hand
+# ---- the bisection against the flip point that the ideal netlist sets
 
 def test_ideal_comparator_reads_its_flip_point(tmp_path):
     log = only_run(run(tmp_path, "tests/cases/offset_ideal.spice", 0))

@@ -222,7 +222,7 @@ def test_worst_of_nothing_fails():
 def _prediction(delay, offset=2e-3, energy=100e-15, area=200.0):
     points = [_point("tt", 27, 0.2e-9), _point("ss", -40, delay)]
     energies = {(point.corner, point.temp): energy for point in points}
-    return sizing.Prediction(SIZES, points, points, energy, offset, area, 1.3, energies, 0.0, (offset, 0.0))
+    return sizing.Prediction(SIZES, points, points, energy, (offset, 0.0), area, 1.3, energies, 0.0)
 
 
 @pytest.mark.parametrize("changed, reason", [
@@ -668,7 +668,7 @@ def test_one_low_or_high_draw_barely_moves_its_geometry(change):
 def test_law_of_the_table_beside_the_kits_figure(model):
     # the kit's nfet_01v8 threshold mismatch at w = 1, l = 0.5 um: sw_mm_vth0 = 3.356 mV um over
     # sqrt(w l), times its size factors 0.992 + 0.064/l, 0.965 + 0.245/w and 0.999 + 0.056/(w l),
-    # worked out by hand: 4.746 mV * 1.120 * 1.210 * 1.111 = 7.146 mV
+    # worked out from those figures: 4.746 mV * 1.120 * 1.210 * 1.111 = 7.146 mV
     fitted = sizing.law_sigma(model.law("nfet_01v8", "sigma_vos_pair"), 1.0, 0.5)
     assert fitted == pytest.approx(7.146e-3, rel=0.03)
 
@@ -690,3 +690,17 @@ def test_latch_share_falls_with_the_gain_factor(spec, table):
     latch = math.sqrt(model.offset(SIZES) ** 2 - pair ** 2)
     latch_halved = math.sqrt(halved.offset(SIZES) ** 2 - pair ** 2)
     assert latch_halved == pytest.approx(2 * latch, rel=1e-9)
+
+
+def test_prediction_offset_joins_its_two_parts():
+    prediction = _prediction(0.3e-9, offset=3e-3)
+    assert prediction.offset == pytest.approx(3e-3)
+    joined = sizing.Prediction(SIZES, [], [], 0.0, (3e-3, 4e-3), 0.0, 1.3, {}, 0.0)
+    assert joined.offset == pytest.approx(5e-3)
+
+
+def test_table_geometries_of_one_device_and_point(table):
+    found = table.geometries("pfet_01v8", "tt", 27, "sigma_vos_mid")
+    assert found and all(value > 0 for _, _, value in found)
+    assert all(table.value("pfet_01v8", w, l, "tt", 27, "sigma_vos_mid") == value for w, l, value in found)
+    assert table.geometries("pfet_01v8", "tt", 27, "sigma_vos_pair") == []

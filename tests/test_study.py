@@ -78,8 +78,8 @@ def test_missing_point_fails(tmp_path):
     (["delay", "tt", "0.5", "ns", "schematic"], "no corner and temperature"),
     (["delay", "tt temp=hot", "0.5", "ns", "schematic"], "no temperature"),
     (["delay", "tt temp=27", "0.5", "ns", "rc"], "the study is of the schematic"),
-    (["delay", "tt temp=27", "-0.5", "ns", "schematic"], "is not a delay"),
-    (["delay", "tt temp=27", "nan", "ns", "schematic"], "is not a delay"),
+    (["delay", "tt temp=27", "-0.5", "ns", "schematic"], "is not a positive figure"),
+    (["delay", "tt temp=27", "nan", "ns", "schematic"], "is not a positive figure"),
 ])
 def test_garbled_values_fail(tmp_path, record, message):
     with pytest.raises(StudyError, match=message):

@@ -352,6 +352,12 @@ class Table:
             raise DevTableError(f"{self.path}: no {quantity} of {device} w={w:g} l={l:g} at {corner} "
                                 f"{temp:g} C") from None
 
+    def geometries(self, device, corner, temp, quantity):
+        """(w, l, value) of every geometry of a device that holds the quantity at one point."""
+        point = _key(device, 0, 0, corner, temp)
+        return [(key[1], key[2], figures[quantity]) for key, figures in self.values.items()
+                if (key[0], *key[3:]) == (point[0], *point[3:]) and quantity in figures]
+
     def curve(self, device, w, l, corner, temp, name):
         """(tail node voltage, value in SI units) over the sweep."""
         try:

@@ -11,12 +11,11 @@ the schematic with the mismatch on one group of devices alone (python -m runmatc
 """
 import argparse
 import json
-import math
 import os
 import sys
-import tomllib
 
 from . import mc, study
+from . import spec as block_spec
 
 GENERATOR = "python -m runmatch.sizing.frontier"
 LIMIT_TARGET = 4.0               # the specification's offset row, printed as such and never a candidate
@@ -56,31 +55,23 @@ def read_summary(path):
 
 
 def read_simulated(path):
-    """The schematic's energy at tt and the worst delay over the delay row's points, from values.csv."""
+    """The schematic's energy at tt and the worst delay over the delay row's points, from values.csv;
+    the first of equal delays."""
     rows = study.read_rows(path, ("delay", "energy"), FrontierError)
     delays = [(value, where) for row, where, value, _ in rows if row == "delay"]
     energies = [value for row, _, value, _ in rows if row == "energy"]
     if not delays or len(energies) != 1:
         raise FrontierError(f"{path}: no delay or no single energy row")
-    worst = delays[0]
-    for delay in delays[1:]:
-        if delay[0] > worst[0]:
-            worst = delay
+    worst = max(delays, key=lambda delay: delay[0])
     return {"energy_fj": energies[0], "delay_ns": worst[0], "where": worst[1]}
 
 
 def read_limits(limits_path, spec_path):
+    """The rows' bounds from the limit file, and the assumed extraction ratio from the design inputs."""
     try:
-        with open(limits_path, "rb") as handle:
-            limits = tomllib.load(handle)
-        rows = {row["name"]: row for row in limits["spec"]}
-        with open(spec_path, "rb") as handle:
-            ratio = tomllib.load(handle)["targets"]["extraction_ratio"]
-        return {"offset_mv": float(rows["offset"]["max"]), "delay_ns": float(rows["delay"]["max"]),
-                "energy_fj": float(rows["energy"]["max"]), "ratio": float(ratio)}
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise FrontierError(f"{limits_path} or {spec_path}: no offset, delay and energy rows or extraction "
-                            f"ratio ({error!r})") from None
+        return dict(mc.read_limits(limits_path), ratio=block_spec.read(spec_path).targets["extraction_ratio"])
+    except (mc.McError, block_spec.SpecError) as error:
+        raise FrontierError(str(error)) from None
 
 
 def judge(point, limits):

@@ -6,13 +6,14 @@ interval from the chi-square distribution, the metastability figure of the delay
 that printed no figure (a voided sample).  The limits are read from the specification's limit file.
 """
 import argparse
-import csv
 import json
 import math
 import os
 import re
 import sys
 import tomllib
+
+from . import study
 
 GENERATOR = "python -m runmatch.sizing.mc"
 LEVEL = 0.95
@@ -159,36 +160,30 @@ def first_seeds(samples, count=CI_SAMPLES):
 # ---- the specification's limits
 
 def read_limits(path):
-    """The offset row's bound, the available time and the metastability goal's bound."""
+    """The offset, delay and energy rows' bounds, the available time, the transient bench's input
+    and the metastability goal's bound."""
     if not os.path.isfile(path):
         raise McError(f"{path}: no such file")
     try:
         with open(path, "rb") as handle:
             limits = tomllib.load(handle)
-        offset = next(row for row in limits["spec"] if row["name"] == "offset")
+        rows = {row["name"]: row for row in limits["spec"]}
         goal = next(goal for goal in limits["goal"] if goal["figure"] == "metastability_z")
         typical = next(corner for corner in limits["corner"] if corner["name"] == "tt")
-        return {"offset_mv": float(offset["max"]), "t_avl_ns": float(typical["params"]["tavl_ns"]),
+        return {"offset_mv": float(rows["offset"]["max"]), "delay_ns": float(rows["delay"]["max"]),
+                "energy_fj": float(rows["energy"]["max"]), "t_avl_ns": float(typical["params"]["tavl_ns"]),
                 "z_min": float(goal["min"]), "dvin_mv": float(typical["params"]["dvin"]) * 1e3}
     except (tomllib.TOMLDecodeError, KeyError, StopIteration, TypeError, ValueError) as error:
-        raise McError(f"{path}: no offset row, metastability goal, tavl_ns or dvin in it ({error!r})") from None
+        raise McError(f"{path}: no offset, delay or energy row, metastability goal, tavl_ns or dvin in it "
+                      f"({error!r})") from None
 
 
 def signoff_sigma(path, row="offset"):
     """The row's sigma as signoff computed it in values.csv, for the comparison; None without it."""
     if not os.path.isfile(path):
         return None
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "value"} <= set(reader.fieldnames):
-            raise McError(f"{path}: not a signoff values file")
-        for number, record in enumerate(reader, start=2):
-            if record["row"] == row:
-                try:
-                    return float(record["value"])
-                except (TypeError, ValueError):
-                    raise McError(f"{path}:{number}: no number in {record['value']!r}") from None
-    return None
+    found = study.read_rows(path, (row,), McError, netlist=None)
+    return found[0][2] if found else None
 
 
 def beyond_input(voided, offsets, dvin_mv):

@@ -136,12 +136,12 @@ def _solve(matrix, vector):
 
 def mismatch_law(samples):
     """Coefficients of sigma sqrt(W L) = a0 + a1/L + a2/W + a3/(W L), by least squares over
-    (w, l, sigma) with each point weighted by its own size, since every sampled sigma carries the
-    same relative error: Pelgrom's area law with terms for the narrow and short edges.
+    (w, l, sigma) with each point weighted by the inverse of its own size, since every sampled sigma
+    carries the same relative error: Pelgrom's area law with terms for the narrow and short edges.
 
-    The table's figure of one geometry is the spread of a few hundred samples, 4.4% (one sigma) off
-    at 512; a sizer that takes each geometry's own figure picks the geometries whose draw came out
-    low.  The law pools every geometry of the device."""
+    The table's figure of one geometry is the spread of 256 samples, about 4.4% (one sigma) off; a
+    sizer that takes each geometry's own figure picks the geometries whose draw came out low.  The
+    law pools every geometry of the device."""
     if len(samples) < len(LAW_TERMS):
         raise SizingError(f"{len(samples)} sampled geometries cannot fix a law of {len(LAW_TERMS)} terms")
     normal = [[0.0] * len(LAW_TERMS) for _ in LAW_TERMS]
@@ -401,10 +401,7 @@ class Model:
     def law(self, device, quantity):
         """The mismatch law of a device, fitted over every geometry that the table sampled."""
         if (device, quantity) not in self.laws:
-            samples = [(key[1], key[2], figures[quantity]) for key, figures in self.table.values.items()
-                       if key[0] == device and key[3:] == (TYPICAL[0], round(TYPICAL[1], 6))
-                       and quantity in figures]
-            self.laws[(device, quantity)] = mismatch_law(samples)
+            self.laws[(device, quantity)] = mismatch_law(self.table.geometries(device, *TYPICAL, quantity))
         return self.laws[(device, quantity)]
 
     def finger_offset(self, role, geometry, quantity):
@@ -443,8 +440,8 @@ class Model:
         energies = {point: self.energy(sizes, point) for point in self.spec.points}
         pair = self.pair_offset(sizes)
         latch = self.latch_offset(sizes) / self.gain(self.front(sizes), self.back(sizes))
-        return Prediction(sizes, points, quarter, self.energy(sizes), self.offset(sizes), self.area(sizes),
-                          self.spec.targets["extraction_ratio"], energies, route, (pair, latch))
+        return Prediction(sizes, points, quarter, self.energy(sizes), (pair, latch), self.area(sizes),
+                          self.spec.targets["extraction_ratio"], energies, route)
 
 
 @dataclass
@@ -453,12 +450,16 @@ class Prediction:
     points: list
     quarter: list
     energy: float
-    offset: float
+    offset_parts: tuple          # the pair's sigma and the latch's referred to the input, V
     area: float
     ratio: float
     energies: dict
     route: float
-    offset_parts: tuple          # the pair's sigma and the latch's referred to the input, V
+
+    @property
+    def offset(self):
+        """Input-referred offset sigma, V, of the two parts."""
+        return math.hypot(*self.offset_parts)
 
     @property
     def worst(self):

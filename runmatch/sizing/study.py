@@ -26,9 +26,10 @@ def _point(where, path, number):
         raise StudyError(f"{path}:{number}: no temperature in {where!r}") from None
 
 
-def read_rows(path, rows, error=None):
-    """(row, where, value) of the named rows of signoff's values.csv, each a positive figure of the
-    schematic; error is the exception class to raise, StudyError without one."""
+def read_rows(path, rows, error=None, netlist="schematic"):
+    """(row, where, value, line) of the named rows of signoff's values.csv, each a positive figure of
+    the given netlist (any netlist where it is None); error is the exception class to raise,
+    StudyError without one."""
     error = error or StudyError
     if not os.path.isfile(path):
         raise error(f"{path}: no such file")
@@ -40,14 +41,14 @@ def read_rows(path, rows, error=None):
         for number, record in enumerate(reader, start=2):
             if record["row"] not in rows:
                 continue
-            if record["netlist"] != "schematic":
-                raise error(f"{path}:{number}: {record['netlist']!r} netlist, the study is of the schematic")
+            if netlist is not None and record["netlist"] != netlist:
+                raise error(f"{path}:{number}: {record['netlist']!r} netlist, the study is of the {netlist}")
             try:
                 value = float(record["value"])
             except (TypeError, ValueError):
                 raise error(f"{path}:{number}: no number in {record['value']!r}") from None
             if not math.isfinite(value) or value <= 0:
-                raise error(f"{path}:{number}: {value} is not a delay or an energy")
+                raise error(f"{path}:{number}: {value} is not a positive figure")
             found.append((record["row"], record["where"], value, number))
     return found
 

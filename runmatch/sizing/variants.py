@@ -8,8 +8,8 @@ inp, a known offset inside the comparator.  `only` keeps the kit's mismatch on o
 (pair, latch, its nfets latch_n or its pfets latch_p, or rest) and sets mult = 1e6 on all the others:
 in the kit's nfet_01v8 and pfet_01v8 subcircuits mult divides the threshold's mismatch term by
 sqrt(l w mult) and enters nothing else, so those devices keep their sizes and lose their mismatch
-(1000 times less).  A test shows that the
-variants read the same delay and offset as the schematic without mismatch.
+(1000 times less).  A test shows that the variants read the same offset as the schematic without
+mismatch.
 """
 import argparse
 import sys
@@ -55,7 +55,7 @@ def member(fields, keep):
     """Whether a device belongs to the group keep; latch_n and latch_p split the latch by type."""
     role = group(fields)
     if keep in ("latch_n", "latch_p"):
-        return role == "latch" and fields[5] == KIT_DEVICES[keep == "latch_p"]
+        return role == "latch" and fields[5] == {"latch_n": KIT_DEVICES[0], "latch_p": KIT_DEVICES[1]}[keep]
     return role == keep
 
 
