@@ -81,3 +81,60 @@ class Cell:
         options.gds2_write_timestamps = False
         self.layout.write(temporary, options)
         os.replace(temporary, path)
+
+
+class Outline(Cell):
+    """A cell that keeps the bounding box of every layer, its pins and its subcircuit, not its shapes.
+
+    The sizer needs the netlist and the area of hundreds of candidate cells, and inserting their
+    shapes took most of its run time.  box() returns nothing here, and the boxes are kept as
+    integer edges, since a klayout box for each of a million shapes costs seconds too."""
+
+    def __init__(self, name, subckt=None):
+        self.name = check_name(name)
+        self.subckt = subckt
+        self.pins = {}
+        self._edges = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        left, right = (x0, x1) if x0 <= x1 else (x1, x0)
+        bottom, top = (y0, y1) if y0 <= y1 else (y1, y0)
+        if right <= left or top <= bottom:
+            raise ValueError(f"empty box on {layer}: {x0} {y0} {x1} {y1}")
+        edges = self._edges.get(layer)
+        if edges is None:
+            self._edges[layer] = [left, bottom, right, top]
+            return
+        if left < edges[0]:
+            edges[0] = left
+        if bottom < edges[1]:
+            edges[1] = bottom
+        if right > edges[2]:
+            edges[2] = right
+        if top > edges[3]:
+            edges[3] = top
+
+    def pin(self, name, layer, x0, y0, x1, y1):
+        self.box(layer, x0, y0, x1, y1)
+        self.box(tech.PINS[layer], x0, y0, x1, y1)
+        left, right = sorted((x0, x1))
+        bottom, top = sorted((y0, y1))
+        shape = kdb.Box(left, bottom, right, top)
+        self.pins.setdefault(name, []).append((layer, shape))
+        return shape
+
+    def region(self, layer):
+        raise TypeError(f"{self.name} is an outline and holds no shapes on {layer}")
+
+    def bbox(self, layers=None):
+        box = kdb.Box()
+        for name in layers or tech.LAYERS:
+            if name in self._edges:
+                box += kdb.Box(*self._edges[name])
+        return box
+
+    def merge(self):
+        pass
+
+    def write_gds(self, path):
+        raise TypeError(f"{self.name} is an outline and cannot be written to {path}")

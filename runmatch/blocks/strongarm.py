@@ -65,19 +65,21 @@ def _area(cell):
     return box.width() * box.height() * 1e-6
 
 
-def tail(sizes, options):
+def tail(sizes, options, outline=False):
     cell = Mirror(type="nfet_01v8", w=sizes.tail_w, l=sizes.tail_l, fingers=sizes.tail_fingers // 2, ratio=1,
-                  **options)
+                  outline=outline, **options)
     return cell.subckt, {"g": "clk", "dref": "tail", "dout": "tail", "s": "vss", "b": "vss"}, _area(cell)
 
 
-def pair(sizes, options):
-    cell = Pair(type="nfet_01v8", w=sizes.pair_w, l=sizes.pair_l, fingers=sizes.pair_fingers, **options)
+def pair(sizes, options, outline=False):
+    cell = Pair(type="nfet_01v8", w=sizes.pair_w, l=sizes.pair_l, fingers=sizes.pair_fingers, outline=outline,
+                **options)
     return cell.subckt, {"ga": "inp", "gb": "inn", "da": "dp", "db": "dn", "s": "tail", "b": "vss"}, _area(cell)
 
 
-def latch(sizes):
-    cell = Latch(w=(sizes.latch_w_n, sizes.latch_w_p), l=sizes.latch_l, fingers=sizes.latch_fingers)
+def latch(sizes, outline=False):
+    cell = Latch(w=(sizes.latch_w_n, sizes.latch_w_p), l=sizes.latch_l, fingers=sizes.latch_fingers,
+                 outline=outline)
     return cell.subckt, {"p": "outp", "n": "outn", "sp": "dp", "sn": "dn", "vdd": "vdd", "b": "vss"}, _area(cell)
 
 

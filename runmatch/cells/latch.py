@@ -1,7 +1,7 @@
 from .. import tech
 from ..errors import OptionError
 from ..devices import CONTACT, GATE_TRACK, STRIP, TRACK, TRACK_PITCH, VIA_PAD, VIA_PAD_LONG, Frame, Row, via1
-from ..layout import Cell
+from ..layout import Cell, Outline
 from ..netlist import Subckt
 from .guard_ring import CLEARANCE, draw_ring
 from .pair import BULK_RING, MAX_FINGERS, _ring_option, _size
@@ -84,11 +84,12 @@ def _draw_half(cell, half, x0, y0, flip):
     half.frame = frame
 
 
-def Latch(cross=("nfet_01v8", "pfet_01v8"), w=(1.0, 2.0), l=0.15, fingers=2, name=None, ring_width_um=0.34):
+def Latch(cross=("nfet_01v8", "pfet_01v8"), w=(1.0, 2.0), l=0.15, fingers=2, name=None, ring_width_um=0.34,
+          outline=False):
     """The cross-coupled nfet and pfet pairs of a StrongArm latch, mirror-symmetric about the vertical
     axis: the left devices drive p with their gates on n, the right ones are their images.  The nfets'
     sources are sp and sn, the pfets' vdd; the nfets sit in a P+ ring on b, the pfets in an N+ ring on
-    vdd."""
+    vdd.  With `outline`, only its netlist and layer bounding boxes are kept."""
     def device(kind):
         if kind not in tech.MOS:
             raise OptionError("cross", f"'{kind}' is not a device of this library", ", ".join(tech.MOS))
@@ -106,7 +107,7 @@ def Latch(cross=("nfet_01v8", "pfet_01v8"), w=(1.0, 2.0), l=0.15, fingers=2, nam
     ring = _ring_option(ring_width_um)
 
     name = "latch" if name is None else name
-    cell = Cell(name, Subckt(name, PORTS))
+    cell = (Outline if outline else Cell)(name, Subckt(name, PORTS))
     nfet = _Half(ntype, w_n, l_n, f_n, "sp", "sn", "b")
     pfet = _Half(ptype, w_p, l_p, f_p, "vdd", "vdd", "vdd")
     width = max(nfet.row.length, pfet.row.length)
@@ -180,7 +181,7 @@ def _assemble(cell, nfet, pfet, width, gate_x, drain_x, ring):
 
     # pfet block above, gates down: measured in a scratch cell, then drawn where its ring clears the gap
     x_p = (width - pfet.row.length) // 2
-    scratch = Cell("scratch", Subckt("scratch", []))
+    scratch = type(cell)("scratch", Subckt("scratch", []))
     _block(scratch, pfet, x_p, 0, True, gate_x, drain_x, width)
     pfet_content = scratch.bbox()
     lowest = pfet_content.bottom

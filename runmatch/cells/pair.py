@@ -1,7 +1,7 @@
 from .. import tech
 from ..errors import OptionError
 from ..devices import CONTACT, GATE_TRACK, STRIP, TRACK, TRACK_PITCH, VIA_PAD, VIA_PAD_LONG, Frame, Row, via1
-from ..layout import Cell
+from ..layout import Cell, Outline
 from ..netlist import Subckt
 from .. import place
 from .guard_ring import CLEARANCE, draw_ring, ring_width
@@ -119,12 +119,13 @@ def _ring_option(width_um):
 
 
 def Pair(type="nfet_01v8", w=2.0, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies=1, ring="p",
-         name=None, ring_width_um=0.34):
-    """A matched pair: devices A (ga, da) and B (gb, db) on a common source s, body b."""
+         name=None, ring_width_um=0.34, outline=False):
+    """A matched pair: devices A (ga, da) and B (gb, db) on a common source s, body b.  With `outline`,
+    only its netlist and layer bounding boxes are kept."""
     width, length, ring_nm = _options(type, w, l, fingers, dummies, ring, ring_width_um, 2)
     rows, per_unit, parities = place.check(pattern, fingers)
     name = "pair" if name is None else name
-    cell = Cell(name, Subckt(name, PORTS))
+    cell = (Outline if outline else Cell)(name, Subckt(name, PORTS))
     _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring_nm, {})
     return cell
 
@@ -253,7 +254,7 @@ def _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring_nm,
             previous, previous_frame = dummy, dummy_frame
 
     # implant and well over the devices, then the ring
-    diffusion = cell.region("diff").bbox()
+    diffusion = cell.bbox(["diff"])
     grow = R["nsd.5a"]
     cell.box(spec["implant"], diffusion.left - grow, diffusion.bottom - grow,
              diffusion.right + grow, diffusion.top + grow)

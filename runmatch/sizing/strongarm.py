@@ -1,3 +1,4 @@
+import bisect
 import itertools
 import math
 from dataclasses import asdict, dataclass
@@ -8,6 +9,8 @@ from .devtable import TYPICAL, DevTableError, junction
 
 # nets whose charge the model counts; the supplies and inputs hold still
 NODES = ("dp", "dn", "outp", "outn", "qp", "qn", "tail")
+# steps of the latch's offset ratio; the search keeps a list of the backs under each
+LEVELS = 64
 
 
 class SizingError(Exception):
@@ -34,7 +37,11 @@ class Point:
 
     @property
     def delay(self):
-        return self.t_tail + self.t_o + self.t_latch + self.t_inverter
+        return total_delay(self.t_tail, self.t_o, self.t_latch, self.t_inverter)
+
+
+def total_delay(t_tail, t_o, t_latch, t_inverter):
+    return t_tail + t_o + t_latch + t_inverter
 
 
 # ---- the reference study's delay model
@@ -243,115 +250,178 @@ class Back:
     clock: float
 
 
+class _Points(dict):
+    """A candidate's figures by point, each worked out when it is first read."""
+
+    def __init__(self, points, work):
+        super().__init__()
+        self.points = points
+        self.work = work
+
+    def __missing__(self, point):
+        if point not in self.points:
+            raise KeyError(point)
+        self[point] = figures = self.work(point)
+        return figures
+
+
+@dataclass(frozen=True)
+class FrontCharge:
+    """What the tail and pair put on the counted nodes and the clock at one point, and the pair's
+    threshold, the tail node's reset level and the pair's channel charge."""
+    v_th: float
+    reset: float
+    q_channel: float
+    nodes: dict
+    clock: float
+
+
 class Model:
     """The delay, energy and offset model over the spec's candidates, on one device table.
 
     Figures of the tail and pair (the front) and of the latch, reset pfets and inverters (the back)
-    are worked out once for each of their candidates and joined for every candidate pair."""
+    are worked out once for each of their candidates and joined for every candidate pair.  Each
+    candidate's figures at a point are worked out when first read, since the energy ranks every
+    candidate at tt and 27 C alone and few are ever read at the other points."""
 
     def __init__(self, spec, table):
         self.spec = spec
         self.table = table
         self.vdd = spec.conditions["vdd"]
+        self.points = spec.points
         self.options = {role: dict(spec.roles[role].options) for role in ("tail", "pair")}
         self.parts = {}
         self.areas = {}
+        self.charges = {}
         self.fronts = {}
         self.backs = {}
         self.laws = {}
+        self.figures = {}
+        self.curves = {}
 
     def _value(self, role, geometry, point, quantity):
         w, l, _ = geometry
-        return self.table.value(self.spec.roles[role].device, w, l, *point, quantity)
+        key = (role, w, l, point, quantity)
+        if key not in self.figures:
+            self.figures[key] = self.table.value(self.spec.roles[role].device, w, l, *point, quantity)
+        return self.figures[key]
+
+    def _curve(self, role, geometry, point, name):
+        w, l, _ = geometry
+        key = (role, w, l, point, name)
+        if key not in self.curves:
+            self.curves[key] = self.table.curve(self.spec.roles[role].device, w, l, *point, name)
+        return self.curves[key]
 
     def _part(self, name, sizes, key):
+        """One part's charges by point; the tail, pair and latch cells are measured as outlines."""
         if (name, key) not in self.parts:
-            built = {"tail": lambda: block.tail(sizes, self.options["tail"]),
-                     "pair": lambda: block.pair(sizes, self.options["pair"]),
-                     "latch": lambda: block.latch(sizes), "reset": lambda: block.reset(sizes),
+            built = {"tail": lambda: block.tail(sizes, self.options["tail"], outline=True),
+                     "pair": lambda: block.pair(sizes, self.options["pair"], outline=True),
+                     "latch": lambda: block.latch(sizes, outline=True), "reset": lambda: block.reset(sizes),
                      "inverters": lambda: block.inverters(sizes)}[name]
             subckt, nets, area = built()
             terminals = _terminals(subckt, nets)
-            self.parts[(name, key)] = {point: _charges(terminals, self.table, *point) for point in self.spec.points}
+            self.parts[(name, key)] = _Points(self.points, lambda point: _charges(terminals, self.table, *point))
             self.areas[(name, key)] = area or 0.0
         return self.parts[(name, key)]
 
+    def measured(self, name):
+        """How many cells of one part were measured."""
+        return sum(1 for part, _ in self.parts if part == name)
+
     def front_area(self, sizes):
-        self.front(sizes)
+        self._front_parts(sizes)
         return self.areas[("tail", sizes.front[:3])] + self.areas[("pair", sizes.front[3:])]
 
     def area(self, sizes):
         """Bounding boxes of the drawn tail, pair and latch cells, um2."""
-        self.back(sizes)
+        self._back_parts(sizes)
         return self.front_area(sizes) + self.areas[("latch", sizes.back[:4])]
 
-    def _drawn(self, parts):
-        result = {}
-        for point in self.spec.points:
-            nodes = dict.fromkeys(NODES, 0.0)
-            clock = 0.0
-            for part in parts:
-                part_nodes, part_clock = part[point]
-                for net, value in part_nodes.items():
-                    nodes[net] += value
-                clock += part_clock
-            result[point] = nodes, clock
-        return result
+    @staticmethod
+    def _drawn(parts, point):
+        nodes = dict.fromkeys(NODES, 0.0)
+        clock = 0.0
+        for part in parts:
+            part_nodes, part_clock = part[point]
+            for net, value in part_nodes.items():
+                nodes[net] += value
+            clock += part_clock
+        return nodes, clock
+
+    def _front_parts(self, sizes):
+        key = sizes.front
+        return [self._part("tail", sizes, key[:3]), self._part("pair", sizes, key[3:])]
+
+    def _back_parts(self, sizes):
+        key = sizes.back
+        return [self._part("latch", sizes, key[:4]), self._part("reset", sizes, key[4:6]),
+                self._part("inverters", sizes, key[6:])]
+
+    def front_charge(self, sizes, point):
+        key = (sizes.front, point)
+        if key not in self.charges:
+            nodes, clock = self._drawn(self._front_parts(sizes), point)
+            pair = sizes.geometry("pair")
+            tail = self._curve("tail", sizes.geometry("tail"), point, "id_tail")
+            drain = self._curve("pair", pair, point, "qd_pair")
+            source = self._curve("pair", pair, point, "qs_pair")
+            v_th = self._value("pair", pair, point, "vth")
+
+            # the pair leaves the tail node near vcm - V_TH in reset
+            reset = min(max(self.spec.conditions["vcm"] - v_th, tail[0][0]), tail[-1][0])
+            on = self._value("pair", pair, point, "qd_pair_on") + self._value("pair", pair, point, "qs_pair_on")
+            q_channel = 2 * sizes.pair_fingers * (on - interpolate(drain, reset) - interpolate(source, reset))
+            self.charges[key] = FrontCharge(v_th, reset, q_channel, nodes, clock)
+        return self.charges[key]
+
+    def _front_at(self, sizes, point):
+        charge = self.front_charge(sizes, point)
+        tail_fingers, pair_fingers = sizes.tail_fingers, sizes.pair_fingers
+        pair = sizes.geometry("pair")
+        tail = self._curve("tail", sizes.geometry("tail"), point, "id_tail")
+        pair_id = self._curve("pair", pair, point, "id_pair")
+        pair_gm = self._curve("pair", pair, point, "gm_pair")
+        drain = self._curve("pair", pair, point, "qd_pair")
+        source = self._curve("pair", pair, point, "qs_pair")
+        reset = charge.reset
+
+        def settle(fingers):
+            vx, i_bias = series_current(tail, pair_id, fingers, pair_fingers)
+            q_kick = pair_fingers * (interpolate(drain, vx) - interpolate(drain, reset))
+            q_tail = (2 * pair_fingers * (interpolate(source, vx) - interpolate(source, reset))
+                      + charge.nodes["tail"] * (reset - vx))
+            i_tail = fingers * interpolate(tail, (reset + vx) / 2)
+            return i_bias, pair_fingers * interpolate(pair_gm, vx), q_kick, tail_time(q_tail, i_tail)
+
+        return Front(*settle(tail_fingers), *settle(tail_fingers / 4), charge.q_channel, charge.v_th, charge.nodes,
+                     charge.clock)
 
     def front(self, sizes):
         key = sizes.front
         if key not in self.fronts:
-            drawn = self._drawn([self._part("tail", sizes, key[:3]), self._part("pair", sizes, key[3:])])
-            tail_w, tail_l, tail_fingers = sizes.geometry("tail")
-            pair_w, pair_l, pair_fingers = sizes.geometry("pair")
-            tail_device, pair_device = self.spec.roles["tail"].device, self.spec.roles["pair"].device
-            figures = {}
-            for point in self.spec.points:
-                tail = self.table.curve(tail_device, tail_w, tail_l, *point, "id_tail")
-                pair_id = self.table.curve(pair_device, pair_w, pair_l, *point, "id_pair")
-                pair_gm = self.table.curve(pair_device, pair_w, pair_l, *point, "gm_pair")
-                drain = self.table.curve(pair_device, pair_w, pair_l, *point, "qd_pair")
-                source = self.table.curve(pair_device, pair_w, pair_l, *point, "qs_pair")
-                v_th = self._value("pair", sizes.geometry("pair"), point, "vth")
-                nodes, clock = drawn[point]
-
-                # the pair leaves the tail node near vcm - V_TH in reset
-                reset = min(max(self.spec.conditions["vcm"] - v_th, tail[0][0]), tail[-1][0])
-                on = (self._value("pair", sizes.geometry("pair"), point, "qd_pair_on")
-                      + self._value("pair", sizes.geometry("pair"), point, "qs_pair_on"))
-                q_channel = 2 * pair_fingers * (on - interpolate(drain, reset) - interpolate(source, reset))
-
-                def settle(fingers):
-                    vx, i_bias = series_current(tail, pair_id, fingers, pair_fingers)
-                    q_kick = pair_fingers * (interpolate(drain, vx) - interpolate(drain, reset))
-                    q_tail = (2 * pair_fingers * (interpolate(source, vx) - interpolate(source, reset))
-                              + nodes["tail"] * (reset - vx))
-                    i_tail = fingers * interpolate(tail, (reset + vx) / 2)
-                    return i_bias, pair_fingers * interpolate(pair_gm, vx), q_kick, tail_time(q_tail, i_tail)
-
-                figures[point] = Front(*settle(tail_fingers), *settle(tail_fingers / 4), q_channel, v_th, nodes, clock)
-            self.fronts[key] = figures
+            self._front_parts(sizes)
+            self.fronts[key] = _Points(self.points, lambda point: self._front_at(sizes, point))
         return self.fronts[key]
+
+    def _back_at(self, sizes, point):
+        nodes, clock = self._drawn(self._back_parts(sizes), point)
+        latch_n, latch_p = sizes.geometry("latch_n"), sizes.geometry("latch_p")
+        g_m = sizes.latch_fingers * (self._value("latch_n", latch_n, point, "gm_mid")
+                                     + self._value("latch_p", latch_p, point, "gm_mid"))
+        return Back(self._value("latch_n", latch_n, point, "vth"), self._value("latch_p", latch_p, point, "vth"), g_m,
+                    self._value("inverter_p", sizes.geometry("inverter_p"), point, "id_on"),
+                    sizes.latch_fingers * self._value("latch_n", latch_n, point, "q_channel"), nodes, clock)
 
     def back(self, sizes):
         key = sizes.back
         if key not in self.backs:
-            drawn = self._drawn([self._part("latch", sizes, key[:4]), self._part("reset", sizes, key[4:6]),
-                                 self._part("inverters", sizes, key[6:])])
-            figures = {}
-            for point in self.spec.points:
-                latch_n, latch_p = sizes.geometry("latch_n"), sizes.geometry("latch_p")
-                g_m = sizes.latch_fingers * (self._value("latch_n", latch_n, point, "gm_mid")
-                                             + self._value("latch_p", latch_p, point, "gm_mid"))
-                figures[point] = Back(self._value("latch_n", latch_n, point, "vth"),
-                                      self._value("latch_p", latch_p, point, "vth"), g_m,
-                                      self._value("inverter_p", sizes.geometry("inverter_p"), point, "id_on"),
-                                      sizes.latch_fingers * self._value("latch_n", latch_n, point, "q_channel"),
-                                      *drawn[point])
-            self.backs[key] = figures
+            self._back_parts(sizes)
+            self.backs[key] = _Points(self.points, lambda point: self._back_at(sizes, point))
         return self.backs[key]
 
-    def join(self, front, back, point, quarter=False):
+    def _times(self, front, back, quarter=False):
         conditions = self.spec.conditions
         i_bias, gm, q_kick, t_tail = ((front.quarter_i_bias, front.quarter_gm, front.quarter_q_kick,
                                        front.quarter_t_tail) if quarter else
@@ -361,9 +431,18 @@ class Model:
         c_q = max(back.nodes["qp"], back.nodes["qn"]) + conditions["load_ff"] * 1e-15
         t_o = integration_time(c_x, c_out, back.v_thn, back.v_thp, i_bias, q_kick)
         dv_o = output_difference(gm, conditions["dvin"], back.v_thn, back.v_thp, i_bias)
+        return (i_bias, gm, c_x, c_out, c_q, t_tail, t_o, dv_o, regeneration_time(c_out, back.g_m, self.vdd, dv_o),
+                inverter_time(c_q, self.vdd, back.i_on, output_fall_time(c_x, c_out, self.vdd, i_bias)))
+
+    def join(self, front, back, point, quarter=False):
+        i_bias, gm, c_x, c_out, c_q, t_tail, t_o, dv_o, t_latch, t_inverter = self._times(front, back, quarter)
         return Point(point[0], point[1], i_bias, gm, back.v_thn, back.v_thp, c_x, c_out, c_q, t_tail, t_o, dv_o,
-                     regeneration_time(c_out, back.g_m, self.vdd, dv_o),
-                     inverter_time(c_q, self.vdd, back.i_on, output_fall_time(c_x, c_out, self.vdd, i_bias)))
+                     t_latch, t_inverter)
+
+    def delay(self, front, back):
+        """The delay of join(front, back, point), without the rest of its figures."""
+        _, _, _, _, _, t_tail, t_o, _, t_latch, t_inverter = self._times(front, back)
+        return total_delay(t_tail, t_o, t_latch, t_inverter)
 
     def point(self, sizes, point, quarter=False):
         return self.join(self.front(sizes)[point], self.back(sizes)[point], point, quarter)
@@ -376,7 +455,7 @@ class Model:
         """The tail and pair's share: their part of dp and dn recharged from vdd, the tail node from
         vcm - V_TH, the pair's channel emptied into dp, dn and the tail node, and the tail's gate
         charge drawn by the clock from its driver's supply."""
-        front = self.front(sizes)[point]
+        front = self.front_charge(sizes, point)
         vdd = self.vdd
         tail_swing = max(self.spec.conditions["vcm"] - front.v_th, 0.0)
         supply = (vdd * (front.nodes["dp"] + front.nodes["dn"]) + tail_swing * front.nodes["tail"]
@@ -425,7 +504,12 @@ class Model:
         """The pair's gain before the latch, output difference over input difference, at tt and 27 C,
         times the factor that the latch's share measured on the comparator gives; the study's form of
         the output difference alone refers the latch's mismatch through too much gain."""
-        return (self.join(front[TYPICAL], back[TYPICAL], TYPICAL).dv_o / self.spec.conditions["dvin"]
+        return self.typical_gain(front[TYPICAL], back[TYPICAL])
+
+    def typical_gain(self, front, back):
+        """gain() of the front's and the back's figures at tt and 27 C."""
+        dvin = self.spec.conditions["dvin"]
+        return (output_difference(front.gm, dvin, back.v_thn, back.v_thp, front.i_bias) / dvin
                 * self.spec.targets["latch_gain_factor"])
 
     def offset(self, sizes):
@@ -537,21 +621,24 @@ def backs(spec):
                 roles["inverter_p"].widths, roles["inverter_n"].lengths)]
 
 
-def size(spec, table):
+def size(spec, table, progress=None):
     """The candidate of least predicted energy that meets every design target.
 
     Energy is the sum of a front and a back share, so fronts are taken in order of their share and
     each is joined with the backs in order of theirs; the first that meets the targets is the best
-    for that front, and the search stops once no front can beat the best found."""
+    for that front, and the search stops once no front can beat the best found.  `progress`, when
+    given, is called with one line at each stage."""
     try:
         table.check(spec)
     except DevTableError as error:
         raise SizingError(str(error)) from None
+    report = progress or (lambda line: None)
     model = Model(spec, table)
     targets = spec.targets
     limit = targets["delay_ns"] * 1e-9 / targets["extraction_ratio"]
     area_limit, offset_limit = targets["primitives_area_um2"], targets["offset_mv"] * 1e-3
     front_list, back_list = fronts(spec), backs(spec)
+    candidates = len(front_list) * len(back_list)
 
     # each share once, with any candidate of the other side
     backs_sized = {back: block.Sizes(*front_list[0], *back) for back in back_list}
@@ -562,35 +649,70 @@ def size(spec, table):
     fronts_sized = {front: block.Sizes(*front, *back_list[0]) for front in front_list}
     front_energy = {front: model.front_energy(sizes) for front, sizes in fronts_sized.items()}
     front_list.sort(key=front_energy.get)
+    report(f"measured {model.measured('tail')} tail, {model.measured('pair')} pair and "
+           f"{model.measured('latch')} latch cells")
+    report(f"ranked {len(front_list)} fronts and {len(back_list)} backs by their energy at "
+           f"{TYPICAL[0]} {TYPICAL[1]:g} C")
 
-    best, chosen = math.inf, None
+    # backs in energy order, with the latch's offset over its thresholds
+    rows = []
+    for back in back_list:
+        figures = model.back(backs_sized[back])
+        typical = figures[TYPICAL]
+        thresholds = typical.v_thn + typical.v_thp
+        ratio = latch_offset[back] / thresholds if thresholds > 0 else -math.inf
+        rows.append((back, back_area[back], latch_offset[back], figures, ratio if ratio == ratio else -math.inf))
+    shares = [back_energy[back] for back in back_list]
+    ratios = sorted(row[4] for row in rows)
+    levels = [ratios[(len(ratios) - 1) * step // LEVELS] for step in range(1, LEVELS + 1)]
+    under = [[index for index, row in enumerate(rows) if row[4] <= level] for level in levels]
+    points = list(spec.points)
+
+    # the offset ratio's bound is loosened by 1e-9 of the limit squared, far past any rounding, so it
+    # passes every back that the full expression below passes
+    best, chosen, searched = math.inf, None, 0
     for front in front_list:
         sizes = fronts_sized[front]
-        if front_energy[front] + back_energy[back_list[0]] >= best:
+        energy = front_energy[front]
+        if energy + shares[0] >= best:
             break
+        stop = bisect.bisect_left(shares, True, key=lambda share: energy + share >= best)
         pair_offset, front_area = model.pair_offset(sizes), model.front_area(sizes)
         if pair_offset > offset_limit or front_area > area_limit:
+            searched += stop
             continue
         front_figures = model.front(sizes)
-        for back in back_list:
-            total = front_energy[front] + back_energy[back]
-            if total >= best:
+        front_typical = front_figures[TYPICAL]
+        scale = front_typical.gm / front_typical.i_bias * targets["latch_gain_factor"]
+        bound = (scale * math.sqrt(offset_limit ** 2 - pair_offset ** 2 + 1e-9 * offset_limit ** 2)
+                 if scale > 0 else math.inf)
+        for index in under[min(bisect.bisect_left(levels, bound), LEVELS - 1)]:
+            if index >= stop:
                 break
-            if front_area + back_area[back] > area_limit:
+            back, area, latch, back_figures, ratio = rows[index]
+            if front_area + area > area_limit or ratio > bound:
                 continue
-            back_figures = model.back(backs_sized[back])
-            if joined_offset(pair_offset, latch_offset[back], model.gain(front_figures, back_figures)) > offset_limit:
+            if joined_offset(pair_offset, latch, model.typical_gain(front_typical, back_figures[TYPICAL])) \
+                    > offset_limit:
                 continue
-            if any(model.join(front_figures[point], back_figures[point], point).delay > limit
-                   for point in spec.points):
+
+            # most candidates miss the delay at one point, so that point is tried first
+            missed = next((point for point in points
+                           if model.delay(front_figures[point], back_figures[point]) > limit), None)
+            if missed is not None:
+                points.remove(missed)
+                points.insert(0, missed)
                 continue
             prediction = model.predict(block.Sizes(*front, *back))
             if refuse(prediction, targets):
                 raise SizingError(f"the search and the prediction disagree on {prediction.sizes}")
-            best, chosen = total, prediction
+            best, chosen = energy + shares[index], prediction
+            stop = index + 1
             break
+        searched += stop
+    report(f"searched {searched} of {candidates} candidates")
     if chosen is None:
         least = model.predict(block.Sizes(*front_list[0], *back_list[0]))
-        raise SizingError(f"no candidate of {len(front_list) * len(back_list)} meets the design targets; "
+        raise SizingError(f"no candidate of {candidates} meets the design targets; "
                           f"the least energy one: {'; '.join(refuse(least, targets))}")
     return chosen
