@@ -160,6 +160,123 @@ clock route estimate and without it, as the schematic has none), the worst point
 with a quarter of the tail, with whether its worst delay exceeds ``quarter_tail_ns`` on the schematic
 and with the extraction ratio.
 
+Run time
+--------
+
+The sizer is single-threaded Python. It measures every tail, pair and latch candidate once as an
+outline: the cell's own drawing code runs on a cell (``runmatch.layout.Outline``) that keeps the
+netlist, the pins and one bounding box a layer instead of inserting shapes. Every other use of the
+cells, including the written schematic, draws them in full. A candidate's figures at a point are
+worked out when they are first read, so the energy ranking reads tt and 27 °C alone, and the other
+eight points are worked out only for the candidates that reach the delay check. For each front the
+backs are listed by the latch's offset over its thresholds, and those above the bound that the
+front's gain and ``offset_mv`` set are skipped unread. The bound is loosened by 1e-9 of the target
+squared, far past any rounding, so the full offset expression still decides every back that it lets
+through. The delay check tries first the point at which the last candidate missed. The chosen
+candidate is unchanged: the schematic and the json written at commit 277232a are identical byte for
+byte (``cmp``) to those written at commit 407e10d.
+
+``size()`` takes an optional ``progress`` function, which is called with one line, without a
+newline, at each stage. The figures below are those of the committed spec.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - line
+     - stage
+   * - ``measured 24 tail, 480 pair and 864 latch cells``
+     - every candidate cell is measured
+   * - ``ranked 11520 fronts and 6912 backs by their energy at tt 27 C``
+     - both shares are sorted
+   * - ``searched 12526457 of 79626240 candidates``
+     - the search ends, also when no candidate meets the targets
+
+A candidate counts as searched when its energy was under the best found when its front was taken, up
+to the back chosen for that front. The energy bound alone sets the others aside.
+
+The command ``runmatch block strongarm --spec spec/strongarm.toml`` was timed on one core
+(``taskset -c 0``) of an 8-core AMD EPYC machine, with Python 3.11.7 and klayout 0.30.14, while the
+load average stood near 1 from other work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - commit
+     - wall time (s)
+   * - 407e10d
+     - 29.3 and 31.6 (two runs)
+   * - 277232a
+     - 3.2 to 4.2 (six runs)
+
+The profiles were taken with ``python -m cProfile -o FILE -m runmatch.cli block strongarm --spec
+spec/strongarm.toml --out DIR`` on the same core and sorted by cumulative time with pstats. The rows
+below are the top entries under the command's own frames, and they nest (``Model._part`` runs inside
+the energy ranking). The profiler's cost on many small calls makes every time longer than the wall
+time, 48.3 s and 8.5 s for the whole run.
+
+.. list-table:: Profile at commit 407e10d
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - function
+     - calls
+     - cumulative (s)
+   * - ``sizing.strongarm.size``
+     - 1
+     - 47.8
+   * - ``Model._part``, drawing the candidate cells
+     - 43776
+     - 19.7
+   * - ``Model.front_energy``, with ``Model.front`` at all nine points
+     - 11560
+     - 17.2
+   * - ``Model.back_energy``, with ``Model.back`` at all nine points
+     - 6952
+     - 12.9
+   * - ``Cell.box`` (``Shapes.insert`` 7.0 s)
+     - 1118250
+     - 10.7
+   * - ``Model.join``
+     - 1037315
+     - 10.3
+   * - ``Model.gain``
+     - 878865
+     - 10.0
+
+.. list-table:: Profile at commit 277232a
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - function
+     - calls
+     - cumulative (s)
+   * - ``sizing.strongarm.size``
+     - 1
+     - 7.9
+   * - ``Model._part``, measuring the candidate outlines
+     - 143636
+     - 4.7
+   * - ``Model.back_energy``, at tt and 27 °C
+     - 6952
+     - 2.9
+   * - ``Model.front_energy``, at tt and 27 °C
+     - 11560
+     - 2.4
+   * - ``Latch``, as outlines
+     - 865
+     - 2.4
+   * - ``Pair``, as outlines
+     - 481
+     - 1.9
+   * - ``Model.delay``, the delay check
+     - 151868
+     - 1.0
+   * - ``Outline.box``
+     - 1125742
+     - 1.1
+
 Chosen sizes
 ------------
 
