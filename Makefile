@@ -41,13 +41,25 @@ study: gds
 N ?= 40
 SCHEMATIC ?= cells/strongarm.spice
 MC_OUT ?= build/mc
-# signoff sim exits 1 where a row is missed or a run printed no figure; the statistics that follow
-# read every run and fail on a voided or missing one themselves
+
+# N is checked as the Makefile is read, so a bad count stops make mc with one line before signoff sim starts
+ifneq ($(filter mc,$(MAKECMDGOALS)),)
+MC_REFUSAL := $(shell $(RUN) -m runmatch.sizing.mc --check --samples='$(subst ','\'',$(N))' 2>&1)
+$(if $(MC_REFUSAL),$(error $(MC_REFUSAL)))
+endif
+
+# signoff sim exits 1 where a row is missed or a run printed no figure; the statistics still read what the
+# runs left, and make mc then fails with signoff sim's status
 mc:
+	status=0; \
 	signoff sim signoff/strongarm.toml offset tran --samples $(N) -j $$(nproc) --out $(MC_OUT) \
 	  -D strongarm_schematic=$(SCHEMATIC) $(if $(filter-out cells/strongarm.spice,$(SCHEMATIC)),--schematic) \
-	  || echo "make mc: signoff sim exited with status $$?; the statistics follow"
-	$(RUN) -m runmatch.sizing.mc --runs $(MC_OUT)/spec --samples $(N) --json $(MC_OUT)/summary.json
+	  || status=$$?; \
+	if [ $$status -ne 0 ]; then echo "make mc: signoff sim exited with status $$status; the statistics follow" >&2; fi; \
+	$(RUN) -m runmatch.sizing.mc --runs $(MC_OUT)/spec --samples $(N) --json $(MC_OUT)/summary.json; \
+	statistics=$$?; \
+	if [ $$status -eq 0 ]; then status=$$statistics; fi; \
+	exit $$status
 
 # the energy and offset frontier of the sizing study (about 45 minutes on 8 cores, outside CI): the
 # sizer at every offset target, make mc N=300 at the simulated ones, and at the committed sizing the
@@ -64,7 +76,7 @@ frontier:
 	done
 	for target in $(FRONTIER_SIMULATED); do \
 	  $(MAKE) mc N=300 SCHEMATIC=build/frontier/$$target/spice/strongarm.spice MC_OUT=build/frontier/$$target/mc \
-	    || exit 1; \
+	    || echo "make frontier: make mc exited with status $$?; the tables read what it left"; \
 	done
 	for group in pair latch; do \
 	  $(RUN) -m runmatch.sizing.variants only --keep $$group --out build/frontier/only_$$group.spice || exit 1; \
@@ -79,10 +91,12 @@ frontier:
 signoff:
 	signoff run signoff/$(CELL).toml
 
-# the benches' cross-check cases run on their own, so that the log shows each case's figures
+# the benches' cross-check cases and the block command's timing run on their own, so that the log
+# shows their figures
 test:
-	$(RUN) -m pytest -q --ignore=tests/test_tran_bench.py --ignore=tests/test_offset_bench.py
-	$(RUN) -m pytest -v -rxXP tests/test_tran_bench.py tests/test_offset_bench.py
+	$(RUN) -m pytest -q --ignore=tests/test_tran_bench.py --ignore=tests/test_offset_bench.py \
+	  --ignore=tests/test_block_time.py
+	$(RUN) -m pytest -v -rxXP tests/test_tran_bench.py tests/test_offset_bench.py tests/test_block_time.py
 	$(MAKE) gds
 	$(MAKE) check-layout
 	status=0; for config in $(CONFIGS); do \

@@ -704,6 +704,66 @@ Faults found in use
        no offset beyond the input explains. The specification's figure is left as it is.
      - ``tests/test_mc.py``: an offset of 10.3 mV and of -10.001 mV explains a voided delay sample,
        9.99 mV and a missing offset do not.
+   * - U14
+     - ``runmatch pair ... --out ''`` wrote ``./pair/`` into the working folder and exited 0. With
+       ``--out`` naming a file, the pair and latch commands stopped with a ``NotADirectoryError``
+       traceback, and the block command only after the whole sizing.
+     - minor
+     - Every command checks its build folder before anything is drawn or sized. An empty name, a file
+       in the place of the folder or of the command's subfolder, or a folder where a file is written is
+       refused with one line naming ``--out``.
+     - ``tests/test_cli.py``: the empty name, a file and a path through a file for the pair, latch and
+       block commands, a file in the place of each subfolder and a folder in the place of a file exit 2
+       and leave the working folder as it was.
+   * - U15
+     - Python's ``float()`` and ``int()`` read ``--w 1_0`` as 10 um and ``--fingers ' 8'`` as 8, so a
+       mistyped width drew another pair without a word.
+     - serious
+     - Every numeric option of every command is read in one form: decimal digits with at most one
+       point and an optional exponent, and digits alone for a whole number. The help text gives the
+       form, and anything else exits 2.
+     - ``tests/test_numbers.py``: ``1e3``, ``.5`` and ``5.`` read as numbers, and ``1_0``, ``0x10``,
+       ``nan``, ``inf``, ``-0``, an empty word and ``' 1'`` are refused. ``tests/test_cli.py``: the
+       refused forms on each numeric option of the pair and latch commands exit 2 and write nothing.
+   * - U16
+     - ``make mc N=0`` started a full run, ``N=-3`` failed deep inside ``signoff sim`` with a message
+       about ``--at``, and ``make mc`` exited 0 after ``signoff sim`` had failed, because the fix of U12
+       went on to the statistics and kept only their status.
+     - minor
+     - N must be a whole number of at least 2 and is checked as the Makefile is read, so any other N
+       stops ``make mc`` with one line before ``signoff sim`` starts. The statistics still read what the
+       runs left, and ``make mc`` then exits with ``signoff sim``'s status. ``make frontier`` reads each
+       point's statistics whatever ``make mc`` returned.
+     - ``tests/test_make_mc.py``, on a stand-in ``signoff`` on the PATH: N of 0, 1, -3, ``abc``, an
+       empty value, ``1_0`` and ``2.0`` is refused before the stand-in is called, 2 calls it, and a
+       failing stand-in fails ``make mc`` after the statistics were printed.
+   * - U17
+     - ``runmatch block strongarm`` printed nothing for 70 to 100 s. The wider candidate lists of the
+       transient bench step had made the search about five times slower than the 6.5 s of commit
+       526ecf8.
+     - minor
+     - The command prints a line on stderr at each stage. The search was made faster without changing
+       its choice (StrongArm sizing, Run time).
+     - ``tests/test_cli.py``: the stages in order. ``tests/test_block_time.py`` prints the command's
+       time beside the hash of the chosen sizes, and the written schematic equals the committed one.
+   * - U18
+     - With the pfet axis dummy of ``latch_odd`` removed, ``CONTACT MISMATCH`` listed the same counts
+       for both devices, because it tallied whole fingers, and the two merged source columns gave each
+       device one finger of 8 source contacts beside one of 4.
+     - minor
+     - The finding names each side whose counts differ and every device's counts there.
+     - ``tests/test_check_mutants.py``: the axis dummy's gate removed reads ``contacts on the source
+       differ: n/p has 4 on 1 finger and 8 on 1 finger, ...`` and exits 1.
+       ``tests/test_check_layout.py``: an extra contact on either side of either device.
+   * - U19
+     - ``--cross nfet_01v8`` answered that ``nfet_01v8,nfet_01v8`` was not an nfet and a pfet, ``--w ,``
+       and an unknown option such as ``--width`` named no allowed values, and ``--fing`` passed for
+       ``--fingers``.
+     - minor
+     - Each is one line naming the option and what it takes. One device name for the latch is refused
+       as one where two are needed, an unknown option is answered with the command's options, and
+       options are spelled out in full.
+     - ``tests/test_cli.py``: each case's whole line.
 
 Review of the offset change
 ---------------------------

@@ -168,13 +168,14 @@ outline: the cell's own drawing code runs on a cell (``runmatch.layout.Outline``
 netlist, the pins and one bounding box a layer instead of inserting shapes. Every other use of the
 cells, including the written schematic, draws them in full. A candidate's figures at a point are
 worked out when they are first read, so the energy ranking reads tt and 27 °C alone, and the other
-eight points are worked out only for the candidates that reach the delay check. For each front the
-backs are listed by the latch's offset over its thresholds, and those above the bound that the
-front's gain and ``offset_mv`` set are skipped unread. The bound is loosened by 1e-9 of the target
-squared, far past any rounding, so the full offset expression still decides every back that it lets
-through. The delay check tries first the point at which the last candidate missed. The chosen
-candidate is unchanged: the schematic and the json written at commit 277232a are identical byte for
-byte (``cmp``) to those written at commit 407e10d.
+eight points are worked out only for the candidates that reach the delay check. The pair's gain is
+the front's gm over its current times the two thresholds of the back, so a back whose latch offset
+over its thresholds lies above the bound that the front and ``offset_mv`` set is passed over before
+the full offset expression is worked out. The bound is loosened by 1e-9 of the target squared, far
+past any rounding, so that expression still decides every back that the bound lets through. The
+delay check tries first the point at which the last candidate missed. The chosen candidate is
+unchanged: the schematic and the json written after these changes are identical byte for byte
+(``cmp``) to those written at commit 407e10d.
 
 ``size()`` takes an optional ``progress`` function, which is called with one line, without a
 newline, at each stage. The figures below are those of the committed spec.

@@ -5,47 +5,59 @@ import re
 import sys
 
 from . import tech
-from .cells.latch import Latch, _fingers, _float, _two
+from .cells.latch import ALLOWED, Latch, _cross, _fingers, _float, _span, _two
 from .cells.pair import MAX_DUMMIES, MAX_FINGERS, Pair
 from .errors import OptionError
 from .layout import NAME_RULE
+from .numbers import NUMBER_FORM, WHOLE_FORM, read_number, read_whole
 
 
 class _Parser(argparse.ArgumentParser):
-    """Argument errors end in one line and exit status 2."""
+    """Argument errors end in one line that names the option and what it takes, and exit status 2."""
 
     def __init__(self, *args, **kwargs):
-        super().__init__(*args, **kwargs)
-        # argparse reads -inf, -nan and -1e3 as options and refuses them without the allowed values, so
-        # every word that starts with a minus and a digit, a point, inf or nan is read as a value instead
+        # an abbreviated option would pass for another one
+        super().__init__(*args, allow_abbrev=False, **kwargs)
+        # argparse takes -inf, -nan and -1e3 for options, so a word of a minus and a digit, a point, inf or
+        # nan is read as a value, which the number reader then refuses with the allowed form
         self._negative_number_matcher = re.compile(r"^-(\d|\.\d|inf|nan)", re.IGNORECASE)
 
     def error(self, message):
-        message = message.replace("argument ", "").replace("expected one argument", "expects one value")
+        match = re.match(r"argument (\S+?)(?:/\S+)?: expected one argument", message)
+        if match:
+            message = f"{match.group(1)}: expects one value"
+            help = self._help_of(match.group(1))
+            if help:
+                message += f" (allowed: {help})"
+        message = message.replace("argument ", "")
         self.exit(2, f"{self.prog}: {message}\n")
+
+    def _help_of(self, option):
+        for action in self._actions:
+            if option in action.option_strings:
+                return action.help
+        return None
+
+    def options(self):
+        return [option for action in self._actions for option in action.option_strings
+                if option.startswith("--") and option != "--help"]
 
 
 def _number(text):
     try:
-        return float(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a number (allowed: a length in um)") from None
+        return read_number(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"{error} (allowed: a length in um, written as {NUMBER_FORM})") from None
 
 
 def _whole(least, most):
     def parse(text):
         try:
-            return int(text)
-        except ValueError:
+            return read_whole(text)
+        except ValueError as error:
             raise argparse.ArgumentTypeError(
-                f"'{text}' is not a whole number (allowed: a whole number from {least} to {most})") from None
+                f"{error} (allowed: a whole number from {least} to {most}, written as {WHOLE_FORM})") from None
     return parse
-
-
-def _span(key):
-    least = min(spec[f"{key}min"] for spec in tech.MOS.values())
-    most = max(spec[f"{key}max"] for spec in tech.MOS.values())
-    return f"{least / 1000:g} to {most / 1000:g} um"
 
 
 def _token(value):
@@ -65,7 +77,7 @@ def _pair(args):
 
 
 def _latch(args):
-    cross = _two("cross", args.cross, str)
+    cross = _cross(args.cross)
     w = _two("w", args.w, lambda value: _float("w", value))
     l = _two("l", args.l, lambda value: _float("l", value))
     fingers = _two("fingers", args.fingers, _fingers)
@@ -78,13 +90,40 @@ def _latch(args):
     return Latch(cross=cross, w=w, l=l, fingers=fingers, name=name)
 
 
+def _writable(out, folders=(), files=()):
+    """Refuse a build folder, a folder under it or a file in one that the command cannot write, before
+    anything is drawn, sized or written."""
+    allowed = "a folder that exists or can be made"
+    if not out:
+        raise OptionError("out", "an empty folder name", allowed)
+    for folder in [out, *(os.path.join(out, name) for name in folders)]:
+        if os.path.exists(folder) and not os.path.isdir(folder):
+            raise OptionError("out", f"'{folder}' is a file, not a folder", allowed)
+    for path in files:
+        if os.path.isdir(path):
+            raise OptionError("out", f"'{path}' is a folder, where the command writes a file", allowed)
+    existing = os.path.normpath(out)
+    while not os.path.exists(existing):
+        existing = os.path.dirname(existing) or os.curdir
+    if not os.path.isdir(existing):
+        raise OptionError("out", f"'{existing}' is a file, not a folder", allowed)
+    if not os.access(existing, os.W_OK | os.X_OK):
+        raise OptionError("out", f"'{existing}' cannot be written", allowed)
+
+
 def _write(cell, folder, prog):
     gds = os.path.join(folder, f"{cell.name}.gds")
     spice = os.path.join(folder, f"{cell.name}.spice")
+    _writable(folder, files=(gds, spice))
     cell.write_gds(gds)
     cell.subckt.write(spice, generator=prog)
     print(gds)
     print(spice)
+
+
+NUMBERS = (f"A number is written as {NUMBER_FORM}, and a whole number as {WHOLE_FORM}, so a sign, "
+           "underscores, spaces, hexadecimal, inf and nan are refused.")
+OUT = "build folder, a folder that exists or can be made (default: build)"
 
 
 def parser():
@@ -94,7 +133,7 @@ def parser():
     pair = commands.add_parser("pair", help="a matched MOS pair in a common-centroid pattern",
                                description="Draw a matched pair and write build/pair/NAME.gds and NAME.spice. "
                                "NAME is pair_TYPE_wW_lL_fFINGERS_PATTERN_dDUMMIES_rRING, with '.' written "
-                               "as 'p' and '/' as '_', unless --name gives it.")
+                               f"as 'p' and '/' as '_', unless --name gives it. {NUMBERS}")
     pair.add_argument("--type", required=True, choices=list(tech.MOS), metavar="DEVICE",
                       help=f"kit device: {', '.join(tech.MOS)}")
     pair.add_argument("--w", required=True, type=_number,
@@ -112,22 +151,22 @@ def parser():
     pair.add_argument("--ring", required=True, choices=list(tech.RINGS), metavar="TYPE",
                       help="guard ring: p (P+ tap on the substrate, nfet) or n (N+ tap in the n-well, pfet)")
     pair.add_argument("--name", help=f"cell name, {NAME_RULE} (default: formed from the options)")
-    pair.add_argument("--out", default="build", help="build folder (default: build)")
+    pair.add_argument("--out", default="build", help=OUT)
     pair.set_defaults(draw=_pair, folder="pair")
 
     latch = commands.add_parser("latch", help="the cross-coupled nfet and pfet pairs of a StrongArm latch",
                                 description="Draw the latch and write build/latch/NAME.gds and NAME.spice. "
                                 "A value given once serves both devices, and two values separated by a comma "
                                 "give the nfet's, then the pfet's. NAME is latch_NFET_PFET_wW_lL_fFINGERS, "
-                                "with '.' written as 'p' and ',' as '_', unless --name gives it.")
-    latch.add_argument("--cross", required=True, metavar="NFET,PFET",
-                       help=f"kit devices, an nfet then a pfet: {','.join(tech.MOS)}")
+                                "with '.' written as 'p' and ',' as '_', unless --name gives it. "
+                                f"{NUMBERS}")
+    latch.add_argument("--cross", required=True, metavar="NFET,PFET", help=ALLOWED["cross"])
     latch.add_argument("--w", required=True, help=f"finger widths, one or nfet,pfet, each {_span('w')}")
     latch.add_argument("--l", required=True, help=f"gate lengths, one or nfet,pfet, each {_span('l')}")
     latch.add_argument("--fingers", default="2",
                        help=f"fingers of each device, one or nfet,pfet, each 1 to {MAX_FINGERS} (default 2)")
     latch.add_argument("--name", help=f"cell name, {NAME_RULE} (default: formed from the options)")
-    latch.add_argument("--out", default="build", help="build folder (default: build)")
+    latch.add_argument("--out", default="build", help=OUT)
     latch.set_defaults(draw=_latch, folder="latch")
 
     block = commands.add_parser("block", help="a whole block, sized from its design inputs",
@@ -135,34 +174,47 @@ def parser():
                                 "write build/spice/NAME.spice and build/sizing/NAME.json.")
     block.add_argument("name", choices=["strongarm"], metavar="NAME", help="block: strongarm")
     block.add_argument("--spec", required=True, help="design inputs, such as spec/strongarm.toml")
-    block.add_argument("--out", default="build", help="build folder (default: build)")
-    block.set_defaults(draw=None)
+    block.add_argument("--out", default="build", help=OUT)
+    block.set_defaults(draw=None, folder=None)
     return top
 
 
 TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "sizing", "devtable.csv")
 
 
-def build_strongarm(spec_path, out, table_path=TABLE):
-    """Size the comparator and write its schematic and the sizing report; return their paths."""
+def build_strongarm(spec_path, out, table_path=TABLE, progress=None):
+    """Size the comparator and write its schematic and the sizing report; return their paths.  `progress`
+    takes a line at each stage."""
     from .blocks import strongarm as block
     from .sizing import devtable, spec as block_spec, strongarm as sizing
 
-    spec = block_spec.read(spec_path)
-    prediction = sizing.size(spec, devtable.load(table_path))
+    def report(line):
+        if progress:
+            progress(line)
+
     spice = os.path.join(out, "spice", "strongarm.spice")
-    report = os.path.join(out, "sizing", "strongarm.json")
+    report_path = os.path.join(out, "sizing", "strongarm.json")
+    spec = block_spec.read(spec_path)
+    table = devtable.load(table_path)
+    shown = os.path.relpath(table_path)
+    shown = table_path if shown.startswith(os.pardir) else shown
+    report(f"read {spec_path} and the device table {shown} ({len(table.values)} figures)")
+
+    prediction = sizing.size(spec, table, progress=report)
     options = {role: dict(spec.roles[role].options) for role in ("tail", "pair")}
     schematic = block.flat("strongarm", block.parts(prediction.sizes, options["tail"], options["pair"]))
+    report(f"drew the chosen tail, pair and latch and joined the schematic of {len(schematic.devices)} devices")
+
     schematic.write(spice, generator="runmatch block strongarm")
     data = {"spec": str(spec_path), "table": os.path.relpath(table_path), **prediction.as_dict(spec.targets)}
-    os.makedirs(os.path.dirname(report), exist_ok=True)
-    temporary = f"{report}.tmp{os.getpid()}"
+    os.makedirs(os.path.dirname(report_path), exist_ok=True)
+    temporary = f"{report_path}.tmp{os.getpid()}"
     with open(temporary, "w") as handle:
         json.dump(data, handle, indent=1)
         handle.write("\n")
-    os.replace(temporary, report)
-    return spice, report
+    os.replace(temporary, report_path)
+    report(f"wrote {spice} and {report_path}")
+    return spice, report_path
 
 
 def _block(args):
@@ -170,8 +222,12 @@ def _block(args):
     from .sizing.spec import SpecError
     from .sizing.strongarm import SizingError
 
+    _writable(args.out, folders=("spice", "sizing"),
+              files=(os.path.join(args.out, "spice", "strongarm.spice"),
+                     os.path.join(args.out, "sizing", "strongarm.json")))
     try:
-        paths = build_strongarm(args.spec, args.out)
+        paths = build_strongarm(args.spec, args.out,
+                                progress=lambda line: print(f"runmatch block: {line}", file=sys.stderr, flush=True))
     except SpecError as error:
         print(f"runmatch block: --spec: {error}", file=sys.stderr)
         return 2
@@ -183,18 +239,30 @@ def _block(args):
     return 0
 
 
+def _unknown(arguments, args, words):
+    """One line for the first word that no option of the command takes."""
+    command = arguments._subparsers._group_actions[0].choices[args.command]
+    word = words[0]
+    what = "no such option" if word.startswith("-") else "not a value of any option"
+    return f"runmatch {args.command}: {word}: {what} (allowed: {', '.join(command.options())})"
+
+
 def main(argv=None):
     arguments = parser()
     try:
-        args = arguments.parse_args(argv)
+        args, words = arguments.parse_known_args(argv)
+        if words:
+            print(_unknown(arguments, args, words), file=sys.stderr)
+            return 2
         if args.draw is None:
             return _block(args)
+        _writable(args.out, folders=(args.folder,))
         cell = args.draw(args)
+        _write(cell, os.path.join(args.out, args.folder), f"runmatch {args.command}")
     except OptionError as error:
         command = f"runmatch {args.command}" if "args" in locals() else "runmatch"
         print(f"{command}: {error.line()}", file=sys.stderr)
         return 2
-    _write(cell, os.path.join(args.out, args.folder), f"runmatch {args.command}")
     return 0
 
 

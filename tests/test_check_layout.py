@@ -351,10 +351,10 @@ def test_contact_counts_must_match(tmp_path, extra, fails):
     findings = check(tmp_path, sketch, group(placement="mirror"))
     assert messages(findings) == (["CONTACT MISMATCH"] if fails else [])
     if fails:
-        device = "ga/da" if extra[0] else "gb/db"
-        column = "2 on the drain and 1 on the source" if 1 in extra[0] + extra[1] else \
-            "1 on the drain and 2 on the source"
-        assert f"{device} has 1 finger with {column}" in findings[0].details
+        side = "drain" if 1 in extra[0] + extra[1] else "source"
+        held = (2, 1) if extra[0] else (1, 2)
+        assert findings[0].details == (f"group 1 (ga/da, gb/db): contacts on the {side} differ: "
+                                       f"ga/da has {held[0]} on 1 finger, gb/db has {held[1]} on 1 finger")
 
 
 # guard ring

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -93,6 +95,28 @@ def move_rows(copy, band, by):
 
 
 # the survivors of the mutant draw, each drawn into a copy of the cell
+
+def test_latch_without_its_pfet_axis_dummy(tmp_path, drawn):
+    # the axis dummy's gate goes, so the two vdd source columns beside it become one diffusion that holds
+    # the contacts of both (4 + 4 on a 1.5 um finger) while the outer sources keep 4
+    copy = Copy(drawn("latch_odd"))
+    axis = copy.top.bbox().center().x
+    dummy = min((transistor for transistor in copy.extraction.transistors
+                 if transistor.kind == "pmos" and "vdd" in transistor.gate),
+                key=lambda transistor: abs(transistor.box.center().x - axis))
+    poly = copy.region(POLY).merged()
+    copy.replace(POLY, poly - poly.interacting(kdb.Region(dummy.box)))
+    found = findings(copy, tmp_path)
+    details = ("group 2 (n/p, p/n): contacts on the source differ: "
+               "n/p has 4 on 1 finger and 8 on 1 finger, p/n has 4 on 1 finger and 8 on 1 finger")
+    assert [(finding.message, finding.details) for finding in found] == [("CONTACT MISMATCH", details)], found
+
+    # make check-layout's command on the same folder
+    result = subprocess.run([sys.executable, "-m", "runmatch.check", "--gds", str(tmp_path), "--spec", str(SPEC)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    assert f"latch_odd: CONTACT MISMATCH {details}" in result.stdout.splitlines()
+
 
 @pytest.mark.parametrize("cell, kind, gate, drain, by", [
     ("latch_odd", "nmos", "n", "p", 10),

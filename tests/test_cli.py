@@ -250,3 +250,122 @@ def test_readme_latch_command_draws_the_signed_off_latch(tmp_path):
     drawn = (folder / f"{LATCH_NAME}.spice").read_text().replace(LATCH_NAME, "latch")
     assert drawn.splitlines()[1:] == signed.subckt.text().splitlines()
 
+
+
+# ---- numbers are read in one form by every numeric option
+
+NUMERIC = [(COMMAND, "--w"), (COMMAND, "--l"), (COMMAND, "--fingers"), (COMMAND, "--dummies"), (LATCH, "--w"),
+           (LATCH, "--l"), (LATCH, "--fingers")]
+REFUSED = ["1_0", "0x10", "nan", "inf", "-0", "", " 1"]
+
+
+@pytest.mark.parametrize("command, option", NUMERIC)
+@pytest.mark.parametrize("value", REFUSED)
+def test_number_in_another_form_is_refused(tmp_path, command, option, value):
+    line = refusal(tmp_path, given(command, {option: value}))
+    reason = "leaves a value empty" if command is LATCH and not value else "is not a "
+    assert line.startswith(f"runmatch {command[0]}: {option}: {value!r} {reason}"), line
+    assert "written as decimal digits" in line
+
+
+@pytest.mark.parametrize("command, values", [
+    (COMMAND, {"--w": "1e3", "--fingers": "4", "--dummies": "0"}), (COMMAND, {"--l": ".5"}), (COMMAND, {"--l": "5."}),
+    (LATCH, {"--w": "5.,.5", "--l": "1e0"})])
+def test_number_forms_of_the_help_are_drawn(tmp_path, command, values):
+    result = runmatch(given(command, values), tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert len(os.listdir(tmp_path / "build" / command[0])) == 2
+
+
+@pytest.mark.parametrize("command", ["pair", "latch"])
+def test_help_gives_the_number_form(tmp_path, command):
+    result = runmatch([command, "--help"], tmp_path)
+    text = " ".join(result.stdout.split())
+    assert "A number is written as decimal digits with at most one point and an optional exponent" in text
+    assert "a sign, underscores, spaces, hexadecimal, inf and nan are refused" in text
+
+
+# ---- options that name what they take
+
+@pytest.mark.parametrize("command, args, expected", [
+    (LATCH, ["--cross", "nfet_01v8"], "--cross: 'nfet_01v8' names one device where the latch needs two (allowed: "
+     "two kit devices, an nfet then a pfet, as nfet_01v8,pfet_01v8)"),
+    (LATCH, ["--w", ","], "--w: ',' leaves a value empty (allowed: one finger width, or two as nfet,pfet, each 0.42 "
+     "to 1010 um"),
+    (LATCH, ["--fingers", "2,"], "--fingers: '2,' leaves a value empty (allowed: one count of fingers, or two as "
+     "nfet,pfet, each from 1 to 64"),
+    (COMMAND, ["--width", "3"], "--width: no such option (allowed: --type, --w, --l, --fingers, --pattern, --dummies, "
+     "--ring, --name, --out)"),
+    (LATCH, ["--width", "3"], "--width: no such option (allowed: --cross, --w, --l, --fingers, --name, --out)"),
+    (COMMAND, ["--fing", "8"], "--fing: no such option"),
+    (COMMAND, ["eight"], "eight: not a value of any option"),
+])
+def test_option_errors_name_what_the_option_takes(tmp_path, command, args, expected):
+    values = dict(zip(args[::2], args[1::2])) if len(args) % 2 == 0 and args[0].startswith("--") else {}
+    line = refusal(tmp_path, given(command, values) if values else [*command, *args])
+    assert line.startswith(f"runmatch {command[0]}: {expected}"), line
+
+
+def test_option_without_its_value_names_what_it_takes(tmp_path):
+    line = refusal(tmp_path, [*COMMAND, "--l"])
+    assert line == "runmatch pair: --l: expects one value (allowed: gate length, 0.15 to 20.2 um, the range of the " \
+        "kit's models)"
+
+
+# ---- the build folder
+
+BLOCK = ["block", "strongarm", "--spec", os.path.join(ROOT, "spec", "strongarm.toml")]
+
+
+def refused_out(tmp_path, args, out):
+    """Run a command with a build folder it cannot write; nothing under tmp_path may change."""
+    (tmp_path / "a_file").write_bytes(b"kept")
+    before = tree(tmp_path)
+    result = runmatch([*args, "--out", out], tmp_path)
+    assert result.returncode == 2
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"runmatch {args[0]}: --out: "), result.stderr
+    assert "(allowed: a folder that exists or can be made)" in lines[0]
+    assert result.stdout == ""
+    assert tree(tmp_path) == before
+    return lines[0]
+
+
+@pytest.mark.parametrize("args", [COMMAND, LATCH, BLOCK], ids=["pair", "latch", "block"])
+@pytest.mark.parametrize("out, reason", [("", "an empty folder name"), ("a_file", "'a_file' is a file, not a folder"),
+                                         ("a_file/build", "'a_file' is a file, not a folder")])
+def test_build_folder_that_cannot_be_written_is_refused(tmp_path, args, out, reason):
+    # the block command is refused before it reads its spec, so no progress line comes before the error
+    assert reason in refused_out(tmp_path, args, out)
+
+
+@pytest.mark.parametrize("args, folder", [(COMMAND, "pair"), (LATCH, "latch"), (BLOCK, "spice"), (BLOCK, "sizing")])
+def test_file_where_the_command_writes_a_folder_is_refused(tmp_path, args, folder):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / folder).write_bytes(b"kept")
+    assert f"'build/{folder}' is a file, not a folder" in refused_out(tmp_path, args, "build")
+
+
+def test_folder_where_the_command_writes_a_file_is_refused(tmp_path):
+    (tmp_path / "build" / "pair" / f"{NAME}.spice").mkdir(parents=True)
+    line = refused_out(tmp_path, COMMAND, "build")
+    assert f"'build/pair/{NAME}.spice' is a folder, where the command writes a file" in line
+
+
+# ---- the block command tells where it is
+
+def test_block_command_prints_its_stages(tmp_path):
+    result = runmatch([*BLOCK, "--out", str(tmp_path / "build")], tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stderr.strip().splitlines()
+    assert all(line.startswith("runmatch block: ") for line in lines), lines
+    stages = [line.removeprefix("runmatch block: ") for line in lines]
+    table = os.path.join(ROOT, "runmatch", "sizing", "devtable.csv")
+    assert re.fullmatch(rf"read {re.escape(BLOCK[-1])} and the device table {re.escape(table)} \([0-9]+ figures\)",
+                        stages[0]), stages
+    assert re.fullmatch(r"measured [0-9]+ tail, [0-9]+ pair and [0-9]+ latch cells", stages[1]), stages
+    assert re.fullmatch(r"searched [0-9]+ of [0-9]+ candidates", stages[-3]), stages
+    devices = sum(line.startswith("XM") for line in (tmp_path / "build" / "spice" / "strongarm.spice").open())
+    assert stages[-2] == f"drew the chosen tail, pair and latch and joined the schematic of {devices} devices"
+    assert stages[-1] == f"wrote {tmp_path}/build/spice/strongarm.spice and {tmp_path}/build/sizing/strongarm.json"
+    assert result.stdout.split() == [f"{tmp_path}/build/spice/strongarm.spice", f"{tmp_path}/build/sizing/strongarm.json"]

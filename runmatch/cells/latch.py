@@ -3,6 +3,7 @@ from ..errors import OptionError
 from ..devices import CONTACT, GATE_TRACK, STRIP, TRACK, TRACK_PITCH, VIA_PAD, VIA_PAD_LONG, Frame, Row, via1
 from ..layout import Cell, Outline
 from ..netlist import Subckt
+from ..numbers import NUMBER_FORM, WHOLE_FORM, read_number, read_whole
 from .guard_ring import CLEARANCE, draw_ring
 from .pair import BULK_RING, MAX_FINGERS, _ring_option, _size
 
@@ -14,26 +15,59 @@ CROSS = TRACK + R["met1.2"]
 ROW_PITCH = VIA_PAD_LONG // 2 + TRACK // 2 + R["met2.2"]
 
 
+def _span(key):
+    least = min(spec[f"{key}min"] for spec in tech.MOS.values())
+    most = max(spec[f"{key}max"] for spec in tech.MOS.values())
+    return f"{least / 1000:g} to {most / 1000:g} um"
+
+
+ALLOWED = {
+    "cross": f"two kit devices, an nfet then a pfet, as {','.join(tech.MOS)}",
+    "w": f"one finger width, or two as nfet,pfet, each {_span('w')}, written as {NUMBER_FORM}",
+    "l": f"one gate length, or two as nfet,pfet, each {_span('l')}, written as {NUMBER_FORM}",
+    "fingers": f"one count of fingers, or two as nfet,pfet, each from 1 to {MAX_FINGERS}, written as {WHOLE_FORM}",
+}
+
+
 def _two(option, value, parse):
     """One value for both halves, or 'n,p' as a pair."""
     items = value.split(",") if isinstance(value, str) else value
     if not isinstance(items, (list, tuple)):
         items = [items]
+    if isinstance(value, str) and "" in items:
+        raise OptionError(option, f"{value!r} leaves a value empty", ALLOWED[option])
     if len(items) == 1:
         items = [items[0], items[0]]
     if len(items) != 2:
-        raise OptionError(option, f"{value!r} gives {len(items)} values", "one value, or two as nfet,pfet")
+        raise OptionError(option, f"{value!r} gives {len(items)} values", ALLOWED[option])
     return [parse(item) for item in items]
 
 
 def _fingers(value):
-    try:
-        count = int(value) if isinstance(value, str) else value
-    except ValueError:
-        count = value
-    if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= MAX_FINGERS:
+    if isinstance(value, str):
+        try:
+            value = read_whole(value)
+        except ValueError as error:
+            raise OptionError("fingers", str(error), ALLOWED["fingers"]) from None
+    if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= MAX_FINGERS:
         raise OptionError("fingers", f"{value!r} fingers", f"a whole number from 1 to {MAX_FINGERS} for each device")
-    return count
+    return value
+
+
+def _cross(value):
+    """The nfet and the pfet of the latch, from two names; one name would serve both rows."""
+    def device(kind):
+        if kind not in tech.MOS:
+            raise OptionError("cross", f"'{kind}' is not a device of this library", ALLOWED["cross"])
+        return kind
+
+    names = value.split(",") if isinstance(value, str) else value
+    if not isinstance(names, (list, tuple)) or len(names) == 1 and names[0]:
+        raise OptionError("cross", f"{value!r} names one device where the latch needs two", ALLOWED["cross"])
+    ntype, ptype = _two("cross", value, device)
+    if BULK_RING[ntype] != "p" or BULK_RING[ptype] != "n":
+        raise OptionError("cross", f"'{ntype},{ptype}' is not an nfet and a pfet in that order", ALLOWED["cross"])
+    return ntype, ptype
 
 
 class _Half:
@@ -90,15 +124,7 @@ def Latch(cross=("nfet_01v8", "pfet_01v8"), w=(1.0, 2.0), l=0.15, fingers=2, nam
     axis: the left devices drive p with their gates on n, the right ones are their images.  The nfets'
     sources are sp and sn, the pfets' vdd; the nfets sit in a P+ ring on b, the pfets in an N+ ring on
     vdd.  With `outline`, only its netlist and layer bounding boxes are kept."""
-    def device(kind):
-        if kind not in tech.MOS:
-            raise OptionError("cross", f"'{kind}' is not a device of this library", ", ".join(tech.MOS))
-        return kind
-
-    ntype, ptype = _two("cross", cross, device)
-    if BULK_RING[ntype] != "p" or BULK_RING[ptype] != "n":
-        raise OptionError("cross", f"'{ntype},{ptype}' is not an nfet and a pfet in that order",
-                          "nfet_01v8,pfet_01v8")
+    ntype, ptype = _cross(cross)
     w_n, w_p = [_size("w", value, tech.MOS[kind]["wmin"], tech.MOS[kind]["wmax"])
                 for value, kind in zip(_two("w", w, lambda value: _float("w", value)), (ntype, ptype))]
     l_n, l_p = [_size("l", value, tech.MOS[kind]["lmin"], tech.MOS[kind]["lmax"])
@@ -123,10 +149,15 @@ def Latch(cross=("nfet_01v8", "pfet_01v8"), w=(1.0, 2.0), l=0.15, fingers=2, nam
 
 
 def _float(option, value):
+    if isinstance(value, str):
+        try:
+            return read_number(value)
+        except ValueError as error:
+            raise OptionError(option, str(error), ALLOWED[option]) from None
     try:
         return float(value)
     except (TypeError, ValueError):
-        raise OptionError(option, f"{value!r} is not a number", "a length in um") from None
+        raise OptionError(option, f"{value!r} is not a number", ALLOWED[option]) from None
 
 
 def _block(cell, half, x0, y0, flip, gate_x, drain_x, width):

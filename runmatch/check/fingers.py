@@ -21,8 +21,20 @@ def _contacts(transistor, device):
     return on_drain, on_source
 
 
-def _contacts_text(contacts):
-    return f"{contacts[0]} on the drain and {contacts[1]} on the source"
+def _contact_sides(members):
+    """For every side whose contact counts are not all equal over the group's fingers, each device with the
+    counts that its fingers hold there; None when all agree."""
+    parts = []
+    for side, index in (("drain", 0), ("source", 1)):
+        tallies = [(device, Counter(_contacts(transistor, device)[index] for transistor in transistors))
+                   for device, transistors in zip(members.group.devices, members.devices)]
+        if len(set().union(*(tally for _, tally in tallies))) < 2:
+            continue
+        held = [f"{device} has " + " and ".join(f"{value} on {count(number, 'finger')}"
+                                            for value, number in sorted(tally.items()))
+                for device, tally in tallies]
+        parts.append(f"contacts on the {side} differ: " + ", ".join(held))
+    return "; ".join(parts) or None
 
 
 def _tally(members, key, text):
@@ -58,7 +70,7 @@ def check(extraction, members):
     sizes = _tally(members, _size, _size_text) or _areas(extraction, members)
     if sizes:
         findings.append(Finding("SIZE MISMATCH", f"{members.group}: {sizes}"))
-    contacts = _tally(members, _contacts, _contacts_text)
+    contacts = _contact_sides(members)
     if contacts:
         findings.append(Finding("CONTACT MISMATCH", f"{members.group}: {contacts}"))
     return findings

@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from .. import tech
 from ..devices import SD_END, SD_INNER
+from ..numbers import WHOLE_FORM, read_whole
 from .spec import NFET, SpecError, read
 
 GENERATOR = "python -m runmatch.sizing.devtable"
@@ -465,12 +466,23 @@ def load(path):
     return Table(path, conditions, values, curves)
 
 
+def _jobs(text):
+    try:
+        count = read_whole(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} runs at once")
+    return count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Measure every candidate finger in ngspice.")
     parser.add_argument("--spec", default="spec/strongarm.toml", help="block design inputs")
     parser.add_argument("--out", default="runmatch/sizing/devtable.csv", help="table to write")
     parser.add_argument("--runs", default="build/devtable", help="folder of the run folders")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="runs at once")
+    parser.add_argument("--jobs", type=_jobs, default=os.cpu_count() or 1,
+                        help=f"runs at once, a whole number of at least 1 written as {WHOLE_FORM}")
     args = parser.parse_args(argv)
     try:
         spec = read(args.spec)

@@ -14,6 +14,7 @@ import sys
 import tomllib
 
 from . import study
+from ..numbers import WHOLE_FORM, read_whole
 
 GENERATOR = "python -m runmatch.sizing.mc"
 LEVEL = 0.95
@@ -252,13 +253,35 @@ def lines(figures):
     return text
 
 
+def sample_count(text):
+    """N of make mc: a whole number of at least 2, since sigma needs two samples."""
+    try:
+        count = read_whole(text)
+    except ValueError:
+        count = None
+    if count is None or count < 2:
+        raise McError(f"N={text!r} is not a count of samples (allowed: a whole number of at least 2, written "
+                      f"as {WHOLE_FORM}, because sigma needs two samples)")
+    return count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description=__doc__.splitlines()[0])
-    parser.add_argument("--runs", required=True, help="signoff sim's spec folder, e.g. build/mc/spec")
-    parser.add_argument("--samples", type=int, required=True, help="the count of samples that was asked for")
+    parser.add_argument("--runs", help="signoff sim's spec folder, e.g. build/mc/spec")
+    parser.add_argument("--samples", required=True, help="the count of samples that was asked for")
+    parser.add_argument("--check", action="store_true", help="check the count of samples and stop")
     parser.add_argument("--limits", default="signoff/strongarm.limits.toml")
     parser.add_argument("--json", help="write the figures here as well")
     args = parser.parse_args(argv)
+    try:
+        args.samples = sample_count(args.samples)
+    except McError as error:
+        print(f"make mc: {error}", file=sys.stderr)
+        return 2
+    if args.check:
+        return 0
+    if args.runs is None:
+        parser.error("--runs is needed unless --check is given")
     try:
         limits = read_limits(args.limits)
         offset_samples = read_samples(args.runs, "offset", "offset_mv")

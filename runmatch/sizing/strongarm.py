@@ -9,8 +9,6 @@ from .devtable import TYPICAL, DevTableError, junction
 
 # nets whose charge the model counts; the supplies and inputs hold still
 NODES = ("dp", "dn", "outp", "outn", "qp", "qn", "tail")
-# steps of the latch's offset ratio; the search keeps a list of the backs under each
-LEVELS = 64
 
 
 class SizingError(Exception):
@@ -663,9 +661,6 @@ def size(spec, table, progress=None):
         ratio = latch_offset[back] / thresholds if thresholds > 0 else -math.inf
         rows.append((back, back_area[back], latch_offset[back], figures, ratio if ratio == ratio else -math.inf))
     shares = [back_energy[back] for back in back_list]
-    ratios = sorted(row[4] for row in rows)
-    levels = [ratios[(len(ratios) - 1) * step // LEVELS] for step in range(1, LEVELS + 1)]
-    under = [[index for index, row in enumerate(rows) if row[4] <= level] for level in levels]
     points = list(spec.points)
 
     # the offset ratio's bound is loosened by 1e-9 of the limit squared, far past any rounding, so it
@@ -686,9 +681,7 @@ def size(spec, table, progress=None):
         scale = front_typical.gm / front_typical.i_bias * targets["latch_gain_factor"]
         bound = (scale * math.sqrt(offset_limit ** 2 - pair_offset ** 2 + 1e-9 * offset_limit ** 2)
                  if scale > 0 else math.inf)
-        for index in under[min(bisect.bisect_left(levels, bound), LEVELS - 1)]:
-            if index >= stop:
-                break
+        for index in range(stop):
             back, area, latch, back_figures, ratio = rows[index]
             if front_area + area > area_limit or ratio > bound:
                 continue

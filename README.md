@@ -53,8 +53,16 @@ These are the ranges of the kit's continuous nfet_01v8 and pfet_01v8 models in t
 finds no model for a device outside them. Note that the kit's other library, `libs.tech/ngspice`, bins
 W only up to 100 um. A device holds at most 64 fingers, and `--dummies` is at most 8.
 
-Bad input stops either command with one line that names the option and the values allowed there, and
-exit status 2, and nothing is written.
+Every number on a command line is written as decimal digits with at most one point and an optional
+exponent (`2`, `0.5`, `.5`, `5.` or `1e3`), and a whole number, such as `--fingers`, as decimal digits
+alone. A sign, underscores, spaces, hexadecimal, `inf` and `nan` are refused, because Python would
+otherwise read `1_0` as 10. Options are spelled out in full. `--out` names the build folder, which
+must be a folder or a path where one can be made. An empty name, a file in its place or in the place
+of the command's subfolder, or a folder where the command writes a file is refused before anything is
+drawn or sized.
+
+Bad input stops any command with one line that names the option and the values allowed there, and
+exit status 2, and nothing is written. An unknown option is answered with the command's options.
 
     runmatch block strongarm --spec spec/strongarm.toml
 
@@ -64,8 +72,10 @@ delay at every corner and temperature, energy, offset, and the delay with a quar
 The schematic is committed as `cells/strongarm.spice`. A spec file that is missing, is not TOML, names
 an unknown key or device, or breaks a rule (such as fewer than four tail fingers) stops the command
 with one line and exit status 2, and a spec that no candidate meets stops it with the reasons and
-exit status 1. The model, the device table and the chosen sizes are described in the document
-StrongArm sizing.
+exit status 1. While it runs, the command prints a line on stderr at each stage: the spec and the
+device table read, the candidate cells measured, the candidates searched with their count, the chosen
+cells drawn and the files written. The model, the device table, the chosen sizes and the command's
+run time are described in the document StrongArm sizing.
 
 | make target | does |
 |---|---|
@@ -166,7 +176,7 @@ one of its diffusions, so the two devices of a mirror are told apart by their dr
 |---|---|
 | `CENTROID MISMATCH` | the gate-area centroids of a `centroid` group's devices do not coincide exactly, or those of a `mirror` group's two devices are not exact images of each other about the vertical centre line of the diffusions that hold the group |
 | `SIZE MISMATCH` | the fingers of a group's devices do not all have one W and one L, or the devices' gate areas do not stand in the group's `ratio` |
-| `CONTACT MISMATCH` | the fingers of a group's devices do not all have the same number of contacts on their drain column and the same on their source column |
+| `CONTACT MISMATCH` | the fingers of a group's devices do not all have the same number of contacts on their drain column and the same on their source column; the finding names each side that differs, with every device's counts there |
 | `GUARD RING MISSING` | no closed tap ring of the required type holds the group, or the innermost one is open, or it also holds a transistor that is neither the group's nor one of its dummies |
 | `DUMMY ROW MISSING` | a row of the group lacks its dummy fingers at either end, or the nearest diffusions above and below the array are not full-width rows of dummies, gate for gate, each at its gap |
 | `LAYOUT UNREADABLE`, `EXTRACTION ERROR`, `SPEC MISSING`, `SPEC UNREADABLE`, `NET MISSING`, `NO DEVICES`, `NO LAYOUTS`, `CHECK CRASHED` | the check could not run, which is never a pass |
@@ -267,9 +277,12 @@ judges), the delay's mean and σ, the metastability figure z with P = 0.5·erfc(
 sample. A voided delay sample is printed beside the same seed's offset: where that offset lies beyond
 the transient bench's 10 mV input, one copy decides the wrong way and the two benches agree. It fails
 where an offset sample is voided, where a delay sample is voided without such an offset, where a
-sample run is missing, and where its σ of the offset differs from signoff's. `make mc` with no N runs 40. Signoff's seeds are 1 to N, so 300 samples
-include CI's 40. `SCHEMATIC=FILE` runs another sizing's netlist as a schematic, and `MC_OUT` names the
-folder (default `build/mc`).
+sample run is missing, and where its σ of the offset differs from signoff's. `make mc` with no N runs
+40. N must be a whole number of at least 2, because σ needs two samples, and any other N stops the
+Makefile with one line before `signoff sim` starts. Where `signoff sim` fails (a missed row or a run
+without a figure), the statistics still read what the runs left and `make mc` then exits with
+`signoff sim`'s status. Signoff's seeds are 1 to N, so 300 samples include CI's 40. `SCHEMATIC=FILE`
+runs another sizing's netlist as a schematic, and `MC_OUT` names the folder (default `build/mc`).
 
 ## Layout of the repository
 
