@@ -15,7 +15,8 @@ for rows 9, U1 and U2 at commit 89819d5, for rows 2, U3 and the third review at 
 rows 12, U5 and the fourth review at commit d79979d, for rows 14, U6 to U8, M1 to M6 and the fifth
 review at commit 28c3b27, for rows 1, 3, 5, 11, S1, U4, V1 and V2, which the transient bench step
 covers, at commit c5cabc6, for the sixth review at commit dc89368, and for rows 15, X3 to X5 and U9
-to U13, which the offset step covers, at commit 58a16b8.
+to U13, which the offset step covers, at commit 58a16b8, and for rows U14 to U20, which the repair of
+output folders and numbers covers, at commit ab6d547.
 
 First review
 ------------
@@ -764,6 +765,16 @@ Faults found in use
        as one where two are needed, an unknown option is answered with the command's options, and
        options are spelled out in full.
      - ``tests/test_cli.py``: each case's whole line.
+   * - U20
+     - Once the sizer measured its candidates as outlines, the patched copy of ``guard_ring_deleted``
+       no longer built, because the patch cleared the ring's shapes from the cell after drawing, and an
+       outline holds none. ``signoff run`` counted the failed build as no catch.
+     - serious
+     - The patch drops the ring's tap and contact boxes while the ring is drawn, which a drawn cell and
+       an outline both take, and the built layout is the same as before.
+     - ``tests/test_faults.py``: every layout fault's patched copy runs the block command, and the
+       ring patch still removes only the tap and its contacts. ``signoff run``: fault
+       ``guard_ring_deleted``.
 
 Review of the offset change
 ---------------------------

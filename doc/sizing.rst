@@ -208,14 +208,14 @@ load average stood near 1 from other work.
      - wall time (s)
    * - 407e10d
      - 29.3 and 31.6 (two runs)
-   * - 277232a
-     - 3.2 to 4.2 (six runs)
+   * - ab6d547
+     - 3.3 to 3.9 (six runs)
 
 The profiles were taken with ``python -m cProfile -o FILE -m runmatch.cli block strongarm --spec
 spec/strongarm.toml --out DIR`` on the same core and sorted by cumulative time with pstats. The rows
 below are the top entries under the command's own frames, and they nest (``Model._part`` runs inside
 the energy ranking). The profiler's cost on many small calls makes every time longer than the wall
-time, 48.3 s and 8.5 s for the whole run.
+time, 48.3 s and 8.6 s for the whole run.
 
 .. list-table:: Profile at commit 407e10d
    :header-rows: 1
@@ -246,7 +246,7 @@ time, 48.3 s and 8.5 s for the whole run.
      - 878865
      - 10.0
 
-.. list-table:: Profile at commit 277232a
+.. list-table:: Profile at commit ab6d547
    :header-rows: 1
    :widths: 60 20 20
 
@@ -255,27 +255,24 @@ time, 48.3 s and 8.5 s for the whole run.
      - cumulative (s)
    * - ``sizing.strongarm.size``
      - 1
-     - 7.9
+     - 8.2
    * - ``Model._part``, measuring the candidate outlines
      - 143636
-     - 4.7
+     - 4.6
    * - ``Model.back_energy``, at tt and 27 °C
      - 6952
      - 2.9
-   * - ``Model.front_energy``, at tt and 27 °C
-     - 11560
-     - 2.4
    * - ``Latch``, as outlines
      - 865
      - 2.4
+   * - ``Model.front_energy``, at tt and 27 °C
+     - 11560
+     - 2.4
    * - ``Pair``, as outlines
      - 481
-     - 1.9
+     - 1.8
    * - ``Model.delay``, the delay check
      - 151868
-     - 1.0
-   * - ``Outline.box``
-     - 1125742
      - 1.1
 
 Chosen sizes

@@ -176,6 +176,7 @@ def parser():
     block.add_argument("--spec", required=True, help="design inputs, such as spec/strongarm.toml")
     block.add_argument("--out", default="build", help=OUT)
     block.set_defaults(draw=None, folder=None)
+    top.commands = commands.choices
     return top
 
 
@@ -241,7 +242,7 @@ def _block(args):
 
 def _unknown(arguments, args, words):
     """One line for the first word that no option of the command takes."""
-    command = arguments._subparsers._group_actions[0].choices[args.command]
+    command = arguments.commands[args.command]
     word = words[0]
     what = "no such option" if word.startswith("-") else "not a value of any option"
     return f"runmatch {args.command}: {word}: {what} (allowed: {', '.join(command.options())})"

@@ -106,3 +106,15 @@ def test_quarter_tail_patch_keeps_one_clocked_finger_in_four(tmp_path):
     assert built == (copy / "cells" / "strongarm.spice").read_text()
     clean = clocked_tail(os.path.join(ROOT, "cells", "strongarm.spice"))
     assert len(clean) >= 4 and len(clocked_tail(copy / "cells" / "strongarm.spice")) == len(clean) // 4
+
+
+@pytest.mark.parametrize("patch", ["guard_ring_deleted.patch", "dummy_row_deleted.patch",
+                                   "finger_out_of_pattern.patch", "poly_diff_spacing_cut.patch"])
+def test_patched_copy_still_sizes_the_comparator(tmp_path, patch):
+    # a fault's build is make gds, whose block command draws the pair and the tail as outlines, so a
+    # patch must leave them drawable that way too
+    copy = copy_with_patch(tmp_path, patch, ("runmatch", "spec"))
+    result = subprocess.run([sys.executable, "-m", "runmatch.cli", "block", "strongarm", "--spec",
+                             "spec/strongarm.toml", "--out", "build"], cwd=copy, env=dict(os.environ, PYTHONPATH=copy),
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr

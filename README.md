@@ -288,7 +288,7 @@ runs another sizing's netlist as a schematic, and `MC_OUT` names the folder (def
 
 | path | contents |
 |---|---|
-| `runmatch/` | the library: `tech.py`, `devices.py`, `place.py`, `layout.py`, `netlist.py`, `cells/`, `cli.py` |
+| `runmatch/` | the library: `tech.py`, `devices.py`, `place.py`, `layout.py`, `netlist.py`, `cells/`, `cli.py`, and `numbers.py`, the one reader of numbers on a command line |
 | `runmatch/catalog.py` | the cells that are signed off |
 | `runmatch/check/` | the own layout checks |
 | `runmatch/sizing/` | the device table, its generator (`devtable.py`), the StrongArm sizing model, the sizing study (`study.py`), the mismatch statistics (`mc.py`), the frontier tables (`frontier.py`) and the schematic variants of the offset study (`variants.py`) |
