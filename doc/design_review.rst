@@ -16,7 +16,7 @@ rows 12, U5 and the fourth review at commit d79979d, for rows 14, U6 to U8, M1 t
 review at commit 28c3b27, for rows 1, 3, 5, 11, S1, U4, V1 and V2, which the transient bench step
 covers, at commit c5cabc6, for the sixth review at commit dc89368, and for rows 15, X3 to X5 and U9
 to U13, which the offset step covers, at commit 58a16b8, and for rows U14 to U20, which the repair of
-output folders and numbers covers, at commit ab6d547.
+output folders and numbers covers, at commit 688cb86.
 
 First review
 ------------
