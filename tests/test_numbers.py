@@ -24,7 +24,8 @@ def test_number_reader_on_each_form():
 def test_table_generator_refuses_a_count_of_jobs_in_another_form(jobs):
     result = subprocess.run([sys.executable, "-m", "runmatch.sizing.devtable", "--jobs", jobs], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
-    assert result.returncode == 2 and "--jobs" in result.stderr.strip().splitlines()[-1]
+    line = result.stderr.strip().splitlines()[-1]
+    assert result.returncode == 2 and "--jobs" in line and "(allowed: a whole number of at least 1" in line
 
 
 @pytest.mark.parametrize("samples, allowed", [("2", True), ("300", True), ("1", False), ("0", False), ("-3", False),

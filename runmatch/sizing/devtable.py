@@ -467,12 +467,13 @@ def load(path):
 
 
 def _jobs(text):
+    allowed = f"(allowed: a whole number of at least 1, written as {WHOLE_FORM})"
     try:
         count = read_whole(text)
     except ValueError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
+        raise argparse.ArgumentTypeError(f"{error} {allowed}") from None
     if count < 1:
-        raise argparse.ArgumentTypeError(f"{text!r} runs at once")
+        raise argparse.ArgumentTypeError(f"{text!r} is no count of runs {allowed}")
     return count
 
 
