@@ -31,7 +31,7 @@ check-layout:
 study: gds
 	signoff sim signoff/strongarm.toml tran --schematic --samples 0 --out build/study \
 	  || echo "make study: signoff sim exited with status $$?; the study follows"
-	$(RUN) -m runmatch.sizing.study --prediction build/sizing/strongarm.json --values build/study/spec/values.csv \
+	$(RUN) -m runmatch.study.model --prediction build/sizing/strongarm.json --values build/study/spec/values.csv \
 	  --run "signoff sim signoff/strongarm.toml tran --schematic --samples 0 at commit $$(git describe --always --dirty)" \
 	  --out doc/sizing_study.rst
 
@@ -44,7 +44,7 @@ MC_OUT ?= build/mc
 
 # N is checked as the Makefile is read, so a bad count stops make mc with one line before signoff sim starts
 ifneq ($(filter mc,$(MAKECMDGOALS)),)
-MC_REFUSAL := $(shell $(RUN) -m runmatch.sizing.mc --check --samples='$(subst ','\'',$(N))' 2>&1)
+MC_REFUSAL := $(shell $(RUN) -m runmatch.study.mc --check --samples='$(subst ','\'',$(N))' 2>&1)
 $(if $(MC_REFUSAL),$(error $(MC_REFUSAL)))
 endif
 
@@ -56,7 +56,7 @@ mc:
 	  -D strongarm_schematic=$(SCHEMATIC) $(if $(filter-out cells/strongarm.spice,$(SCHEMATIC)),--schematic) \
 	  || status=$$?; \
 	if [ $$status -ne 0 ]; then echo "make mc: signoff sim exited with status $$status; the statistics follow" >&2; fi; \
-	$(RUN) -m runmatch.sizing.mc --runs $(MC_OUT)/spec --samples $(N) --json $(MC_OUT)/summary.json; \
+	$(RUN) -m runmatch.study.mc --runs $(MC_OUT)/spec --samples $(N) --json $(MC_OUT)/summary.json; \
 	statistics=$$?; \
 	if [ $$status -eq 0 ]; then status=$$statistics; fi; \
 	exit $$status
@@ -79,12 +79,12 @@ frontier:
 	    || echo "make frontier: make mc exited with status $$?; the tables read what it left"; \
 	done
 	for group in pair latch; do \
-	  $(RUN) -m runmatch.sizing.variants only --keep $$group --out build/frontier/only_$$group.spice || exit 1; \
+	  $(RUN) -m runmatch.study.variants only --keep $$group --out build/frontier/only_$$group.spice || exit 1; \
 	  signoff sim signoff/strongarm.toml offset --schematic --samples 300 -j $$(nproc) --out build/frontier/split_$$group \
 	    -D strongarm_schematic=build/frontier/only_$$group.spice \
 	    || echo "make frontier: signoff sim exited with status $$?; the tables follow"; \
 	done
-	$(RUN) -m runmatch.sizing.frontier $(foreach target,$(FRONTIER_PREDICTED) $(FRONTIER_SIMULATED),--point $(target)=build/frontier/$(target)) \
+	$(RUN) -m runmatch.study.frontier $(foreach target,$(FRONTIER_PREDICTED) $(FRONTIER_SIMULATED),--point $(target)=build/frontier/$(target)) \
 	  --chosen $(FRONTIER_CHOSEN) --split pair=build/frontier/split_pair --split latch=build/frontier/split_latch \
 	  --run "make frontier at commit $$(git describe --always --dirty)" --out doc/offset_study.rst
 
@@ -104,6 +104,6 @@ test:
 	  echo "$$config: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 	done; \
 	echo; echo "the offset and delay samples that signoff ran for strongarm, with the metastability z:"; \
-	$(RUN) -m runmatch.sizing.mc --runs build/signoff/strongarm/spec --samples 40 \
+	$(RUN) -m runmatch.study.mc --runs build/signoff/strongarm/spec --samples 40 \
 	  || echo "(the statistics exited with status $$?; signoff's rows above are the gate)"; \
 	echo; echo "signoff/pending:"; grep -v '^#' signoff/pending | sed '/^$$/d'; exit $$status

@@ -436,7 +436,7 @@ over twelve one-period trials (README, section Benches). Its proofs, each a test
 
 The variants of the comparator used below keep the kit's mismatch on one group of devices and set
 ``mult = 1e6`` on the others, which in the kit's subcircuits divides only the mismatch term
-(``python -m runmatch.sizing.variants only``). Without mismatch they read the schematic's own
+(``python -m runmatch.study.variants only``). Without mismatch they read the schematic's own
 offset and delay, to the last digit (``tests/test_offset_bench.py``).
 
 The first mismatch runs
@@ -494,7 +494,7 @@ The frontier
 
 ``make frontier`` sizes the comparator at every offset target with the mended model, runs ``make mc
 N=300`` at 3.0, 3.5 and 3.68 mV, and runs the committed sizing with the mismatch on the pair alone
-and on the latch alone. ``python -m runmatch.sizing.frontier`` writes both tables below from its
+and on the latch alone. ``python -m runmatch.study.frontier`` writes both tables below from its
 runs. The first table sets the model's σ beside s over 300 samples at the committed sizing.
 
 The second table gives the energy and delay on the schematic from the same ``make mc`` runs. The

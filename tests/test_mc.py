@@ -4,8 +4,8 @@ import statistics
 
 import pytest
 
-from runmatch.sizing import mc
-from runmatch.sizing.mc import McError
+from runmatch.study import mc
+from runmatch.study.mc import McError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "strongarm.limits.toml")

@@ -31,7 +31,7 @@ def test_table_generator_refuses_a_count_of_jobs_in_another_form(jobs):
 @pytest.mark.parametrize("samples, allowed", [("2", True), ("300", True), ("1", False), ("0", False), ("-3", False),
                                               ("abc", False), ("", False), ("1_0", False), ("2.0", False)])
 def test_statistics_take_a_count_of_at_least_two(samples, allowed):
-    result = subprocess.run([sys.executable, "-m", "runmatch.sizing.mc", "--check", f"--samples={samples}"], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "runmatch.study.mc", "--check", f"--samples={samples}"], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == (0 if allowed else 2)
     assert result.stderr == ("" if allowed else f"make mc: N={samples!r} is not a count of samples (allowed: a whole "

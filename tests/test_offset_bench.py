@@ -4,7 +4,7 @@ import os
 import pytest
 from signoff_command import signoff
 
-from runmatch.sizing import mc, variants
+from runmatch.study import mc, variants
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "tests/cases/offset.toml"
@@ -45,7 +45,7 @@ def test_lifted_case_is_written_from_the_committed_schematic():
     with open(os.path.join(ROOT, COMMITTED)) as handle:
         written = variants.lifted(handle.read(), "3m")
     with open(os.path.join(ROOT, LIFTED)) as handle:
-        assert handle.read() == written, "rewrite it: python -m runmatch.sizing.variants lifted --lift 3m --out " + LIFTED
+        assert handle.read() == written, "rewrite it: python -m runmatch.study.variants lifted --lift 3m --out " + LIFTED
 
 
 # ---- the bisection against the flip point that the ideal netlist sets

@@ -1,4 +1,4 @@
-* written by python -m runmatch.sizing.variants lifted --lift 3m; do not edit
+* written by python -m runmatch.study.variants lifted --lift 3m; do not edit
 .subckt strongarm clk inp inn qp qn vdd vss
 XM1 tail vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.1197 PD=0.28 PS=0.99
 XM2 tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28

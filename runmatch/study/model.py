@@ -1,11 +1,11 @@
 import argparse
-import csv
 import json
-import math
 import os
 import sys
 
-GENERATOR = "python -m runmatch.sizing.study"
+from .readers import read_point, read_rows
+
+GENERATOR = "python -m runmatch.study.model"
 OFF_SHARE = 0.30                 # a model error over this is written up beside the table
 DELAY_ROW = "delay"
 ENERGY_ROW = "energy_corners"
@@ -15,49 +15,11 @@ class StudyError(Exception):
     pass
 
 
-def _point(where, path, number):
-    """(corner, temp) from signoff's 'ss temp=175'."""
-    parts = where.split()
-    if len(parts) != 2 or not parts[1].startswith("temp="):
-        raise StudyError(f"{path}:{number}: no corner and temperature in {where!r}")
-    try:
-        return parts[0], float(parts[1][len("temp="):])
-    except ValueError:
-        raise StudyError(f"{path}:{number}: no temperature in {where!r}") from None
-
-
-def read_rows(path, rows, error=None, netlist="schematic"):
-    """(row, where, value, line) of the named rows of signoff's values.csv, each a positive figure of
-    the given netlist (any netlist where it is None); error is the exception class to raise,
-    StudyError without one."""
-    error = error or StudyError
-    if not os.path.isfile(path):
-        raise error(f"{path}: no such file")
-    found = []
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-            raise error(f"{path}: not a signoff values file")
-        for number, record in enumerate(reader, start=2):
-            if record["row"] not in rows:
-                continue
-            if netlist is not None and record["netlist"] != netlist:
-                raise error(f"{path}:{number}: {record['netlist']!r} netlist, the study is of the {netlist}")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise error(f"{path}:{number}: no number in {record['value']!r}") from None
-            if not math.isfinite(value) or value <= 0:
-                raise error(f"{path}:{number}: {value} is not a positive figure")
-            found.append((record["row"], record["where"], value, number))
-    return found
-
-
 def read_values(path):
     """Simulated figures of the two rows from signoff's values.csv, {(row, corner, temp): value}."""
     found = {}
-    for row, where, value, number in read_rows(path, (DELAY_ROW, ENERGY_ROW)):
-        key = (row, *_point(where, path, number))
+    for row, where, value, number in read_rows(path, (DELAY_ROW, ENERGY_ROW), StudyError):
+        key = (row, *read_point(where, path, number, StudyError))
         if key in found:
             raise StudyError(f"{path}:{number}: {key} twice")
         found[key] = value

@@ -13,10 +13,10 @@ import re
 import sys
 import tomllib
 
-from . import study
+from . import readers
 from ..numbers import WHOLE_FORM, read_whole
 
-GENERATOR = "python -m runmatch.sizing.mc"
+GENERATOR = "python -m runmatch.study.mc"
 LEVEL = 0.95
 CI_SAMPLES = 40                  # the samples that judge the rows in CI
 MARGIN_SAMPLES = 300             # the offset holds with margin when its upper bound over these is under the row
@@ -30,25 +30,7 @@ class McError(Exception):
 # ---- reading the samples
 
 def read_log(path, figure):
-    """The one value printed as 'figure = number' in a run's log; None where none is printed."""
-    if not os.path.isfile(path):
-        raise McError(f"{path}: no such file")
-    values = []
-    with open(path, errors="replace") as handle:
-        for number, line in enumerate(handle, start=1):
-            name, equals, value = line.partition("=")
-            if not equals or name.strip() != figure:
-                continue
-            try:
-                found = float(value.strip())
-            except ValueError:
-                raise McError(f"{path}:{number}: no number in {line.strip()!r}") from None
-            if not math.isfinite(found):
-                raise McError(f"{path}:{number}: {found} is not a figure")
-            values.append(found)
-    if len(values) > 1:
-        raise McError(f"{path}: {figure} printed {len(values)} times")
-    return values[0] if values else None
+    return readers.read_log(path, figure, McError)
 
 
 def read_samples(folder, bench, figure):
@@ -183,7 +165,7 @@ def signoff_sigma(path, row="offset"):
     """The row's sigma as signoff computed it in values.csv, for the comparison; None without it."""
     if not os.path.isfile(path):
         return None
-    found = study.read_rows(path, (row,), McError, netlist=None)
+    found = readers.read_rows(path, (row,), McError, netlist=None)
     return found[0][2] if found else None
 
 

@@ -1,23 +1,23 @@
 """The offset study's tables: the model's offset beside the mismatch samples, and the energy and
 offset frontier, written as reStructuredText from the sizer's predictions and `make mc`'s runs.
 
-    python -m runmatch.sizing.frontier --point 3.0=build/frontier/3.0 --point 3.5=build/frontier/3.5 \\
+    python -m runmatch.study.frontier --point 3.0=build/frontier/3.0 --point 3.5=build/frontier/3.5 \\
         --chosen 3.5 --split pair=build/frontier/3.5/split_pair --split latch=build/frontier/3.5/split_latch \\
         --run "..." --out doc/offset_study.rst
 
 A point's folder holds the sizer's sizing/strongarm.json and, where it was simulated, `make mc`'s
 folder mc/ (summary.json and spec/values.csv).  A split folder is a `signoff sim ... offset` run of
-the schematic with the mismatch on one group of devices alone (python -m runmatch.sizing.variants).
+the schematic with the mismatch on one group of devices alone (python -m runmatch.study.variants).
 """
 import argparse
 import json
 import os
 import sys
 
-from . import mc, study
-from . import spec as block_spec
+from . import mc, readers
+from ..sizing import spec as block_spec
 
-GENERATOR = "python -m runmatch.sizing.frontier"
+GENERATOR = "python -m runmatch.study.frontier"
 LIMIT_TARGET = 4.0               # the specification's offset row, printed as such and never a candidate
 
 
@@ -57,7 +57,7 @@ def read_summary(path):
 def read_simulated(path):
     """The schematic's energy at tt and the worst delay over the delay row's points, from values.csv;
     the first of equal delays."""
-    rows = study.read_rows(path, ("delay", "energy"), FrontierError)
+    rows = readers.read_rows(path, ("delay", "energy"), FrontierError)
     delays = [(value, where) for row, where, value, _ in rows if row == "delay"]
     energies = [value for row, _, value, _ in rows if row == "energy"]
     if not delays or len(energies) != 1:

@@ -3,8 +3,8 @@ import json
 
 import pytest
 
-from runmatch.sizing import study
-from runmatch.sizing.study import StudyError
+from runmatch.study import model as study
+from runmatch.study.model import StudyError
 
 POINTS = [("tt", 27.0), ("ss", 175.0)]
 

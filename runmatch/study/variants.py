@@ -1,7 +1,7 @@
 """Variants of the comparator's schematic for the offset bench's cases and the offset study.
 
-    python -m runmatch.sizing.variants lifted --schematic cells/strongarm.spice --lift 3m
-    python -m runmatch.sizing.variants only --keep pair --schematic cells/strongarm.spice
+    python -m runmatch.study.variants lifted --schematic cells/strongarm.spice --lift 3m
+    python -m runmatch.study.variants only --keep pair --schematic cells/strongarm.spice
 
 `lifted` moves the gates of the input devices on inp to a node that a voltage source lifts above
 inp, a known offset inside the comparator.  `only` keeps the kit's mismatch on one group of devices
@@ -72,7 +72,7 @@ def lifted(text, lift):
         raise VariantError("no device has its gate on inp")
     end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
     lines.insert(end, f"vlift inp_lifted inp {lift}")
-    header = f"* written by python -m runmatch.sizing.variants lifted --lift {lift}; do not edit\n"
+    header = f"* written by python -m runmatch.study.variants lifted --lift {lift}; do not edit\n"
     return header + "\n".join(line for line in lines if not line.startswith("* generated")) + "\n"
 
 
@@ -89,12 +89,12 @@ def only(text, keep):
             lines[index] = " ".join(fields + [f"mult={QUIET}"])
     if not kept:
         raise VariantError(f"no device in the group {keep}")
-    header = f"* written by python -m runmatch.sizing.variants only --keep {keep}; mismatch on the {keep} alone\n"
+    header = f"* written by python -m runmatch.study.variants only --keep {keep}; mismatch on the {keep} alone\n"
     return header + "\n".join(line for line in lines if not line.startswith("* generated")) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m runmatch.sizing.variants", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m runmatch.study.variants", description=__doc__.splitlines()[0])
     parser.add_argument("kind", choices=("lifted", "only"))
     parser.add_argument("--schematic", default="cells/strongarm.spice")
     parser.add_argument("--lift", default="3m")

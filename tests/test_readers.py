@@ -1,0 +1,61 @@
+import ast
+import os
+import subprocess
+import sys
+
+import pytest
+
+from runmatch.study import readers
+from runmatch.study.readers import ReadError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def _imports(path):
+    tree = ast.parse(open(path).read(), path)
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            yield from (alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            yield ("." * node.level) + (node.module or "")
+
+
+def test_sizing_reads_no_study():
+    folder = os.path.join(ROOT, "runmatch", "sizing")
+    for name in sorted(os.listdir(folder)):
+        if name.endswith(".py"):
+            for module in _imports(os.path.join(folder, name)):
+                assert "study" not in module, f"runmatch/sizing/{name} imports {module}"
+    code = "import sys, runmatch.sizing.strongarm, runmatch.sizing.devtable, runmatch.cli; " \
+           "print(sorted(name for name in sys.modules if name.startswith('runmatch.study')))"
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "[]"
+
+
+def test_log_figure_and_its_failures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("trial 1 at vid -0.02 V\noffset_mv = 1.25\nbracket_uv = 39.0625\n")
+    assert readers.read_log(str(log), "offset_mv") == 1.25
+    assert readers.read_log(str(log), "memory_mv") is None
+    with pytest.raises(ReadError, match="no such file"):
+        readers.read_log(str(tmp_path / "none.log"), "offset_mv")
+    log.write_text("offset_mv = 1.2.5\n")
+    with pytest.raises(ReadError, match="no number"):
+        readers.read_log(str(log), "offset_mv")
+    log.write_text("offset_mv = 1\noffset_mv = 2\n")
+    with pytest.raises(ReadError, match="printed 2 times"):
+        readers.read_log(str(log), "offset_mv")
+
+
+def test_point_is_a_corner_and_a_temperature():
+    assert readers.read_point("ss temp=-40", "values.csv", 2) == ("ss", -40.0)
+    for garbled in ("ss", "ss vdd=1.8", "ss temp=hot"):
+        with pytest.raises(ReadError):
+            readers.read_point(garbled, "values.csv", 2)
+
+
+def test_error_class_is_the_callers():
+    class Mine(Exception):
+        pass
+    with pytest.raises(Mine):
+        readers.read_rows("no/such/values.csv", ("delay",), Mine)
