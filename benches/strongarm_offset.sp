@@ -1,17 +1,20 @@
 StrongArm comparator offset bench: the input difference at which the decision flips, by bisection
-* one comparator, driven through rsrc on each input; a trial is one clock period from the reset
-* state at the input difference vid, set by alterparam; the sample's mismatch holds across trials
+* one comparator, driven through rsrc on each input; the sample's mismatch holds across trials
+* a trial runs at the input difference vid, set by alterparam, for one preceding clock period and
+* then the period whose decision is read, so that charge which a structure carries from one period
+* to the next is seen as it runs at fclk; preceding = 0 starts every trial from the operating point
 * offset_mv is positive when inp must sit above inn for qp to rise
 
 .param vid = 0
+.param preceding = 1
 .param tper = {1/fclk}
 .param tedge = 50p
-.csparam tper = {tper}
-.csparam tread = {tper-tedge}
+.csparam tstop = {(preceding+1)/fclk}
+.csparam tread = {(preceding+1)/fclk-tedge}
 .csparam supply = {vdd}
 
 vdd vdd 0 {vdd}
-* reset for the first half period, then the clock rises and holds high until the period ends
+* reset for the first half of every period, then the clock rises and holds high until it ends
 vclk clk 0 pulse(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
 vinp srcp 0 {vcm+vid/2}
 vinn srcn 0 {vcm-vid/2}
@@ -33,9 +36,9 @@ while $n lt 12
   alterparam vid = $at
   reset
   * a 5 ps step reads the same offsets as 2 ps on eight samples, in half the time
-  tran 1p $&tper 0 5p
-  * the decision of the trial: 1 where qp is high and qn low at the end of the high phase, -1 for
-  * the reverse, 0 where neither holds (both high, or either between the rails)
+  tran 1p $&tstop 0 5p
+  * the decision of the trial: 1 where qp is high and qn low at the end of the last high phase, -1
+  * for the reverse, 0 where neither holds (both high, or either between the rails)
   meas tran qp_end find v(qp) at=$&tread
   meas tran qn_end find v(qn) at=$&tread
   let high = 0.9*supply

@@ -17,11 +17,13 @@ WINDOW_MV = 20.0
 BRACKET_UV = 2 * WINDOW_MV / 2 ** 10 * 1e3
 
 
-def run(out, schematic, samples, config=CONFIG):
+def run(out, schematic, samples, config=CONFIG, preceding=None):
     """signoff sim of the offset bench at tt; the runs' spec folder."""
     options = ["--samples", str(samples), "-j", str(max(1, min(samples, os.cpu_count() or 1)))]
     if samples == 0:
         options += ["--corner", "tt"]
+    if preceding is not None:
+        options += ["--at", f"preceding={preceding}"]
     result = signoff("sim", config, "offset", "-D", f"schematic={schematic}", *options, "--out", str(out))
     assert result.returncode == 0, result.stdout + result.stderr
     return os.path.join(str(out), "spec")
@@ -60,6 +62,18 @@ def test_ideal_comparator_reads_its_flip_point(tmp_path):
     assert mc.read_log(log, "trials") == 12
 
 
+def test_every_trial_is_preceded_by_one_period(tmp_path):
+    """The case decides only from its second clock period on: the bench reads its flip point, and
+    the same bench started from the operating point reads no decision."""
+    log = only_run(run(tmp_path / "preceded", "tests/cases/offset_second_period.spice", 0))
+    offset = mc.read_log(log, "offset_mv")
+    print(f"second-period comparator flipping at {IDEAL_MV} mV: offset_mv = {offset}")
+    assert abs(offset - IDEAL_MV) <= BRACKET_UV / 2e3
+    cold = only_run(run(tmp_path / "cold", "tests/cases/offset_second_period.spice", 0, preceding=0))
+    assert mc.read_log(cold, "offset_mv") is None
+    assert mc.read_log(cold, "trials") == 1
+
+
 @pytest.mark.parametrize("case, trials", [("offset_beyond", 2), ("offset_both_high", 1), ("tran_wrong_sense", 1)])
 def test_no_flip_inside_the_window_voids_the_run(tmp_path, case, trials):
     log = only_run(run(tmp_path, f"tests/cases/{case}.spice", 0))
@@ -92,6 +106,19 @@ def test_known_offset_is_recovered_with_mismatch_on(tmp_path):
     # the source lifts inp, so the comparator flips with less outside input: the reading falls
     for seed in plain:
         assert plain[seed] - lifted[seed] == pytest.approx(LIFT_MV, abs=0.1), (seed, plain[seed], lifted[seed])
+
+
+def test_preceded_and_cold_trials_agree_on_the_four_switch_schematic(tmp_path):
+    """Every node of the four-switch structure is reset to vdd, so one preceding period at the
+    trial's own input must not move the threshold by more than one bracket."""
+    preceded = mc.read_samples(run(tmp_path / "preceded", COMMITTED, 5), "offset", "offset_mv")
+    runs = os.path.join(run(tmp_path / "cold", COMMITTED, 5, preceding=0), "offset")
+    cold = {seed: mc.read_log(os.path.join(runs, f"tt_preceding_0.0_sample_{seed}", "run.log"), "offset_mv")
+            for seed in range(1, 6)}
+    assert sorted(preceded) == sorted(cold) == [1, 2, 3, 4, 5]
+    for seed in preceded:
+        print(f"sample {seed}: preceded {preceded[seed]:+.5f} mV, from the operating point {cold[seed]:+.5f} mV")
+        assert abs(preceded[seed] - cold[seed]) <= BRACKET_UV / 1e3, seed
 
 
 def test_offset_without_mismatch_is_near_zero(tmp_path):

@@ -240,9 +240,13 @@ which takes the netlist's name as `-D case=NAME`, and each figure must lie withi
 schematic, and must break the delay row.
 
 `benches/strongarm_offset.sp` is the offset bench. It holds one comparator behind `rsrc` on each
-input, with 5 fF on each output. A trial is one clock period at the input difference `vid`
-(`inp` minus `inn`, about `vcm`): half a period of reset, then the clock's high phase. The decision is
-read at the end of the high phase, and only where one output is above 90% of vdd and the other under
+input, with 5 fF on each output. A trial is two clock periods at the input difference `vid`
+(`inp` minus `inn`, about `vcm`), each half a period of reset and then the clock's high phase. The
+first period only precedes the second, so a structure that carries charge from one period to the next
+is measured as it runs at 100 MHz, not only as the first decision after idle. The parameter
+`preceding` (1 by default) counts the preceding periods, and `--at preceding=0` starts every trial from
+the operating point. The decision is
+read at the end of the last high phase, and only where one output is above 90% of vdd and the other under
 10%. Where both rise, or either sits between, the trial has no decision and the run is void, because
 near the flip point both outputs can start to rise and one fall back. `alterparam` and `reset` set
 `vid` for each trial, and the sample's mismatch holds across them. The first two trials are the ends of a
@@ -263,11 +267,13 @@ a 5 ps largest step. Eight samples read the same offsets with 5 ps as with 2 ps,
 | case | answer |
 |---|---|
 | `offset_ideal` | an ideal comparator flipping at 7.3 mV; reads within half a bracket of it |
+| `offset_second_period` | flips at 7.3 mV but keeps both outputs low through the first period of a run; reads 7.3 mV within half a bracket, and with `--at preceding=0` is void after one trial |
 | `offset_beyond` | flips at 25 mV, outside the window; void after two trials |
 | `offset_both_high` | both outputs follow the clock; void after one trial |
 | `tran_wrong_sense` | decides in the wrong sense; void after one trial |
 | `offset_lifted` | the committed schematic with a 3 mV source between `inp` and the gates of its input devices, written by `python -m runmatch.study.variants lifted`; over five samples each reads 3.0 ± 0.1 mV below the committed schematic of the same seed |
 | committed schematic, `--samples 0` | within ±0.2 mV of zero |
+| committed schematic, five samples, with and without the preceding period | the same offset within one bracket for every seed, because the four switches reset every node to vdd |
 | committed schematic, three samples, `tests/cases/offset_probe.toml` | the threshold of input device `xm20` is printed in every trial; it is the same in all twelve trials of a sample and differs between samples |
 
 `make mc N=300` runs N samples of the offset and transient benches with `signoff sim --samples N` over
