@@ -4,7 +4,7 @@ export PYTHON
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv gds devtable cells check-layout study mc frontier signoff test
+.PHONY: venv gds devtable cells check-layout study mc frontier energy signoff test
 
 venv:
 	python3 -m venv .venv
@@ -88,6 +88,21 @@ frontier:
 	  --chosen $(FRONTIER_CHOSEN) --split pair=build/frontier/split_pair --split latch=build/frontier/split_latch \
 	  --run "make frontier at commit $$(git describe --always --dirty)" --out doc/offset_study.rst
 
+# the transient bench's energy split by branch and by node at tt and 27 C, into doc/energy_study.rst.
+# NETLIST takes a candidate under build/spice/; its tables go under build/energy/ and into a document only
+# where ENERGY_DOC names one
+NETLIST ?= cells/strongarm.spice
+ENERGY_DOC ?= $(if $(filter cells/strongarm.spice,$(NETLIST)),doc/energy_study.rst)
+
+ifneq ($(filter energy,$(MAKECMDGOALS)),)
+ENERGY_REFUSAL := $(shell $(RUN) -m runmatch.study.energy --check --netlist='$(subst ','\'',$(NETLIST))' 2>&1)
+$(if $(ENERGY_REFUSAL),$(error $(ENERGY_REFUSAL)))
+endif
+
+energy:
+	$(RUN) -m runmatch.study.energy --netlist '$(NETLIST)' --out build/energy $(if $(ENERGY_DOC),--doc $(ENERGY_DOC)) \
+	  --run "make energy$(if $(filter-out cells/strongarm.spice,$(NETLIST)), NETLIST=$(NETLIST)) at commit $$(git describe --always --dirty)"
+
 signoff:
 	signoff run signoff/$(CELL).toml
 
@@ -95,8 +110,9 @@ signoff:
 # shows their figures
 test:
 	$(RUN) -m pytest -q --ignore=tests/test_tran_bench.py --ignore=tests/test_offset_bench.py \
-	  --ignore=tests/test_block_time.py
-	$(RUN) -m pytest -v -rxXP tests/test_tran_bench.py tests/test_offset_bench.py tests/test_block_time.py
+	  --ignore=tests/test_block_time.py --deselect tests/test_energy.py::TestCommittedSchematic
+	$(RUN) -m pytest -v -rxXP tests/test_tran_bench.py tests/test_offset_bench.py tests/test_block_time.py \
+	  tests/test_energy.py::TestCommittedSchematic
 	$(MAKE) gds
 	$(MAKE) check-layout
 	status=0; for config in $(CONFIGS); do \
