@@ -507,9 +507,10 @@ def tables(result, run_name):
              f"{load['pos']['off']:+.1%} and {load['neg']['off']:+.1%} from the hand figure, "
              + ("inside" if inside else "outside") + f" the {LOAD_SHARE:.0%} allowed."]
     base, bare, unloaded = (parts["pos"][variant] for variant in ("split", "bare_inverters", "no_loads"))
+    beyond = " (its swing runs a little beyond the rails)" if base - unloaded > first["hand_fj"] else ""
     text += ["", f"The same deck without the output loads reads {unloaded:.2f} fJ on that pfet (+dvin), and with "
              f"the output inverters drawn without drain and source junctions {bare:.2f} fJ. Of its {base:.2f} fJ, the "
-             f"load takes {base - unloaded:.2f} fJ (the load swings a little beyond the rails), the inverters' drain "
+             f"load takes {base - unloaded:.2f} fJ{beyond}, the inverters' drain "
              f"junctions {base - bare:.2f} fJ, and {unloaded + bare - base:.2f} fJ is left for the gate-drain overlaps "
              f"that couple the falling ``outp`` onto ``qp`` and the current that flows through both inverter devices "
              f"while they conduct together."]
