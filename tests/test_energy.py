@@ -1,6 +1,7 @@
 import os
 
 import pytest
+from listed import listed_miss
 
 from runmatch.study import energy
 from runmatch.study.energy import EnergyError
@@ -209,13 +210,6 @@ def test_the_tables_go_between_the_markers_only():
 
 
 # ---- the committed schematic, simulated (run by make test beside the bench cases)
-
-def listed_miss(name):
-    """A case that fails stays in, as an xfail while signoff/pending lists its miss row."""
-    with open(os.path.join(ROOT, "signoff", "pending")) as handle:
-        listed = any(line.split()[:1] == [f"runmatch:miss:{name}"] for line in handle)
-    return pytest.mark.xfail(listed, reason=f"listed miss runmatch:miss:{name}", strict=True)
-
 
 @pytest.fixture(scope="module")
 def committed(tmp_path_factory):

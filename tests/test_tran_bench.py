@@ -1,6 +1,7 @@
 import os
 
 import pytest
+from listed import listed_miss
 from signoff_command import signoff
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -86,13 +87,6 @@ def test_output_high_before_the_clock_voids_the_figures(tmp_path):
     found = figures("tran_held_high", tmp_path)
     assert found["reset_low"] == 0
     assert "delay_ns" not in found and "energy_fj" not in found, found
-
-
-def listed_miss(name):
-    """A case that fails stays in, as an xfail while signoff/pending lists its miss row."""
-    with open(os.path.join(ROOT, "signoff", "pending")) as handle:
-        listed = any(line.split()[:1] == [f"runmatch:miss:{name}"] for line in handle)
-    return pytest.mark.xfail(listed, reason=f"listed miss runmatch:miss:{name}", strict=True)
 
 
 @listed_miss("schematic_energy_120")
