@@ -4,7 +4,7 @@ export PYTHON
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv gds devtable cells check-layout study mc frontier signoff test
+.PHONY: venv gds devtable cells check-layout study mc memory frontier signoff test
 
 venv:
 	python3 -m venv .venv
@@ -61,6 +61,29 @@ mc:
 	if [ $$status -eq 0 ]; then status=$$statistics; fi; \
 	exit $$status
 
+# the memory bench on the schematic at every point of its row, one ngspice thread a run, then the
+# thresholds' table. BRACKET asks for a bracket of at most that many mV (the bench's own is 40 mV / 1024)
+MEMORY_OUT ?= build/memory
+JOBS ?= $(shell nproc)
+
+# BRACKET is checked as the Makefile is read, so a bad value stops make memory with one line before signoff sim starts
+ifneq ($(filter memory,$(MAKECMDGOALS)),)
+ifneq ($(origin BRACKET),undefined)
+MEMORY_REFUSAL := $(shell $(RUN) -m runmatch.study.memory --check --bracket='$(subst ','\'',$(BRACKET))' 2>&1)
+$(if $(MEMORY_REFUSAL),$(error $(MEMORY_REFUSAL)))
+endif
+endif
+
+memory:
+	status=0; \
+	signoff sim signoff/strongarm.toml memory --schematic -j $(JOBS) --out $(MEMORY_OUT) \
+	  $(if $(BRACKET),--at memory_bracket_mv=$(BRACKET)) || status=$$?; \
+	if [ $$status -ne 0 ]; then echo "make memory: signoff sim exited with status $$status; the table follows" >&2; fi; \
+	$(RUN) -m runmatch.study.memory --runs $(MEMORY_OUT)/spec $(if $(BRACKET),--bracket $(BRACKET)); \
+	table=$$?; \
+	if [ $$status -eq 0 ]; then status=$$table; fi; \
+	exit $$status
+
 # the energy and offset frontier of the sizing study (about 45 minutes on 8 cores, outside CI): the
 # sizer at every offset target, make mc N=300 at the simulated ones, and at the committed sizing the
 # offset with the mismatch on the pair alone and on the latch alone; doc/offset_study.rst names the run
@@ -95,8 +118,9 @@ signoff:
 # shows their figures
 test:
 	$(RUN) -m pytest -q --ignore=tests/test_tran_bench.py --ignore=tests/test_offset_bench.py \
-	  --ignore=tests/test_block_time.py
-	$(RUN) -m pytest -v -rxXP tests/test_tran_bench.py tests/test_offset_bench.py tests/test_block_time.py
+	  --ignore=tests/test_memory_bench.py --ignore=tests/test_block_time.py
+	$(RUN) -m pytest -v -rxXP tests/test_tran_bench.py tests/test_offset_bench.py tests/test_memory_bench.py \
+	  tests/test_block_time.py
 	$(MAKE) gds
 	$(MAKE) check-layout
 	status=0; for config in $(CONFIGS); do \

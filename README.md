@@ -86,6 +86,7 @@ run time are described in the document StrongArm sizing.
 | `make check-layout` | the own layout checks on every GDS under `build/gds` |
 | `make study` | `make gds`, the transient bench on `cells/strongarm.spice` at every corner and temperature, and the model's prediction beside it in `doc/sizing_study.rst` (about 30 s on 8 cores) |
 | `make mc N=300` | N mismatch samples of the offset and transient benches and their statistics (Benches, below); about 11 minutes on 8 cores for 300 |
+| `make memory` | the memory bench on `cells/strongarm.spice` at the nine points of its row and the table of its thresholds (Benches, below); `BRACKET=0.02` asks for a bracket of at most 0.02 mV |
 | `make frontier` | the offset study's energy and offset frontier and the offset of the committed sizing with the mismatch on the pair alone and on the latch alone, into `doc/offset_study.rst` (about 45 minutes on 8 cores, outside CI) |
 | `make signoff CELL=strongarm` | `signoff run signoff/strongarm.toml` |
 | `make test` | unit tests, the benches' cross-check cases with their figures, `make gds`, `make check-layout`, `signoff run` on every configuration, the statistics of the offset and delay samples that signoff ran, then `signoff/pending` |
@@ -284,6 +285,48 @@ without a figure), the statistics still read what the runs left and `make mc` th
 `signoff sim`'s status. Signoff's seeds are 1 to N, so 300 samples include CI's 40. `SCHEMATIC=FILE`
 runs another sizing's netlist as a schematic, and `MC_OUT` names the folder (default `build/mc`).
 
+`benches/strongarm_memory.sp` is the memory bench. It holds the offset bench's comparator, sources and
+loads and runs its bisection without mismatch, but a trial is two clock periods. The first is at a
+fixed input `vpre` and must decide it (`qp` high for +20 mV, `qn` high for -20 mV), and the second is
+at the trial's input `vid`, whose decision is read as the offset bench reads it. The input steps from
+`vpre` to `vid` a quarter period after the clock falls, while the comparator is in reset. One bisection
+runs after +20 mV and a second after -20 mV in the same run. The window is the offset bench's ±20 mV
+moved up by half a bracket, so every trial lies half a bracket off a multiple of the bracket and none
+lands at exactly 0 V, where the decision of a comparator without mismatch is set by numerical noise. The bracket is 40 mV / 1024 unless the parameter `memory_bracket_mv` asks
+for a smaller one, which takes more halvings (at most 19). A preceding period that does not decide as
+driven, a trial without a decision or a window whose decision does not change voids the run, and
+then only `trials` is printed.
+
+| figure | meaning |
+|---|---|
+| `threshold_after_high_mv`, `threshold_after_low_mv` | the middle of the last bracket after a period that decided +20 mV and after one that decided -20 mV, positive when `inp` must sit above `inn` for `qp` to rise |
+| `memory_mv` | the absolute difference of the two thresholds |
+| `memory_bracket_mv` | the last bracket, 0.0390625 mV unless a smaller one is asked for |
+| `memory_judged_mv` | `memory_mv` plus `memory_bracket_mv`, which the row `memory` of `signoff/strongarm.toml` holds to 0.25 mV at the nine points |
+| `trials` | the trials that ran: 24 at the default bracket, fewer where the run was voided |
+
+`tests/test_memory_bench.py` runs the bench at tt on `tests/cases/memory.toml` (the netlist as
+`-D schematic=FILE`). In the two shift cases the previous decision is held across the reset by two
+stages: one node tracks the decision while the clock is high, and a second follows it while the clock
+is low.
+
+| case | answer |
+|---|---|
+| `memory_shift` | flips at 1 mV, +0.15 mV after a high decision and -0.15 mV after a low one; each threshold within half a bracket of its own, and a memory within one bracket of 0.30 mV |
+| `memory_shift_reversed` | the same move with its sign reversed; reads the same memory |
+| `memory_shift` with `--at memory_bracket_mv=0.02` | a bracket of 40 mV / 2048 after 26 trials, and the memory within it of 0.30 mV |
+| `memory_beyond` | flips at 25 mV, so the period at +20 mV decides low; void after one trial |
+
+`make memory` runs the bench with `signoff sim --schematic` at the nine points of the row, one ngspice
+thread a run on `JOBS` cores (all of them by default), and `python -m runmatch.study.memory` then
+prints a table of both thresholds, the memory, the bracket, their sum and the verdict against the
+row's limit, which it reads from `signoff/strongarm.toml`. `BRACKET=0.02` asks for a bracket of at
+most 0.02 mV. BRACKET is a number of mV from 0.001 to 40, and any other value stops the Makefile with
+one line before `signoff sim` starts. The table fails with one line where a run was voided, lacks a
+threshold or the bracket, has a larger bracket than was asked for, has no log or a garbled figure, and
+where a point of the row has no run. A point whose sum is over the limit is marked `OVER`, and
+`make memory` fails after the table. The runs are left in `build/memory` (`MEMORY_OUT`).
+
 ## Layout of the repository
 
 | path | contents |
@@ -292,7 +335,7 @@ runs another sizing's netlist as a schematic, and `MC_OUT` names the folder (def
 | `runmatch/catalog.py` | the cells that are signed off |
 | `runmatch/check/` | the own layout checks |
 | `runmatch/sizing/` | the device table, its generator (`devtable.py`) and the StrongArm sizing model |
-| `runmatch/study/` | the studies, which import the sizing and never the reverse: the sizing model against simulation (`model.py`), the mismatch statistics (`mc.py`), the frontier tables (`frontier.py`), the schematic variants of the offset study (`variants.py`) and the readers of signoff's logs and values (`readers.py`) |
+| `runmatch/study/` | the studies, which import the sizing and never the reverse: the sizing model against simulation (`model.py`), the mismatch statistics (`mc.py`), the frontier tables (`frontier.py`), the schematic variants of the offset study (`variants.py`), the memory bench's table (`memory.py`) and the readers of signoff's logs and values (`readers.py`) |
 | `runmatch/blocks/` | the comparator's netlist, composed from the primitives' netlists |
 | `spec/` | the matched groups of every signed-off cell, read by the own layout checks, and `strongarm.toml`, the comparator's design inputs |
 | `cells/` | committed schematics, generated by `python -m runmatch.build` and `runmatch block strongarm` (`make cells`) |
