@@ -6,7 +6,8 @@ cases, budgets), and a second review of the plan and the specification added fou
 review read the change that brought the latch, the mirror and the own layout checks, a fourth the
 change that sizes the comparator, a fifth the repair of the own checks and the limits of the
 commands, and a sixth the transient bench with the mended sizing model. Faults found while the commands were tried follow the reviews, and then the plan's own review
-of the offset change and the faults of a mutant draw of the own checks. Each row gives the failing
+of the offset change, the plan's own review of the structure chosen for energy and the faults of a
+mutant draw of the own checks. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose
 part is not built yet names the step that builds it and the row of ``signoff/pending`` that keeps it
 open. Figures in the failing cases are the reviews' own. Where a row names ``signoff run`` or a test,
@@ -15,8 +16,9 @@ for rows 9, U1 and U2 at commit 89819d5, for rows 2, U3 and the third review at 
 rows 12, U5 and the fourth review at commit d79979d, for rows 14, U6 to U8, M1 to M6 and the fifth
 review at commit 28c3b27, for rows 1, 3, 5, 11, S1, U4, V1 and V2, which the transient bench step
 covers, at commit c5cabc6, for the sixth review at commit dc89368, and for rows 15, X3 to X5 and U9
-to U13, which the offset step covers, at commit 58a16b8, and for rows U14 to U20, which the repair of
-output folders and numbers covers, at commit 688cb86.
+to U13, which the offset step covers, at commit 58a16b8, for rows U14 to U20, which the repair of
+output folders and numbers covers, at commit 688cb86, and for rows 20, 21 and 23, which the energy
+step covers, at commit fbfe9e0.
 
 First review
 ------------
@@ -833,6 +835,78 @@ each fixed in the plan before the steps were taken.
      - The levels are centred on the netlist's own threshold about one predicted sigma either side, and
        a count of 0 or all voids the figure.
      - Not built yet: noise step. Pending: ``runmatch:study:noise_from_noise``.
+
+Review of the structure chosen for energy
+-----------------------------------------
+
+The plan's own review of the change that lets the energy study choose the comparator's structure
+found five serious faults, each fixed in the plan before the step was taken. The energy step builds
+the instruments (rows 20, 21 and 23), and the structure step that follows chooses the structure
+with them (rows 19 and 22).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - Without the ``dp``/``dn`` reset the quarter tail reads 0.826 ns on the schematic, so the
+       quarter-tail fault no longer fails the 1.0 ns row.
+     - serious
+     - A candidate whose quarter tail does not fail the delay row in the view that signoff judges is
+       not taken, and the tail's L is the lever whose energy is written beside the candidate.
+     - Not built yet: structure step. ``signoff run``: fault ``tail_quarter_width`` on the committed
+       four-switch schematic.
+   * - 20
+     - The offset bench started every trial from the DC operating point, so a structure that carries
+       charge from one period to the next was measured only at its first decision after idle.
+     - serious
+     - Every trial is two clock periods at the trial's own input, and the decision of the second is
+       read. The bench's parameter ``preceding`` (1 by default) counts the preceding periods, and
+       ``--at preceding=0`` starts every trial from the operating point for the study.
+     - ``tests/test_offset_bench.py``: ``test_every_trial_is_preceded_by_one_period`` (a case that
+       decides only from its second period reads its 7.3 mV flip point, and is void after one trial
+       from the operating point), ``test_preceded_and_cold_trials_agree_on_the_four_switch_schematic``
+       (five seeds, the same offset to the last digit). ``signoff run``: ``offset/schematic`` over the
+       40 seeds with preceded trials. Not built yet: σ from the operating point over 300 samples for
+       the chosen structure, structure step.
+   * - 21
+     - An energy split by nodes counts the charge that the clock couples onto a node at ``clk`` and
+       again at the node, and its parts read 157.3 fJ against a total of 152.9 fJ.
+     - serious
+     - ``make energy`` splits the bench by branch, a zero-volt source at every terminal on ``vdd`` or
+       ``clk`` (bodies included), over the bench's own windows and both input signs, and fails unless
+       the branches add up to the bench's total within 2%. The node table is separate and is not held
+       to the total. The load's hand figure is compared with the output inverter pfet's branch, and
+       the document Energy study explains why ``dp`` peaks near 2.0 V.
+     - ``tests/test_energy.py``: the reader's cases (a branch missing, a garbled figure, 2.1% and 1.9%
+       off the total for either sign, the larger sign taken in both orders) and
+       ``TestCommittedSchematic``. ``make energy`` at commit 4cdecb7: 152.88 fJ against 152.88 fJ for
+       both signs. The load cross-check misses (18.59 fJ against 16.2 fJ, +14.8%), listed as
+       ``runmatch:miss:energy_load_hand_figure``.
+   * - 22
+     - The fallback to the best candidate over 120 fJ could send into layout a design that the
+       schematic already predicts to miss 150 fJ after extraction.
+     - serious
+     - The fallback holds only when (schematic energy + route estimate) × the extraction ratio is at
+       most 150 fJ, and every candidate carries that predicted figure.
+     - Not built yet: structure step. Pending: ``runmatch:miss:schematic_energy_120``.
+   * - 23
+     - A memory bisection without mismatch can land a trial at exactly 0 V, where numerical noise
+       decides, and two thresholds less than one bracket apart read as 0 or as one bracket.
+     - serious
+     - The memory bench's window is shifted by half a bracket, its trial inputs are steps on that
+       grid, the bracket is printed, and the row judges ``memory_judged_mv``, the difference plus the
+       bracket, against 0.25 mV. ``make memory BRACKET=0.02`` asks for a finer bracket.
+     - ``tests/test_memory.py``: the reader's cases (a void run, a missing sign, a missing bracket,
+       both orders of the thresholds, just over and just under 0.25 mV). ``tests/test_memory_bench.py``:
+       thresholds that move by ±0.15 mV read 0.273 mV (bracket 0.039 mV) with either sign of the
+       move, and a preceding period that cannot decide voids the run. ``signoff run``:
+       ``memory/schematic`` at the nine points. Pending after extraction: ``strongarm:spec:memory``.
 
 Mutant draw of the own checks
 -----------------------------

@@ -509,6 +509,11 @@ Signoff draws the samples from seeds 1 to N, so the 300 samples of each point in
 judge the row in CI. The column of seeds 1 to 40 gives the figure that CI reads, and CI's own run of
 the design point reads the same 3.590 mV (``bash .ci/run`` at commit 58a16b8).
 
+Since every offset trial has been preceded by one clock period at its own input, CI reads 3.596 mV
+over the same seeds (``bash .ci/run`` at commit fbfe9e0). Five of the 40 seeds moved by one bracket
+of 39 µV against the run at commit ab6d547, and the other 35 read the same to the last printed digit.
+The 300-sample figures above were taken with every trial started from the operating point.
+
 At the design point the pair alone reads 3.28 mV against the model's 3.22 mV, inside its interval,
 and the latch alone 1.46 mV against 1.73 mV, outside it: the model reads the latch of 1.0/0.25 um
 nfets 18% high, as it read the 0.5/0.5 um nfets low, so a factor of 0.79 would fit this latch. The

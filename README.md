@@ -349,4 +349,4 @@ where a point of the row has no run. A point whose sum is over the limit is mark
 | `signoff/` | sign-off configurations, the limit files copied from the lock, and `pending` |
 | `benches/` | ngspice decks that `signoff` runs on the comparator |
 | `tests/` | pytest suites; `faults/` holds the planted-bug patches, `cases/` and `fixtures/` test inputs |
-| `doc/` | the design review table and the sizing of the comparator |
+| `doc/` | the design review table, the sizing of the comparator, the energy study and the simulation budget |
