@@ -501,7 +501,7 @@ def tables(result, run_name):
     first = load["pos"]
     inside = all(abs(load[sign]["off"]) <= LOAD_SHARE for sign in SIGNS)
     text += ["", f"The deciding output charges its {first['load_ff']:.1f} fF once a period, {first['hand_fc']:.1f} fC "
-             f"or {first['hand_fj']:.1f} fJ by hand. The inverter pfet that drives it ({load['pos']['device'].upper()} "
+             f"or {first['hand_fj']:.1f} fJ (C times vdd, then times vdd again). The inverter pfet that drives it ({load['pos']['device'].upper()} "
              f"on ``qp`` for +dvin, {load['neg']['device'].upper()} on ``qn`` for -dvin) reads "
              f"{load['pos']['branch_fj']:.2f} and {load['neg']['branch_fj']:.2f} fJ through its source and n-well, "
              f"{load['pos']['off']:+.1%} and {load['neg']['off']:+.1%} from the hand figure, "
