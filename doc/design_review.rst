@@ -885,7 +885,7 @@ with them (rows 19 and 22).
        the document Energy study explains why ``dp`` peaks near 2.0 V.
      - ``tests/test_energy.py``: the reader's cases (a branch missing, a garbled figure, 2.1% and 1.9%
        off the total for either sign, the larger sign taken in both orders) and
-       ``TestCommittedSchematic``. ``make energy`` at commit 4cdecb7: 152.88 fJ against 152.88 fJ for
+       ``TestCommittedSchematic``. ``make energy`` at commit 91f500f: 152.88 fJ against 152.88 fJ for
        both signs. The load cross-check misses (18.59 fJ against 16.2 fJ, +14.8%), listed as
        ``runmatch:miss:energy_load_hand_figure``.
    * - 22
