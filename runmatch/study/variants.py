@@ -14,9 +14,11 @@ mismatch.
 import argparse
 import sys
 
+from .. import tech
+
 GROUPS = ("pair", "latch", "latch_n", "latch_p", "rest")
 QUIET = "1e6"
-KIT_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+KIT_DEVICES = tuple(device["model"] for device in tech.MOS.values())
 
 
 class VariantError(Exception):
@@ -55,7 +57,7 @@ def member(fields, keep):
     """Whether a device belongs to the group keep; latch_n and latch_p split the latch by type."""
     role = group(fields)
     if keep in ("latch_n", "latch_p"):
-        return role == "latch" and fields[5] == {"latch_n": KIT_DEVICES[0], "latch_p": KIT_DEVICES[1]}[keep]
+        return role == "latch" and fields[5] == tech.MOS[{"latch_n": "nfet_01v8", "latch_p": "pfet_01v8"}[keep]]["model"]
     return role == keep
 
 
