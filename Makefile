@@ -4,7 +4,7 @@ export PYTHON
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv gds devtable cells check-layout study mc memory frontier energy signoff test
+.PHONY: venv gds devtable cells check-layout study mc memory frontier energy candidates candidate-table signoff test
 
 venv:
 	python3 -m venv .venv
@@ -125,6 +125,38 @@ endif
 energy:
 	$(RUN) -m runmatch.study.energy --netlist '$(NETLIST)' --out build/energy $(if $(ENERGY_DOC),--doc $(ENERGY_DOC)) \
 	  --run "make energy$(if $(filter-out cells/strongarm.spice,$(NETLIST)), NETLIST=$(NETLIST)) at commit $$(git describe --always --dirty)"
+
+# the comparator's candidate structures (spec/candidates/strongarm.toml), outside CI: each sized, its
+# netlists under build/spice/candidates/, the transient bench at the nine points on the candidate, its
+# quarter tail, its tail at the least L and that tail quartered, the memory bench at the nine points and
+# make mc N=300; then the candidate table in doc/energy_study.rst. signoff sim exits 1 where a row is
+# missed (the quarter tail misses the delay row by design); the table reads every figure it needs and
+# fails without one. candidate-table reads the runs again without simulating
+CANDIDATES_OUT ?= build/candidates
+CANDIDATE_DOC ?= doc/energy_study.rst
+CANDIDATE_NAMES = $(shell $(RUN) -m runmatch.study.candidates names)
+
+candidates:
+	$(RUN) -m runmatch.study.candidates write --out $(CANDIDATES_OUT)
+	for name in $(CANDIDATE_NAMES); do \
+	  for variant in "" _quarter _short_tail _short_tail_quarter; do \
+	    signoff sim signoff/strongarm.toml tran --schematic --samples 0 -j $(JOBS) --out $(CANDIDATES_OUT)/$$name/tran$$variant \
+	      -D strongarm_schematic=build/spice/candidates/$$name$$variant.spice \
+	      || echo "make candidates: signoff sim exited with status $$? on $$name$$variant"; \
+	  done; \
+	  signoff sim signoff/strongarm.toml memory --schematic -j $(JOBS) --out $(CANDIDATES_OUT)/$$name/memory \
+	    -D strongarm_schematic=build/spice/candidates/$$name.spice \
+	    || echo "make candidates: signoff sim exited with status $$? on the memory of $$name"; \
+	done
+	for name in $(CANDIDATE_NAMES); do \
+	  $(MAKE) mc N=300 SCHEMATIC=build/spice/candidates/$$name.spice MC_OUT=$(CANDIDATES_OUT)/$$name/mc \
+	    || echo "make candidates: make mc exited with status $$? on $$name; the table reads what it left"; \
+	done
+	$(MAKE) candidate-table
+
+candidate-table:
+	$(RUN) -m runmatch.study.candidates table --runs $(CANDIDATES_OUT) --doc $(CANDIDATE_DOC) \
+	  --run "make candidates at commit $$(git describe --always --dirty)"
 
 signoff:
 	signoff run signoff/$(CELL).toml

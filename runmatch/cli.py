@@ -203,11 +203,13 @@ def build_strongarm(spec_path, out, table_path=TABLE, progress=None):
 
     prediction = sizing.size(spec, table, progress=report)
     options = {role: dict(spec.roles[role].options) for role in ("tail", "pair")}
-    schematic = block.flat("strongarm", block.parts(prediction.sizes, options["tail"], options["pair"]))
+    schematic = block.flat("strongarm", block.parts(prediction.sizes, options["tail"], options["pair"],
+                                                    spec.reset_nodes))
     report(f"drew the chosen tail, pair and latch and joined the schematic of {len(schematic.devices)} devices")
 
     schematic.write(spice, generator="runmatch block strongarm")
-    data = {"spec": str(spec_path), "table": os.path.relpath(table_path), **prediction.as_dict(spec.targets)}
+    data = {"spec": str(spec_path), "table": os.path.relpath(table_path), "structure": spec.structure,
+            **prediction.as_dict(spec.targets)}
     os.makedirs(os.path.dirname(report_path), exist_ok=True)
     temporary = f"{report_path}.tmp{os.getpid()}"
     with open(temporary, "w") as handle:

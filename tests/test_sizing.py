@@ -149,7 +149,7 @@ def _pair_figures(table, point):
 def test_model_at_one_point_against_a_hand_calculation(spec, table, model):
     point = ("ss", -40.0)
     options = {role: spec.roles[role].options for role in ("tail", "pair")}
-    subckt = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"]))
+    subckt = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"], spec.reset_nodes))
     pair = _pair_figures(table, point)
     i_bias, vx, reset = pair["i_bias"], pair["vx"], pair["reset"]
 
@@ -185,7 +185,7 @@ def test_model_at_one_point_against_a_hand_calculation(spec, table, model):
 @pytest.mark.parametrize("point", [("tt", 27.0), ("ss", 175.0)])
 def test_energy_against_a_hand_calculation(spec, table, model, point):
     options = {role: spec.roles[role].options for role in ("tail", "pair")}
-    subckt = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"]))
+    subckt = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"], spec.reset_nodes))
     vdd = 1.8
     nodes = {net: _node(table, subckt, net, point) for net in ("dp", "dn", "outp", "outn", "qp", "tail")}
     clock = 4 * table.value("nfet_01v8", 0.42, 0.15, *point, "q_swing") \
@@ -219,16 +219,19 @@ def test_worst_of_nothing_fails():
         sizing.worst([])
 
 
-def _prediction(delay, offset=2e-3, energy=100e-15, area=200.0):
+def _prediction(delay, offset=2e-3, energy=100e-15, area=200.0, quarter=1.5e-9):
     points = [_point("tt", 27, 0.2e-9), _point("ss", -40, delay)]
+    quarters = [_point("tt", 27, 0.4e-9), _point("ss", 175, quarter)]
     energies = {(point.corner, point.temp): energy for point in points}
-    return sizing.Prediction(SIZES, points, points, energy, (offset, 0.0), area, 1.3, energies, 0.0)
+    return sizing.Prediction(SIZES, points, quarters, energy, (offset, 0.0), area, 1.3, energies, 0.0)
 
 
 @pytest.mark.parametrize("changed, reason", [
     (dict(delay=0.8e-9 / 1.3 * 1.001), "worst delay"),
     (dict(delay=0.3e-9, offset=1.001), "offset"),
     (dict(delay=0.3e-9, area=250.1), "um2"),
+    # the spec's quarter-tail limit of 1.0 ns times its margin of 1.25, just missed
+    (dict(delay=0.3e-9, quarter=1.25e-9 * 0.999), "quarter-tail worst delay 1.249 ns at ss 175 C"),
 ])
 def test_a_sizing_just_past_a_target_is_refused(spec, changed, reason):
     # offset as a share of the spec's target
@@ -238,7 +241,8 @@ def test_a_sizing_just_past_a_target_is_refused(spec, changed, reason):
 
 
 def test_a_sizing_just_inside_the_targets_passes(spec):
-    prediction = _prediction(0.8e-9 / 1.3 * 0.999, offset=spec.targets["offset_mv"] * 1e-3 * 0.999, area=249.9)
+    prediction = _prediction(0.8e-9 / 1.3 * 0.999, offset=spec.targets["offset_mv"] * 1e-3 * 0.999, area=249.9,
+                             quarter=1.25e-9 * 1.001)
     assert sizing.refuse(prediction, spec.targets) == []
 
 
@@ -389,6 +393,8 @@ def test_junction_form_that_misses_the_drawn_columns_stops_the_table():
 # ---- the generator's runs
 
 SMALL = """
+structure = "four_switch"
+
 [conditions]
 vdd = 1.8
 vcm = 0.9
@@ -407,6 +413,7 @@ offset_mv = 2.5
 energy_fj = 120.0
 primitives_area_um2 = 250.0
 quarter_tail_ns = 1.0
+quarter_tail_margin = 1.25
 
 [tail]
 type = "nfet_01v8"

@@ -83,10 +83,11 @@ def latch(sizes, outline=False):
     return cell.subckt, {"p": "outp", "n": "outn", "sp": "dp", "sn": "dn", "vdd": "vdd", "b": "vss"}, _area(cell)
 
 
-def reset(sizes):
-    """The four reset pfets; they are not drawn yet, so they have no area."""
+def reset(sizes, nodes):
+    """The reset pfets, one on each of the nodes that the structure resets (spec.STRUCTURES); they are
+    not drawn yet, so they have no area."""
     subckt = Subckt("reset", [])
-    for node in ("outp", "outn", "dp", "dn"):
+    for node in nodes:
         for device in _single("pfet_01v8", sizes.reset_w, sizes.reset_l, "clk", node, "vdd", "vdd").devices:
             subckt.devices.append(device)
     return subckt, {}, None
@@ -101,10 +102,11 @@ def inverters(sizes):
     return subckt, {}, None
 
 
-def parts(sizes, tail_options, pair_options):
-    """Every part of the comparator as (name, subcircuit, its ports' nets in the block, drawn area in um2)."""
+def parts(sizes, tail_options, pair_options, reset_nodes):
+    """Every part of the comparator as (name, subcircuit, its ports' nets in the block, drawn area in um2);
+    reset_nodes are the nodes that the structure resets with its own pfets."""
     return [("tail", *tail(sizes, tail_options)), ("pair", *pair(sizes, pair_options)), ("latch", *latch(sizes)),
-            ("reset", *reset(sizes)), ("inverters", *inverters(sizes))]
+            ("reset", *reset(sizes, reset_nodes)), ("inverters", *inverters(sizes))]
 
 
 def flat(name, pieces):

@@ -7,7 +7,7 @@ from .. import tech
 KEYS = {
     "conditions": ("vdd", "vcm", "dvin", "fclk", "load_ff", "clock_route_ff", "corners", "temps"),
     "targets": ("delay_ns", "extraction_ratio", "offset_mv", "latch_gain_factor", "energy_fj", "primitives_area_um2",
-                "quarter_tail_ns"),
+                "quarter_tail_ns", "quarter_tail_margin"),
     "tail": ("type", "l", "w", "fingers", "pattern", "dummies", "ring"),
     "pair": ("type", "l", "w", "fingers", "pattern", "dummies", "ring"),
     "latch": ("cross", "l", "fingers", "w_n", "w_p"),
@@ -15,6 +15,10 @@ KEYS = {
     "inverter": ("cross", "l", "w_n", "w_p"),
 }
 CORNERS = ("tt", "ss", "ff")
+# the comparator's structures and the nodes that each one resets to vdd with its own pfet while the
+# clock is low: the reference study's four switches, or the outputs alone, which leaves dp and dn to be
+# recharged through the latch nfets to about vdd - V_TH
+STRUCTURES = {"four_switch": ("outp", "outn", "dp", "dn"), "output_reset": ("outp", "outn")}
 NFET, PFET = "nfet_01v8", "pfet_01v8"
 TAIL_FINGERS, TAIL_WIDTH = 4, 0.42
 
@@ -43,6 +47,12 @@ class Spec:
     conditions: dict
     targets: dict
     roles: dict
+    structure: str = "four_switch"
+
+    @property
+    def reset_nodes(self):
+        """The nodes that the structure resets with its own pfets."""
+        return STRUCTURES[self.structure]
 
     @property
     def points(self):
@@ -129,9 +139,15 @@ def _cross(name, table):
 
 def parse(data, path="spec"):
     # [[group]] tables are the own layout checks' matched groups of the drawn block
-    unknown = [key for key in data if key not in KEYS and key != "group"]
+    unknown = [key for key in data if key not in KEYS and key not in ("group", "structure")]
     if unknown:
-        raise SpecError(f"unknown key {', '.join(unknown)} (allowed: {', '.join(KEYS)})")
+        raise SpecError(f"unknown key {', '.join(unknown)} (allowed: structure, {', '.join(KEYS)})")
+    structure = data.get("structure")
+    if structure is None:
+        raise SpecError(f"structure is missing (allowed: {', '.join(STRUCTURES)})")
+    if not isinstance(structure, str) or structure not in STRUCTURES:
+        raise SpecError(f"structure = {structure!r} is not a structure of this comparator "
+                        f"(allowed: {', '.join(STRUCTURES)})")
     conditions = dict(_table(data, "conditions"))
     for key in ("vdd", "vcm", "dvin", "fclk"):
         conditions[key] = _number(conditions[key], f"conditions.{key}", above=0)
@@ -190,7 +206,7 @@ def parse(data, path="spec"):
     length = _number(table["l"], "inverter.l", least=tech.MOS[ntype]["lmin"] / 1000)
     roles["inverter_n"] = Role("inverter_n", ntype, _widths(table, "w_n", "inverter", ntype), (length,), (1,), {})
     roles["inverter_p"] = Role("inverter_p", ptype, _widths(table, "w_p", "inverter", ptype), (length,), (1,), {})
-    return Spec(str(path), conditions, targets, roles)
+    return Spec(str(path), conditions, targets, roles, structure)
 
 
 def read(path):

@@ -316,7 +316,8 @@ class Model:
         if (name, key) not in self.parts:
             built = {"tail": lambda: block.tail(sizes, self.options["tail"], outline=True),
                      "pair": lambda: block.pair(sizes, self.options["pair"], outline=True),
-                     "latch": lambda: block.latch(sizes, outline=True), "reset": lambda: block.reset(sizes),
+                     "latch": lambda: block.latch(sizes, outline=True),
+                     "reset": lambda: block.reset(sizes, self.spec.reset_nodes),
                      "inverters": lambda: block.inverters(sizes)}[name]
             subckt, nets, area = built()
             terminals = _terminals(subckt, nets)
@@ -419,6 +420,21 @@ class Model:
             self.backs[key] = _Points(self.points, lambda point: self._back_at(sizes, point))
         return self.backs[key]
 
+    @property
+    def resets_x(self):
+        """Whether dp and dn have their own reset pfets (the four-switch structure)."""
+        return "dp" in self.spec.reset_nodes
+
+    def first_phase(self, v_thn):
+        """How far dp falls alone before the latch nfet conducts: V_THN when dp starts at vdd, nothing
+        when it starts at vdd - V_THN, where the latch nfet left it without a reset pfet of its own."""
+        return v_thn if self.resets_x else 0.0
+
+    def x_swing(self, v_thn):
+        """How far dp and dn are recharged every cycle: from near 0 V to vdd with their own reset
+        pfets, or to vdd - V_THN through the latch nfets without them."""
+        return self.vdd if self.resets_x else max(self.vdd - v_thn, 0.0)
+
     def _times(self, front, back, quarter=False):
         conditions = self.spec.conditions
         i_bias, gm, q_kick, t_tail = ((front.quarter_i_bias, front.quarter_gm, front.quarter_q_kick,
@@ -427,8 +443,9 @@ class Model:
         c_x = max(front.nodes["dp"] + back.nodes["dp"], front.nodes["dn"] + back.nodes["dn"])
         c_out = max(back.nodes["outp"], back.nodes["outn"])
         c_q = max(back.nodes["qp"], back.nodes["qn"]) + conditions["load_ff"] * 1e-15
-        t_o = integration_time(c_x, c_out, back.v_thn, back.v_thp, i_bias, q_kick)
-        dv_o = output_difference(gm, conditions["dvin"], back.v_thn, back.v_thp, i_bias)
+        first = self.first_phase(back.v_thn)
+        t_o = integration_time(c_x, c_out, first, back.v_thp, i_bias, q_kick)
+        dv_o = output_difference(gm, conditions["dvin"], first, back.v_thp, i_bias)
         return (i_bias, gm, c_x, c_out, c_q, t_tail, t_o, dv_o, regeneration_time(c_out, back.g_m, self.vdd, dv_o),
                 inverter_time(c_q, self.vdd, back.i_on, output_fall_time(c_x, c_out, self.vdd, i_bias)))
 
@@ -437,9 +454,9 @@ class Model:
         return Point(point[0], point[1], i_bias, gm, back.v_thn, back.v_thp, c_x, c_out, c_q, t_tail, t_o, dv_o,
                      t_latch, t_inverter)
 
-    def delay(self, front, back):
-        """The delay of join(front, back, point), without the rest of its figures."""
-        _, _, _, _, _, t_tail, t_o, _, t_latch, t_inverter = self._times(front, back)
+    def delay(self, front, back, quarter=False):
+        """The delay of join(front, back, point, quarter), without the rest of its figures."""
+        _, _, _, _, _, t_tail, t_o, _, t_latch, t_inverter = self._times(front, back, quarter)
         return total_delay(t_tail, t_o, t_latch, t_inverter)
 
     def point(self, sizes, point, quarter=False):
@@ -452,12 +469,14 @@ class Model:
     def front_energy(self, sizes, point=TYPICAL):
         """The tail and pair's share: their part of dp and dn recharged from vdd, the tail node from
         vcm - V_TH, the pair's channel emptied into dp, dn and the tail node, and the tail's gate
-        charge drawn by the clock from its driver's supply."""
+        charge drawn by the clock from its driver's supply.  Without reset pfets on dp and dn, the
+        pair's own threshold stands in for the latch nfet's in their swing, so that this share does
+        not depend on the latch that the search joins it with."""
         front = self.front_charge(sizes, point)
         vdd = self.vdd
         tail_swing = max(self.spec.conditions["vcm"] - front.v_th, 0.0)
-        supply = (vdd * (front.nodes["dp"] + front.nodes["dn"]) + tail_swing * front.nodes["tail"]
-                  + front.q_channel)
+        supply = (self.x_swing(front.v_th) * (front.nodes["dp"] + front.nodes["dn"])
+                  + tail_swing * front.nodes["tail"] + front.q_channel)
         return vdd * (supply + front.clock)
 
     def back_energy(self, sizes, point=TYPICAL):
@@ -468,7 +487,7 @@ class Model:
         back = self.back(sizes)[point]
         vdd = self.vdd
         nodes = back.nodes
-        supply = (vdd * (nodes["dp"] + nodes["dn"]) + vdd * max(nodes["outp"], nodes["outn"])
+        supply = (self.x_swing(back.v_thn) * (nodes["dp"] + nodes["dn"]) + vdd * max(nodes["outp"], nodes["outn"])
                   + back.v_thp * min(nodes["outp"], nodes["outn"])
                   + vdd * (max(nodes["qp"], nodes["qn"]) + conditions["load_ff"] * 1e-15)
                   + back.q_channel)
@@ -507,7 +526,7 @@ class Model:
     def typical_gain(self, front, back):
         """gain() of the front's and the back's figures at tt and 27 C."""
         dvin = self.spec.conditions["dvin"]
-        return (output_difference(front.gm, dvin, back.v_thn, back.v_thp, front.i_bias) / dvin
+        return (output_difference(front.gm, dvin, self.first_phase(back.v_thn), back.v_thp, front.i_bias) / dvin
                 * self.spec.targets["latch_gain_factor"])
 
     def offset(self, sizes):
@@ -588,7 +607,10 @@ class Prediction:
 
 def refuse(prediction, targets):
     """Reasons why a prediction misses a design target; empty when it meets them all.  Energy is
-    what the sizer minimizes, so its target is reported beside the prediction and refuses nothing."""
+    what the sizer minimizes, so its target is reported beside the prediction and refuses nothing.
+    The quarter-tail fault must break the delay row on the schematic, so a candidate whose predicted
+    quarter-tail worst delay is under the row's limit times the margin is refused: the model read that
+    delay longer than the schematic did (Energy study, Candidates)."""
     reasons = []
     worst_point = prediction.worst
     extracted = worst_point.delay * targets["extraction_ratio"] * 1e9
@@ -597,6 +619,11 @@ def refuse(prediction, targets):
                        f"{extracted:.3f} ns after extraction, is over {targets['delay_ns']:g} ns")
     if prediction.offset * 1e3 > targets["offset_mv"]:
         reasons.append(f"offset sigma {prediction.offset * 1e3:.2f} mV is over {targets['offset_mv']:g} mV")
+    quarter_point = prediction.quarter_worst
+    if quarter_point.delay * 1e9 < targets["quarter_tail_ns"] * targets["quarter_tail_margin"]:
+        reasons.append(f"quarter-tail worst delay {quarter_point.delay * 1e9:.3f} ns at {quarter_point.corner} "
+                       f"{quarter_point.temp:g} C is under {targets['quarter_tail_margin']:g} times the "
+                       f"{targets['quarter_tail_ns']:g} ns that the quarter-tail fault must break")
     if prediction.area > targets["primitives_area_um2"]:
         reasons.append(f"tail, pair and latch cells of {prediction.area:.0f} um2 are over "
                        f"{targets['primitives_area_um2']:g} um2")
@@ -634,6 +661,7 @@ def size(spec, table, progress=None):
     model = Model(spec, table)
     targets = spec.targets
     limit = targets["delay_ns"] * 1e-9 / targets["extraction_ratio"]
+    quarter_limit = targets["quarter_tail_ns"] * targets["quarter_tail_margin"] * 1e-9
     area_limit, offset_limit = targets["primitives_area_um2"], targets["offset_mv"] * 1e-3
     front_list, back_list = fronts(spec), backs(spec)
     candidates = len(front_list) * len(back_list)
@@ -695,6 +723,10 @@ def size(spec, table, progress=None):
             if missed is not None:
                 points.remove(missed)
                 points.insert(0, missed)
+                continue
+            # the quarter tail must be slow enough at one point at least
+            if not any(model.delay(front_figures[point], back_figures[point], quarter=True) >= quarter_limit
+                       for point in points):
                 continue
             prediction = model.predict(block.Sizes(*front, *back))
             if refuse(prediction, targets):
