@@ -4,7 +4,7 @@ export PYTHON
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv gds devtable cells check-layout study mc memory frontier energy candidates candidate-table signoff test
+.PHONY: venv gds devtable cells check-layout study mc memory frontier energy candidates candidate-table powerup signoff test
 
 venv:
 	python3 -m venv .venv
@@ -37,7 +37,8 @@ study: gds
 
 # mismatch samples of the offset and transient benches over every core, one ngspice thread a run.
 # N is a count of samples (CI's rows run 40). SCHEMATIC runs them on another sizing's netlist, which
-# is then simulated as a schematic; otherwise signoff takes the extracted netlist once there is a layout
+# is then simulated as a schematic; otherwise signoff takes the extracted netlist once there is a layout.
+# AT passes signoff sim's --at, as AT=preceding=0 starts every offset trial from the operating point
 N ?= 40
 SCHEMATIC ?= cells/strongarm.spice
 MC_OUT ?= build/mc
@@ -52,7 +53,7 @@ endif
 # runs left, and make mc then fails with signoff sim's status
 mc:
 	status=0; \
-	signoff sim signoff/strongarm.toml offset tran --samples $(N) -j $$(nproc) --out $(MC_OUT) \
+	signoff sim signoff/strongarm.toml offset tran --samples $(N) -j $$(nproc) --out $(MC_OUT) $(if $(AT),--at $(AT)) \
 	  -D strongarm_schematic=$(SCHEMATIC) $(if $(filter-out cells/strongarm.spice,$(SCHEMATIC)),--schematic) \
 	  || status=$$?; \
 	if [ $$status -ne 0 ]; then echo "make mc: signoff sim exited with status $$status; the statistics follow" >&2; fi; \
@@ -157,6 +158,17 @@ candidates:
 candidate-table:
 	$(RUN) -m runmatch.study.candidates table --runs $(CANDIDATES_OUT) --doc $(CANDIDATE_DOC) \
 	  --run "make candidates at commit $$(git describe --always --dirty)"
+
+# the power-up deck (benches/strongarm_powerup.sp) at the nine points on NETLIST: the first decision
+# after the supply comes up for both signs, and dp and dn at the end of the reset phase. The deck is not
+# a bench of signoff/strongarm.toml, so its configuration is written under build/powerup/
+POWERUP_OUT ?= build/powerup
+powerup:
+	mkdir -p $(POWERUP_OUT)
+	printf '%s\n' 'include = "signoff/strongarm.limits.toml"' 'name = "powerup"' '' '[[cell]]' 'name = "strongarm"' \
+	  'schematic = "$(NETLIST)"' 'layout = ""' '' '[[bench]]' 'name = "powerup"' 'deck = "benches/strongarm_powerup.sp"' \
+	  > $(POWERUP_OUT)/powerup.toml
+	signoff sim $(POWERUP_OUT)/powerup.toml powerup --schematic -j $(JOBS) --at temp=-40,27,175 --out $(POWERUP_OUT)/runs
 
 signoff:
 	signoff run signoff/$(CELL).toml

@@ -227,3 +227,20 @@ def test_signoff_sigma_read_from_values_of_either_netlist(tmp_path):
     path.write_text('row,where,value,unit,netlist\noffset,"tt, sigma of 40 samples",wide,mV,schematic\n')
     with pytest.raises(McError, match="no number"):
         mc.signoff_sigma(str(path))
+
+
+def test_samples_run_with_an_at_value_are_read(tmp_path):
+    for seed, value in ((1, 1.5), (2, -0.5)):
+        run = tmp_path / "offset" / f"tt_preceding_0.0_sample_{seed}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"offset_mv = {value}\n")
+    assert mc.read_samples(str(tmp_path), "offset", "offset_mv") == {1: 1.5, 2: -0.5}
+
+
+def test_two_runs_of_one_seed_fail(tmp_path):
+    for name in ("tt_preceding_0.0_sample_1", "tt_preceding_1.0_sample_1"):
+        run = tmp_path / "offset" / name
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("offset_mv = 1.0\n")
+    with pytest.raises(McError, match="two runs of seed 1"):
+        mc.read_samples(str(tmp_path), "offset", "offset_mv")

@@ -10,6 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "tests/cases/offset.toml"
 PROBE = "tests/cases/offset_probe.toml"
 COMMITTED = "cells/strongarm.spice"
+# the four-switch schematic of commit d08874e, where every node is reset to vdd
+FOUR_SWITCH = "tests/cases/strongarm_four_switch.spice"
 LIFTED = "tests/cases/offset_lifted.spice"
 LIFT_MV = 3.0
 IDEAL_MV = 7.3                    # the flip point of tests/cases/offset_ideal.spice
@@ -111,8 +113,8 @@ def test_known_offset_is_recovered_with_mismatch_on(tmp_path):
 def test_preceded_and_cold_trials_agree_on_the_four_switch_schematic(tmp_path):
     """Every node of the four-switch structure is reset to vdd, so one preceding period at the
     trial's own input must not move the threshold by more than one bracket."""
-    preceded = mc.read_samples(run(tmp_path / "preceded", COMMITTED, 5), "offset", "offset_mv")
-    runs = os.path.join(run(tmp_path / "cold", COMMITTED, 5, preceding=0), "offset")
+    preceded = mc.read_samples(run(tmp_path / "preceded", FOUR_SWITCH, 5), "offset", "offset_mv")
+    runs = os.path.join(run(tmp_path / "cold", FOUR_SWITCH, 5, preceding=0), "offset")
     cold = {seed: mc.read_log(os.path.join(runs, f"tt_preceding_0.0_sample_{seed}", "run.log"), "offset_mv")
             for seed in range(1, 6)}
     assert sorted(preceded) == sorted(cold) == [1, 2, 3, 4, 5]

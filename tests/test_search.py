@@ -18,7 +18,7 @@ SPEC = os.path.join(ROOT, "spec", "strongarm.toml")
 TABLE = os.path.join(ROOT, "runmatch", "sizing", "devtable.csv")
 
 # a few candidates of every list of the spec, around the committed design: 72 fronts and 32 backs
-LISTS = {("tail", "w"): [0.42, 0.65], ("tail", "fingers"): [4, 8],
+LISTS = {("tail", "l"): [0.15, 0.3], ("tail", "fingers"): [4, 8],
          ("pair", "l"): [0.35, 0.5, 0.7], ("pair", "w"): [0.84, 1.15, 1.5], ("pair", "fingers"): [4, 8],
          ("latch", "l"): [0.25, 0.35], ("latch", "fingers"): [1, 2], ("latch", "w_n"): [0.65, 1.0],
          ("latch", "w_p"): [0.42, 0.5], ("inverter", "w_n"): [0.42], ("inverter", "w_p"): [0.42, 0.65]}
@@ -147,11 +147,11 @@ def _with(spec, **targets):
     return block_spec.Spec(spec.path, spec.conditions, dict(spec.targets, **targets), spec.roles)
 
 
-def test_reduced_spec_refuses_by_delay_and_offset(small, predictions):
+def test_reduced_spec_refuses_by_delay_offset_and_quarter_tail(small, predictions):
     assert len(predictions) == 72 * 32
     targets = small[0].targets
     reasons = {reason.split()[0] for prediction in predictions for reason in sizing.refuse(prediction, targets)}
-    assert reasons == {"worst", "offset"}
+    assert reasons == {"worst", "offset", "quarter-tail"}
     # the least energy candidate of all misses a target
     assert sizing.refuse(min(predictions, key=lambda prediction: prediction.energy), small[0].targets)
 
@@ -167,16 +167,18 @@ def test_search_picks_the_least_energy_candidate_that_meets_the_targets(small, p
 def _limits(prediction, targets):
     """Each target set to a prediction's own figure."""
     return {"delay_ns": prediction.worst.delay * targets["extraction_ratio"] * 1e9,
-            "offset_mv": prediction.offset * 1e3, "primitives_area_um2": prediction.area}
+            "offset_mv": prediction.offset * 1e3, "primitives_area_um2": prediction.area,
+            "quarter_tail_margin": prediction.quarter_worst.delay * 1e9 / targets["quarter_tail_ns"]}
 
 
-@pytest.mark.parametrize("target", ["delay_ns", "offset_mv", "primitives_area_um2"])
+@pytest.mark.parametrize("target", ["delay_ns", "offset_mv", "primitives_area_um2", "quarter_tail_margin"])
 @pytest.mark.parametrize("share", [1 - 1e-6, 1 + 1e-6])
 def test_search_just_past_and_inside_each_limit(small, predictions, table, target, share):
     spec = small[0]
     _, (first, *_) = _least(predictions, spec.targets)
     limits = _limits(next(prediction for prediction in predictions if prediction.sizes == first), spec.targets)
-    changed = _with(spec, **{target: limits[target] * share})
+    # the quarter tail's delay is a least one, so its margin is passed from above
+    changed = _with(spec, **{target: limits[target] * (1 / share if target == "quarter_tail_margin" else share)})
     least, sizes = _least(predictions, changed.targets)
     assert (first in sizes) == (share > 1)
     if least is None:

@@ -83,13 +83,16 @@ def latch(sizes, outline=False):
     return cell.subckt, {"p": "outp", "n": "outn", "sp": "dp", "sn": "dn", "vdd": "vdd", "b": "vss"}, _area(cell)
 
 
-def reset(sizes, nodes):
-    """The reset pfets, one on each of the nodes that the structure resets (spec.STRUCTURES); they are
-    not drawn yet, so they have no area."""
+def reset(sizes, nodes, equalized=False):
+    """The reset pfets, one on each of the nodes that the structure resets (spec.STRUCTURES), and where
+    the structure equalizes dp and dn, one more of the same size from dp to dn; they are not drawn yet,
+    so they have no area."""
     subckt = Subckt("reset", [])
     for node in nodes:
         for device in _single("pfet_01v8", sizes.reset_w, sizes.reset_l, "clk", node, "vdd", "vdd").devices:
             subckt.devices.append(device)
+    if equalized:
+        subckt.devices.extend(_single("pfet_01v8", sizes.reset_w, sizes.reset_l, "clk", "dp", "dn", "vdd").devices)
     return subckt, {}, None
 
 
@@ -102,11 +105,12 @@ def inverters(sizes):
     return subckt, {}, None
 
 
-def parts(sizes, tail_options, pair_options, reset_nodes):
+def parts(sizes, tail_options, pair_options, reset_nodes, equalized=False):
     """Every part of the comparator as (name, subcircuit, its ports' nets in the block, drawn area in um2);
-    reset_nodes are the nodes that the structure resets with its own pfets."""
+    reset_nodes are the nodes that the structure resets with its own pfets, and equalized adds the pfet
+    that joins dp and dn in reset."""
     return [("tail", *tail(sizes, tail_options)), ("pair", *pair(sizes, pair_options)), ("latch", *latch(sizes)),
-            ("reset", *reset(sizes, reset_nodes)), ("inverters", *inverters(sizes))]
+            ("reset", *reset(sizes, reset_nodes, equalized)), ("inverters", *inverters(sizes))]
 
 
 def flat(name, pieces):

@@ -317,7 +317,7 @@ class Model:
             built = {"tail": lambda: block.tail(sizes, self.options["tail"], outline=True),
                      "pair": lambda: block.pair(sizes, self.options["pair"], outline=True),
                      "latch": lambda: block.latch(sizes, outline=True),
-                     "reset": lambda: block.reset(sizes, self.spec.reset_nodes),
+                     "reset": lambda: block.reset(sizes, self.spec.reset_nodes, self.spec.equalized),
                      "inverters": lambda: block.inverters(sizes)}[name]
             subckt, nets, area = built()
             terminals = _terminals(subckt, nets)

@@ -22,6 +22,7 @@ import sys
 import tomllib
 
 from . import readers
+from .mc import MARGIN_SAMPLES
 from ..netlist import Subckt
 
 GENERATOR = "python -m runmatch.study.candidates"
@@ -32,6 +33,7 @@ NETLISTS = "build/spice/candidates"
 VARIANTS = ("", "_quarter", "_short_tail", "_short_tail_quarter")
 CANDIDATE_KEYS = ("name", "about", "structure", "targets", "tail", "pair", "latch", "reset", "inverter")
 NAME_CHARACTERS = set("abcdefghijklmnopqrstuvwxyz0123456789_")
+TYPICAL = ("tt", 27.0)
 
 
 class CandidateError(Exception):
@@ -123,7 +125,7 @@ def netlists(spec, sizes):
     short = dataclasses.replace(sizes, tail_l=min(spec.roles["tail"].lengths))
 
     def written(chosen, quarter):
-        pieces = block.parts(chosen, options["tail"], options["pair"], spec.reset_nodes)
+        pieces = block.parts(chosen, options["tail"], options["pair"], spec.reset_nodes, spec.equalized)
         if quarter:
             name, subckt, nets, area = pieces[0]
             clocked = [device for device in subckt.devices if device.nets[1] == "g"]
@@ -175,6 +177,242 @@ def write(out, spec_path=SPEC, candidates_path=CANDIDATES, netlist_folder=NETLIS
                                   generator=f"{GENERATOR} write ({name}{suffix})")
         names.append(name)
     return names
+
+
+# ---- the runs of one candidate
+
+def _points(path, row, points):
+    """{(corner, temp): value} of one row of a values.csv at every point, or CandidateError naming the
+    first point that has no figure."""
+    found = {}
+    for _, where, value, number in readers.read_rows(path, (row,), CandidateError):
+        point = readers.read_point(where, path, number, CandidateError)
+        if point in found:
+            raise CandidateError(f"{path}:{number}: a second {row} figure at {where}")
+        found[point] = value
+    missing = [point for point in points if point not in found]
+    if missing:
+        raise CandidateError(f"{path}: no {row} figure at {missing[0][0]} {missing[0][1]:g} C")
+    return {point: found[point] for point in points}
+
+
+def _worst(figures):
+    """(value, (corner, temp)) of the greatest figure; the first of equal ones."""
+    point = max(figures, key=lambda key: (figures[key], -list(figures).index(key)))
+    return figures[point], point
+
+
+def _json(path):
+    if not os.path.isfile(path):
+        raise CandidateError(f"{path}: no such file")
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except json.JSONDecodeError as error:
+        raise CandidateError(f"{path}: not JSON ({error})") from None
+
+
+def read_candidate(folder, points, memory_row):
+    """Every figure of one candidate's row, read from the runs that make candidates left in its folder."""
+    from .memory import MemoryStudyError, study as memory_study
+
+    sizing = _json(os.path.join(folder, "sizing", "strongarm.json"))
+    try:
+        predicted = {"energy_fj": float(sizing["energy_fj"]), "route_fj": float(sizing["clock_route_fj"]),
+                     "worst_ns": float(sizing["worst"]["delay_ns"]),
+                     "worst_at": (sizing["worst"]["corner"], float(sizing["worst"]["temp_c"])),
+                     "quarter_ns": float(sizing["quarter_tail"]["delay_ns"]),
+                     "quarter_at": (sizing["quarter_tail"]["corner"], float(sizing["quarter_tail"]["temp_c"])),
+                     "structure": sizing["structure"], "sizes": dict(sizing["sizes"])}
+    except (KeyError, TypeError, ValueError) as error:
+        raise CandidateError(f"{folder}/sizing/strongarm.json: no figure {error!r}") from None
+    row = dict(predicted)
+    values = {variant: os.path.join(folder, f"tran{variant}", "spec", "values.csv") for variant in VARIANTS}
+    row["energies"] = _points(values[""], "energy_corners", points)
+    row["delays"] = _points(values[""], "delay", points)
+    row["quarters"] = _points(values["_quarter"], "delay", points)
+    row["short_energy"] = _points(values["_short_tail"], "energy_corners", points)[TYPICAL]
+    row["short_quarters"] = _points(values["_short_tail_quarter"], "delay", points)
+    row["energy"] = row["energies"][TYPICAL]
+    limit, memory_points = memory_row
+    try:
+        lines = memory_study(os.path.join(folder, "memory", "spec"), limit, memory_points)
+    except MemoryStudyError as error:
+        raise CandidateError(str(error)) from None
+    row["memory"] = {(line["corner"], line["temp"]): line["judged"] for line in lines}
+    summary = _json(os.path.join(folder, "mc", "summary.json"))
+    try:
+        offset = summary["offset"]
+        row["offset"] = {"count": int(offset["count"]), "sigma": float(offset["sigma"]),
+                         "upper": float(offset["sigma_upper"]), "voided": list(offset["voided"])}
+    except (KeyError, TypeError, ValueError) as error:
+        raise CandidateError(f"{folder}/mc/summary.json: no offset figure {error!r}") from None
+    return row
+
+
+# ---- the verdicts and the choice
+
+def verdicts(row, limits, targets):
+    """{row name: holds} of the rows that a candidate must hold before it can be taken."""
+    ratio = targets["extraction_ratio"]
+    return {
+        "energy": row["energy"] <= limits["energy_fj"],
+        "delay": _worst(row["delays"])[0] * ratio <= targets["delay_ns"],
+        "quarter tail": _worst(row["quarters"])[0] > targets["quarter_tail_ns"],
+        "offset": row["offset"]["count"] >= MARGIN_SAMPLES and row["offset"]["upper"] <= limits["offset_mv"],
+        "memory": max(row["memory"].values()) <= limits["memory_mv"],
+    }
+
+
+def choose(rows, limits, targets):
+    """(name, why) of the least schematic energy among the candidates that hold every row, and whether
+    it reaches the target or may be taken by the fallback; (None, why) when none may be taken."""
+    holding = [name for name, row in rows.items() if all(verdicts(row, limits, targets).values())]
+    if not holding:
+        return None, "no candidate holds every row"
+    least = min(holding, key=lambda name: (rows[name]["energy"], list(rows).index(name)))
+    row = rows[least]
+    with_route = row["energy"] + row["route_fj"]
+    extracted = with_route * targets["extraction_ratio"]
+    if with_route <= targets["energy_fj"]:
+        return least, f"reaches {targets['energy_fj']:g} fJ with the route estimate"
+    if extracted <= limits["energy_fj"]:
+        return least, (f"misses {targets['energy_fj']:g} fJ and is taken because its predicted energy after "
+                       f"extraction, {extracted:.1f} fJ, is at most {limits['energy_fj']:g} fJ")
+    return None, (f"the least energy that holds every row, {least}, predicts {extracted:.1f} fJ after extraction, "
+                  f"over {limits['energy_fj']:g} fJ, so the fallback does not take it")
+
+
+# ---- the document
+
+BEGIN = f".. generated by {GENERATOR}: begin"
+END = f".. generated by {GENERATOR}: end"
+
+
+def _at(point):
+    return f"{point[0]} {point[1]:g} C"
+
+
+def _sizes(sizes):
+    return (f"tail 4 x {sizes['tail_w']:g}/{sizes['tail_l']:g}; pair {sizes['pair_fingers']} x "
+            f"{sizes['pair_w']:g}/{sizes['pair_l']:g} (W L {sizes['pair_fingers'] * sizes['pair_w'] * sizes['pair_l']:.2f} "
+            f"um2 a device); latch nfet {sizes['latch_fingers']} x {sizes['latch_w_n']:g}/{sizes['latch_l']:g}, pfet "
+            f"{sizes['latch_fingers']} x {sizes['latch_w_p']:g}/{sizes['latch_l']:g}; inverters "
+            f"{sizes['inverter_w_n']:g} and {sizes['inverter_w_p']:g}/{sizes['inverter_l']:g}")
+
+
+def document(rows, abouts, limits, targets, run_name):
+    """The candidate tables and the choice, as reStructuredText lines."""
+    from .energy import list_table
+
+    ratio = targets["extraction_ratio"]
+    points = list(next(iter(rows.values()))["energies"])
+    text = [f"Run: {run_name}. Energies in fJ and delays in ns on the schematic, at tt and 27 C where no point "
+            f"is named; sizes as fingers x W/L in um. The extraction ratio is the spec's assumed {ratio:g}, "
+            f"for energy and delay alike, until the layout measures one.", ""]
+    text += list_table(["candidate", "structure and sizes"],
+                       [[f"``{name}``", f"{abouts[name]}: ``{row['structure']}``; {_sizes(row['sizes'])}"]
+                        for name, row in rows.items()], "22 78") + [""]
+    table = []
+    for name, row in rows.items():
+        with_route = row["energy"] + row["route_fj"]
+        greatest, where = _worst(row["energies"])
+        table.append([f"``{name}``", f"{row['energy']:.1f}", f"{with_route:.1f}", f"{with_route * ratio:.1f}",
+                      f"{row['energy_fj']:.1f} ({with_route / row['energy_fj']:.3f})",
+                      f"{greatest:.1f} at {_at(where)}",
+                      f"{row['energy'] - row['short_energy']:+.1f} (L {row['sizes']['tail_l']:g} against "
+                      f"{row['short_tail_l']:g})"])
+    text += list_table(["candidate", "energy", "with the route estimate", "predicted after extraction",
+                        "model with the route (simulated over model)", "greatest of the nine points",
+                        "cost of the tail's L"], table, "16 10 12 12 18 16 16") + [""]
+    table = []
+    for name, row in rows.items():
+        worst, where = _worst(row["delays"])
+        quarter, quarter_at = _worst(row["quarters"])
+        short, short_at = _worst(row["short_quarters"])
+        table.append([f"``{name}``", f"{worst:.3f} at {_at(where)}; {worst * ratio:.3f}",
+                      f"{row['worst_ns']:.3f} at {_at(row['worst_at'])} ({worst / row['worst_ns']:.3f})",
+                      f"{quarter:.3f} at {_at(quarter_at)}; {quarter * ratio:.3f}",
+                      f"{row['quarter_ns']:.3f} at {_at(row['quarter_at'])} ({quarter / row['quarter_ns']:.3f})",
+                      f"{short:.3f} at {_at(short_at)}"])
+    text += list_table(["candidate", "worst delay; after extraction", "model (simulated over model)",
+                        "quarter tail worst; after extraction", "quarter tail, model (simulated over model)",
+                        "quarter tail with the tail at the least L"], table, "16 18 18 18 18 12") + [""]
+    table = []
+    for name, row in rows.items():
+        offset = row["offset"]
+        memory, memory_at = _worst(row["memory"])
+        held = verdicts(row, limits, targets)
+        missed = [key for key, holds in held.items() if not holds]
+        table.append([f"``{name}``", f"{offset['sigma']:.3f}; {offset['upper']:.3f}",
+                      f"{offset['count']}" + (f" ({len(offset['voided'])} voided)" if offset["voided"] else ""),
+                      f"{memory:.4f} at {_at(memory_at)}",
+                      "every row" if not missed else "misses " + ", ".join(missed)])
+    text += list_table(["candidate", "offset sigma; upper 95% bound (mV)", "samples that ran",
+                        "memory plus bracket, greatest (mV)", "holds"], table, "20 20 14 24 22") + [""]
+    header = ["candidate"] + [_at(point) for point in points]
+    text += ["Energy at the nine points:", ""]
+    text += list_table(header, [[f"``{name}``"] + [f"{row['energies'][point]:.1f}" for point in points]
+                                for name, row in rows.items()]) + [""]
+    text += ["Worst delay of the quarter tail at the nine points:", ""]
+    text += list_table(header, [[f"``{name}``"] + [f"{row['quarters'][point]:.3f}" for point in points]
+                                for name, row in rows.items()]) + [""]
+    memory_points = list(next(iter(rows.values()))["memory"])
+    text += ["Memory plus the bisection's bracket (mV) at the nine points:", ""]
+    text += list_table(["candidate"] + [_at(point) for point in memory_points],
+                       [[f"``{name}``"] + [f"{row['memory'][point]:.4f}" for point in memory_points]
+                        for name, row in rows.items()]) + [""]
+    chosen, why = choose(rows, limits, targets)
+    rule = (f"The rows: energy at most {limits['energy_fj']:g} fJ on the schematic, worst delay times "
+            f"{ratio:g} at most {targets['delay_ns']:g} ns, quarter-tail worst delay over "
+            f"{targets['quarter_tail_ns']:g} ns on the schematic, upper 95% bound of sigma over at least "
+            f"{MARGIN_SAMPLES} samples at most {limits['offset_mv']:g} mV, memory plus bracket at most "
+            f"{limits['memory_mv']:g} mV at every point.")
+    text += [rule, ""]
+    text.append(f"Chosen: ``{chosen}``, which {why}." if chosen else f"None is taken: {why}.")
+    return text
+
+
+def place(document_text, block_lines):
+    if document_text.count(BEGIN) != 1 or document_text.count(END) != 1 or \
+            document_text.index(BEGIN) > document_text.index(END):
+        raise CandidateError(f"the document holds no single pair of markers '{BEGIN}' and '{END}'")
+    head, rest = document_text.split(BEGIN)
+    _, tail = rest.split(END)
+    return head + BEGIN + "\n\n" + "\n".join(block_lines) + "\n" + END + tail
+
+
+def table_command(args):
+    from .mc import McError, read_limits
+    from .memory import MemoryStudyError, read_row
+    from ..sizing import spec as block_spec
+    from ..sizing.spec import SpecError
+
+    try:
+        limits = read_limits("signoff/strongarm.limits.toml")
+        memory_row = read_row("signoff/strongarm.toml")
+        spec = block_spec.read(args.spec)
+    except (McError, MemoryStudyError, SpecError) as error:
+        raise CandidateError(str(error)) from None
+    limits["memory_mv"] = memory_row[0]
+    rows, abouts = {}, {}
+    for candidate in read_candidates(args.candidates):
+        name = candidate["name"]
+        rows[name] = read_candidate(os.path.join(args.runs, name), spec.points, memory_row)
+        try:
+            own = block_spec.read(os.path.join(args.runs, name, "strongarm.toml"))
+        except SpecError as error:
+            raise CandidateError(str(error)) from None
+        rows[name]["short_tail_l"] = min(own.roles["tail"].lengths)
+        abouts[name] = candidate.get("about", name)
+    lines = document(rows, abouts, limits, spec.targets, args.run)
+    print("\n".join(lines))
+    if args.doc:
+        with open(args.doc) as handle:
+            text = handle.read()
+        with open(args.doc, "w") as handle:
+            handle.write(place(text, lines))
+    return 0
 
 
 # ---- the command

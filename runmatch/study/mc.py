@@ -20,7 +20,8 @@ GENERATOR = "python -m runmatch.study.mc"
 LEVEL = 0.95
 CI_SAMPLES = 40                  # the samples that judge the rows in CI
 MARGIN_SAMPLES = 300             # the offset holds with margin when its upper bound over these is under the row
-SAMPLE = re.compile(r"^(?P<corner>[A-Za-z0-9]+)_sample_(?P<seed>[0-9]+)$")
+# signoff names a sample's folder by its corner, each name and value of --at, and the seed
+SAMPLE = re.compile(r"^(?P<corner>[A-Za-z0-9]+)(?:_[A-Za-z][A-Za-z0-9_]*_-?[0-9][0-9.e+-]*)*_sample_(?P<seed>[0-9]+)$")
 
 
 class McError(Exception):
@@ -38,17 +39,23 @@ def read_samples(folder, bench, figure):
     runs = os.path.join(folder, bench)
     if not os.path.isdir(runs):
         raise McError(f"{runs}: no such folder; did signoff sim run the {bench} bench with samples?")
-    samples, corners = {}, set()
+    found, corners = [], set()
     for name in sorted(os.listdir(runs)):
         match = SAMPLE.match(name)
         if not match:
             continue
         corners.add(match["corner"])
-        samples[int(match["seed"])] = read_log(os.path.join(runs, name, "run.log"), figure)
-    if not samples:
+        found.append((int(match["seed"]), name))
+    if not found:
         raise McError(f"{runs}: no sample runs")
     if len(corners) != 1:
         raise McError(f"{runs}: samples at {len(corners)} corners ({', '.join(sorted(corners))}), expected one")
+    samples = {}
+    for seed, name in found:
+        # two values of one --at give two runs of a seed
+        if seed in samples:
+            raise McError(f"{runs}: two runs of seed {seed}")
+        samples[seed] = read_log(os.path.join(runs, name, "run.log"), figure)
     return samples
 
 

@@ -95,9 +95,54 @@ def only(text, keep):
     return header + "\n".join(line for line in lines if not line.startswith("* generated")) + "\n"
 
 
+SIGNALS = ("dp", "dn", "outp", "outn", "tail")
+RAILS = {"vss": "vss", "vdd": "vdd"}      # a dummy's gate rail, and the rail its terminals go to
+
+
+def _perimeter(fields, key):
+    for field in fields[6:]:
+        name, _, value = field.partition("=")
+        if name.upper() == key:
+            return float(value)
+    raise VariantError(f"{fields[0]}: no {key}")
+
+
+def retied(text, which):
+    """The schematic with the dummies' terminals on dp, dn, outp, outn and tail moved to the dummy's own
+    rail: "outer" moves only a row's outer end, the diffusion that no active finger shares (its
+    perimeter beyond its width), which a layout may tie to the rail; "all" moves every such terminal,
+    shared ones too, a bound that no drawn row reaches.  A dummy is a device whose gate is on vss or
+    vdd; its junctions stay as drawn."""
+    if which not in ("outer", "all"):
+        raise VariantError(f"no retie {which!r}; the choices are outer and all")
+    lines = text.splitlines()
+    moved = 0
+    for index, fields in _devices(lines):
+        rail = RAILS.get(fields[2])
+        if rail is None:
+            continue
+        width = None
+        for field in fields[6:]:
+            name, _, value = field.partition("=")
+            if name.upper() == "W":
+                width = float(value)
+        for position, key in ((1, "PD"), (3, "PS")):
+            if fields[position] not in SIGNALS:
+                continue
+            if which == "all" or _perimeter(fields, key) > (width or 0.0) + 1e-9:
+                fields[position] = rail
+                moved += 1
+        lines[index] = " ".join(fields)
+    if not moved:
+        raise VariantError("no dummy terminal on dp, dn, outp, outn or tail to move")
+    header = f"* written by python -m runmatch.study.variants retied --which {which}; do not edit\n"
+    return header + "\n".join(line for line in lines if not line.startswith("* generated")) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m runmatch.study.variants", description=__doc__.splitlines()[0])
-    parser.add_argument("kind", choices=("lifted", "only"))
+    parser.add_argument("kind", choices=("lifted", "only", "retied"))
+    parser.add_argument("--which", default="outer", help="retied: outer or all")
     parser.add_argument("--schematic", default="cells/strongarm.spice")
     parser.add_argument("--lift", default="3m")
     parser.add_argument("--keep", default="pair")
@@ -106,7 +151,8 @@ def main(argv=None):
     try:
         with open(args.schematic) as handle:
             text = handle.read()
-        written = lifted(text, args.lift) if args.kind == "lifted" else only(text, args.keep)
+        written = {"lifted": lambda: lifted(text, args.lift), "only": lambda: only(text, args.keep),
+                   "retied": lambda: retied(text, args.which)}[args.kind]()
     except (OSError, VariantError) as error:
         print(f"variants: {error}", file=sys.stderr)
         return 2
