@@ -132,7 +132,8 @@ energy:
 # quarter tail, its tail at the least L and that tail quartered, the memory bench at the nine points and
 # make mc N=300; then the candidate table in doc/energy_study.rst. signoff sim exits 1 where a row is
 # missed (the quarter tail misses the delay row by design); the table reads every figure it needs and
-# fails without one. candidate-table reads the runs again without simulating
+# fails without one. Each candidate's folder names the run in run.txt. CANDIDATE_NAMES runs some of
+# them, in the order given; candidate-table reads the runs again without simulating
 CANDIDATES_OUT ?= build/candidates
 CANDIDATE_DOC ?= doc/energy_study.rst
 CANDIDATE_NAMES = $(shell $(RUN) -m runmatch.study.candidates names)
@@ -140,6 +141,7 @@ CANDIDATE_NAMES = $(shell $(RUN) -m runmatch.study.candidates names)
 candidates:
 	$(RUN) -m runmatch.study.candidates write --out $(CANDIDATES_OUT)
 	for name in $(CANDIDATE_NAMES); do \
+	  echo "make candidates at commit $$(git describe --always --dirty)" > $(CANDIDATES_OUT)/$$name/run.txt; \
 	  for variant in "" _quarter _short_tail _short_tail_quarter; do \
 	    signoff sim signoff/strongarm.toml tran --schematic --samples 0 -j $(JOBS) --out $(CANDIDATES_OUT)/$$name/tran$$variant \
 	      -D strongarm_schematic=build/spice/candidates/$$name$$variant.spice \

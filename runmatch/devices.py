@@ -100,7 +100,7 @@ class Row:
     pads too close for poly.2 or li.3 are staggered onto a second level.
     """
 
-    def __init__(self, device, w, l, columns, gates, bars, sources=(), outward=None):
+    def __init__(self, device, w, l, columns, gates, bars, sources=(), outward=None, combed=()):
         if len(columns) != len(gates) + 1:
             raise ValueError("a row needs one more column than gates")
         self.device = tech.MOS[device]
@@ -110,6 +110,9 @@ class Row:
         self.gates = list(gates)
         self.bars = list(bars)
         self.sources = set(sources)
+        # columns whose local interconnect runs up to the bars' contact height, where the row's end
+        # bars are tied to the ring, instead of reaching met1
+        self.combed = set(combed)
         self.pitch = l + SD_INNER
         self.length = 2 * SD_END + len(gates) * l + (len(gates) - 1) * SD_INNER
         # bar contact and the two gate tracks, above the diffusion edge
@@ -211,10 +214,10 @@ class Row:
             for y in licons:
                 frame.box("licon", x - half, y, x + half, y + CONTACT)
             top = licons[-1] + CONTACT + R["li.5"]
-            if comb:
+            if comb or index in self.combed:
                 top = self.w + self.pad_contact + CONTACT
             frame.box("li", x - half, licons[0] - R["li.5"], x + half, top)
-            if not comb:
+            if not comb and index not in self.combed:
                 for y in mcons:
                     frame.box("mcon", x - half, y, x + half, y + R["ct.1"])
                 frame.box("met1", x - STRIP // 2, strip_low, x + STRIP // 2, strip_high)

@@ -72,18 +72,25 @@ def _cross(value):
 
 class _Half:
     """One row of the latch: device A left of the axis, its image B right, a dummy at the ends and one
-    on the axis.  Columns count outwards from the axis: the source, then drain and source in turn."""
+    on the axis.  Columns count outwards from the axis: the source, then drain and source in turn.
+
+    The row's two outer columns, which no active finger shares, are on the dummies' own net: an end
+    dummy's outer diffusion on sp or sn would load that node with its junction for nothing.  Where
+    that net is not the sources' (the nfets' b), the outer columns are tied by local interconnect to
+    the end bars' tie to the ring."""
 
     def __init__(self, device, w, l, fingers, source_a, source_b, dummy):
         outer_a = [source_a if index % 2 == 0 else "p" for index in range(fingers + 1)]
         outer_b = [source_b if index % 2 == 0 else "n" for index in range(fingers + 1)]
-        columns = [source_a] + outer_a[::-1] + outer_b + [source_b]
+        columns = [dummy] + outer_a[::-1] + outer_b + [dummy]
         gates = [dummy] + ["n"] * fingers + [dummy] + ["p"] * fingers + [dummy]
         centre = fingers + 1
         bars = [(0, 0), (1, fingers), (centre, centre), (centre + 1, 2 * fingers + 1),
                 (2 * fingers + 2, 2 * fingers + 2)]
         outward = {(0, 0): -1, (2 * fingers + 2, 2 * fingers + 2): 1}
-        self.row = Row(device, w, l, columns, gates, bars, sources=[source_a, source_b], outward=outward)
+        combed = () if dummy in (source_a, source_b) else (0, len(columns) - 1)
+        self.row = Row(device, w, l, columns, gates, bars, sources=[source_a, source_b, dummy], outward=outward,
+                       combed=combed)
         self.device = device
 
 
@@ -99,6 +106,8 @@ def _draw_half(cell, half, x0, y0, flip):
     axis = row.length // 2
     tracks = {}
     for index, net in enumerate(row.columns):
+        if index in row.combed:
+            continue
         x = row.column_x(index)
         y = drain_y if net in ("p", "n") else source_y
         low, high = row.strip_y()

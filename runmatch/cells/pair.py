@@ -54,8 +54,11 @@ class _Array:
                 bars.append(last)
                 outward[last] = 1
             gates.extend(["b"] * dummies)
-            columns = ["s"] * dummies + place.columns(pattern, per_unit, parity) + ["s"] * dummies
-            row = Row(device, w, l, columns, gates, bars, sources=["s"], outward=outward)
+            # the end dummies' outer columns, which no active finger shares, are on the body and tied by
+            # local interconnect to the end bars' tie to the ring: on s they would load it for nothing
+            columns = ["b"] * dummies + place.columns(pattern, per_unit, parity) + ["b"] * dummies
+            combed = list(range(dummies)) + list(range(len(columns) - dummies, len(columns)))
+            row = Row(device, w, l, columns, gates, bars, sources=["s", "b"], outward=outward, combed=combed)
             row.units = units
             row.pad_of = dict(zip(bars, row.pads))
             order = ["da", "s", "db"] if index % 2 == 0 else ["db", "s", "da"]
@@ -162,6 +165,8 @@ def _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring_nm,
     two_rows = len(array.rows) == 2
     for row, frame in zip(array.rows, frames):
         for index, net in enumerate(row.columns):
+            if index in row.combed:
+                continue
             x = row.column_x(index)
             y = array.track_y(row, net)
             low, high = row.strip_y()
