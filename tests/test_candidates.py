@@ -115,6 +115,7 @@ def _values(path, rows):
 def _folder(root, name="a", energy=110.0, delay=0.5, quarter=1.1, upper=3.9, memory=0.05, count=300):
     folder = root / name
     (folder / "sizing").mkdir(parents=True)
+    (folder / "run.txt").write_text("make candidates at commit 0000000\n")
     (folder / "sizing" / "strongarm.json").write_text(json.dumps({
         "structure": "output_reset", "sizes": {"tail_l": 0.4}, "energy_fj": 112.0, "clock_route_fj": 9.72,
         "worst": {"corner": "ss", "temp_c": -40.0, "delay_ns": 0.6},
@@ -143,6 +144,7 @@ def test_a_candidates_runs_are_read_at_every_point(tmp_path):
     assert row["short_energy"] == pytest.approx(102.001)
     assert max(row["memory"].values()) == pytest.approx(0.05 + 0.0390625)
     assert row["offset"]["count"] == 300 and row["offset"]["upper"] == 3.9
+    assert row["run"] == "make candidates at commit 0000000"
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -155,6 +157,8 @@ def test_a_candidates_runs_are_read_at_every_point(tmp_path):
     (lambda folder: os.remove(folder / "memory" / "spec" / "memory" / "ff_temp_175" / "run.log"),
      "run.log: no such file"),
     (lambda folder: (folder / "sizing" / "strongarm.json").write_text("{"), "not JSON"),
+    (lambda folder: os.remove(folder / "run.txt"), "run.txt: no such file"),
+    (lambda folder: (folder / "run.txt").write_text("\n"), "not one line naming the run"),
 ])
 def test_a_candidate_whose_row_lacks_a_figure_is_refused(tmp_path, damage, message):
     folder = _folder(tmp_path)

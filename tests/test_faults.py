@@ -118,3 +118,12 @@ def test_patched_copy_still_sizes_the_comparator(tmp_path, patch):
                              "spec/strongarm.toml", "--out", "build"], cwd=copy, env=dict(os.environ, PYTHONPATH=copy),
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr
+
+
+def test_quarter_tail_patch_is_the_one_its_script_writes(tmp_path):
+    written = tmp_path / "tail_quarter_width.patch"
+    result = subprocess.run(["sh", "tests/write_tail_quarter_width.sh", str(written)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr
+    with open(os.path.join(FAULTS, "tail_quarter_width.patch")) as handle:
+        assert written.read_text() == handle.read(), "rewrite it: sh tests/write_tail_quarter_width.sh"

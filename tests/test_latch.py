@@ -26,8 +26,9 @@ def test_cross_coupled_devices_and_their_dummies_are_in_the_netlist():
     nets = [tuple(device[1:5]) for device in devices]
     assert nets.count(("p", "n", "sp", "b")) == 2 and nets.count(("n", "p", "sn", "b")) == 2
     assert nets.count(("p", "n", "vdd", "vdd")) == 2 and nets.count(("n", "p", "vdd", "vdd")) == 2
-    # end dummies on their half's source, the nfet's axis dummy between sp and sn
-    assert nets.count(("sp", "b", "sp", "b")) == 1 and nets.count(("sn", "b", "sn", "b")) == 1
+    # the nfets' end dummies from their half's source to the body, on which their outer diffusion
+    # lies; the nfet's axis dummy between sp and sn
+    assert nets.count(("b", "b", "sp", "b")) == 1 and nets.count(("sn", "b", "b", "b")) == 1
     assert nets.count(("sp", "b", "sn", "b")) == 1
     assert nets.count(("vdd", "vdd", "vdd", "vdd")) == 3
     assert len(devices) == 14
@@ -38,7 +39,8 @@ def test_cross_coupled_devices_and_their_dummies_are_in_the_netlist():
 
 def test_odd_fingers_keep_the_source_on_the_axis_side():
     half = _Half("nfet_01v8", 1000, 150, 3, "sp", "sn", "b")
-    assert half.row.columns == ["sp", "p", "sp", "p", "sp", "sn", "n", "sn", "n", "sn"]
+    # the outer columns, which no active finger shares, are on the dummies' body
+    assert half.row.columns == ["b", "p", "sp", "p", "sp", "sn", "n", "sn", "n", "b"]
     assert half.row.gates == ["b", "n", "n", "n", "b", "p", "p", "p", "b"]
 
 

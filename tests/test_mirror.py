@@ -21,8 +21,10 @@ def test_one_to_four_holds_four_times_the_reference_fingers():
     devices = _devices(cell)
     assert devices.count(("dref", "g", "s", "b")) == 2
     assert devices.count(("dout", "g", "s", "b")) == 8
-    # two end dummies on the source, one dummy row of 12 fingers above and one below
-    assert devices.count(("s", "b", "s", "b")) == 2 and devices.count(("b", "b", "b", "b")) == 24
+    # two end dummies from the source to their outer diffusion on the body, one dummy row of 12
+    # fingers above and one below
+    assert devices.count(("b", "b", "s", "b")) + devices.count(("s", "b", "b", "b")) == 2
+    assert devices.count(("b", "b", "b", "b")) == 24
     assert cell.subckt.ports == ["g", "dref", "dout", "s", "b"]
 
 

@@ -68,7 +68,8 @@ def test_every_finger_is_its_own_instance():
 
 def test_dummies_in_the_netlist_carry_their_drawn_nets():
     devices = [line.split() for line in Pair(name="pair").subckt.text().splitlines() if line.startswith("X")]
-    ends = [d for d in devices if d[1:5] == ["s", "b", "s", "b"]]
+    # an end dummy runs from the source it shares with the array to its outer diffusion on the body
+    ends = [d for d in devices if sorted((d[1], d[3])) == ["b", "s"] and d[2] == d[4] == "b"]
     rows = [d for d in devices if d[1:5] == ["b", "b", "b", "b"]]
     assert len(ends) == 4 and len(rows) == 20
 
@@ -230,8 +231,8 @@ def test_one_finger_abba_is_drawn_d_a_s_b_d_b_s_a_d():
                if line.startswith("X")]
     matched = [device[1:4] for device in devices if device[2] in ("ga", "gb")]
     assert matched == [["da", "ga", "s"], ["db", "gb", "s"], ["db", "gb", "s"], ["da", "ga", "s"]]
-    # the end dummies sit beside the A drains, with their outer diffusion on the source
-    assert [device[1:4] for device in devices[:6] if device[2] == "b"] == [["da", "b", "s"], ["da", "b", "s"]]
+    # the end dummies sit beside the A drains, with their outer diffusion on the body
+    assert [device[1:4] for device in devices[:6] if device[2] == "b"] == [["da", "b", "b"], ["da", "b", "b"]]
 
 
 @pytest.mark.parametrize("name", list(ONE_FINGER_CELLS))
@@ -297,8 +298,10 @@ def test_one_finger_drain_junctions(name, ratio):
 def test_two_dummies_draw_two_dummy_rows_on_each_side():
     cell = Pair(name="pair", type="nfet_01v8", w=1.5, l=0.5, fingers=4, pattern="ABBA", dummies=2, ring="p")
     devices = [line.split()[1:5] for line in cell.subckt.text().splitlines() if line.startswith("X")]
-    # 8 fingers and 2 end dummies at each end make a row of 12 gates, repeated by 4 dummy rows
-    assert sum(device == ["b", "b", "b", "b"] for device in devices) == 4 * 12
-    assert sum(device == ["s", "b", "s", "b"] for device in devices) == 4
+    # 8 fingers and 2 end dummies at each end make a row of 12 gates, repeated by 4 dummy rows; of
+    # the end dummies, the outer one is on the body alone and the inner one shares the source
+    assert sum(device == ["b", "b", "b", "b"] for device in devices) == 4 * 12 + 2
+    assert sum(sorted((device[0], device[2])) == ["b", "s"] and device[1] == device[3] == "b"
+               for device in devices) == 2
     diffusion = kdb.Region(cell.top.begin_shapes_rec(cell.layer("diff"))).merged()
     assert diffusion.count() == 5

@@ -230,8 +230,8 @@ def _prediction(delay, offset=2e-3, energy=100e-15, area=200.0, quarter=1.5e-9):
     (dict(delay=0.8e-9 / 1.3 * 1.001), "worst delay"),
     (dict(delay=0.3e-9, offset=1.001), "offset"),
     (dict(delay=0.3e-9, area=250.1), "um2"),
-    # the spec's quarter-tail limit of 1.0 ns times its margin of 1.25, just missed
-    (dict(delay=0.3e-9, quarter=1.25e-9 * 0.999), "quarter-tail worst delay 1.249 ns at ss 175 C"),
+    # the spec's quarter-tail limit of 1.0 ns times its margin of 1.2, just missed
+    (dict(delay=0.3e-9, quarter=1.2e-9 * 0.999), "quarter-tail worst delay 1.199 ns at ss 175 C"),
 ])
 def test_a_sizing_just_past_a_target_is_refused(spec, changed, reason):
     # offset as a share of the spec's target
@@ -242,7 +242,7 @@ def test_a_sizing_just_past_a_target_is_refused(spec, changed, reason):
 
 def test_a_sizing_just_inside_the_targets_passes(spec):
     prediction = _prediction(0.8e-9 / 1.3 * 0.999, offset=spec.targets["offset_mv"] * 1e-3 * 0.999, area=249.9,
-                             quarter=1.25e-9 * 1.001)
+                             quarter=1.2e-9 * 1.001)
     assert sizing.refuse(prediction, spec.targets) == []
 
 

@@ -40,12 +40,12 @@ def test_an_unknown_structure_exits_2_with_one_line_naming_the_allowed_ones(tmp_
     assert result.returncode == 2
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and "'three_switch'" in lines[0]
-    assert "allowed: four_switch, output_reset" in lines[0]
+    assert "allowed: four_switch, output_reset, output_reset_equalized" in lines[0]
     assert not (tmp_path / "out" / "spice" / "strongarm.spice").exists()
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "structure is missing (allowed: four_switch, output_reset)"),
+    ("", "structure is missing (allowed: four_switch, output_reset, output_reset_equalized)"),
     ("structure = 4\n", "structure = 4 is not a structure"),
     ('structure = "Four_Switch"\n', "structure = 'Four_Switch' is not a structure"),
 ])
@@ -68,27 +68,35 @@ def _reset_pfets(subckt):
     return found
 
 
-@pytest.mark.parametrize("structure, nodes", [
-    ("four_switch", {"outp": 1, "outn": 1, "dp": 1, "dn": 1}),
-    ("output_reset", {"outp": 1, "outn": 1}),
+def _equalizers(subckt):
+    return [device.nets for device in subckt.devices if device.nets[1] == "clk" and "pfet" in device.model
+            and sorted(device.nets[::2]) == ["dn", "dp"]]
+
+
+@pytest.mark.parametrize("structure, nodes, equalizers", [
+    ("four_switch", {"outp": 1, "outn": 1, "dp": 1, "dn": 1}, 0),
+    ("output_reset", {"outp": 1, "outn": 1}, 0),
+    ("output_reset_equalized", {"outp": 1, "outn": 1}, 1),
 ])
-def test_each_structure_writes_its_own_reset_pfets(tmp_path, structure, nodes):
+def test_each_structure_writes_its_own_reset_pfets(tmp_path, structure, nodes, equalizers):
     spec = _spec(tmp_path, structure)
     options = {role: dict(spec.roles[role].options) for role in ("tail", "pair")}
-    subckt = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"], spec.reset_nodes))
+    subckt = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"], spec.reset_nodes,
+                                                 spec.equalized))
     assert _reset_pfets(subckt) == nodes
+    assert _equalizers(subckt) == [["dp", "clk", "dn", "vdd"]] * equalizers
     others = [device for device in subckt.devices if device.nets[1] != "clk" or "pfet" not in device.model]
     four = _spec(tmp_path, "four_switch")
     every = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"], four.reset_nodes))
-    # the structures differ in the dp and dn reset pfets alone
-    assert len(every.devices) - len(subckt.devices) == 4 - len(nodes)
+    # the structures differ in the clocked pfets on dp and dn alone
+    assert len(every.devices) - len(subckt.devices) == 4 - len(nodes) - equalizers
     assert [(device.model, device.nets, device.params) for device in others] == \
         [(device.model, device.nets, device.params) for device in every.devices
          if device.nets[1] != "clk" or "pfet" not in device.model]
 
 
 def test_the_block_command_writes_each_structure(tmp_path):
-    for structure, count in (("four_switch", 4), ("output_reset", 2)):
+    for structure, count in (("four_switch", 4), ("output_reset", 2), ("output_reset_equalized", 2)):
         path = tmp_path / f"{structure}.toml"
         path.write_text(_text(structure))
         out = tmp_path / structure
@@ -97,6 +105,8 @@ def test_the_block_command_writes_each_structure(tmp_path):
         text = (out / "spice" / "strongarm.spice").read_text()
         resets = re.findall(r"(?m)^XM\d+ (\w+) clk vdd vdd sky130_fd_pr__pfet_01v8 ", text)
         assert sorted(resets) == sorted(["outp", "outn", "dp", "dn"][:count])
+        equalizer = re.findall(r"(?m)^XM\d+ dp clk dn vdd sky130_fd_pr__pfet_01v8 ", text)
+        assert len(equalizer) == (structure == "output_reset_equalized")
 
 
 def test_without_dp_reset_the_integration_loses_its_first_phase(tmp_path, table):

@@ -227,6 +227,13 @@ def read_candidate(folder, points, memory_row):
     except (KeyError, TypeError, ValueError) as error:
         raise CandidateError(f"{folder}/sizing/strongarm.json: no figure {error!r}") from None
     row = dict(predicted)
+    run = os.path.join(folder, "run.txt")
+    if not os.path.isfile(run):
+        raise CandidateError(f"{run}: no such file; make candidates names the run there")
+    with open(run) as handle:
+        row["run"] = handle.read().strip()
+    if not row["run"] or "\n" in row["run"]:
+        raise CandidateError(f"{run}: not one line naming the run")
     values = {variant: os.path.join(folder, f"tran{variant}", "spec", "values.csv") for variant in VARIANTS}
     row["energies"] = _points(values[""], "energy_corners", points)
     row["delays"] = _points(values[""], "delay", points)
@@ -307,12 +314,12 @@ def document(rows, abouts, limits, targets, run_name):
 
     ratio = targets["extraction_ratio"]
     points = list(next(iter(rows.values()))["energies"])
-    text = [f"Run: {run_name}. Energies in fJ and delays in ns on the schematic, at tt and 27 C where no point "
-            f"is named; sizes as fingers x W/L in um. The extraction ratio is the spec's assumed {ratio:g}, "
+    text = [f"Table: {run_name}. Energies in fJ and delays in ns on the schematic, at tt and 27 C where no "
+            f"point is named; sizes as fingers x W/L in um. The extraction ratio is the spec's assumed {ratio:g}, "
             f"for energy and delay alike, until the layout measures one.", ""]
-    text += list_table(["candidate", "structure and sizes"],
-                       [[f"``{name}``", f"{abouts[name]}: ``{row['structure']}``; {_sizes(row['sizes'])}"]
-                        for name, row in rows.items()], "22 78") + [""]
+    text += list_table(["candidate", "structure and sizes", "run"],
+                       [[f"``{name}``", f"{abouts[name]}: ``{row['structure']}``; {_sizes(row['sizes'])}",
+                         row["run"]] for name, row in rows.items()], "20 60 20") + [""]
     table = []
     for name, row in rows.items():
         with_route = row["energy"] + row["route_fj"]
