@@ -116,6 +116,14 @@ the specification states it:
 - the gates on ``clk`` and the clock route estimate (``clock_route_ff``), counted as the clock driver
   draws them from its supply.
 
+The structure (``structure`` in the spec) changes three terms. Without reset pfets on ``dp`` and
+``dn`` (``output_reset`` and ``output_reset_equalized``), ``dp`` and ``dn`` are recharged through the
+latch nfets to vdd less V_THN, so their swing in the energy is vdd - V_THN (the pair's own V_TH stands
+in for the latch nfet's in the tail and pair's share, so that the two shares stay apart for the
+search), and the integration loses its first phase: t_o = (Q_kick + (C_X + C_out)·\|V_THP\|) / I_bias
+and ΔV_o = gm·ΔVin·\|V_THP\| / I_bias. The reset pfets, and the equalizing pfet where there is one,
+are counted on the nodes that they touch and on the clock.
+
 The offset sigma is the pair's, sqrt(2 / fingers) times one finger's, and the latch's through the
 pair's gain ΔV_o/ΔVin at tt and 27 °C (same reference, section III.C.3) times ``latch_gain_factor``.
 One finger's sigma comes from a law of its device, σ·sqrt(W·L) = a0 + a1/L + a2/W + a3/(W·L), fitted
@@ -145,7 +153,11 @@ Search
 The candidates are every combination of the spec's lists. The sizer minimizes the energy subject to
 three design targets: the worst predicted delay over the nine points times ``extraction_ratio`` at
 most ``delay_ns``, the offset sigma at most ``offset_mv``, and the bounding boxes of the drawn tail,
-pair and latch cells at most ``primitives_area_um2``. The last is an estimate that leaves 150 um² of
+pair and latch cells at most ``primitives_area_um2``; and the worst predicted delay with a quarter of
+the tail at least ``quarter_tail_ns`` times ``quarter_tail_margin``, so that the planted quarter-tail
+fault breaks the delay row on the schematic (the model read that delay 1.15 and 1.17 times longer than
+the schematic at two structures, document Energy study, Candidates). The tail is four fingers of
+0.42 um in every candidate, and its L is the lever. The last is an estimate that leaves 150 um² of
 the 400 um² limit to the reset pfets, the inverters, the routing channels and the outer ring until the
 block is drawn. The energy target (``energy_fj``) refuses nothing and is reported beside the
 prediction, because the transient bench step holds the schematic to it. The energy splits exactly into

@@ -40,12 +40,14 @@ layout = ""
 name = "offset"
 deck = "benches/strongarm_offset.sp"
 
-# a row with samples, so that --samples N draws mismatch; the cases judge its figure themselves
+# a row with samples, so that --samples N draws mismatch; the cases judge its figure themselves, so the
+# row is a stretch row, which gates nothing: a sigma over a handful of samples says little
 [[spec]]
 name = "offset"
 figure = "offset.offset_mv"
 samples = 5
 statistic = "sigma"
+stretch = true
 max = 4.0
 unit = "mV"
 corners = ["tt"]

@@ -69,7 +69,13 @@ exit status 2, and nothing is written. An unknown option is answered with the co
 sizes the StrongArm comparator from its design inputs and the committed device table, and writes its
 schematic `build/spice/strongarm.spice` and the prediction `build/sizing/strongarm.json` (sizes, the
 delay at every corner and temperature, energy, offset, and the delay with a quarter of the tail).
-The schematic is committed as `cells/strongarm.spice`. A spec file that is missing, is not TOML, names
+The schematic is committed as `cells/strongarm.spice`. The spec's `structure` names the comparator's
+structure, which the sizer and the generator both read: `four_switch` resets `outp`, `outn`, `dp` and
+`dn` with four clocked pfets, `output_reset` resets the outputs alone, and `output_reset_equalized`
+adds a clocked pfet from `dp` to `dn` (the document Energy study compares them). The sizer refuses a
+candidate whose predicted worst delay with a quarter of the tail is under the delay row's limit times
+the spec's `quarter_tail_margin`, so that the planted quarter-tail fault breaks the row; the tail's L
+is the lever. A spec file that is missing, is not TOML, names
 an unknown key or device, or breaks a rule (such as fewer than four tail fingers) stops the command
 with one line and exit status 2, and a spec that no candidate meets stops it with the reasons and
 exit status 1. While it runs, the command prints a line on stderr at each stage: the spec and the
@@ -85,10 +91,12 @@ run time are described in the document StrongArm sizing.
 | `make cells` | `make gds`, then copies the netlists into `cells/`, the committed schematics |
 | `make check-layout` | the own layout checks on every GDS under `build/gds` |
 | `make study` | `make gds`, the transient bench on `cells/strongarm.spice` at every corner and temperature, and the model's prediction beside it in `doc/sizing_study.rst` (about 30 s on 8 cores) |
-| `make mc N=300` | N mismatch samples of the offset and transient benches and their statistics (Benches, below); about 11 minutes on 8 cores for 300 |
+| `make mc N=300` | N mismatch samples of the offset and transient benches and their statistics (Benches, below); about 11 minutes on 8 cores for 300; `AT=preceding=0` starts every offset trial from the operating point |
 | `make memory` | the memory bench on `cells/strongarm.spice` at the nine points of its row and the table of its thresholds (Benches, below); `BRACKET=0.02` asks for a bracket of at most 0.02 mV |
 | `make frontier` | the offset study's energy and offset frontier and the offset of the committed sizing with the mismatch on the pair alone and on the latch alone, into `doc/offset_study.rst` (about 45 minutes on 8 cores, outside CI) |
 | `make energy` | the transient bench's energy at tt and 27 C split by branch and by node, into `doc/energy_study.rst`; `NETLIST=build/spice/FILE` splits a candidate into `build/energy/` and leaves the document alone (about 16 s on 3 cores) |
+| `make candidates` | the comparator's candidate structures of `spec/candidates/strongarm.toml`, each sized, its netlists under `build/spice/candidates/`, the transient bench on it, on its quarter tail and on its tail at the least L, the memory bench and `make mc N=300`, then the candidate table in `doc/energy_study.rst` (about 90 minutes on 8 cores for five, outside CI); `CANDIDATE_NAMES="a b"` runs some of them, and `make candidate-table` reads the runs again |
+| `make powerup` | the power-up deck `benches/strongarm_powerup.sp` at the nine points on `NETLIST` (the committed schematic unless named): the first decision after the supply comes up for both input signs, and `dp` and `dn` at the end of the reset phase |
 | `make signoff CELL=strongarm` | `signoff run signoff/strongarm.toml` |
 | `make test` | unit tests, the benches' cross-check cases with their figures, `make gds`, `make check-layout`, `signoff run` on every configuration, the statistics of the offset and delay samples that signoff ran, then `signoff/pending` |
 
@@ -112,7 +120,9 @@ has on `db`, and the two-row `ABBA/BAAB` balances them. A one-gate bar at a shor
 contact pad, and neighbouring narrow pads are placed at two heights to keep the poly and li spacing.
 
 `dummies N` puts N dummy fingers at both ends of every row and N full-width dummy rows above and below
-the array, with every dummy gate on the body. `Pair`, `Mirror` and `Latch` hold W, L, fingers and dummies
+the array, with every dummy gate on the body. The diffusion columns beyond the first active finger of a
+row, which no active finger shares, are on the body too, tied by local interconnect to the end dummies'
+gate tie, so that an end dummy loads `s` with one junction and not two. `Pair`, `Mirror` and `Latch` hold W, L, fingers and dummies
 to the limits of the commands and raise `OptionError` past them. Their guard rings are 0.34 um wide
 unless `ring_width_um` gives a width from 0.25 to 10 um.
 
@@ -136,9 +146,11 @@ apply. `Mirror(fingers=2, ratio=4, pattern="BBABB")` gives 2 reference and 8 out
 The nfets form one row in a P+ ring on `b`, and the pfets one row above it in an N+ ring on `vdd` in
 an n-well. Each row holds the left device, a dummy on the axis and the right device, with a dummy at
 both ends, and the source of each device faces the axis. Every nfet dummy has its gate on `b` and
-every pfet dummy on `vdd`, and an end dummy's outer diffusion is its half's source, so with an odd
-number of fingers it stands between that source and the outer drain. The nfet dummy on the axis stands
-between `sp` and `sn`. The cell is mirror-symmetric about its vertical axis on every layer
+every pfet dummy on `vdd`. An end dummy's outer diffusion, which no active finger shares, is on the
+dummy's own net: `b` for the nfets, tied by local interconnect to the end bars' tie to the ring, so that
+`sp` and `sn` carry no junction of it, and `vdd` for the pfets. With an odd number of fingers an end
+dummy stands between that diffusion and the outer drain. The nfet dummy on the axis stands between `sp`
+and `sn`. The cell is mirror-symmetric about its vertical axis on every layer
 but via1. The cross-coupling runs on met2 between the rows and on two met1 tracks between the rings,
 one for `p` and one for `n`, which have equal lengths but lie at two heights, so their four landing vias
 are not mirror images.
