@@ -18,7 +18,8 @@ review at commit 28c3b27, for rows 1, 3, 5, 11, S1, U4, V1 and V2, which the tra
 covers, at commit c5cabc6, for the sixth review at commit dc89368, and for rows 15, X3 to X5 and U9
 to U13, which the offset step covers, at commit 58a16b8, for rows U14 to U20, which the repair of
 output folders and numbers covers, at commit 688cb86, and for rows 20, 21 and 23, which the energy
-step covers, at commit fbfe9e0.
+step covers, at commit fbfe9e0, and for rows 19, 20 and 22, which the structure step covers, at
+commit STRUCTURE_COMMIT.
 
 First review
 ------------
@@ -842,7 +843,7 @@ Review of the structure chosen for energy
 The plan's own review of the change that lets the energy study choose the comparator's structure
 found five serious faults, each fixed in the plan before the step was taken. The energy step builds
 the instruments (rows 20, 21 and 23), and the structure step that follows chooses the structure
-with them (rows 19 and 22).
+with them (rows 19 and 22) and records σ from the operating point for the chosen one (row 20).
 
 .. list-table::
    :header-rows: 1
@@ -859,8 +860,15 @@ with them (rows 19 and 22).
      - serious
      - A candidate whose quarter tail does not fail the delay row in the view that signoff judges is
        not taken, and the tail's L is the lever whose energy is written beside the candidate.
-     - Not built yet: structure step. ``signoff run``: fault ``tail_quarter_width`` on the committed
-       four-switch schematic.
+     - ``make candidates`` at commit fc7cf4f: every candidate's quarter-tail worst delay on the
+       schematic and times the assumed ratio, with the energy that its tail's L costs (document Energy
+       study, Candidates); the committed four-switch comparator's quarter tail reads 1.048 ns at ss and
+       175 °C. The sizer refuses a predicted quarter-tail worst delay under 1.2 times 1.0 ns:
+       ``tests/test_sizing.py``: ``test_a_sizing_just_past_a_target_is_refused``,
+       ``tests/test_search.py``: ``test_search_just_past_and_inside_each_limit`` (``quarter_tail_margin``).
+       ``signoff run``: fault ``tail_quarter_width`` fails the delay row on the committed schematic,
+       its patch written by ``tests/write_tail_quarter_width.sh`` and checked against it by
+       ``tests/test_faults.py``.
    * - 20
      - The offset bench started every trial from the DC operating point, so a structure that carries
        charge from one period to the next was measured only at its first decision after idle.
@@ -872,8 +880,9 @@ with them (rows 19 and 22).
        decides only from its second period reads its 7.3 mV flip point, and is void after one trial
        from the operating point), ``test_preceded_and_cold_trials_agree_on_the_four_switch_schematic``
        (five seeds, the same offset to the last digit). ``signoff run``: ``offset/schematic`` over the
-       40 seeds with preceded trials. Not built yet: σ from the operating point over 300 samples for
-       the chosen structure, structure step.
+       40 seeds with preceded trials. ``make mc N=300 AT=preceding=0`` on the committed schematic
+       (commit 2f469bf) beside the preceded σ of ``make candidates`` at commit fc7cf4f (document
+       Energy study, Candidates).
    * - 21
      - An energy split by nodes counts the charge that the clock couples onto a node at ``clk`` and
        again at the node, and its parts read 157.3 fJ against a total of 152.9 fJ.
@@ -894,7 +903,13 @@ with them (rows 19 and 22).
      - serious
      - The fallback holds only when (schematic energy + route estimate) × the extraction ratio is at
        most 150 fJ, and every candidate carries that predicted figure.
-     - Not built yet: structure step. Pending: ``runmatch:miss:schematic_energy_120``.
+     - ``tests/test_candidates.py``: ``test_the_fallback_holds_only_under_150_fj_after_extraction``,
+       ``test_the_target_is_met_with_the_route_estimate``,
+       ``test_the_least_energy_that_holds_every_row_is_chosen_in_either_order``. ``make candidates``
+       at commit fc7cf4f: the predicted energy after extraction of every candidate; none that holds the
+       other rows predicts 150 fJ or less, so none is taken by the fallback, and the spec keeps the
+       four-switch structure (document Energy study, Candidates). Pending:
+       ``runmatch:miss:schematic_energy_120`` and ``strongarm:spec:energy`` with the prediction.
    * - 23
      - A memory bisection without mismatch can land a trial at exactly 0 V, where numerical noise
        decides, and two thresholds less than one bracket apart read as 0 or as one bracket.

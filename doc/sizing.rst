@@ -290,10 +290,15 @@ time, 48.3 s and 8.6 s for the whole run.
 Chosen sizes
 ------------
 
-Run: ``runmatch block strongarm --spec spec/strongarm.toml`` at commit 58a16b8, on the device table
-that ``make devtable`` wrote for commit c5cabc6. The offset target is 3.68 mV. It was chosen on the
-frontier's 300-sample runs (Offset, below): of the sizings whose upper 95% bound of σ over 300
-samples stays at or under 4 mV, it reads the least energy.
+Run: ``runmatch block strongarm --spec spec/strongarm.toml`` at commit fc7cf4f, on the device table
+that ``make devtable`` wrote for commit 1cf908a (the tail's lengths from 0.15 to 0.5 um, its width
+at 0.42 um and its fingers at 4). The structure is ``four_switch``, the one that holds the memory row
+and the offset with margin among the candidates of the document Energy study. The offset target is
+3.68 mV, chosen on the frontier's 300-sample runs of commit 58a16b8 (Offset, below), and the
+quarter tail's margin is 1.2. The end dummies' outer diffusion is on the body (document Energy study,
+Candidates), which lightened ``dp``, ``dn`` and ``tail``; the sizer then took a pair of four wider
+fingers and a narrower, longer latch nfet than at commit 58a16b8 (eight fingers of 1.15/0.5 um and
+1.0/0.25 um), at the same tail.
 
 .. list-table::
    :header-rows: 1
@@ -310,18 +315,18 @@ samples stays at or under 4 mV, it reads the least energy.
      - 4
      - ``clk``, ``tail``, ``vss``
    * - input pair, each device
-     - 1.15
+     - 2.0
      - 0.5
-     - 8
+     - 4
      - ``inp``/``inn``, ``dp``/``dn``, ``tail``
    * - latch nfets, each
-     - 1.0
-     - 0.25
+     - 0.65
+     - 0.35
      - 1
      - ``outn``/``outp``, ``outp``/``outn``, ``dp``/``dn``
    * - latch pfets, each
      - 0.42
-     - 0.25
+     - 0.35
      - 1
      - ``outn``/``outp``, ``outp``/``outn``, ``vdd``
    * - reset pfets, four
@@ -340,21 +345,24 @@ samples stays at or under 4 mV, it reads the least energy.
      - 1
      - ``outp``/``outn``, ``qp``/``qn``, ``vdd``
 
-The worst predicted delay is 0.574 ns at ss and -40 °C, 0.746 ns with the assumed extraction ratio of
-1.3, under the 0.8 ns design target. The offset sigma is 3.66 mV: 3.22 mV from the pair, and 1.73 mV
-from the latch nfets (18.0 mV at the latch through a gain of 10.4, the study's 15.5 times
-``latch_gain_factor``). The tail, pair and latch cells hold 170 um². With three of the four tail
-fingers removed the worst predicted delay is 1.212 ns at ss and -40 °C. The schematic with that fault
-reads 1.056 ns at ss and 175 °C, over the 1.0 ns row (``signoff sim signoff/strongarm.toml tran
---schematic --samples 0`` on the patched schematic of this sizing).
+The worst predicted delay is 0.598 ns at ss and -40 °C, 0.778 ns with the assumed extraction ratio of
+1.3, under the 0.8 ns design target. The offset sigma is 3.65 mV: 3.03 mV from the pair, and 2.03 mV
+from the latch nfets (20.1 mV at the latch through a gain of 9.92, the study's 14.8 times
+``latch_gain_factor``). The tail, pair and latch cells hold 173 um². With three of the four tail
+fingers removed the worst predicted delay is 1.238 ns at ss and -40 °C, over the 1.2 ns that the
+margin asks. The schematic with that fault reads 1.048 ns at ss and 175 °C, over the 1.0 ns row
+(``make candidates`` at commit fc7cf4f, the ``four_switch`` candidate's quarter-tail run).
 
 Energy
 ------
 
-The predicted energy at tt and 27 °C is 148.2 fJ, 138.5 fJ without the clock route estimate, and the
-schematic reads 152.9 fJ on the transient bench (``make study`` at commit 58a16b8). This is over the
-specification's 150 fJ before any wiring, and over the 120 fJ that the schematic must reach before
-layout. The offset sets it (Offset, below). The prediction splits as follows:
+The predicted energy at tt and 27 °C is 142.2 fJ, 132.5 fJ without the clock route estimate, and the
+schematic reads 144.5 fJ on the transient bench (``make study`` at commit f5fea57). This is under the
+specification's 150 fJ before any wiring, but over the 120 fJ that the schematic must reach before
+layout, and 154.2 fJ with the route estimate; the document Energy study, Candidates, shows why no
+structure that holds the other rows reaches it. At commit 58a16b8, before the end dummies' outer
+diffusion went to the body, the prediction was 148.2 fJ (138.5 fJ without the route) and the schematic
+read 152.9 fJ. The offset sets it (Offset, below). The prediction of commit 58a16b8 split as follows:
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,6 @@
 """The candidate structures' study: the candidates file, the spec copies, the netlists, the reader of
 each candidate's runs and the choice among them."""
+import dataclasses
 import json
 import os
 import tomllib
@@ -117,7 +118,8 @@ def _folder(root, name="a", energy=110.0, delay=0.5, quarter=1.1, upper=3.9, mem
     (folder / "sizing").mkdir(parents=True)
     (folder / "run.txt").write_text("make candidates at commit 0000000\n")
     (folder / "sizing" / "strongarm.json").write_text(json.dumps({
-        "structure": "output_reset", "sizes": {"tail_l": 0.4}, "energy_fj": 112.0, "clock_route_fj": 9.72,
+        "structure": "output_reset", "sizes": dict(dataclasses.asdict(SIZES), tail_l=0.4), "energy_fj": 112.0,
+        "clock_route_fj": 9.72,
         "worst": {"corner": "ss", "temp_c": -40.0, "delay_ns": 0.6},
         "quarter_tail": {"corner": "ss", "temp_c": 175.0, "delay_ns": 1.3}}))
     for variant, figures in (("", {"energy_corners": energy, "delay": delay}), ("_quarter", {"delay": quarter}),
@@ -158,6 +160,8 @@ def test_a_candidates_runs_are_read_at_every_point(tmp_path):
      "run.log: no such file"),
     (lambda folder: (folder / "sizing" / "strongarm.json").write_text("{"), "not JSON"),
     (lambda folder: os.remove(folder / "run.txt"), "run.txt: no such file"),
+    (lambda folder: (folder / "sizing" / "strongarm.json").write_text(
+        (folder / "sizing" / "strongarm.json").read_text().replace('"pair_w"', '"pair_width"')), "sizes"),
     (lambda folder: (folder / "run.txt").write_text("\n"), "not one line naming the run"),
 ])
 def test_a_candidate_whose_row_lacks_a_figure_is_refused(tmp_path, damage, message):
@@ -222,3 +226,29 @@ def test_the_fallback_holds_only_under_150_fj_after_extraction():
 def test_no_candidate_that_holds_every_row_takes_none():
     chosen, why = candidates.choose({"a": _row(upper=4.2), "b": _row(quarter=0.9)}, LIMITS, TARGETS)
     assert chosen is None and why == "no candidate holds every row"
+
+
+# ---- the document
+
+def test_the_document_names_each_rows_run_and_the_choice(tmp_path):
+    rows = {}
+    for name, energy in (("lean", 100.0), ("heavy", 130.0)):
+        rows[name] = candidates.read_candidate(str(_folder(tmp_path, name, energy=energy)), POINTS, MEMORY_ROW)
+        rows[name]["short_tail_l"] = 0.15
+    text = "\n".join(candidates.document(rows, {"lean": "a", "heavy": "b"}, LIMITS, TARGETS, "the table's run"))
+    assert text.count("make candidates at commit 0000000") == 2
+    assert "Chosen: ``lean``, which reaches 120 fJ with the route estimate." in text
+    # the energy at tt 27 C with the route and times the ratio, (100.001 + 9.72) x 1.3
+    assert "| 142.6" in text.replace("     - ", "| ")
+
+
+@pytest.mark.parametrize("document", ["no markers\n", f"{candidates.END}\n{candidates.BEGIN}\n",
+                                      f"{candidates.BEGIN}\n{candidates.BEGIN}\n{candidates.END}\n"])
+def test_a_document_without_one_pair_of_markers_is_refused(document):
+    with pytest.raises(CandidateError, match="no single pair of markers"):
+        candidates.place(document, ["table"])
+
+
+def test_the_table_replaces_only_the_part_between_the_markers():
+    document = f"head\n{candidates.BEGIN}\nold\n{candidates.END}\ntail\n"
+    assert candidates.place(document, ["new"]) == f"head\n{candidates.BEGIN}\n\nnew\n{candidates.END}\ntail\n"

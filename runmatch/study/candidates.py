@@ -226,6 +226,10 @@ def read_candidate(folder, points, memory_row):
                      "structure": sizing["structure"], "sizes": dict(sizing["sizes"])}
     except (KeyError, TypeError, ValueError) as error:
         raise CandidateError(f"{folder}/sizing/strongarm.json: no figure {error!r}") from None
+    from ..blocks.strongarm import Sizes
+    fields = [field.name for field in dataclasses.fields(Sizes)]
+    if sorted(predicted["sizes"]) != sorted(fields):
+        raise CandidateError(f"{folder}/sizing/strongarm.json: sizes {sorted(predicted['sizes'])}, expected {fields}")
     row = dict(predicted)
     run = os.path.join(folder, "run.txt")
     if not os.path.isfile(run):
