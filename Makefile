@@ -38,7 +38,10 @@ study: gds
 # mismatch samples of the offset and transient benches over every core, one ngspice thread a run.
 # N is a count of samples (CI's rows run 40). SCHEMATIC runs them on another sizing's netlist, which
 # is then simulated as a schematic; otherwise signoff takes the extracted netlist once there is a layout.
-# AT passes signoff sim's --at, as AT=preceding=0 starts every offset trial from the operating point
+# BENCHES=offset runs the offset bench alone, and AT passes signoff sim's --at, as
+# BENCHES=offset AT=preceding=0 starts every offset trial from the operating point (signoff refuses an
+# --at on a parameter that a bench's deck never uses, and the transient bench has no preceding period)
+BENCHES ?= offset tran
 N ?= 40
 SCHEMATIC ?= cells/strongarm.spice
 MC_OUT ?= build/mc
@@ -53,11 +56,12 @@ endif
 # runs left, and make mc then fails with signoff sim's status
 mc:
 	status=0; \
-	signoff sim signoff/strongarm.toml offset tran --samples $(N) -j $$(nproc) --out $(MC_OUT) $(if $(AT),--at $(AT)) \
+	signoff sim signoff/strongarm.toml $(BENCHES) --samples $(N) -j $$(nproc) --out $(MC_OUT) $(if $(AT),--at $(AT)) \
 	  -D strongarm_schematic=$(SCHEMATIC) $(if $(filter-out cells/strongarm.spice,$(SCHEMATIC)),--schematic) \
 	  || status=$$?; \
 	if [ $$status -ne 0 ]; then echo "make mc: signoff sim exited with status $$status; the statistics follow" >&2; fi; \
-	$(RUN) -m runmatch.study.mc --runs $(MC_OUT)/spec --samples $(N) --json $(MC_OUT)/summary.json; \
+	$(RUN) -m runmatch.study.mc --runs $(MC_OUT)/spec --samples $(N) --json $(MC_OUT)/summary.json \
+	  $(if $(filter-out offset,$(BENCHES)),,--offset-only); \
 	statistics=$$?; \
 	if [ $$status -eq 0 ]; then status=$$statistics; fi; \
 	exit $$status

@@ -244,3 +244,26 @@ def test_two_runs_of_one_seed_fail(tmp_path):
         (run / "run.log").write_text("offset_mv = 1.0\n")
     with pytest.raises(McError, match="two runs of seed 1"):
         mc.read_samples(str(tmp_path), "offset", "offset_mv")
+
+
+def test_offset_alone_is_read_without_a_transient_bench(tmp_path, capsys):
+    runs = write_runs(tmp_path, "offset", [1.0, -1.0, 2.0], "offset_mv")
+    assert mc.main(["--runs", runs, "--samples", "3", "--limits", LIMITS, "--offset-only",
+                    "--json", str(tmp_path / "summary.json")]) == 0
+    out = capsys.readouterr().out
+    assert "offset_mv: 3 samples" in out and "the transient bench did not run" in out
+    import json
+    assert json.loads((tmp_path / "summary.json").read_text())["delay"] is None
+
+
+def test_offset_alone_refuses_a_transient_bench_that_ran(tmp_path, capsys):
+    write_runs(tmp_path, "offset", [1.0, -1.0, 2.0], "offset_mv")
+    runs = write_runs(tmp_path, "tran", [0.5, 0.5, 0.6], "delay_ns")
+    assert mc.main(["--runs", runs, "--samples", "3", "--limits", LIMITS, "--offset-only"]) == 2
+    assert "would leave it unread" in capsys.readouterr().err
+
+
+def test_without_offset_only_a_missing_transient_bench_fails(tmp_path, capsys):
+    runs = write_runs(tmp_path, "offset", [1.0, -1.0, 2.0], "offset_mv")
+    assert mc.main(["--runs", runs, "--samples", "3", "--limits", LIMITS]) == 2
+    assert "tran: no such folder" in capsys.readouterr().err

@@ -184,17 +184,20 @@ def beyond_input(voided, offsets, dvin_mv):
 
 
 def report(offset, delay, limits, offset_first=None, offsets=None):
-    """The figures of make mc, with the verdicts that the study reads."""
+    """The figures of make mc, with the verdicts that the study reads; delay is None where only the
+    offset bench ran."""
     out = {"offset": offset, "delay": delay, "limits": limits}
-    explained = beyond_input(delay["voided"], offsets or {}, limits["dvin_mv"])
-    delay["beyond_input"] = {str(seed): value for seed, value in explained.items()}
-    delay["unexplained"] = [seed for seed in delay["voided"] if seed not in explained]
     # the margin is the upper 95% bound over 300 samples; fewer samples give no verdict on it
     offset["holds_with_margin"] = (offset["sigma_upper"] <= limits["offset_mv"]
                                    if offset["count"] >= MARGIN_SAMPLES else None)
     if offset_first is not None:
         offset["first_40"] = offset_first
         offset_first["holds"] = offset_first["sigma"] <= limits["offset_mv"]
+    if delay is None:
+        return out
+    explained = beyond_input(delay["voided"], offsets or {}, limits["dvin_mv"])
+    delay["beyond_input"] = {str(seed): value for seed, value in explained.items()}
+    delay["unexplained"] = [seed for seed in delay["voided"] if seed not in explained]
     if delay["sigma"] <= 0:
         raise McError("the delay samples have no spread, so z is not defined")
     z = (limits["t_avl_ns"] - delay["mean"]) / delay["sigma"]
@@ -229,6 +232,9 @@ def lines(figures):
         text.append(f"  seeds 1 to {CI_SAMPLES}, which CI judges: sigma {first['sigma']:.3f} mV, {LEVEL:.0%} interval "
                     f"{first['sigma_lower']:.3f} to {first['sigma_upper']:.3f} mV, "
                     f"{'within' if first['holds'] else 'OVER'} the {limits['offset_mv']:g} mV row")
+    if delay is None:
+        text.append("delay_ns: the transient bench did not run (--offset-only)")
+        return text
     text.append(f"delay_ns: {delay['count']} samples at tt, seeds {delay['seeds'][0]} to {delay['seeds'][1]}, "
                 f"{voided(delay)}")
     for seed, value in delay["beyond_input"].items():
@@ -261,6 +267,8 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="check the count of samples and stop")
     parser.add_argument("--limits", default="signoff/strongarm.limits.toml")
     parser.add_argument("--json", help="write the figures here as well")
+    parser.add_argument("--offset-only", action="store_true",
+                        help="read the offset bench alone, where signoff sim ran no transient bench")
     args = parser.parse_args(argv)
     try:
         args.samples = sample_count(args.samples)
@@ -274,13 +282,17 @@ def main(argv=None):
     try:
         limits = read_limits(args.limits)
         offset_samples = read_samples(args.runs, "offset", "offset_mv")
-        delay_samples = read_samples(args.runs, "tran", "delay_ns")
-        for name, samples in (("offset", offset_samples), ("tran", delay_samples)):
+        delay_samples = None if args.offset_only else read_samples(args.runs, "tran", "delay_ns")
+        if args.offset_only and os.path.isdir(os.path.join(args.runs, "tran")):
+            raise McError(f"{args.runs}/tran: the transient bench ran, and --offset-only would leave it unread")
+        for name, samples in (("offset", offset_samples), ("tran", delay_samples or {})):
+            if name == "tran" and args.offset_only:
+                continue
             if sorted(samples) != list(range(1, args.samples + 1)):
                 raise McError(f"{args.runs}/{name}: {len(samples)} sample runs, seeds {min(samples)} to "
                               f"{max(samples)}, where seeds 1 to {args.samples} were asked for")
         first = first_seeds(offset_samples) if args.samples > CI_SAMPLES else None
-        figures = report(summarize(offset_samples), summarize(delay_samples), limits,
+        figures = report(summarize(offset_samples), None if args.offset_only else summarize(delay_samples), limits,
                          summarize(first) if first else None, offset_samples)
         computed = signoff_sigma(os.path.join(args.runs, "values.csv"))
         if computed is not None and not figures["offset"]["voided"]:
@@ -295,7 +307,7 @@ def main(argv=None):
     if args.json:
         with open(args.json, "w") as handle:
             json.dump(figures, handle, indent=1)
-    if figures["offset"]["voided"] or figures["delay"]["unexplained"]:
+    if figures["offset"]["voided"] or (figures["delay"] is not None and figures["delay"]["unexplained"]):
         print("make mc: voided samples leave the statistics short; see the runs' logs", file=sys.stderr)
         return 1
     return 0

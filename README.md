@@ -91,7 +91,7 @@ run time are described in the document StrongArm sizing.
 | `make cells` | `make gds`, then copies the netlists into `cells/`, the committed schematics |
 | `make check-layout` | the own layout checks on every GDS under `build/gds` |
 | `make study` | `make gds`, the transient bench on `cells/strongarm.spice` at every corner and temperature, and the model's prediction beside it in `doc/sizing_study.rst` (about 30 s on 8 cores) |
-| `make mc N=300` | N mismatch samples of the offset and transient benches and their statistics (Benches, below); about 11 minutes on 8 cores for 300; `AT=preceding=0` starts every offset trial from the operating point |
+| `make mc N=300` | N mismatch samples of the offset and transient benches and their statistics (Benches, below); about 11 minutes on 8 cores for 300; `BENCHES=offset AT=preceding=0` runs the offset bench alone with every trial started from the operating point |
 | `make memory` | the memory bench on `cells/strongarm.spice` at the nine points of its row and the table of its thresholds (Benches, below); `BRACKET=0.02` asks for a bracket of at most 0.02 mV |
 | `make frontier` | the offset study's energy and offset frontier and the offset of the committed sizing with the mismatch on the pair alone and on the latch alone, into `doc/offset_study.rst` (about 45 minutes on 8 cores, outside CI) |
 | `make energy` | the transient bench's energy at tt and 27 C split by branch and by node, into `doc/energy_study.rst`; `NETLIST=build/spice/FILE` splits a candidate into `build/energy/` and leaves the document alone (about 16 s on 3 cores) |
