@@ -880,9 +880,9 @@ with them (rows 19 and 22) and records σ from the operating point for the chose
        decides only from its second period reads its 7.3 mV flip point, and is void after one trial
        from the operating point), ``test_preceded_and_cold_trials_agree_on_the_four_switch_schematic``
        (five seeds, the same offset to the last digit). ``signoff run``: ``offset/schematic`` over the
-       40 seeds with preceded trials. ``make mc N=300 AT=preceding=0`` on the committed schematic
-       (commit 2f469bf) beside the preceded σ of ``make candidates`` at commit fc7cf4f (document
-       Energy study, Candidates).
+       40 seeds with preceded trials. ``make mc N=300 BENCHES=offset AT=preceding=0`` on the
+       committed schematic at commit b7ee52b beside the preceded σ of ``make candidates`` at commit
+       fc7cf4f (document Energy study, Candidates).
    * - 21
      - An energy split by nodes counts the charge that the clock couples onto a node at ``clk`` and
        again at the node, and its parts read 157.3 fJ against a total of 152.9 fJ.

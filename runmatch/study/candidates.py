@@ -15,18 +15,15 @@ without it.  `make candidates` simulates them with signoff sim, and `table` read
 import argparse
 import dataclasses
 import json
-import math
 import os
 import shutil
 import sys
-import tomllib
 
 from . import readers
 from .mc import MARGIN_SAMPLES
 from ..netlist import Subckt
 
 GENERATOR = "python -m runmatch.study.candidates"
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SPEC = "spec/strongarm.toml"
 CANDIDATES = "spec/candidates/strongarm.toml"
 NETLISTS = "build/spice/candidates"
@@ -43,13 +40,7 @@ class CandidateError(Exception):
 # ---- the candidates and their design inputs
 
 def _load(path):
-    if not os.path.isfile(path):
-        raise CandidateError(f"{path}: no such file")
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise CandidateError(f"{path}: not TOML ({error})") from None
+    return readers.read_toml(path, CandidateError)
 
 
 def read_candidates(path=CANDIDATES):

@@ -4,7 +4,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 
 from . import readers
 from ..numbers import NUMBER_FORM, read_number
@@ -31,13 +30,7 @@ class MemoryStudyError(Exception):
 # ---- the row and its points
 
 def _load(path):
-    if not os.path.isfile(path):
-        raise MemoryStudyError(f"{path}: no such file")
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise MemoryStudyError(f"{path}: not TOML ({error})") from None
+    return readers.read_toml(path, MemoryStudyError)
 
 
 def read_row(config):

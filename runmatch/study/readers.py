@@ -1,10 +1,22 @@
 import csv
 import math
 import os
+import tomllib
 
 
 class ReadError(Exception):
     pass
+
+
+def read_toml(path, error=ReadError):
+    """The tables of a TOML file, or error naming a missing or garbled file."""
+    if not os.path.isfile(path):
+        raise error(f"{path}: no such file")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: not TOML ({failure})") from None
 
 
 def read_log(path, figure, error=ReadError):
