@@ -881,8 +881,9 @@ with them (rows 19 and 22) and records σ from the operating point for the chose
        from the operating point), ``test_preceded_and_cold_trials_agree_on_the_four_switch_schematic``
        (five seeds, the same offset to the last digit). ``signoff run``: ``offset/schematic`` over the
        40 seeds with preceded trials. ``make mc N=300 BENCHES=offset AT=preceding=0`` on the
-       committed schematic at commit b7ee52b beside the preceded σ of ``make candidates`` at commit
-       fc7cf4f (document Energy study, Candidates).
+       committed schematic at commit b7ee52b: σ 3.642 mV from the operating point beside 3.644 mV with
+       preceded trials (``make candidates`` at commit fc7cf4f), every one of the 300 seeds within one
+       bracket of its preceded figure (document Energy study, Candidates).
    * - 21
      - An energy split by nodes counts the charge that the clock couples onto a node at ``clk`` and
        again at the node, and its parts read 157.3 fJ against a total of 152.9 fJ.

@@ -557,8 +557,10 @@ predicted, and they grow as 1/σ² of the pair. The sizing of commit c5cabc6 rea
 4.34 mV, and every point whose offset held read more than 150 fJ. The model reads the energy 9%
 to 13% short at the design point (Model against simulation, below), so a sizing meant to read 150 fJ
 on the schematic would need a prediction of about 137 fJ, and the predictions of the sizings that
-hold the offset start at 138.5 fJ. ``strongarm:spec:energy/schematic`` is listed in
-``signoff/pending`` as out of reach with the design point's figure.
+hold the offset start at 138.5 fJ. ``strongarm:spec:energy/schematic`` was listed in
+``signoff/pending`` as out of reach with the design point's figure. It has left the list since: with
+the end dummies' outer diffusion on the body, the resized comparator reads 144.5 fJ on the schematic
+(document Energy study, Candidates), with the offset's upper bound at 3.961 mV over 300 samples.
 
 The delay holds at every point: 0.574 ns at the design point, 0.746 ns after the ratio.
 
@@ -583,8 +585,10 @@ no route.
 
 .. include:: sizing_study.rst
 
-The model reads 0% to 16% short on the delay and 9% to 13% short on the energy at commit 58a16b8,
-and both errors grow with temperature. At tt and 27 °C the energy is 14.4 fJ short. At the sizing of
+On the resized comparator the model reads from 4% long to 13% short on the delay and 8% to 13% short
+on the energy (``make study`` at commit f5fea57); at commit 58a16b8 it read 0% to 16% short on the
+delay and 9% to 13% short on the energy. Both errors grow with temperature. At tt and 27 °C the
+energy is 12.0 fJ short now and was 14.4 fJ short then. At the sizing of
 commit c5cabc6 it was 14.6 fJ short, of which about 4.6 fJ was the clock pin, which drew 8.1 fC on the
 bench against 5.5 fC of gate charge in the table, and about 3.6 fJ the 2.0 fC that ``vdd`` delivered
 in the last 3.5 ns of the reset phase, when nothing switches (a probe of the same deck with ``meas``
@@ -592,8 +596,10 @@ lines added, schematic of commit c5cabc6). The rest is most likely crowbar curre
 and the latch while the losing output falls slowly, which the model does not count. The probe was
 not repeated on the present sizing.
 
-The worst simulated delay, 0.574 ns at ss and -40 °C, projects to 0.746 ns with the assumed
-extraction ratio of 1.3, under the 0.8 ns design target, and the model's 0.574 ns there is the same.
+The worst simulated delay, 0.598 ns at ss and 175 °C, projects to 0.777 ns with the assumed
+extraction ratio of 1.3, under the 0.8 ns design target; the model reads 0.550 ns there and its worst,
+0.598 ns, at ss and -40 °C. At commit 58a16b8 the worst was 0.574 ns at ss and -40 °C, where the
+model read the same.
 The ratio measured on the first layout is fed back into the sizer in the whole-comparator step.
 
 The study's own delay model, before the two changes above, read 32% to 34% short at all nine points
@@ -619,7 +625,8 @@ What the model leaves out
 The model does not see crowbar current in the latch and the inverters, the clock's coupling into
 ``dp`` and ``dn`` through the reset pfets, current in the reset phase, or the branch current falling
 as the tail enters triode late in the decision. The delay with a quarter of the tail is predicted by
-the same steps, and the schematic run of the planted fault ``tail_quarter_width`` reads 1.056 ns at
-ss and 175 °C against 1.212 ns predicted at ss and -40 °C, 15% long, where the model of commit
+the same steps, and the schematic run of the planted fault ``tail_quarter_width`` reads 1.048 ns at
+ss and 175 °C against 1.238 ns predicted at ss and -40 °C, 18% long, on the resized comparator (1.056
+against 1.212 ns, 15% long, at commit 58a16b8), where the model of commit
 c5cabc6 erred 2% long on its own sizing (1.072 ns predicted, 1.049 ns simulated). The offset model
 does not follow the latch's geometry in its factor (Offset, above).
