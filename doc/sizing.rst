@@ -565,11 +565,17 @@ the end dummies' outer diffusion on the body, the resized comparator reads 144.5
 The delay holds at every point: 0.574 ns at the design point, 0.746 ns after the ratio.
 
 The delay samples give the metastability figure of the specification. Over 300 samples at the design
-point the mean is 0.455 ns and σ 0.024 ns, so z = 188 and P = 0.5·erfc(z/√2) is 0 in double
-precision, far under 1e-9. One sample of the 300 (seed 168) decides the wrong way on the transient
+point of commit 58a16b8 the mean is 0.455 ns and σ 0.024 ns, so z = 188 and P = 0.5·erfc(z/√2) is 0
+in double precision, far under 1e-9; the resized comparator reads a mean of 0.480 ns and σ 0.028 ns
+over 297 samples that decide, z = 160 (``make candidates`` at commit fc7cf4f). One sample of the 300 (seed 168) decides the wrong way on the transient
 bench: its own offset, 11.35 mV on the offset bench, lies beyond the bench's 10 mV input, and
 ``make mc`` prints it beside that offset. The specification's figure counts only the samples that
-decide, and about 0.6% of comparators at σ = 3.64 mV have an offset over 10 mV.
+decide, and about 0.6% of comparators at σ = 3.64 mV have an offset over 10 mV. On the resized
+comparator three samples of 300 decide the wrong way (seeds 73, 159 and 263). The first two read
+10.02 and 11.54 mV on the offset bench. Seed 263 reads 4.98 mV there, and it is the transient bench's
+copy for the negative input, which draws mismatch of its own, that decides the wrong way; ``make mc``
+compares a voided sample with the offset bench's one copy alone, so it reports seed 263 as unexplained
+and exits with status 1 (``make candidates`` at commit fc7cf4f).
 
 ``make mc N=300`` took 10 min 22 s to 10 min 51 s a point on 8 cores for the 300 samples of both
 benches, from its first run folder to its statistics, in ``make frontier`` at commit 58a16b8 (43 min
