@@ -225,3 +225,20 @@ def test_figures_at_a_point_outside_the_spec_fail(small, table):
     for figures in (model.front(sizes), model.back(sizes)):
         with pytest.raises(KeyError):
             figures[("ss", 30.0)]
+
+
+def test_search_without_the_dp_reset_picks_the_least_energy_that_meets_the_targets(tmp_path, table):
+    # without the dp and dn reset the gain loses its first phase, and the search's bound on the latch's
+    # offset must follow it: the search and every candidate refused directly agree
+    path = tmp_path / "output_reset.toml"
+    text = re.sub(r'(?m)^structure = .*$', 'structure = "output_reset"', _reduced(LISTS))
+    path.write_text(re.sub(r'(?m)^latch_gain_factor = .*$', "latch_gain_factor = 3.8", text))
+    spec = block_spec.read(str(path))
+    assert spec.structure == "output_reset"
+    model = sizing.Model(spec, table)
+    predictions = [model.predict(block.Sizes(*front, *back)) for front in sizing.fronts(spec)
+                   for back in sizing.backs(spec)]
+    least, sizes = _least(predictions, spec.targets)
+    assert least is not None
+    chosen = sizing.size(spec, table)
+    assert chosen.energy == least and chosen.sizes in sizes

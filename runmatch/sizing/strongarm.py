@@ -685,7 +685,7 @@ def size(spec, table, progress=None):
     for back in back_list:
         figures = model.back(backs_sized[back])
         typical = figures[TYPICAL]
-        thresholds = typical.v_thn + typical.v_thp
+        thresholds = model.first_phase(typical.v_thn) + typical.v_thp
         ratio = latch_offset[back] / thresholds if thresholds > 0 else -math.inf
         rows.append((back, back_area[back], latch_offset[back], figures, ratio if ratio == ratio else -math.inf))
     shares = [back_energy[back] for back in back_list]
