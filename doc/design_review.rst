@@ -19,7 +19,7 @@ covers, at commit c5cabc6, for the sixth review at commit dc89368, and for rows 
 to U13, which the offset step covers, at commit 58a16b8, for rows U14 to U20, which the repair of
 output folders and numbers covers, at commit 688cb86, and for rows 20, 21 and 23, which the energy
 step covers, at commit fbfe9e0, and for rows 19, 20 and 22, which the structure step covers, at
-commit STRUCTURE_COMMIT.
+commit cd7e87a.
 
 First review
 ------------
