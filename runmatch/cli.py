@@ -204,7 +204,7 @@ def build_strongarm(spec_path, out, table_path=TABLE, progress=None):
     prediction = sizing.size(spec, table, progress=report)
     options = {role: dict(spec.roles[role].options) for role in ("tail", "pair")}
     schematic = block.flat("strongarm", block.parts(prediction.sizes, options["tail"], options["pair"],
-                                                    spec.reset_nodes, spec.equalized))
+                                                    spec.structure))
     report(f"drew the chosen tail, pair and latch and joined the schematic of {len(schematic.devices)} devices")
 
     schematic.write(spice, generator="runmatch block strongarm")

@@ -7,6 +7,7 @@ import tomllib
 
 import pytest
 
+from runmatch.blocks import strongarm as block
 from runmatch.sizing import spec as block_spec
 from runmatch.study import candidates
 from runmatch.study.candidates import CandidateError
@@ -64,7 +65,7 @@ def test_a_copy_takes_the_candidates_structure_and_lists():
     copy = candidates.merged(base, {"name": "x", "structure": "output_reset", "pair": {"l": [0.7]},
                                     "targets": {"offset_mv": 3.4}})
     spec = block_spec.parse(tomllib.loads(candidates.dump(copy)), "copy")
-    assert spec.structure == "output_reset" and spec.reset_nodes == ("outp", "outn")
+    assert spec.structure == "output_reset" and block.STRUCTURES[spec.structure][0] == ("outp", "outn")
     assert spec.roles["pair"].lengths == (0.7,) and spec.targets["offset_mv"] == 3.4
     # the base is left as it was
     assert base["pair"]["l"] != [0.7] and base["targets"]["offset_mv"] != 3.4

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 
@@ -144,7 +145,7 @@ def _least(predictions, targets):
 
 
 def _with(spec, **targets):
-    return block_spec.Spec(spec.path, spec.conditions, dict(spec.targets, **targets), spec.roles)
+    return dataclasses.replace(spec, targets=dict(spec.targets, **targets))
 
 
 def test_reduced_spec_refuses_by_delay_offset_and_quarter_tail(small, predictions):

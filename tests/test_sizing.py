@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import os
@@ -149,7 +150,7 @@ def _pair_figures(table, point):
 def test_model_at_one_point_against_a_hand_calculation(spec, table, model):
     point = ("ss", -40.0)
     options = {role: spec.roles[role].options for role in ("tail", "pair")}
-    subckt = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"], spec.reset_nodes))
+    subckt = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"], spec.structure))
     pair = _pair_figures(table, point)
     i_bias, vx, reset = pair["i_bias"], pair["vx"], pair["reset"]
 
@@ -185,7 +186,7 @@ def test_model_at_one_point_against_a_hand_calculation(spec, table, model):
 @pytest.mark.parametrize("point", [("tt", 27.0), ("ss", 175.0)])
 def test_energy_against_a_hand_calculation(spec, table, model, point):
     options = {role: spec.roles[role].options for role in ("tail", "pair")}
-    subckt = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"], spec.reset_nodes))
+    subckt = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"], spec.structure))
     vdd = 1.8
     nodes = {net: _node(table, subckt, net, point) for net in ("dp", "dn", "outp", "outn", "qp", "tail")}
     clock = 4 * table.value("nfet_01v8", 0.42, 0.15, *point, "q_swing") \
@@ -691,7 +692,7 @@ def test_law_from_too_few_geometries_fails(samples, message):
 
 def test_latch_share_falls_with_the_gain_factor(spec, table):
     changed = dict(spec.targets, latch_gain_factor=spec.targets["latch_gain_factor"] / 2)
-    halved = sizing.Model(block_spec.Spec(spec.path, spec.conditions, changed, spec.roles), table)
+    halved = sizing.Model(dataclasses.replace(spec, targets=changed), table)
     model = sizing.Model(spec, table)
     pair = model.pair_offset(SIZES)
     latch = math.sqrt(model.offset(SIZES) ** 2 - pair ** 2)

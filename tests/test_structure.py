@@ -81,13 +81,12 @@ def _equalizers(subckt):
 def test_each_structure_writes_its_own_reset_pfets(tmp_path, structure, nodes, equalizers):
     spec = _spec(tmp_path, structure)
     options = {role: dict(spec.roles[role].options) for role in ("tail", "pair")}
-    subckt = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"], spec.reset_nodes,
-                                                 spec.equalized))
+    subckt = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"], spec.structure))
     assert _reset_pfets(subckt) == nodes
     assert _equalizers(subckt) == [["dp", "clk", "dn", "vdd"]] * equalizers
     others = [device for device in subckt.devices if device.nets[1] != "clk" or "pfet" not in device.model]
     four = _spec(tmp_path, "four_switch")
-    every = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"], four.reset_nodes))
+    every = block.flat("strongarm", block.parts(SIZES, options["tail"], options["pair"], four.structure))
     # the structures differ in the clocked pfets on dp and dn alone
     assert len(every.devices) - len(subckt.devices) == 4 - len(nodes) - equalizers
     assert [(device.model, device.nets, device.params) for device in others] == \

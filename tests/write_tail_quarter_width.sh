@@ -17,7 +17,7 @@ import sys
 path = sys.argv[1]
 text = open(path).read()
 old = '''    return [("tail", *tail(sizes, tail_options)), ("pair", *pair(sizes, pair_options)), ("latch", *latch(sizes)),
-            ("reset", *reset(sizes, reset_nodes, equalized)), ("inverters", *inverters(sizes))]'''
+            ("reset", *reset(sizes, structure)), ("inverters", *inverters(sizes))]'''
 new = '''    tail_part = tail(sizes, tail_options)
     # test bug: three of every four clocked tail fingers are left out of the written schematic
     clocked = [device for device in tail_part[0].devices if device.nets[1] == "g"]
@@ -25,7 +25,7 @@ new = '''    tail_part = tail(sizes, tail_options)
         if index % 4:
             tail_part[0].devices.remove(device)
     return [("tail", *tail_part), ("pair", *pair(sizes, pair_options)), ("latch", *latch(sizes)),
-            ("reset", *reset(sizes, reset_nodes, equalized)), ("inverters", *inverters(sizes))]'''
+            ("reset", *reset(sizes, structure)), ("inverters", *inverters(sizes))]'''
 if text.count(old) != 1:
     sys.exit("tail_quarter_width.sh: parts() in runmatch/blocks/strongarm.py is not the one this script patches")
 open(path, "w").write(text.replace(old, new))

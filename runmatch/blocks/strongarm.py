@@ -8,6 +8,18 @@ from ..devices import Row
 from ..netlist import Device, Subckt
 
 PORTS = ["clk", "inp", "inn", "qp", "qn", "vdd", "vss"]
+# the comparator's structures: the nodes that each one resets to vdd with its own pfet while the clock
+# is low, and whether a pfet gated by the clock joins dp and dn then. The reference study's four
+# switches; the outputs alone, which leaves dp and dn to be recharged through the latch nfets to about
+# vdd - V_TH; and the outputs with dp and dn equalized, so that the decision before leaves no
+# difference between them
+STRUCTURES = {"four_switch": (("outp", "outn", "dp", "dn"), False), "output_reset": (("outp", "outn"), False),
+              "output_reset_equalized": (("outp", "outn"), True)}
+
+
+def resets_x(structure):
+    """Whether the structure resets dp and dn with pfets of their own."""
+    return "dp" in STRUCTURES[structure][0]
 
 
 @dataclass(frozen=True)
@@ -83,10 +95,11 @@ def latch(sizes, outline=False):
     return cell.subckt, {"p": "outp", "n": "outn", "sp": "dp", "sn": "dn", "vdd": "vdd", "b": "vss"}, _area(cell)
 
 
-def reset(sizes, nodes, equalized=False):
-    """The reset pfets, one on each of the nodes that the structure resets (spec.STRUCTURES), and where
-    the structure equalizes dp and dn, one more of the same size from dp to dn; they are not drawn yet,
-    so they have no area."""
+def reset(sizes, structure):
+    """The reset pfets, one on each of the nodes that the structure resets (STRUCTURES), and where the
+    structure equalizes dp and dn, one more of the same size from dp to dn; they are not drawn yet, so
+    they have no area."""
+    nodes, equalized = STRUCTURES[structure]
     subckt = Subckt("reset", [])
     for node in nodes:
         for device in _single("pfet_01v8", sizes.reset_w, sizes.reset_l, "clk", node, "vdd", "vdd").devices:
@@ -105,12 +118,11 @@ def inverters(sizes):
     return subckt, {}, None
 
 
-def parts(sizes, tail_options, pair_options, reset_nodes, equalized=False):
-    """Every part of the comparator as (name, subcircuit, its ports' nets in the block, drawn area in um2);
-    reset_nodes are the nodes that the structure resets with its own pfets, and equalized adds the pfet
-    that joins dp and dn in reset."""
+def parts(sizes, tail_options, pair_options, structure):
+    """Every part of the comparator of the named structure (STRUCTURES) as (name, subcircuit, its
+    ports' nets in the block, drawn area in um2)."""
     return [("tail", *tail(sizes, tail_options)), ("pair", *pair(sizes, pair_options)), ("latch", *latch(sizes)),
-            ("reset", *reset(sizes, reset_nodes, equalized)), ("inverters", *inverters(sizes))]
+            ("reset", *reset(sizes, structure)), ("inverters", *inverters(sizes))]
 
 
 def flat(name, pieces):

@@ -3,6 +3,7 @@ import tomllib
 from dataclasses import dataclass
 
 from .. import tech
+from ..blocks.strongarm import STRUCTURES
 
 KEYS = {
     "conditions": ("vdd", "vcm", "dvin", "fclk", "load_ff", "clock_route_ff", "corners", "temps"),
@@ -15,13 +16,6 @@ KEYS = {
     "inverter": ("cross", "l", "w_n", "w_p"),
 }
 CORNERS = ("tt", "ss", "ff")
-# the comparator's structures: the nodes that each one resets to vdd with its own pfet while the clock
-# is low, and whether a pfet gated by the clock joins dp and dn then. The reference study's four
-# switches; the outputs alone, which leaves dp and dn to be recharged through the latch nfets to about
-# vdd - V_TH; and the outputs with dp and dn equalized, so that the decision before leaves no
-# difference between them
-STRUCTURES = {"four_switch": (("outp", "outn", "dp", "dn"), False), "output_reset": (("outp", "outn"), False),
-              "output_reset_equalized": (("outp", "outn"), True)}
 NFET, PFET = "nfet_01v8", "pfet_01v8"
 TAIL_FINGERS, TAIL_WIDTH = 4, 0.42
 
@@ -50,17 +44,7 @@ class Spec:
     conditions: dict
     targets: dict
     roles: dict
-    structure: str = "four_switch"
-
-    @property
-    def reset_nodes(self):
-        """The nodes that the structure resets with its own pfets."""
-        return STRUCTURES[self.structure][0]
-
-    @property
-    def equalized(self):
-        """Whether a pfet gated by the clock joins dp and dn while the comparator is reset."""
-        return STRUCTURES[self.structure][1]
+    structure: str        # a name of the generator's STRUCTURES
 
     @property
     def points(self):

@@ -317,7 +317,7 @@ class Model:
             built = {"tail": lambda: block.tail(sizes, self.options["tail"], outline=True),
                      "pair": lambda: block.pair(sizes, self.options["pair"], outline=True),
                      "latch": lambda: block.latch(sizes, outline=True),
-                     "reset": lambda: block.reset(sizes, self.spec.reset_nodes, self.spec.equalized),
+                     "reset": lambda: block.reset(sizes, self.spec.structure),
                      "inverters": lambda: block.inverters(sizes)}[name]
             subckt, nets, area = built()
             terminals = _terminals(subckt, nets)
@@ -423,7 +423,7 @@ class Model:
     @property
     def resets_x(self):
         """Whether dp and dn have their own reset pfets (the four-switch structure)."""
-        return "dp" in self.spec.reset_nodes
+        return block.resets_x(self.spec.structure)
 
     def first_phase(self, v_thn):
         """How far dp falls alone before the latch nfet conducts: V_THN when dp starts at vdd, nothing

@@ -22,6 +22,7 @@ import sys
 from . import readers
 from .mc import MARGIN_SAMPLES
 from ..netlist import Subckt
+from ..sizing.devtable import TYPICAL
 
 GENERATOR = "python -m runmatch.study.candidates"
 SPEC = "spec/strongarm.toml"
@@ -30,7 +31,6 @@ NETLISTS = "build/spice/candidates"
 VARIANTS = ("", "_quarter", "_short_tail", "_short_tail_quarter")
 CANDIDATE_KEYS = ("name", "about", "structure", "targets", "tail", "pair", "latch", "reset", "inverter")
 NAME_CHARACTERS = set("abcdefghijklmnopqrstuvwxyz0123456789_")
-TYPICAL = ("tt", 27.0)
 
 
 class CandidateError(Exception):
@@ -116,7 +116,7 @@ def netlists(spec, sizes):
     short = dataclasses.replace(sizes, tail_l=min(spec.roles["tail"].lengths))
 
     def written(chosen, quarter):
-        pieces = block.parts(chosen, options["tail"], options["pair"], spec.reset_nodes, spec.equalized)
+        pieces = block.parts(chosen, options["tail"], options["pair"], spec.structure)
         if quarter:
             name, subckt, nets, area = pieces[0]
             clocked = [device for device in subckt.devices if device.nets[1] == "g"]

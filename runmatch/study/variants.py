@@ -99,7 +99,8 @@ SIGNALS = ("dp", "dn", "outp", "outn", "tail")
 RAILS = {"vss": "vss", "vdd": "vdd"}      # a dummy's gate rail, and the rail its terminals go to
 
 
-def _perimeter(fields, key):
+def _param(fields, key):
+    """The value of one of a device line's parameters, such as W or PD."""
     for field in fields[6:]:
         name, _, value = field.partition("=")
         if name.upper() == key:
@@ -121,15 +122,10 @@ def retied(text, which):
         rail = RAILS.get(fields[2])
         if rail is None:
             continue
-        width = None
-        for field in fields[6:]:
-            name, _, value = field.partition("=")
-            if name.upper() == "W":
-                width = float(value)
         for position, key in ((1, "PD"), (3, "PS")):
             if fields[position] not in SIGNALS:
                 continue
-            if which == "all" or _perimeter(fields, key) > (width or 0.0) + 1e-9:
+            if which == "all" or _param(fields, key) > _param(fields, "W") + 1e-9:
                 fields[position] = rail
                 moved += 1
         lines[index] = " ".join(fields)
