@@ -18,8 +18,9 @@ review at commit 28c3b27, for rows 1, 3, 5, 11, S1, U4, V1 and V2, which the tra
 covers, at commit c5cabc6, for the sixth review at commit dc89368, and for rows 15, X3 to X5 and U9
 to U13, which the offset step covers, at commit 58a16b8, for rows U14 to U20, which the repair of
 output folders and numbers covers, at commit 688cb86, and for rows 20, 21 and 23, which the energy
-step covers, at commit fbfe9e0, and for rows 19, 20 and 22, which the structure step covers, at
-commit cd7e87a.
+step covers, at commit fbfe9e0, for rows 19, 20 and 22, which the structure step covers, at
+commit cd7e87a, and for row 6, which the router step covers, at the commit that the router step's
+closing note names.
 
 First review
 ------------
@@ -88,10 +89,16 @@ First review
      - The vertical mirror of the ``dp`` route inside an ``ABBA/BAAB`` array maps A units onto A
        units, so the twin lands on ``dp``'s drains and shorts ``dp`` to ``dn``.
      - serious
-     - Inside an array the twin is the image that swaps A and B. ``Pair`` wires every source-drain
-       column to the track of its own net, so its wiring does not depend on the pattern's symmetry.
-     - ``signoff run``: LVS of ``pair_abba`` and ``pair_ab`` keeps ``da`` and ``db`` apart. The
-       router's own test comes with the router step. Pending: ``runmatch:api:route``.
+     - Inside an array the twin is the image that swaps A and B: the half turn about the units'
+       centre where it does (``ABBA/BAAB``), the mirror where it does not (``AB/BA``), and a pattern
+       with neither is refused. ``Pair`` wires every source-drain column to the track of its own net,
+       and its ``da`` and ``db`` pins lie on the centre line, where both images agree.
+     - ``signoff run``: LVS of ``pair_abba``, ``pair_ab`` and the routed core ``sa_core`` keeps
+       ``da`` and ``db``, and ``dp`` and ``dn``, apart (10 ports match). ``tests/test_core.py``: a
+       tap on ``da``'s drain track in the top row of the core's pair, imaged by the vertical
+       mirror, lands on ``da`` again and joins the twin's label to ``da``'s net, while the half turn
+       that the router takes lands on ``db``; the extracted core has no net that holds both ``dp``
+       and ``dn``. ``tests/test_route.py`` checks the image for three patterns and the refusal.
    * - 7
      - The DAC budget held only ``mid`` to ground, but coupling from ``mid`` to ``top`` adds to the
        attenuation capacitor at about 3 LSB per LSB-side unit.

@@ -170,8 +170,10 @@ def parser():
     latch.set_defaults(draw=_latch, folder="latch")
 
     block = commands.add_parser("block", help="a whole block, sized from its design inputs",
-                                description="Size the block from its design inputs and the device table, and "
-                                "write build/spice/NAME.spice and build/sizing/NAME.json.")
+                                description="Size the block from its design inputs and the device table, "
+                                "write build/spice/NAME.spice and build/sizing/NAME.json, and draw the "
+                                "routed core of the pair, latch and reset pfets into build/gds/sa_core.gds "
+                                "and build/spice/sa_core.spice.")
     block.add_argument("name", choices=["strongarm"], metavar="NAME", help="block: strongarm")
     block.add_argument("--spec", required=True, help="design inputs, such as spec/strongarm.toml")
     block.add_argument("--out", default="build", help=OUT)
@@ -184,8 +186,8 @@ TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "sizing", "devt
 
 
 def build_strongarm(spec_path, out, table_path=TABLE, progress=None):
-    """Size the comparator and write its schematic and the sizing report; return their paths.  `progress`
-    takes a line at each stage."""
+    """Size the comparator, write its schematic and the sizing report, and draw its routed core; return
+    the four paths.  `progress` takes a line at each stage."""
     from .blocks import strongarm as block
     from .sizing import devtable, spec as block_spec, strongarm as sizing
 
@@ -208,6 +210,17 @@ def build_strongarm(spec_path, out, table_path=TABLE, progress=None):
     report(f"drew the chosen tail, pair and latch and joined the schematic of {len(schematic.devices)} devices")
 
     schematic.write(spice, generator="runmatch block strongarm")
+
+    # the comparator's core (pair, latch, reset pfets) placed in rows and routed
+    from .blocks.core import core
+    core_cell, routing = core(prediction.sizes, options["pair"], spec.structure)
+    core_gds = os.path.join(out, "gds", f"{core_cell.name}.gds")
+    core_spice = os.path.join(out, "spice", f"{core_cell.name}.spice")
+    core_cell.write_gds(core_gds)
+    core_cell.subckt.write(core_spice, generator="runmatch block strongarm")
+    box = core_cell.bbox()
+    report(f"drew {core_cell.name}, {box.width() / 1000:.3f} x {box.height() / 1000:.3f} um, "
+           f"{sum(len(names) for names in routing.tracks.get(0, []))} track spans in its channel")
     data = {"spec": str(spec_path), "table": os.path.relpath(table_path), "structure": spec.structure,
             **prediction.as_dict(spec.targets)}
     os.makedirs(os.path.dirname(report_path), exist_ok=True)
@@ -216,25 +229,28 @@ def build_strongarm(spec_path, out, table_path=TABLE, progress=None):
         json.dump(data, handle, indent=1)
         handle.write("\n")
     os.replace(temporary, report_path)
-    report(f"wrote {spice} and {report_path}")
-    return spice, report_path
+    report(f"wrote {spice}, {report_path}, {core_gds} and {core_spice}")
+    return spice, report_path, core_gds, core_spice
 
 
 def _block(args):
     from .sizing.devtable import DevTableError
     from .sizing.spec import SpecError
+    from .route import RouteError
     from .sizing.strongarm import SizingError
 
-    _writable(args.out, folders=("spice", "sizing"),
+    _writable(args.out, folders=("spice", "sizing", "gds"),
               files=(os.path.join(args.out, "spice", "strongarm.spice"),
-                     os.path.join(args.out, "sizing", "strongarm.json")))
+                     os.path.join(args.out, "sizing", "strongarm.json"),
+                     os.path.join(args.out, "gds", "sa_core.gds"),
+                     os.path.join(args.out, "spice", "sa_core.spice")))
     try:
         paths = build_strongarm(args.spec, args.out,
                                 progress=lambda line: print(f"runmatch block: {line}", file=sys.stderr, flush=True))
     except SpecError as error:
         print(f"runmatch block: --spec: {error}", file=sys.stderr)
         return 2
-    except (DevTableError, SizingError) as error:
+    except (DevTableError, SizingError, RouteError) as error:
         print(f"runmatch block: {error}", file=sys.stderr)
         return 1
     for path in paths:

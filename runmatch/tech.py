@@ -87,6 +87,15 @@ RULES = {
     "met2.4": 55,
     "met2.5": 85,
     "met2.6": 67600,
+    # via2 and metal 3
+    "via2.1a": 200,
+    "via2.2": 200,
+    "via2.4": 40,
+    "via2.4a": 85,      # enclosure, one direction
+    "met3.1": 300,
+    "met3.2": 300,
+    "met3.4": 65,
+    "met3.6": 240000,
 }
 
 # lmax and wmax close the bins of the continuous models in the kit's combined library, so ngspice

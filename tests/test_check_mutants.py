@@ -193,7 +193,9 @@ def test_drain_columns_half_without_li(tmp_path, drawn):
         cut += kdb.Region(kdb.Box(column.left, column.bottom - 100, column.right, column.center().y))
     copy.replace(LI, copy.region(LI) - cut)
     found = findings(copy, tmp_path)
-    assert [finding.message for finding in found] == ["CONTACT MISMATCH"], found
+    # da's li is shorter than db's now, which the length check reports too
+    assert [finding.message for finding in found] == ["CONTACT MISMATCH", "LENGTH MISMATCH"], found
+    assert found[1].details.startswith("da/db on li: "), found
 
 
 @pytest.mark.parametrize("cell, kind, gate, drain", [

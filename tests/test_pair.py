@@ -184,12 +184,14 @@ def test_junction_areas_add_up_to_the_drawn_diffusion(tmp_path):
 
 # one finger a unit at l 0.15: gate pitch 0.43, the first gate's left edge 0.285 past the diffusion's end.
 # pair_unit1 is one ABBA row (w 1, diffusion y 0 to 1) with a dummy at each end, so A holds gates 1 and 4
-# and B gates 2 and 3.  pair_pfet_unit1 is AB/BA (w 0.42) with two dummies an end: its top row's diffusion
-# starts 1.62 above the bottom row's top edge at 0, so gate centres sit at y 1.83 and -0.21.
+# and B gates 2 and 3.  pair_pfet_unit1 is AB/BA (w 0.42) with two dummies an end: its lowest track's via
+# pads reach 0.74 below each row's diffusion, and the centre line keeps 0.28 on either side for a router's
+# via2 pad and its spacing, so its top row's diffusion starts 2.04 above the bottom row's top edge at 0
+# and gate centres sit at y 2.25 and -0.21.
 UNIT_X = [0.36 + 0.43 * index for index in range(6)]
 ONE_FINGER_CELLS = {
     "pair_unit1": ([(UNIT_X[1], 0.5), (UNIT_X[4], 0.5)], [(UNIT_X[2], 0.5), (UNIT_X[3], 0.5)]),
-    "pair_pfet_unit1": ([(UNIT_X[2], 1.83), (UNIT_X[3], -0.21)], [(UNIT_X[3], 1.83), (UNIT_X[2], -0.21)]),
+    "pair_pfet_unit1": ([(UNIT_X[2], 2.25), (UNIT_X[3], -0.21)], [(UNIT_X[3], 2.25), (UNIT_X[2], -0.21)]),
 }
 
 
@@ -211,7 +213,7 @@ def test_one_finger_gates_and_centroids_match_the_written_coordinates(one_finger
         drawn = sorted((round(box.center().x, 3), round(box.center().y, 3)) for box in groups[net])
         assert drawn == sorted((round(x, 3), round(y, 3)) for x, y in expected)
         assert centroid(groups[net]) == pytest.approx(_mean(expected), abs=1e-6)
-    assert _mean(expected_a) == pytest.approx((1.435, 0.5 if name == "pair_unit1" else 0.81))
+    assert _mean(expected_a) == pytest.approx((1.435, 0.5 if name == "pair_unit1" else 1.02))
 
 
 @pytest.mark.parametrize("name", list(ONE_FINGER_CELLS))

@@ -273,6 +273,14 @@ def _assemble(cell, nfet, pfet, width, gate_x, drain_x, ring):
         cell.box("met2", x - VIA_PAD // 2, low - TRACK // 2, x + VIA_PAD // 2, high + TRACK // 2)
         via1(cell, x, landing, metal1="horizontal", metal2="vertical")
 
+    # where the block reaches the latch from below: the drain runs' lower ends, the vdd track's ends on
+    # the pfet ring, and the rings' centre lines
+    drain_y = nfet.frame.y(nfet.drain_y)
+    cell.drains = {"p": (drain_x, drain_y), "n": (width - drain_x, drain_y)}
+    rail_y = pfet.frame.y(pfet.source_y)
+    cell.rail_pads = [(pfet_inner.left - ring // 2, rail_y), (pfet_inner.right + ring // 2, rail_y)]
+    cell.ring_lines = {"b": nfet_inner.enlarged(ring // 2, ring // 2), "vdd": pfet_inner.enlarged(ring // 2, ring // 2)}
+
     # pins
     half_track = TRACK // 2
     cell.pin("p", "met1", axis - VIA_PAD // 2, cross_p - half_track, axis + VIA_PAD // 2, cross_p + half_track)

@@ -10,6 +10,8 @@ R = tech.RULES
 
 PORTS = ["ga", "gb", "da", "db", "s", "b"]
 BULK_RING = {"nfet_01v8": "p", "pfet_01v8": "n"}
+# half the height of the via2 pad on met2 that a router puts on a pin of the centre line
+PIN_VIAS = R["via2.1a"] // 2 + R["via2.4"]
 
 
 # most fingers of one device, most dummy fingers at a row end
@@ -85,7 +87,10 @@ class _Array:
         li_first = R["li.5"] - first.contacts_y()[0]
         li_second = R["li.5"] - second.contacts_y()[0]
         metal = -self.strip_low(first) - self.strip_low(second) + R["met1.2"]
-        return max(2 * R["poly.8"] + R["poly.2"], li_first + li_second + R["li.3"], metal, R["difftap.3"])
+        # a router's via stack on the drain and source pins, which lie on the centre line, keeps its met2
+        # pad clear of the rows' tracks
+        vias = 2 * (PIN_VIAS + R["met2.2"]) - self.strip_low(first) - self.strip_low(second)
+        return max(2 * R["poly.8"] + R["poly.2"], li_first + li_second + R["li.3"], metal, vias, R["difftap.3"])
 
 
 def _options(type, w, l, fingers, dummies, ring, ring_width_um, least_fingers, ratio=1):
@@ -156,6 +161,8 @@ def _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring_nm,
     for row, frame in zip(array.rows, frames):
         row.draw(frame)
         row.add_devices(subckt, "b")
+    # the matched rows' diffusion, about whose centre the units of A and B lie
+    cell.units = cell.bbox(["diff"])
 
     # source-drain tracks on met2 over each row, joined across the rows by met1 at both ends
     step = STRIP + R["met1.2"]
@@ -269,6 +276,7 @@ def _draw(cell, type, width, length, rows, per_unit, parities, dummies, ring_nm,
     if spec["well"]:
         well = outer.enlarged(R["difftap.10"], R["difftap.10"])
         cell.box(spec["well"], well.left, well.bottom, well.right, well.top)
+    cell.ring_line = inner.enlarged(ring_nm // 2, ring_nm // 2)
     ring_left = inner.left - ring_nm // 2
     ring_right = inner.right + ring_nm // 2
 

@@ -23,6 +23,7 @@ LAYERS = {
     "psdm": (94, 20),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+WIRES = ("li", "met1", "met2", "met3", "met4")
 STACK = ["licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
 
 MOS = kdb.DeviceClassMOS4Transistor
@@ -66,6 +67,9 @@ class Extraction:
     licon: kdb.Region
     poly: kdb.Region
     errors: list = field(default_factory=list)
+    # drawn area in nm2 of every labelled net on every wiring layer, summed over the pieces that carry
+    # its name
+    wires: dict = field(default_factory=dict)
 
     def to_nm(self, value):
         return value * self.nm
@@ -157,6 +161,19 @@ def _connect(layout, top, bbox):
     return l2n, labels
 
 
+def _wires(l2n, circuit, labels):
+    wires = {}
+    for net in circuit.each_net():
+        found = set()
+        for text in labels.values():
+            found |= {label.string for label in l2n.texts_of_net(net, l2n.layer_of(text)).each()}
+        for name in found:
+            areas = wires.setdefault(name, dict.fromkeys(WIRES, 0))
+            for layer in WIRES:
+                areas[layer] += l2n.shapes_of_net(net, l2n.layer_by_name(layer), True).area()
+    return wires
+
+
 def _transistors(l2n, circuit, labels, licon, scale, errors):
     # a net that carries two labels answers to both names
     names = {}
@@ -222,6 +239,7 @@ def read(path):
     if circuit is None:
         raise LayoutError(f"no circuit for top cell {top.name}")
     transistors, nets = _transistors(l2n, circuit, labels, licon, scale, errors)
+    wires = _wires(l2n, circuit, labels)
 
     diffusions = list(flat["diff"].merged().each())
     for transistor in transistors:
@@ -248,4 +266,5 @@ def read(path):
         licon=licon,
         poly=flat["poly"].merged(),
         errors=errors,
+        wires=wires,
     )

@@ -3,7 +3,7 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import centroid, dummy_rows, extract, fingers, guard_ring, spec
+from . import centroid, dummy_rows, extract, fingers, guard_ring, lengths, spec
 from .findings import Finding
 from .groups import resolve
 
@@ -25,6 +25,7 @@ def check_cell(gds, spec_folder):
     groups = None
     try:
         groups = spec.read(path)
+        pairs = spec.differential(path)
     except FileNotFoundError:
         findings.append(Finding("SPEC MISSING", f"no {path}"))
     except (OSError, spec.SpecError) as error:
@@ -39,6 +40,7 @@ def check_cell(gds, spec_folder):
             continue
         for module in (centroid, fingers, guard_ring, dummy_rows):
             findings += module.check(extraction, members)
+    findings += lengths.check(extraction, pairs)
     return findings
 
 

@@ -110,13 +110,32 @@ def _group(table, number):
     return Group(number, kind, placement, dummy, ring, dummy_fingers, dummy_rows, tuple(devices), tuple(ratio))
 
 
-def read(path):
-    """Matched groups of a cell. A missing file raises FileNotFoundError, anything else wrong SpecError."""
+def _load(path):
     with open(path, "rb") as handle:
         try:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
         except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
             raise SpecError(str(error)) from None
+
+
+def differential(path):
+    """The cell's differential pairs of nets, from `differential = [["dp", "dn"], ...]`; none where the
+    key is absent. A missing file raises FileNotFoundError, anything else wrong SpecError."""
+    pairs = _load(path).get("differential", [])
+    if not isinstance(pairs, list):
+        raise SpecError("differential is not a list of net pairs")
+    found = []
+    for index, pair in enumerate(pairs, 1):
+        if (not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(net, str) and net for net in pair)
+                or pair[0] == pair[1]):
+            raise SpecError(f"differential pair {index}: {pair!r} is not two different net names")
+        found.append(tuple(pair))
+    return found
+
+
+def read(path):
+    """Matched groups of a cell. A missing file raises FileNotFoundError, anything else wrong SpecError."""
+    data = _load(path)
 
     # other top-level keys are the block's design inputs and belong to the generator
     groups = data.get("group")

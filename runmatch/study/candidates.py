@@ -151,7 +151,7 @@ def write(out, spec_path=SPEC, candidates_path=CANDIDATES, netlist_folder=NETLIS
         with open(path, "w") as handle:
             handle.write(dump(merged(base, candidate)))
         try:
-            spice, report = build_strongarm(path, folder, progress=progress)
+            spice, report, _, _ = build_strongarm(path, folder, progress=progress)
             spec = block_spec.read(path)
         except (SpecError, SizingError) as error:
             raise CandidateError(f"candidate {name}: {error}") from None

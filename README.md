@@ -80,13 +80,18 @@ an unknown key or device, or breaks a rule (such as fewer than four tail fingers
 with one line and exit status 2, and a spec that no candidate meets stops it with the reasons and
 exit status 1. While it runs, the command prints a line on stderr at each stage: the spec and the
 device table read, the candidate cells measured, the candidates searched with their count, the chosen
-cells drawn and the files written. The model, the device table, the chosen sizes and the command's
-run time are described in the document StrongArm sizing.
+cells drawn, the core drawn and the files written. The model, the device table, the chosen sizes and
+the command's run time are described in the document StrongArm sizing.
+
+The same command draws the comparator's core, `build/gds/sa_core.gds` with its schematic
+`build/spice/sa_core.spice` (committed as `cells/sa_core.spice`): the input pair, the latch and the
+reset pfets of the chosen sizes and structure, placed in rows about the axis and joined by `route()`
+(document Comparator core).
 
 | make target | does |
 |---|---|
 | `make venv` | the virtual environment with the package installed in place |
-| `make gds` | every signed-off cell into `build/gds` and `build/spice`, and the comparator's schematic and sizing |
+| `make gds` | every signed-off cell into `build/gds` and `build/spice`, the comparator's schematic and sizing, and its routed core `sa_core` |
 | `make devtable` | measures every candidate finger in ngspice and writes `runmatch/sizing/devtable.csv` and `devtable_curves.csv` (about 2 minutes on 8 cores) |
 | `make cells` | `make gds`, then copies the netlists into `cells/`, the committed schematics |
 | `make check-layout` | the own layout checks on every GDS under `build/gds` |
@@ -159,6 +164,23 @@ Every finger is its own device instance with its drawn drain and source areas an
 dummies are written with the nets they are drawn on. `GuardRing(around, type, width)` returns a closed,
 contacted P+ (`p`) or N+ in n-well (`n`) tap ring with the pin `ring`.
 
+`route(cell, nets, pairs, floorplan)` (`runmatch.route`) is the channel router of the row floorplans
+that the blocks use. A net is a list of `Terminal(x, y, layer, channel)` points on its drawn metal, met1
+or met2, and `floorplan` gives the block's vertical axis, its channels as y intervals between the rows,
+and its matched arrays as `Array(box, rows)`. Every terminal gets a vertical met2 run into its channel,
+and the runs of a net are joined by a horizontal met1 track there. Tracks are assigned by the left-edge
+algorithm, and a net whose run comes down from above within a run pitch (0.4 um) of another net's run
+from below takes the higher track. A pair `(dp, dn)` is routed once, on the left half. Outside the
+arrays its twin is the mirror image about the axis. Inside an array it is the image that maps A units
+onto B units, the half turn about the units' centre for `ABBA/BAAB` and the mirror for `AB/BA`, and a
+pin inside an array leaves it along the centre line on met3 (`Terminal(..., exit_x=X)`), where both
+images agree. The twin's terminals must be the images of the routed net's. The router returns the
+length that it added to every net on met1, met2 and met3 (added area over the track width), the
+tracks of every channel and the vias. It raises `RouteError` naming the net for a run or a track that
+would come within the spacing of other metal, a channel too low for its tracks, runs that block each
+other from above and below, a pair that reaches the axis, and a net that joins more than one channel;
+the last two are not drawn yet (listed in `signoff/pending`).
+
 A cell name, given to any cell or to `--name`, must be a letter followed by letters, digits and
 underscores, because it names both the GDS cell and the SPICE subcircuit. Any other name is refused
 with `OptionError` (exit 2 from a command) before anything is written.
@@ -186,6 +208,16 @@ there was any.
 A device of the group is every transistor of that kind with the given gate net and the given drain on
 one of its diffusions, so the two devices of a mirror are told apart by their drains.
 
+    differential = [["dp", "dn"], ["outp", "outn"]]
+
+names the cell's differential pairs of nets. The two nets of a pair must have the same drawn length on
+every wiring layer (li, met1, met2, met3 and met4) within 1% of the longer. The length of a net on a
+layer is the area of all its shapes there, summed over every piece that carries its label, divided by
+the layer's track width (0.17 um on li, 0.26 um on met1 and met2, 0.33 um on met3), so it is measured
+on the GDS, never taken from the router. The single-row pairs (`pair_row`, `pair_pfet`, `pair_unit1`
+and `pair_unit2`) do not name `da` and `db`: in one row the A units lie outside the B units, so `da`'s
+track spans the row, and the miss is listed in `signoff/pending`.
+
 | finding | raised when |
 |---|---|
 | `CENTROID MISMATCH` | the gate-area centroids of a `centroid` group's devices do not coincide exactly, or those of a `mirror` group's two devices are not exact images of each other about the vertical centre line of the diffusions that hold the group |
@@ -193,6 +225,7 @@ one of its diffusions, so the two devices of a mirror are told apart by their dr
 | `CONTACT MISMATCH` | the fingers of a group's devices do not all have the same number of contacts on their drain column and the same on their source column; the finding names each side that differs, with every device's counts there |
 | `GUARD RING MISSING` | no closed tap ring of the required type holds the group, or the innermost one is open, or it also holds a transistor that is neither the group's nor one of its dummies |
 | `DUMMY ROW MISSING` | a row of the group lacks its dummy fingers at either end, or the nearest diffusions above and below the array are not full-width rows of dummies, gate for gate, each at its gap |
+| `LENGTH MISMATCH` | the two nets of a differential pair differ in drawn length on a layer by more than 1% of the longer; the finding names the layer and both lengths |
 | `LAYOUT UNREADABLE`, `EXTRACTION ERROR`, `SPEC MISSING`, `SPEC UNREADABLE`, `NET MISSING`, `NO DEVICES`, `NO LAYOUTS`, `CHECK CRASHED` | the check could not run, which is never a pass |
 
 Centroids, sizes and gaps are compared in exact arithmetic on the drawn grid, because a correct drawing
