@@ -426,8 +426,11 @@ now give. The reviewer's changed layouts of rows W2, W3, W4 and W6 were checked 
    * - W5
      - The plan's matched-length check (``LENGTH MISMATCH``) is not in the README.
      - serious
-     - None in this step: the check measures the router's differential nets and comes with the router.
-     - Not built yet: router step. Pending: ``runmatch:api:route``, whose reason now names the check.
+     - The check came with the router: ``differential`` in ``spec/CELL.toml`` names the pairs, and
+       the README's Own layout checks describe the measure and the finding.
+     - ``make check-layout`` on ``sa_core``, the two-row pairs and the latches in ``signoff run``;
+       ``tests/test_lengths.py`` (0.99% and 1.01% apart, either net longer, a missing net, a garbled
+       GDS). The single-row pairs miss it and are listed: ``runmatch:miss:single_row_pair_lengths``.
    * - W6
      - Rings that ``GuardRing`` draws 0.5, 0.75 and 1.0 um wide read as open, 355 to 435 nm without a
        contact, because the stretch was taken from the ring's outer corner.

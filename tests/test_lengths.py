@@ -1,9 +1,12 @@
+import io
+
 import klayout.db as kdb
 import pytest
 
 from listed import listed_miss
 from runmatch.catalog import CELLS
 from runmatch.check import check_cell, extract, lengths, spec
+from runmatch.check.main import print_lengths
 
 MET1, MET1_LABEL = (68, 20), (68, 5)
 
@@ -87,3 +90,33 @@ def test_single_row_pair_drains_match_in_length(tmp_path, name):
     cell = CELLS[name](name)
     cell.write_gds(str(tmp_path / f"{name}.gds"))
     assert lengths.check(extract.read(tmp_path / f"{name}.gds"), [("da", "db")]) == []
+
+
+def test_lengths_table(tmp_path):
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "spec").mkdir()
+    wires(tmp_path / "gds" / "cell.gds", {"dp": 2000, "dn": 1990})
+    (tmp_path / "spec" / "cell.toml").write_text('differential = [["dp", "dn"], ["outp", "outn"]]\n')
+    out = io.StringIO()
+    assert print_lengths(tmp_path / "gds" / "cell.gds", tmp_path / "spec", out) == 1
+    assert out.getvalue().splitlines() == [
+        "net          li    met1    met2    met3    met4",
+        "dp        0.000   2.000   0.000   0.000   0.000",
+        "dn        0.000   1.990   0.000   0.000   0.000",
+        "outp    no net labelled outp",
+        "outn    no net labelled outn",
+    ]
+
+
+@pytest.mark.parametrize("content, spec_text", [(b"garbled", 'differential = [["dp", "dn"]]\n'), (None, "")])
+def test_lengths_table_fails_without_its_inputs(tmp_path, content, spec_text):
+    (tmp_path / "spec").mkdir()
+    gds = tmp_path / "cell.gds"
+    if content is None:
+        wires(gds, {"dp": 2000})
+    else:
+        gds.write_bytes(content)
+    (tmp_path / "spec" / "cell.toml").write_text(spec_text)
+    out = io.StringIO()
+    assert print_lengths(gds, tmp_path / "spec", out) == 1
+    assert out.getvalue().startswith("check-layout: ")

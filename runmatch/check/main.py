@@ -67,10 +67,39 @@ def run(gds_folder, spec_folder, out=sys.stdout):
     return count
 
 
+def print_lengths(gds, spec_folder, out=sys.stdout):
+    """The drawn length in um of both nets of every differential pair of one cell, layer by layer."""
+    path = Path(spec_folder) / f"{Path(gds).stem}.toml"
+    try:
+        extraction = extract.read(gds)
+        pairs = spec.differential(path)
+    except (OSError, extract.LayoutError, spec.SpecError) as error:
+        print(f"{PROGRAM}: {error}", file=out)
+        return 1
+    if not pairs:
+        print(f"{PROGRAM}: {path} names no differential pair", file=out)
+        return 1
+    print(f"{'net':<8}{' '.join(f'{layer:>7}' for layer in lengths.WIDTH)}", file=out)
+    status = 0
+    for pair in pairs:
+        for net in pair:
+            found = lengths.lengths(extraction, net)
+            if found is None:
+                print(f"{net:<8}no net labelled {net}", file=out)
+                status = 1
+                continue
+            print(f"{net:<8}{' '.join(f'{found[layer]:7.3f}' for layer in lengths.WIDTH)}", file=out)
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m runmatch.check",
                                      description="Check matched groups in every GDS of a folder.")
     parser.add_argument("--gds", default="build/gds", help="folder of GDS files (default: build/gds)")
     parser.add_argument("--spec", default="spec", help="folder of CELL.toml group files (default: spec)")
+    parser.add_argument("--lengths", metavar="CELL", help="print the drawn lengths in um of the nets of CELL's "
+                        "differential pairs on every wiring layer, and check nothing")
     args = parser.parse_args(argv)
+    if args.lengths:
+        return print_lengths(Path(args.gds) / f"{args.lengths}.gds", args.spec)
     return 1 if run(args.gds, args.spec) else 0

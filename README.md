@@ -216,7 +216,8 @@ layer is the area of all its shapes there, summed over every piece that carries 
 the layer's track width (0.17 um on li, 0.26 um on met1 and met2, 0.33 um on met3), so it is measured
 on the GDS, never taken from the router. The single-row pairs (`pair_row`, `pair_pfet`, `pair_unit1`
 and `pair_unit2`) do not name `da` and `db`: in one row the A units lie outside the B units, so `da`'s
-track spans the row, and the miss is listed in `signoff/pending`.
+track spans the row, and the miss is listed in `signoff/pending`. `python -m runmatch.check --lengths
+CELL` prints the drawn lengths of CELL's differential nets on every layer and checks nothing.
 
 | finding | raised when |
 |---|---|
