@@ -165,8 +165,8 @@ def _add(shapes, more):
 
 
 def _spans(nets, pairs, floorplan):
-    """Check the nets and return, for every channel, the spans of the nets routed there and the runs
-    that go straight through it."""
+    """Check the nets and return, for every channel, the spans of the nets routed there, a pair as
+    one span with its twin's images."""
     twins = dict(pairs)
     routed = [name for name in nets if name not in twins.values()]
     channels = {}
@@ -198,7 +198,7 @@ def _spans(nets, pairs, floorplan):
                 raise RouteError(f"net {name} reaches the axis at x = {floorplan.axis}; a pair is routed on the "
                                  "left half and mirrored, and a crossing of the axis is not drawn")
             image = lambda x: mirror * kdb.Point(x, 0)
-            intervals.append((image(max(xs)).x, image(min(xs)).x))
+            intervals.append((image(max(heads)).x, image(min(heads)).x))
             above = above + [image(x).x for x in above]
             below = below + [image(x).x for x in below]
             name = f"{name}/{twins[name]}"
@@ -298,12 +298,16 @@ def _clusters(xs):
 
 def _own(cell, terminals, layer):
     """The drawn polygons that a net's terminals lie on, on one layer."""
-    existing = cell.region(layer).merged() if layer in cell._layers else kdb.Region()
+    existing = cell.region(layer).merged()
     own = kdb.Region()
     for terminal in terminals:
         if terminal.layer == layer:
-            own += existing.interacting(kdb.Region(kdb.Box(terminal.x - 1, terminal.y - 1, terminal.x + 1, terminal.y + 1)))
+            own += existing.interacting(_spot(terminal))
     return own.merged()
+
+
+def _spot(terminal):
+    return kdb.Region(kdb.Box(terminal.x - 1, terminal.y - 1, terminal.x + 1, terminal.y + 1))
 
 
 def _order(spans):
@@ -350,8 +354,14 @@ def route(cell, nets, pairs, floorplan):
         if name in twins:
             drawn[twins[name]] = _twin_shapes(floorplan, drawn[name], name)
 
-    # every net's metal clear of the cell's other metal and of the other routes
-    existing = {layer: (cell.region(layer).merged() if layer in cell._layers else kdb.Region()) for layer in LAYERS}
+    # every terminal on drawn metal, and every net's metal clear of the cell's other metal and of the
+    # other routes
+    existing = {layer: cell.region(layer).merged() for layer in LAYERS}
+    for name, terminals in nets.items():
+        for terminal in terminals:
+            if terminal.layer in existing and not existing[terminal.layer].interacting(_spot(terminal)).count():
+                raise RouteError(f"net {name} has a terminal at ({terminal.x}, {terminal.y}) on no drawn "
+                                 f"{terminal.layer}")
     own = {name: {layer: _own(cell, nets[name], layer) for layer in LAYERS} for name in drawn}
     regions = {name: {layer: kdb.Region(shapes.get(layer, [])).merged() for layer in LAYERS}
                for name, shapes in drawn.items()}

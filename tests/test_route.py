@@ -142,3 +142,10 @@ def test_terminal_inside_the_channel_is_refused():
     nets["a"][0] = Terminal(-3000, 1500, "met2", 0)
     with pytest.raises(RouteError, match="inside channel 0"):
         route(cell, {"a": nets["a"]}, [], floorplan())
+
+
+def test_terminal_off_the_metal_is_refused():
+    cell, nets = small()
+    nets["a"][0] = Terminal(-3500, 0, "met2", 0)
+    with pytest.raises(RouteError, match=r"net a has a terminal at \(-3500, 0\) on no drawn met2"):
+        route(cell, {"a": nets["a"]}, [], floorplan())

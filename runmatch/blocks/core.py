@@ -81,14 +81,14 @@ def core(sizes, pair_options, structure, name="sa_core", routed=True):
     switches_dy = pair.bbox().top + pair_dy + R["difftap.11"] - switches.bbox().bottom
     switches_dy += (-switches_dy) % tech.GRID
 
-    def place(tracks):
-        bottom = _metal(switches, 0, switches_dy).top
-        latch_dy = bottom + channel_height(tracks) - _metal(latch).bottom
-        latch_dy += (-latch_dy) % tech.GRID
-        return bottom, latch_dy
+    channel_bottom = _metal(switches, 0, switches_dy).top
+
+    def latch_at(tracks):
+        latch_dy = channel_bottom + channel_height(tracks) - _metal(latch).bottom
+        return latch_dy + (-latch_dy) % tech.GRID
 
     def plan(latch_dy):
-        channel = [(place(1)[0], _metal(latch, latch_dx, latch_dy).bottom)]
+        channel = [(channel_bottom, _metal(latch, latch_dx, latch_dy).bottom)]
         units = pair.units.moved(pair_dx, pair_dy)
         floorplan = Floorplan(0, channel, [Array(units, tuple(pair_options["pattern"].split("/")))])
         nets = {}
@@ -122,11 +122,12 @@ def core(sizes, pair_options, structure, name="sa_core", routed=True):
                          Terminal(x, rail_y + latch_dy, "met2", 0)]
         return floorplan, nets
 
+    # the tracks depend on x alone, so the latch goes where the channel holds them
+    floorplan, nets = plan(latch_at(1))
+    latch_dy = latch_at(tracks_needed(nets, PAIRS, floorplan).get(0, 0))
+    floorplan, nets = plan(latch_dy)
+
     cell = Cell(name, Subckt(name, PORTS))
-    _, latch_dy = place(1)
-    floorplan, nets = plan(latch_dy)
-    _, latch_dy = place(tracks_needed(nets, PAIRS, floorplan).get(0, 0))
-    floorplan, nets = plan(latch_dy)
 
     _copy(cell, pair, pair_dx, pair_dy, PAIR_NETS)
     _copy(cell, switches, 0, switches_dy, {})
