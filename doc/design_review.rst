@@ -19,8 +19,7 @@ covers, at commit c5cabc6, for the sixth review at commit dc89368, and for rows 
 to U13, which the offset step covers, at commit 58a16b8, for rows U14 to U20, which the repair of
 output folders and numbers covers, at commit 688cb86, and for rows 20, 21 and 23, which the energy
 step covers, at commit fbfe9e0, for rows 19, 20 and 22, which the structure step covers, at
-commit cd7e87a, and for row 6, which the router step covers, at the commit that the router step's
-closing note names.
+commit cd7e87a, and for rows 6 and W5, which the router step covers, at commit 31c9a5c.
 
 First review
 ------------
