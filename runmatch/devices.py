@@ -59,15 +59,23 @@ class Frame:
         return self.cell.box(layer, self.x0 + x0, self.y(y0), self.x0 + x1, self.y(y1))
 
 
-def via1(cell, x, y, metal1="vertical", metal2="horizontal"):
-    """Via1 centred at (x, y); each metal pad is long along its wire."""
+def via1_boxes(x, y, metal1="vertical", metal2="horizontal"):
+    """The boxes (x0, y0, x1, y1) of a via1 centred at (x, y) by layer; each metal pad is long along its
+    wire."""
     half = R["via.1a"] // 2
-    cell.box("via1", x - half, y - half, x + half, y + half)
+    boxes = {"via1": (x - half, y - half, x + half, y + half)}
     for layer, direction in (("met1", metal1), ("met2", metal2)):
         wide, narrow = VIA_PAD_LONG // 2, VIA_PAD // 2
         along_x = wide if direction == "horizontal" else narrow
         along_y = narrow if direction == "horizontal" else wide
-        cell.box(layer, x - along_x, y - along_y, x + along_x, y + along_y)
+        boxes[layer] = (x - along_x, y - along_y, x + along_x, y + along_y)
+    return boxes
+
+
+def via1(cell, x, y, metal1="vertical", metal2="horizontal"):
+    """Via1 centred at (x, y); each metal pad is long along its wire."""
+    for layer, box in via1_boxes(x, y, metal1, metal2).items():
+        cell.box(layer, *box)
 
 
 def mcon(cell, x, y):

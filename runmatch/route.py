@@ -3,7 +3,8 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from . import tech
-from .devices import TRACK, VIA_PAD, VIA_PAD_LONG
+from .devices import TRACK, VIA_PAD_LONG, via1_boxes
+from .devices import TRACK_PITCH as RUN_PITCH
 
 R = tech.RULES
 
@@ -13,9 +14,9 @@ VIA2_PAD = R["via2.1a"] + 2 * R["met3.4"]
 WIDTH = {"met1": TRACK, "met2": TRACK, "met3": VIA2_PAD}
 LAYERS = ("met1", "met2", "met3")
 
-# tracks of one channel, and vertical runs of different nets side by side
+# tracks of one channel; vertical runs of different nets side by side keep the met2 track pitch of the
+# cells (RUN_PITCH)
 TRACK_PITCH = TRACK + R["met1.2"]
-RUN_PITCH = TRACK + R["met2.2"]
 # from a channel's edge to its nearest track's centre, and between two spans on one track
 EDGE = R["met1.2"] + TRACK // 2
 SPAN_GAP = VIA_PAD_LONG + R["met1.2"]
@@ -142,11 +143,8 @@ def _box(x0, y0, x1, y1):
 
 def _via1(x, y, along=False):
     """Via1 where a vertical met2 run meets a met1 track or pad; `along` turns the met2 pad along x."""
-    half, long, narrow = R["via.1a"] // 2, VIA_PAD_LONG // 2, VIA_PAD // 2
-    met2 = _box(x - long, y - narrow, x + long, y + narrow) if along else _box(x - narrow, y - long, x + narrow, y + long)
-    return {"via1": [_box(x - half, y - half, x + half, y + half)],
-            "met1": [_box(x - long, y - narrow, x + long, y + narrow)],
-            "met2": [met2]}
+    boxes = via1_boxes(x, y, metal1="horizontal", metal2="horizontal" if along else "vertical")
+    return {layer: [_box(*box)] for layer, box in boxes.items()}
 
 
 def _via2(x, y):
@@ -296,9 +294,8 @@ def _clusters(xs):
     return clusters
 
 
-def _own(cell, terminals, layer):
-    """The drawn polygons that a net's terminals lie on, on one layer."""
-    existing = cell.region(layer).merged()
+def _own(existing, terminals, layer):
+    """The polygons of the cell's merged metal `existing` that a net's terminals lie on, on one layer."""
     own = kdb.Region()
     for terminal in terminals:
         if terminal.layer == layer:
@@ -362,7 +359,7 @@ def route(cell, nets, pairs, floorplan):
             if terminal.layer in existing and not existing[terminal.layer].interacting(_spot(terminal)).count():
                 raise RouteError(f"net {name} has a terminal at ({terminal.x}, {terminal.y}) on no drawn "
                                  f"{terminal.layer}")
-    own = {name: {layer: _own(cell, nets[name], layer) for layer in LAYERS} for name in drawn}
+    own = {name: {layer: _own(existing[layer], nets[name], layer) for layer in LAYERS} for name in drawn}
     regions = {name: {layer: kdb.Region(shapes.get(layer, [])).merged() for layer in LAYERS}
                for name, shapes in drawn.items()}
     for name in drawn:

@@ -5,9 +5,8 @@ from ..cells.latch import Latch
 from ..cells.pair import Pair
 from ..cells.switches import Switches
 from ..layout import Cell
-from ..netlist import Device, Subckt
 from ..route import RUN_PITCH, Array, Floorplan, Terminal, channel_height, route, tracks_needed
-from .strongarm import STRUCTURES
+from .strongarm import STRUCTURES, flat
 
 R = tech.RULES
 
@@ -37,12 +36,6 @@ def _copy(core, part, dx, dy, nets):
     for net, pins in part.pins.items():
         for layer, box in pins:
             core.pins.setdefault(nets.get(net, net), []).append((layer, box.moved(dx, dy)))
-
-
-def _devices(core, part, nets):
-    for device in part.subckt.devices:
-        renamed = [nets.get(net, net) for net in device.nets]
-        core.subckt.devices.append(Device(f"M{len(core.subckt.devices) + 1}", device.model, renamed, device.params))
 
 
 def _metal(cell, dx=0, dy=0):
@@ -127,14 +120,12 @@ def core(sizes, pair_options, structure, name="sa_core", routed=True):
     latch_dy = latch_at(tracks_needed(nets, PAIRS, floorplan).get(0, 0))
     floorplan, nets = plan(latch_dy)
 
-    cell = Cell(name, Subckt(name, PORTS))
+    cell = Cell(name, flat(name, [("pair", pair.subckt, PAIR_NETS, None), ("latch", latch.subckt, LATCH_NETS, None),
+                                  ("reset", switches.subckt, {}, None)], PORTS))
 
     _copy(cell, pair, pair_dx, pair_dy, PAIR_NETS)
     _copy(cell, switches, 0, switches_dy, {})
     _copy(cell, latch, latch_dx, latch_dy, LATCH_NETS)
-    _devices(cell, pair, PAIR_NETS)
-    _devices(cell, latch, LATCH_NETS)
-    _devices(cell, switches, {})
     cell.floorplan, cell.nets = floorplan, nets
     routing = route(cell, nets, PAIRS, floorplan) if routed else None
     cell.merge()

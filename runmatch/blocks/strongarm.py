@@ -125,9 +125,11 @@ def parts(sizes, tail_options, pair_options, structure):
             ("reset", *reset(sizes, structure)), ("inverters", *inverters(sizes))]
 
 
-def flat(name, pieces):
-    """One subcircuit holding every finger of the pieces, their nets renamed to the block's."""
-    block = Subckt(name, PORTS)
+def flat(name, pieces, ports=PORTS):
+    """One subcircuit holding every finger of the pieces, their nets renamed to the block's; a piece's
+    net that its map leaves out keeps its name where the piece has no ports, else takes the piece's name
+    before it."""
+    block = Subckt(name, ports)
     for part, subckt, nets, _ in pieces:
         if subckt.instances:
             raise ValueError(f"{part}: a part must hold devices only")
