@@ -26,13 +26,17 @@ cells: gds
 check-layout:
 	$(RUN) -m runmatch.check --gds build/gds --spec spec
 
-# the sizing model beside the transient bench on the committed schematic; the table names its run
-# signoff sim exits 1 where a row is missed; the study reads every figure it needs and fails without one
+# the sizing model beside the transient bench on the committed schematic and on the extracted comparator;
+# the table names its runs. signoff sim exits 1 where a row is missed; the study reads every figure it needs
+# and fails without one
 study: gds
 	signoff sim signoff/strongarm.toml tran --schematic --samples 0 --out build/study \
 	  || echo "make study: signoff sim exited with status $$?; the study follows"
+	signoff sim signoff/strongarm.toml tran --samples 0 --out build/study_extracted \
+	  || echo "make study: signoff sim exited with status $$? on the extracted comparator; the study follows"
 	$(RUN) -m runmatch.study.model --prediction build/sizing/strongarm.json --values build/study/spec/values.csv \
-	  --run "signoff sim signoff/strongarm.toml tran --schematic --samples 0 at commit $$(git describe --always --dirty)" \
+	  --extracted build/study_extracted/spec/values.csv \
+	  --run "signoff sim signoff/strongarm.toml tran --samples 0, with --schematic and without, at commit $$(git describe --always --dirty)" \
 	  --out doc/sizing_study.rst
 
 # mismatch samples of the offset and transient benches over every core, one ngspice thread a run.
@@ -176,8 +180,17 @@ powerup:
 	  > $(POWERUP_OUT)/powerup.toml
 	signoff sim $(POWERUP_OUT)/powerup.toml powerup --schematic -j $(JOBS) --at temp=-40,27,175 --out $(POWERUP_OUT)/runs
 
+# the datasheet is written after a failed run too, to show the failing rows, and make signoff then fails
+# with the first status that is not 0
 signoff:
-	signoff run signoff/$(CELL).toml
+	$(if $(strip $(CELL)),,$(error make signoff: CELL must name a configuration under signoff/, as in make signoff CELL=strongarm))
+	status=0; \
+	signoff run signoff/$(CELL).toml || status=$$?; \
+	$(RUN) -m runmatch.datasheet --report build/signoff/$(CELL)/report.json --out doc/datasheets/$(CELL).md \
+	  --run "make signoff CELL=$(CELL) at commit $$(git describe --always --dirty)"; \
+	sheet=$$?; \
+	if [ $$status -eq 0 ]; then status=$$sheet; fi; \
+	exit $$status
 
 # the benches' cross-check cases and the block command's timing run on their own, so that the log
 # shows their figures

@@ -186,8 +186,8 @@ TABLE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "sizing", "devt
 
 
 def build_strongarm(spec_path, out, table_path=TABLE, progress=None):
-    """Size the comparator, write its schematic and the sizing report, and draw its routed core; return
-    the four paths.  `progress` takes a line at each stage."""
+    """Size the comparator, write its schematic and the sizing report, and draw its routed core and the
+    whole comparator; return the five paths.  `progress` takes a line at each stage."""
     from .blocks import strongarm as block
     from .sizing import devtable, spec as block_spec, strongarm as sizing
 
@@ -221,6 +221,15 @@ def build_strongarm(spec_path, out, table_path=TABLE, progress=None):
     box = core_cell.bbox()
     report(f"drew {core_cell.name}, {box.width() / 1000:.3f} x {box.height() / 1000:.3f} um, "
            f"{sum(len(names) for names in routing.tracks.get(0, []))} track spans in its channel")
+
+    # the whole comparator: tail, pair, latch, reset pfets and inverters in one ring
+    from .blocks.comparator import comparator
+    block_cell, block_routing = comparator(prediction.sizes, options["tail"], options["pair"], spec.structure)
+    block_gds = os.path.join(out, "gds", f"{block_cell.name}.gds")
+    block_cell.write_gds(block_gds)
+    box = block_cell.bbox()
+    report(f"drew {block_cell.name}, {box.width() / 1000:.3f} x {box.height() / 1000:.3f} um = "
+           f"{box.width() * box.height() * 1e-6:.2f} um2")
     data = {"spec": str(spec_path), "table": os.path.relpath(table_path), "structure": spec.structure,
             **prediction.as_dict(spec.targets)}
     os.makedirs(os.path.dirname(report_path), exist_ok=True)
@@ -229,8 +238,8 @@ def build_strongarm(spec_path, out, table_path=TABLE, progress=None):
         json.dump(data, handle, indent=1)
         handle.write("\n")
     os.replace(temporary, report_path)
-    report(f"wrote {spice}, {report_path}, {core_gds} and {core_spice}")
-    return spice, report_path, core_gds, core_spice
+    report(f"wrote {spice}, {report_path}, {core_gds}, {core_spice} and {block_gds}")
+    return spice, report_path, core_gds, core_spice, block_gds
 
 
 def _block(args):
@@ -243,7 +252,8 @@ def _block(args):
               files=(os.path.join(args.out, "spice", "strongarm.spice"),
                      os.path.join(args.out, "sizing", "strongarm.json"),
                      os.path.join(args.out, "gds", "sa_core.gds"),
-                     os.path.join(args.out, "spice", "sa_core.spice")))
+                     os.path.join(args.out, "spice", "sa_core.spice"),
+                     os.path.join(args.out, "gds", "strongarm.gds")))
     try:
         paths = build_strongarm(args.spec, args.out,
                                 progress=lambda line: print(f"runmatch block: {line}", file=sys.stderr, flush=True))

@@ -365,11 +365,13 @@ def test_block_command_prints_its_stages(tmp_path):
     assert re.fullmatch(rf"read {re.escape(BLOCK[-1])} and the device table {re.escape(table)} \([0-9]+ figures\)",
                         stages[0]), stages
     assert re.fullmatch(r"measured [0-9]+ tail, [0-9]+ pair and [0-9]+ latch cells", stages[1]), stages
-    assert re.fullmatch(r"searched [0-9]+ of [0-9]+ candidates", stages[-4]), stages
+    assert re.fullmatch(r"searched [0-9]+ of [0-9]+ candidates", stages[-5]), stages
     devices = sum(line.startswith("XM") for line in (tmp_path / "build" / "spice" / "strongarm.spice").open())
-    assert stages[-3] == f"drew the chosen tail, pair and latch and joined the schematic of {devices} devices"
-    assert re.fullmatch(r"drew sa_core, [0-9.]+ x [0-9.]+ um, [0-9]+ track spans in its channel", stages[-2]), stages
+    assert stages[-4] == f"drew the chosen tail, pair and latch and joined the schematic of {devices} devices"
+    assert re.fullmatch(r"drew sa_core, [0-9.]+ x [0-9.]+ um, [0-9]+ track spans in its channel", stages[-3]), stages
+    assert re.fullmatch(r"drew strongarm, [0-9.]+ x [0-9.]+ um = [0-9.]+ um2", stages[-2]), stages
     written = [f"{tmp_path}/build/spice/strongarm.spice", f"{tmp_path}/build/sizing/strongarm.json",
-               f"{tmp_path}/build/gds/sa_core.gds", f"{tmp_path}/build/spice/sa_core.spice"]
-    assert stages[-1] == f"wrote {', '.join(written[:3])} and {written[3]}"
+               f"{tmp_path}/build/gds/sa_core.gds", f"{tmp_path}/build/spice/sa_core.spice",
+               f"{tmp_path}/build/gds/strongarm.gds"]
+    assert stages[-1] == f"wrote {', '.join(written[:4])} and {written[4]}"
     assert result.stdout.split() == written

@@ -80,6 +80,29 @@ def test_layout_faults_are_caught_by_the_own_checks(tmp_path, patch, cell, messa
     assert message in [finding.message for finding in findings]
 
 
+def _block(root):
+    """The whole comparator that the block command draws in a copy of the project."""
+    subprocess.run([sys.executable, "-m", "runmatch.cli", "block", "strongarm", "--spec", "spec/strongarm.toml",
+                    "--out", "build"], cwd=root, check=True, env=dict(os.environ, PYTHONPATH=str(root)),
+                   capture_output=True, timeout=600)
+    return os.path.join(root, "build", "gds", "strongarm.gds")
+
+
+@pytest.mark.parametrize("patch, message", [("finger_out_of_pattern.patch", "CENTROID MISMATCH"),
+                                            ("guard_ring_deleted.patch", "GUARD RING MISSING"),
+                                            ("dummy_row_deleted.patch", "DUMMY ROW MISSING")])
+def test_layout_faults_are_caught_on_the_whole_comparator(tmp_path, patch, message):
+    # the block's outer P+ ring still surrounds the pair whose own ring the patch deletes
+    spec = os.path.join(ROOT, "spec")
+    clean = tmp_path / "clean"
+    for folder in ("runmatch", "spec", "cells"):
+        shutil.copytree(os.path.join(ROOT, folder), clean / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    assert check_cell(_block(clean), spec) == []
+    copy = copy_with_patch(tmp_path, patch, ("runmatch", "spec", "cells"))
+    found = [finding for finding in check_cell(_block(copy), spec) if finding.message == message]
+    assert found and any("inp" in finding.details for finding in found)
+
+
 def test_ring_patch_removes_only_the_tap_and_its_contacts(tmp_path):
     clean = _clean_build(tmp_path, "pair_abba")
     patched = build(copy_with_patch(tmp_path, "guard_ring_deleted.patch"), "pair_abba")

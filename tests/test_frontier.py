@@ -75,8 +75,8 @@ def test_offset_upper_bound_either_side_of_the_row(limits, upper, held):
 
 @pytest.mark.parametrize("share, held", [(0.999, True), (1.001, False)])
 def test_delay_after_the_ratio_either_side_of_the_row(limits, share, held):
-    assert limits["ratio"] == 1.3
-    assert _judged(limits, delay=1.0 / 1.3 * share)["delay"] is held
+    assert limits["ratio"] > 1
+    assert _judged(limits, delay=1.0 / limits["ratio"] * share)["delay"] is held
 
 
 @pytest.mark.parametrize("share, held", [(0.999, True), (1.001, False)])

@@ -65,6 +65,47 @@ def test_worst_delay_and_energy_in_either_order(tmp_path, order):
     assert "greatest simulated energy 140.0 fJ at tt and 27 C" in text
 
 
+# ---- the extracted block beside the schematic
+
+def extracted_values(path, delays, energies):
+    rows = [[row, where, value, unit, "layout"] for row, where, value, unit, _ in values_rows(delays, energies)]
+    return study.read_values(write_values(path, rows), "layout")
+
+
+@pytest.mark.parametrize("order", [POINTS, POINTS[::-1]])
+def test_extracted_ratio_and_its_worst_point_in_either_order(tmp_path, order):
+    # 0.8 ns extracted over 0.4 ns on the schematic is a ratio of 2.00; 210 fJ over 140 fJ is 1.50
+    delays = {("tt", 27.0): 0.3, ("ss", 175.0): 0.4}
+    energies = {("tt", 27.0): 140.0, ("ss", 175.0): 120.0}
+    predicted = {point: (0.5, 130.0) for point in order}
+    prediction = study.read_prediction(write_report(tmp_path / "report.json", predicted))
+    values = study.read_values(write_values(tmp_path / "values.csv", values_rows(delays, energies)))
+    extracted = extracted_values(tmp_path / "extracted.csv", {("tt", 27.0): 0.5, ("ss", 175.0): 0.8},
+                                 {("tt", 27.0): 210.0, ("ss", 175.0): 200.0})
+    lines = study.compare(prediction, values, extracted)
+    slow = study.worst(lines, "x_delay")
+    assert (slow["corner"], slow["delay_ratio"]) == ("ss", pytest.approx(2.0))
+    assert study.worst(lines, "x_energy")["energy_ratio"] == pytest.approx(1.5)
+    text = study.table(lines, "run X")
+    assert "After extraction the worst delay is 0.800 ns at ss and 175 C, 2.00 times the schematic's there" in text
+    assert "greatest energy 210.0 fJ at tt and 27 C" in text
+
+
+def test_an_extracted_point_missing_fails(tmp_path):
+    prediction = study.read_prediction(write_report(tmp_path / "report.json", {point: (0.5, 130.0) for point in POINTS}))
+    values = study.read_values(write_values(tmp_path / "values.csv", values_rows(
+        {point: 0.4 for point in POINTS}, {point: 140.0 for point in POINTS})))
+    extracted = extracted_values(tmp_path / "extracted.csv", {("tt", 27.0): 0.5}, {point: 200.0 for point in POINTS})
+    with pytest.raises(StudyError, match="ss 175 C: no extracted delay"):
+        study.compare(prediction, values, extracted)
+
+
+def test_schematic_figures_given_as_extracted_fail(tmp_path):
+    path = write_values(tmp_path / "values.csv", values_rows({("tt", 27.0): 0.4}, {("tt", 27.0): 140.0}))
+    with pytest.raises(StudyError, match="'schematic' netlist, the study is of the layout"):
+        study.read_values(path, "layout")
+
+
 # ---- inputs that must stop the study
 
 def test_missing_point_fails(tmp_path):

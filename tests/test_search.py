@@ -18,8 +18,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = os.path.join(ROOT, "spec", "strongarm.toml")
 TABLE = os.path.join(ROOT, "runmatch", "sizing", "devtable.csv")
 
-# a few candidates of every list of the spec, around the committed design: 72 fronts and 32 backs
-LISTS = {("tail", "l"): [0.15, 0.3], ("tail", "fingers"): [4, 8],
+# a few candidates of every list of the spec, around the committed design: 144 fronts and 32 backs
+LISTS = {("tail", "w"): [0.42, 0.65], ("tail", "l"): [0.15, 0.3], ("tail", "fingers"): [4, 8],
          ("pair", "l"): [0.35, 0.5, 0.7], ("pair", "w"): [0.84, 1.15, 1.5], ("pair", "fingers"): [4, 8],
          ("latch", "l"): [0.25, 0.35], ("latch", "fingers"): [1, 2], ("latch", "w_n"): [0.65, 1.0],
          ("latch", "w_p"): [0.42, 0.5], ("inverter", "w_n"): [0.42], ("inverter", "w_p"): [0.42, 0.65]}
@@ -149,7 +149,7 @@ def _with(spec, **targets):
 
 
 def test_reduced_spec_refuses_by_delay_offset_and_quarter_tail(small, predictions):
-    assert len(predictions) == 72 * 32
+    assert len(predictions) == 144 * 32
     targets = small[0].targets
     reasons = {reason.split()[0] for prediction in predictions for reason in sizing.refuse(prediction, targets)}
     assert reasons == {"worst", "offset", "quarter-tail"}
@@ -169,7 +169,8 @@ def _limits(prediction, targets):
     """Each target set to a prediction's own figure."""
     return {"delay_ns": prediction.worst.delay * targets["extraction_ratio"] * 1e9,
             "offset_mv": prediction.offset * 1e3, "primitives_area_um2": prediction.area,
-            "quarter_tail_margin": prediction.quarter_worst.delay * 1e9 / targets["quarter_tail_ns"]}
+            "quarter_tail_margin": prediction.quarter_worst.delay * targets["extraction_ratio"] * 1e9
+            / targets["quarter_tail_ns"]}
 
 
 @pytest.mark.parametrize("target", ["delay_ns", "offset_mv", "primitives_area_um2", "quarter_tail_margin"])
@@ -185,7 +186,7 @@ def test_search_just_past_and_inside_each_limit(small, predictions, table, targe
     if least is None:
         # the committed design has the least area of all that meet the other targets
         assert target == "primitives_area_um2"
-        with pytest.raises(SizingError, match="no candidate of 2304"):
+        with pytest.raises(SizingError, match="no candidate of 4608"):
             sizing.size(changed, table)
         return
     chosen = sizing.size(changed, table)
@@ -195,7 +196,7 @@ def test_search_just_past_and_inside_each_limit(small, predictions, table, targe
 def test_search_with_no_candidate_inside_the_targets_fails(small, predictions, table):
     spec = _with(small[0], offset_mv=min(prediction.offset for prediction in predictions) * 1e3 * (1 - 1e-6))
     assert _least(predictions, spec.targets) == (None, [])
-    with pytest.raises(SizingError, match="no candidate of 2304 meets the design targets"):
+    with pytest.raises(SizingError, match="no candidate of 4608 meets the design targets"):
         sizing.size(spec, table)
 
 
@@ -205,18 +206,18 @@ def test_progress_lines_give_the_counts(small, table):
     lines = []
     sizing.size(small[0], table, progress=lines.append)
     assert all(isinstance(line, str) and "\n" not in line for line in lines)
-    assert lines[0] == "measured 4 tail, 18 pair and 16 latch cells"
-    assert "ranked 72 fronts and 32 backs by their energy at tt 27 C" in lines
+    assert lines[0] == "measured 8 tail, 18 pair and 16 latch cells"
+    assert "ranked 144 fronts and 32 backs by their energy at tt 27 C" in lines
     searched = re.fullmatch(r"searched (\d+) of (\d+) candidates", lines[-1])
-    assert searched and int(searched.group(2)) == 2304
-    assert 0 < int(searched.group(1)) <= 2304
+    assert searched and int(searched.group(2)) == 4608
+    assert 0 < int(searched.group(1)) <= 4608
 
 
 def test_progress_ends_before_a_failed_search_reports(small, table):
     lines = []
     with pytest.raises(SizingError):
         sizing.size(_with(small[0], offset_mv=0.01), table, progress=lines.append)
-    assert lines[-1] == "searched 2304 of 2304 candidates"
+    assert lines[-1] == "searched 4608 of 4608 candidates"
 
 
 def test_figures_at_a_point_outside_the_spec_fail(small, table):

@@ -17,6 +17,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = os.path.join(ROOT, "spec", "strongarm.toml")
 TABLE = os.path.join(ROOT, "runmatch", "sizing", "devtable.csv")
 LIMITS = os.path.join(ROOT, "signoff", "strongarm.limits.toml")
+# the measured ratio of extracted to schematic delay and the clock's drawn wiring that the spec holds
+with open(SPEC, "rb") as _handle:
+    _INPUTS = tomllib.load(_handle)
+RATIO = _INPUTS["targets"]["extraction_ratio"]
+CLOCK_ROUTE_FF = _INPUTS["conditions"]["clock_route_ff"]
 
 # one candidate of every role, all present in the committed table
 SIZES = block.Sizes(tail_w=0.42, tail_l=0.15, tail_fingers=4, pair_w=1.3, pair_l=1.0, pair_fingers=8,
@@ -224,15 +229,16 @@ def _prediction(delay, offset=2e-3, energy=100e-15, area=200.0, quarter=1.5e-9):
     points = [_point("tt", 27, 0.2e-9), _point("ss", -40, delay)]
     quarters = [_point("tt", 27, 0.4e-9), _point("ss", 175, quarter)]
     energies = {(point.corner, point.temp): energy for point in points}
-    return sizing.Prediction(SIZES, points, quarters, energy, (offset, 0.0), area, 1.3, energies, 0.0)
+    return sizing.Prediction(SIZES, points, quarters, energy, (offset, 0.0), area, RATIO, energies, 0.0)
 
 
 @pytest.mark.parametrize("changed, reason", [
-    (dict(delay=0.8e-9 / 1.3 * 1.001), "worst delay"),
+    (dict(delay=0.8e-9 / RATIO * 1.001), "worst delay"),
     (dict(delay=0.3e-9, offset=1.001), "offset"),
     (dict(delay=0.3e-9, area=250.1), "um2"),
-    # the spec's quarter-tail limit of 1.0 ns times its margin of 1.2, just missed
-    (dict(delay=0.3e-9, quarter=1.2e-9 * 0.999), "quarter-tail worst delay 1.199 ns at ss 175 C"),
+    # the spec's quarter-tail limit of 1.0 ns times its margin of 1.2, just missed after extraction
+    (dict(delay=0.3e-9, quarter=1.2e-9 / RATIO * 0.999), f"quarter-tail worst delay {1.2 / RATIO * 0.999:.3f} ns at ss "
+                                                          "175 C, 1.199 ns after extraction"),
 ])
 def test_a_sizing_just_past_a_target_is_refused(spec, changed, reason):
     # offset as a share of the spec's target
@@ -242,8 +248,8 @@ def test_a_sizing_just_past_a_target_is_refused(spec, changed, reason):
 
 
 def test_a_sizing_just_inside_the_targets_passes(spec):
-    prediction = _prediction(0.8e-9 / 1.3 * 0.999, offset=spec.targets["offset_mv"] * 1e-3 * 0.999, area=249.9,
-                             quarter=1.2e-9 * 1.001)
+    prediction = _prediction(0.8e-9 / RATIO * 0.999, offset=spec.targets["offset_mv"] * 1e-3 * 0.999, area=249.9,
+                             quarter=1.2e-9 / RATIO * 1.001)
     assert sizing.refuse(prediction, spec.targets) == []
 
 
@@ -585,14 +591,14 @@ def test_report_holds_every_point_and_the_quarter_tail(built, spec):
     assert len(report["quarter_tail"]["points"]) == len(spec.points)
     worst = max(report["points"], key=lambda point: point["delay_ns"])
     assert report["worst"]["delay_ns"] == worst["delay_ns"]
-    assert report["worst"]["extracted_ns"] == pytest.approx(worst["delay_ns"] * 1.3)
+    assert report["worst"]["extracted_ns"] == pytest.approx(worst["delay_ns"] * RATIO)
     assert report["worst"]["extracted_ns"] <= 0.8
     quarter = report["quarter_tail"]
     assert quarter["delay_ns"] > report["worst"]["delay_ns"]
     assert quarter["over_limit"] == (quarter["delay_ns"] > 1.0)
-    assert quarter["extracted_over_limit"] == (quarter["delay_ns"] * 1.3 > 1.0)
+    assert quarter["extracted_over_limit"] == (quarter["delay_ns"] * RATIO > 1.0)
     assert report["offset_mv"] <= spec.targets["offset_mv"] and report["primitives_area_um2"] <= 250
-    route = 1.8 ** 2 * 3.0
+    route = 1.8 ** 2 * CLOCK_ROUTE_FF
     assert report["clock_route_fj"] == pytest.approx(route)
     typical = next(point for point in report["points"] if (point["corner"], point["temp_c"]) == ("tt", 27.0))
     assert typical["energy_fj"] == pytest.approx(report["energy_fj"])

@@ -130,8 +130,8 @@ def _cross(name, table):
 
 
 def parse(data, path="spec"):
-    # [[group]] tables are the own layout checks' matched groups of the drawn block
-    unknown = [key for key in data if key not in KEYS and key not in ("group", "structure")]
+    # [[group]] tables and the differential nets are for the own layout checks of the drawn block
+    unknown = [key for key in data if key not in KEYS and key not in ("group", "differential", "structure")]
     if unknown:
         raise SpecError(f"unknown key {', '.join(unknown)} (allowed: structure, {', '.join(KEYS)})")
     structure = data.get("structure")

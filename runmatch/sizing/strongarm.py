@@ -608,9 +608,10 @@ class Prediction:
 def refuse(prediction, targets):
     """Reasons why a prediction misses a design target; empty when it meets them all.  Energy is
     what the sizer minimizes, so its target is reported beside the prediction and refuses nothing.
-    The quarter-tail fault must break the delay row on the schematic, so a candidate whose predicted
-    quarter-tail worst delay is under the row's limit times the margin is refused: the model read that
-    delay longer than the schematic did (Energy study, Candidates)."""
+    The quarter-tail fault must break the delay row where signoff judges it, on the extracted comparator
+    now that it is drawn, so a candidate whose predicted quarter-tail worst delay times the extraction
+    ratio is under the row's limit times the margin is refused: the model read that delay longer than
+    the schematic did (Energy study, Candidates)."""
     reasons = []
     worst_point = prediction.worst
     extracted = worst_point.delay * targets["extraction_ratio"] * 1e9
@@ -620,10 +621,12 @@ def refuse(prediction, targets):
     if prediction.offset * 1e3 > targets["offset_mv"]:
         reasons.append(f"offset sigma {prediction.offset * 1e3:.2f} mV is over {targets['offset_mv']:g} mV")
     quarter_point = prediction.quarter_worst
-    if quarter_point.delay * 1e9 < targets["quarter_tail_ns"] * targets["quarter_tail_margin"]:
+    quarter_extracted = quarter_point.delay * targets["extraction_ratio"] * 1e9
+    if quarter_extracted < targets["quarter_tail_ns"] * targets["quarter_tail_margin"]:
         reasons.append(f"quarter-tail worst delay {quarter_point.delay * 1e9:.3f} ns at {quarter_point.corner} "
-                       f"{quarter_point.temp:g} C is under {targets['quarter_tail_margin']:g} times the "
-                       f"{targets['quarter_tail_ns']:g} ns that the quarter-tail fault must break")
+                       f"{quarter_point.temp:g} C, {quarter_extracted:.3f} ns after extraction, is under "
+                       f"{targets['quarter_tail_margin']:g} times the {targets['quarter_tail_ns']:g} ns that the "
+                       "quarter-tail fault must break")
     if prediction.area > targets["primitives_area_um2"]:
         reasons.append(f"tail, pair and latch cells of {prediction.area:.0f} um2 are over "
                        f"{targets['primitives_area_um2']:g} um2")
@@ -661,7 +664,7 @@ def size(spec, table, progress=None):
     model = Model(spec, table)
     targets = spec.targets
     limit = targets["delay_ns"] * 1e-9 / targets["extraction_ratio"]
-    quarter_limit = targets["quarter_tail_ns"] * targets["quarter_tail_margin"] * 1e-9
+    quarter_limit = targets["quarter_tail_ns"] * targets["quarter_tail_margin"] * 1e-9 / targets["extraction_ratio"]
     area_limit, offset_limit = targets["primitives_area_um2"], targets["offset_mv"] * 1e-3
     front_list, back_list = fronts(spec), backs(spec)
     candidates = len(front_list) * len(back_list)

@@ -68,8 +68,9 @@ def read_candidates(path=CANDIDATES):
 
 
 def merged(base, candidate):
-    """The design inputs of base with the candidate's structure and the keys of its tables put in."""
-    data = {key: dict(value) if isinstance(value, dict) else value for key, value in base.items()}
+    """The design inputs of base with the candidate's structure and the keys of its tables put in; the
+    own layout checks' matched groups stay behind, since no check reads a candidate's copy."""
+    data = {key: dict(value) if isinstance(value, dict) else value for key, value in base.items() if key != "group"}
     data["structure"] = candidate["structure"]
     for key in CANDIDATE_KEYS[3:]:
         for field, value in candidate.get(key, {}).items():

@@ -1,64 +1,80 @@
 * written by python -m runmatch.study.variants lifted --lift 3m; do not edit
 .subckt strongarm clk inp inn qp qn vdd vss
-XM1 tail vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.1197 PD=0.28 PS=0.99
-XM2 tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM3 tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM4 tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM5 tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM6 tail vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.1197 PD=0.28 PS=0.99
-XM7 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.0588 PD=0.99 PS=0.28
-XM8 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM9 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM10 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM11 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM12 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.1197 PD=0.28 PS=0.99
-XM13 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.0588 PD=0.99 PS=0.28
-XM14 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM15 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM16 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM17 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM18 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.0588 AS=0.1197 PD=0.28 PS=0.99
-XM19 dp vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.57 PD=0.28 PS=2.57
-XM20 dp inp_lifted tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM21 dn inn tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM22 dn inn tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM23 dp inp_lifted tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM24 dp vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.57 PD=0.28 PS=2.57
-XM25 dn vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.57 PD=0.28 PS=2.57
-XM26 dn inn tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM27 dp inp_lifted tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM28 dp inp_lifted tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM29 dn inn tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM30 dn vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.57 PD=0.28 PS=2.57
-XM31 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.57 AS=0.28 PD=2.57 PS=0.28
-XM32 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM33 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM34 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM35 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM36 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.57 PD=0.28 PS=2.57
-XM37 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.57 AS=0.28 PD=2.57 PS=0.28
-XM38 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM39 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM40 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM41 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.28 PD=0.28 PS=0.28
-XM42 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 AD=0.28 AS=0.57 PD=0.28 PS=2.57
-XM43 outp vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.65 AD=0.091 AS=0.18525 PD=0.28 PS=1.22
-XM44 outp outn dp vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
-XM45 dp vss dn vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
-XM46 outn outp dn vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
-XM47 outn vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.65 AD=0.091 AS=0.18525 PD=0.28 PS=1.22
-XM48 outp vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 AD=0.0588 AS=0.1197 PD=0.28 PS=0.99
-XM49 outp outn vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM50 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM51 outn outp vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
-XM52 outn vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 AD=0.0588 AS=0.1197 PD=0.28 PS=0.99
-XM53 outp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
-XM54 outn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
-XM55 dp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
-XM56 dn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
-XM57 qp outp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
-XM58 qp outp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
-XM59 qn outn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
-XM60 qn outn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
+XM1 tail vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.18525 PD=0.28 PS=1.22
+XM2 tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
+XM3 tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
+XM4 tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
+XM5 tail clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
+XM6 tail vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.18525 PD=0.28 PS=1.22
+XM7 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.18525 AS=0.091 PD=1.22 PS=0.28
+XM8 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
+XM9 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
+XM10 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
+XM11 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
+XM12 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.18525 PD=0.28 PS=1.22
+XM13 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.18525 AS=0.091 PD=1.22 PS=0.28
+XM14 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
+XM15 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
+XM16 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
+XM17 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.091 PD=0.28 PS=0.28
+XM18 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 AD=0.091 AS=0.18525 PD=0.28 PS=1.22
+XM19 vss vss tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.4275 AS=0.21 PD=2.07 PS=0.28
+XM20 dp inp_lifted tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM21 dp inp_lifted tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM22 dn inn tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM23 dn inn tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM24 dn inn tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM25 dn inn tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM26 dp inp_lifted tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM27 dp inp_lifted tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM28 tail vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.4275 PD=0.28 PS=2.07
+XM29 vss vss tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.4275 AS=0.21 PD=2.07 PS=0.28
+XM30 dn inn tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM31 dn inn tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM32 dp inp_lifted tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM33 dp inp_lifted tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM34 dp inp_lifted tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM35 dp inp_lifted tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM36 dn inn tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM37 dn inn tail vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM38 tail vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.4275 PD=0.28 PS=2.07
+XM39 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.4275 AS=0.21 PD=2.07 PS=0.28
+XM40 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM41 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM42 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM43 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM44 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM45 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM46 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM47 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM48 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.4275 PD=0.28 PS=2.07
+XM49 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.4275 AS=0.21 PD=2.07 PS=0.28
+XM50 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM51 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM52 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM53 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM54 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM55 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM56 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM57 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.21 PD=0.28 PS=0.28
+XM58 vss vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.5 AD=0.21 AS=0.4275 PD=0.28 PS=2.07
+XM59 outp vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.84 AD=0.1176 AS=0.2394 PD=0.28 PS=1.41
+XM60 outp outn dp vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.84 AD=0.1176 AS=0.1176 PD=0.28 PS=0.28
+XM61 dp vss dn vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.84 AD=0.1176 AS=0.1176 PD=0.28 PS=0.28
+XM62 outn outp dn vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.84 AD=0.1176 AS=0.1176 PD=0.28 PS=0.28
+XM63 outn vss vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.84 AD=0.1176 AS=0.2394 PD=0.28 PS=1.41
+XM64 outp vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 AD=0.0588 AS=0.1197 PD=0.28 PS=0.99
+XM65 outp outn vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
+XM66 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
+XM67 outn outp vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 AD=0.0588 AS=0.0588 PD=0.28 PS=0.28
+XM68 outn vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 AD=0.0588 AS=0.1197 PD=0.28 PS=0.99
+XM69 outp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
+XM70 outn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
+XM71 dp clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
+XM72 dn clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
+XM73 qp outp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
+XM74 qp outp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.65 AD=0.18525 AS=0.18525 PD=1.22 PS=1.22
+XM75 qn outn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 AD=0.1197 AS=0.1197 PD=0.99 PS=0.99
+XM76 qn outn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.65 AD=0.18525 AS=0.18525 PD=1.22 PS=1.22
 vlift inp_lifted inp 3m
 .ends strongarm

@@ -73,29 +73,32 @@ The schematic is committed as `cells/strongarm.spice`. The spec's `structure` na
 structure, which the sizer and the generator both read: `four_switch` resets `outp`, `outn`, `dp` and
 `dn` with four clocked pfets, `output_reset` resets the outputs alone, and `output_reset_equalized`
 adds a clocked pfet from `dp` to `dn` (the document Energy study compares them). The sizer refuses a
-candidate whose predicted worst delay with a quarter of the tail is under the delay row's limit times
-the spec's `quarter_tail_margin`, so that the planted quarter-tail fault breaks the row; the tail's L
-is the lever. A spec file that is missing, is not TOML, names
+candidate whose predicted worst delay with a quarter of the tail, times the spec's measured
+`extraction_ratio`, is under the delay row's limit times the spec's `quarter_tail_margin`, so that the
+planted quarter-tail fault breaks the row on the extracted comparator. A spec file that is missing, is not TOML, names
 an unknown key or device, or breaks a rule (such as fewer than four tail fingers) stops the command
 with one line and exit status 2, and a spec that no candidate meets stops it with the reasons and
 exit status 1. While it runs, the command prints a line on stderr at each stage: the spec and the
 device table read, the candidate cells measured, the candidates searched with their count, the chosen
-cells drawn, the core drawn and the files written. The model, the device table, the chosen sizes and
+cells drawn, the core drawn, the whole comparator drawn with its area, and the files written. The model, the device table, the chosen sizes and
 the command's run time are described in the document StrongArm sizing.
 
-The same command draws the comparator's core, `build/gds/sa_core.gds` with its schematic
-`build/spice/sa_core.spice` (committed as `cells/sa_core.spice`): the input pair, the latch and the
-reset pfets of the chosen sizes and structure, placed in rows about the axis and joined by `route()`
-(document Comparator core).
+The same command draws the whole comparator, `build/gds/strongarm.gds`, whose schematic is
+`build/spice/strongarm.spice`: the tail mirror, the input pair, the latch with an output inverter on
+either side, and the reset pfets over the latch, all pfets in one n-well, placed about the axis, joined
+by `route()` and surrounded by a P+ ring on `vss` (document Comparator layout). It draws every
+structure that the spec can name. It also draws the comparator's core, `build/gds/sa_core.gds` with its
+schematic `build/spice/sa_core.spice` (committed as `cells/sa_core.spice`): the input pair, the latch and
+the reset pfets in the router's first floorplan (document Comparator core).
 
 | make target | does |
 |---|---|
 | `make venv` | the virtual environment with the package installed in place |
-| `make gds` | every signed-off cell into `build/gds` and `build/spice`, the comparator's schematic and sizing, and its routed core `sa_core` |
+| `make gds` | every signed-off cell into `build/gds` and `build/spice`, the comparator's schematic and sizing, the drawn comparator `strongarm` and its routed core `sa_core` |
 | `make devtable` | measures every candidate finger in ngspice and writes `runmatch/sizing/devtable.csv` and `devtable_curves.csv` (about 2 minutes on 8 cores) |
 | `make cells` | `make gds`, then copies the netlists into `cells/`, the committed schematics |
 | `make check-layout` | the own layout checks on every GDS under `build/gds` |
-| `make study` | `make gds`, the transient bench on `cells/strongarm.spice` at every corner and temperature, and the model's prediction beside it in `doc/sizing_study.rst` (about 30 s on 8 cores) |
+| `make study` | `make gds`, the transient bench at every corner and temperature on `cells/strongarm.spice` and on the extracted comparator, and the model's prediction beside them in `doc/sizing_study.rst` (about 2 minutes on 8 cores) |
 | `make mc N=300` | N mismatch samples of the offset and transient benches and their statistics (Benches, below); about 11 minutes on 8 cores for 300; `BENCHES=offset AT=preceding=0` runs the offset bench alone with every trial started from the operating point |
 | `make memory` | the memory bench on `cells/strongarm.spice` at the nine points of its row and the table of its thresholds (Benches, below); `BRACKET=0.02` asks for a bracket of at most 0.02 mV |
 | `make frontier` | the offset study's energy and offset frontier and the offset of the committed sizing with the mismatch on the pair alone and on the latch alone, into `doc/offset_study.rst` (about 45 minutes on 8 cores, outside CI) |
@@ -104,6 +107,15 @@ reset pfets of the chosen sizes and structure, placed in rows about the axis and
 | `make powerup` | the power-up deck `benches/strongarm_powerup.sp` at the nine points on `NETLIST` (the committed schematic unless named): the first decision after the supply comes up for both input signs, and `dp` and `dn` at the end of the reset phase |
 | `make signoff CELL=strongarm` | `signoff run signoff/strongarm.toml` |
 | `make test` | unit tests, the benches' cross-check cases with their figures, `make gds`, `make check-layout`, `signoff run` on every configuration, the statistics of the offset and delay samples that signoff ran, then `signoff/pending` |
+
+After the run, `make signoff CELL=strongarm` writes the datasheet `doc/datasheets/strongarm.md` from
+signoff's `build/signoff/strongarm/report.json` (`python -m runmatch.datasheet`), also when the run
+failed, and fails if either step fails. The datasheet holds the ports, every binding and stretch row of
+the specification with its limit, worst figure, the point where that figure was found, margin and
+result, the goals, the verdict, and the command and commit of the run. Every figure is read from the
+report. A row that the run did not measure is printed as not measured with signoff's reason, and a
+report that lacks its spec check or holds a figure that is not a number is refused with one line,
+leaving no datasheet.
 
 ## Library
 
