@@ -3,8 +3,51 @@ Simulation budget
 
 The specification gives CI 60 minutes in all. ``signoff run`` spreads the benches' runs over the
 cores it may use, one ngspice thread a run, so the figure that matters for a bench is the core time
-of all its runs. The table gives the runs of one ``signoff run signoff/strongarm.toml`` on the
-comparator's schematic and the wall time of one run on one core of the 8-core CI machine.
+of all its runs.
+
+Since the comparator is drawn, every bench runs on its extracted netlist. The table gives the runs of
+``signoff run signoff/strongarm.toml`` in ``bash .ci/run`` on a clean clone at commit 38575e0 and the
+median wall time of one run while eight ran at once on the 8-core machine, taken from the times of each
+run's deck and log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 18 14
+
+   * - bench
+     - runs
+     - one run (s)
+     - core-minutes
+   * - ``tran``
+     - 50: the nine delay points, the energy at tt and 40 delay samples
+     - 94
+     - 80
+   * - ``offset``
+     - 40 samples, each of twelve trials of two clock periods
+     - 80
+     - 54
+   * - ``memory``
+     - 9 points, each of two bisections
+     - 151
+     - 23
+   * - all
+     -
+     -
+     - 156
+
+This is about two and a half times the plan's 64 core-minutes after extraction. The spec check took
+1278 s of that run and the faults, which rebuild and extract the block and run the delay row on the
+quarter tail, 337 s; the whole run took 1615 s. One transient run of the first drawing at tt and
+27 °C on one core took 180 s with ngspice's default solver and 31 s with KLU (ngspice on signoff's
+deck), and ``signoff sim signoff/strongarm.toml tran --samples 0 --corner tt --at temp=27 -j 1`` took
+44 s with KLU, the extraction included, against the plan's 30 s (document Comparator layout, Simulation
+time). The whole of ``bash .ci/run`` took 2163 s on 8 cores, 36 of the 60 minutes.
+
+Schematic
+---------
+
+The table gives the runs of one ``signoff run signoff/strongarm.toml`` on the comparator's schematic,
+before the comparator was drawn, and the wall time of one run on one core of the 8-core CI machine.
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,7 @@ StrongArm, placed in rows about the vertical axis x = 0 and wired by the channel
 and writes its schematic ``build/spice/sa_core.spice`` from the parts' own subcircuits, never from the
 geometry. The schematic is committed as ``cells/sa_core.spice``, and the cell is signed off in
 ``signoff/strongarm.toml`` for DRC, LVS and extraction. The tail, the output inverters and the outer
-ring join it in the whole comparator.
+ring join the pair, the latch and the reset pfets in the whole comparator (document Comparator layout).
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,17 @@ the placed to the routed core equals the router's report on every layer.
 Figures
 -------
 
-The committed core (``four_switch``, the pair at 4 × 2.0/0.5 um, the latch nfets at 0.65/0.35 um and
+At the sizes committed with the drawn comparator (the pair at 8 × 1.5/0.35 um, the latch nfets at
+0.84/0.35 um and pfets at 0.42/0.35 um, the reset pfets at 0.42/0.15 um) the core measures
+10.610 × 20.650 um, 219.1 um², and carries 37.28 fF of extracted wiring, with LVS matching 54 devices
+and 10 ports (``signoff run signoff/strongarm.toml`` in ``bash .ci/run`` at commit 38575e0). The drawn
+lengths in um of its differential nets, measured on the GDS of ``make gds`` at that commit with
+``python -m runmatch.check --lengths sa_core``, are 6.400 (li), 12.890 (met1), 22.932 (met2) and 1.790
+(met3) on each of ``dp`` and ``dn``, and 2.030, 7.485 and 10.248 on each of ``outp`` and ``outn``. The
+whole comparator (document Comparator layout) draws its reset pfets above the latch instead, so that
+every pfet shares one n-well. The rest of this section gives the figures of the router's step.
+
+The core of that step (``four_switch``, the pair at 4 × 2.0/0.5 um, the latch nfets at 0.65/0.35 um and
 pfets at 0.42/0.35 um, the reset pfets at 0.42/0.15 um) measures 8.990 × 22.470 um, 202.0 um², and
 carries 34.55 fF of extracted wiring (``signoff run signoff/strongarm.toml`` at commit 76d3140, which
 passes DRC, LVS with 38 devices and 10 ports, and extraction on it). Its channel holds two tracks:

@@ -6,8 +6,8 @@ cases, budgets), and a second review of the plan and the specification added fou
 review read the change that brought the latch, the mirror and the own layout checks, a fourth the
 change that sizes the comparator, a fifth the repair of the own checks and the limits of the
 commands, and a sixth the transient bench with the mended sizing model. Faults found while the commands were tried follow the reviews, and then the plan's own review
-of the offset change, the plan's own review of the structure chosen for energy and the faults of a
-mutant draw of the own checks. Each row gives the failing
+of the offset change, the plan's own review of the structure chosen for energy, the faults of a
+mutant draw of the own checks and the review of the drawn comparator. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose
 part is not built yet names the step that builds it and the row of ``signoff/pending`` that keeps it
 open. Figures in the failing cases are the reviews' own. Where a row names ``signoff run`` or a test,
@@ -19,7 +19,9 @@ covers, at commit c5cabc6, for the sixth review at commit dc89368, and for rows 
 to U13, which the offset step covers, at commit 58a16b8, for rows U14 to U20, which the repair of
 output folders and numbers covers, at commit 688cb86, and for rows 20, 21 and 23, which the energy
 step covers, at commit fbfe9e0, for rows 19, 20 and 22, which the structure step covers, at
-commit cd7e87a, and for rows 6 and W5, which the router step covers, at commit 31c9a5c.
+commit cd7e87a, for rows 6 and W5, which the router step covers, at commit 31c9a5c, and for rows C1 to
+C7, which the whole-comparator step covers, at commit 38575e0 (the listed miss of row C1 came with the
+commit after it).
 
 First review
 ------------
@@ -932,6 +934,90 @@ with them (rows 19 and 22) and records σ from the operating point for the chose
        thresholds that move by ±0.15 mV read 0.273 mV (bracket 0.039 mV) with either sign of the
        move, and a preceding period that cannot decide voids the run. ``signoff run``:
        ``memory/schematic`` at the nine points. Pending after extraction: ``strongarm:spec:memory``.
+
+Review of the drawn comparator
+------------------------------
+
+Drawing the whole comparator changed the plan in three places: the tail may be wider than its least
+width, the sizer checks the quarter tail on the predicted extracted delay, and the sign-off
+configuration sets ngspice's KLU solver. One reviewer read only the requirements, the plan and a
+description of the change with its measured figures, and worked the cases with a schematic of its own
+and short ngspice runs. Row C7's area was read against the wrong sizing, and row C6 does not arise
+because the own checks name each device by its gate and its drain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The quarter tail of the committed sizing (one 0.65/0.15 um finger) reads 0.719 ns at ss and
+       175 °C on the schematic, under the 1.0 ns row, and fails it only after extraction (1.359 ns).
+       The review puts it at 0.995 ns with half of today's wiring, so cutting the wiring for energy
+       can lose the proof.
+     - serious
+     - None in this step. The fault is judged where signoff judges it, after extraction, on every
+       run, so a change that loses the catch cannot land. The plan's schematic condition is missed
+       and listed. The step that draws the pair and the latch for energy must keep the catch after
+       extraction.
+     - The fault in CI (1.359 ns). ``test_quarter_tail_fails_the_delay_row_on_the_schematic``, a
+       listed miss (``runmatch:miss:quarter_tail_schematic``).
+   * - C2
+     - The committed schematic reads 162.6 fJ and the extracted comparator 291.9 fJ. The switched
+       wiring (52.7 fF on the clock, tail, drains and outputs) exceeds the plan's whole 46 fF, and
+       no drawn structure can bring this sizing under 150 fJ.
+     - serious
+     - None in this step. The energy row stays pending with its figure, and the structure and the
+       sizes are chosen on drawn and extracted candidates in the steps that follow, which may name
+       the row out of reach only after three recorded attempts.
+     - Pending: ``strongarm:spec:energy``.
+   * - C3
+     - One extracted transient run takes 30 to 45 s against the plan's 30 s, and the spec's runs on
+       the extracted comparator cost about 165 core-minutes, not the plan's 64. The supply nets'
+       resistor meshes are the cost.
+     - serious
+     - The measured times replace the plan's in the document Simulation budget. Extracting resistance
+       on the signal nets alone would change signoff's extraction, which the project does not do; the
+       KLU solver cut a run from 180 s to 31 s at the same figures.
+     - The CI run's time in the document Simulation budget.
+   * - C4
+     - Resistors of 1 MΩ to 10 TΩ on ``vss`` cannot be drawn conductors.
+     - minor
+     - None. Dropping every resistor over 1 MΩ from the extracted netlist gave the same delay and
+       energy to five digits, so they carry no current that matters.
+     - The run in the document Comparator layout, Simulation time.
+   * - C5
+     - The committed sizing reads 0.805 ns after extraction, 0.6% over the 0.8 ns design target, and
+       the ratio did not settle (2.04, 1.94, 2.01).
+     - minor
+     - Kept, with 19.5% left under the row. At the committed layout's own ratio of 1.94 the predicted
+       quarter tail after extraction is 1.53 ns, still over the 1.2 ns that the margin asks.
+     - The delay row in CI.
+   * - C6
+     - The inverters, gated by ``outp`` and ``outn``, could join the latch's matched groups and break
+       their centroids.
+     - minor
+     - None needed. ``spec/strongarm.toml`` names every device of a group by gate and drain, and the
+       inverters form groups of their own.
+     - ``make check-layout`` on ``strongarm``: no finding.
+   * - C7
+     - The committed point's area, σ over 300 samples, wiring by net and nine-point table are not
+       given.
+     - minor
+     - The area is 347.9 um² (the second sizing's 378.5 um² belongs to the sizing not taken). The
+       wiring by net and the nine points are in the documents Comparator layout and StrongArm sizing.
+       Over 300 samples on the schematic σ is 3.875 mV with an upper 95% bound of 4.213 mV, so the
+       committed point does not hold the offset with margin, although CI's 40 extracted samples read
+       3.59 mV. The sizer's model reads 3.66 mV there. At an offset target of 3.45 mV the sizer takes a
+       pair of 8 × 1.3/0.5 um and a tail of 4 × 0.84/0.15 um (3.41 mV in the model, 0.798 ns after
+       extraction at the ratio of 2.04), which was not drawn. The design point chosen on the extracted
+       block in the steps that follow must hold the bound.
+     - The signoff run in CI; ``make study``; ``make mc N=300 BENCHES=offset`` on a copy of the
+       committed schematic at commit 38575e0.
 
 Mutant draw of the own checks
 -----------------------------

@@ -290,15 +290,17 @@ time, 48.3 s and 8.6 s for the whole run.
 Chosen sizes
 ------------
 
-Run: ``runmatch block strongarm --spec spec/strongarm.toml`` at commit fc7cf4f, on the device table
-that ``make devtable`` wrote for commit 1cf908a (the tail's lengths from 0.15 to 0.5 um, its width
-at 0.42 um and its fingers at 4). The structure is ``four_switch``, the one that holds the memory row
-and the offset with margin among the candidates of the document Energy study. The offset target is
-3.68 mV, chosen on the frontier's 300-sample runs of commit 58a16b8 (Offset, below), and the
-quarter tail's margin is 1.2. The end dummies' outer diffusion is on the body (document Energy study,
-Candidates), which lightened ``dp``, ``dn`` and ``tail``; the sizer then took a pair of four wider
-fingers and a narrower, longer latch nfet than at commit 58a16b8 (eight fingers of 1.15/0.5 um and
-1.0/0.25 um), at the same tail.
+Run: ``runmatch block strongarm --spec spec/strongarm.toml`` at commit 38575e0, on
+the device table that ``make devtable`` wrote there (the tail's widths from 0.42 to 1.0 um, its
+lengths from 0.15 to 0.5 um and its fingers at 4). The structure is ``four_switch``, the one that holds
+the memory row and the offset with margin among the candidates of the document Energy study. The
+offset target is 3.68 mV, chosen on the frontier's 300-sample runs of commit 58a16b8 (Offset, below),
+and the quarter tail's margin is 1.2. The extraction ratio is 2.04, measured on the first drawing of
+the whole comparator, and the clock route 12.5 fF, its drawn clock wiring (document Comparator
+layout, Ratio of extracted to schematic delay). At the assumed ratio of 1.3 the sizer had kept the tail
+at its least width (4 × 0.42/0.15 um, commit fc7cf4f) with a pair of 4 × 2.0/0.5 um and latch nfets of
+0.65/0.35 um, and that comparator read 1.179 ns after extraction. At the measured ratio it takes a
+wider tail, a pair of eight shorter fingers and wider latch nfets.
 
 .. list-table::
    :header-rows: 1
@@ -310,17 +312,17 @@ fingers and a narrower, longer latch nfet than at commit 58a16b8 (eight fingers 
      - fingers
      - nets
    * - tail
-     - 0.42
+     - 0.65
      - 0.15
      - 4
      - ``clk``, ``tail``, ``vss``
    * - input pair, each device
-     - 2.0
-     - 0.5
-     - 4
+     - 1.5
+     - 0.35
+     - 8
      - ``inp``/``inn``, ``dp``/``dn``, ``tail``
    * - latch nfets, each
-     - 0.65
+     - 0.84
      - 0.35
      - 1
      - ``outn``/``outp``, ``outp``/``outn``, ``dp``/``dn``
@@ -340,27 +342,29 @@ fingers and a narrower, longer latch nfet than at commit 58a16b8 (eight fingers 
      - 1
      - ``outp``/``outn``, ``qp``/``qn``, ``vss``
    * - inverter pfets
-     - 0.42
+     - 0.65
      - 0.15
      - 1
      - ``outp``/``outn``, ``qp``/``qn``, ``vdd``
 
-The worst predicted delay is 0.598 ns at ss and -40 °C, 0.778 ns with the assumed extraction ratio of
-1.3, under the 0.8 ns design target. The offset sigma is 3.65 mV: 3.03 mV from the pair, and 2.03 mV
-from the latch nfets (20.1 mV at the latch through a gain of 9.92, the study's 14.8 times
-``latch_gain_factor``). The tail, pair and latch cells hold 173 um². With three of the four tail
-fingers removed the worst predicted delay is 1.238 ns at ss and -40 °C, over the 1.2 ns that the
-margin asks. The schematic with that fault reads 1.048 ns at ss and 175 °C, over the 1.0 ns row
-(``make candidates`` at commit fc7cf4f, the ``four_switch`` candidate's quarter-tail run).
+The worst predicted delay is 0.388 ns at ss and -40 °C, 0.792 ns with the measured extraction ratio of
+2.04, under the 0.8 ns design target. The offset sigma is 3.66 mV: 3.36 mV from the pair and 1.46 mV
+from the latch nfets. The tail, pair and latch cells hold 177 um². With three of the four tail fingers
+removed the worst predicted delay is 0.788 ns at ss and -40 °C, 1.607 ns after extraction, over the
+1.2 ns that the margin asks. The drawn comparator with that fault reads 1.359 ns at ss and -40 °C after
+extraction, over the 1.0 ns row, and the comparator itself reads 0.805 ns there (``signoff run
+signoff/strongarm.toml`` in ``bash .ci/run`` at commit 38575e0; document Comparator layout).
 
 Energy
 ------
 
-The predicted energy at tt and 27 °C is 142.2 fJ, 132.5 fJ without the clock route estimate, and the
-schematic reads 144.5 fJ on the transient bench (``make study`` at commit f5fea57). This is under the
-specification's 150 fJ before any wiring, but over the 120 fJ that the schematic must reach before
-layout, and 154.2 fJ with the route estimate; the document Energy study, Candidates, shows why no
-structure that holds the other rows reaches it. At commit 58a16b8, before the end dummies' outer
+The predicted energy at tt and 27 °C is 184.2 fJ, 143.7 fJ without the clock's 40.5 fJ, and the
+schematic reads 162.6 fJ on the transient bench. After extraction the comparator reads 291.9 fJ, over
+the specification's 150 fJ (document Comparator layout, Extraction). Before layout, at the sizes of
+commit fc7cf4f, the prediction was 142.2 fJ, 132.5 fJ without the clock route estimate of 3 fF, and the
+schematic read 144.5 fJ (``make study`` at commit f5fea57), over the 120 fJ that the schematic must
+reach before layout; the document Energy study, Candidates, shows why no structure that holds the
+other rows reaches it. At commit 58a16b8, before the end dummies' outer
 diffusion went to the body, the prediction was 148.2 fJ (138.5 fJ without the route) and the schematic
 read 152.9 fJ. The offset sets it (Offset, below). The prediction of commit 58a16b8 split as follows:
 
@@ -584,14 +588,17 @@ benches, from its first run folder to its statistics, in ``make frontier`` at co
 Model against simulation
 ------------------------
 
-``make study`` runs the transient bench on the committed schematic at every corner and temperature
-and sets the prediction beside it. The error is the prediction less the simulation, over the
-simulation. The predicted energy is the one without the clock route estimate, as the schematic has
-no route.
+``make study`` runs the transient bench on the committed schematic and on the extracted comparator at
+every corner and temperature and sets the prediction beside them. The error is the prediction less
+the schematic's simulation, over that simulation, and the ratio is the extracted figure over the
+schematic's. The predicted energy is the one without the clock route, as the schematic has no route.
 
 .. include:: sizing_study.rst
 
-On the resized comparator the model reads from 4% long to 13% short on the delay and 8% to 13% short
+At the present sizing the model reads 6% to 19% short on the delay and 11% to 21% short on the energy,
+more at the fast corner and when hot. After extraction the delay is 1.79 to 1.96 times the schematic's
+and the energy 1.73 to 1.84 times (``make study`` at commit 38575e0). At the sizes of commit fc7cf4f the
+model read from 4% long to 13% short on the delay and 8% to 13% short
 on the energy (``make study`` at commit f5fea57); at commit 58a16b8 it read 0% to 16% short on the
 delay and 9% to 13% short on the energy. Both errors grow with temperature. At tt and 27 °C the
 energy is 12.0 fJ short now and was 14.4 fJ short then. At the sizing of
@@ -602,11 +609,11 @@ lines added, schematic of commit c5cabc6). The rest is most likely crowbar curre
 and the latch while the losing output falls slowly, which the model does not count. The probe was
 not repeated on the present sizing.
 
-The worst simulated delay, 0.598 ns at ss and 175 °C, projects to 0.777 ns with the assumed
-extraction ratio of 1.3, under the 0.8 ns design target; the model reads 0.550 ns there and its worst,
-0.598 ns, at ss and -40 °C. At commit 58a16b8 the worst was 0.574 ns at ss and -40 °C, where the
-model read the same.
-The ratio measured on the first layout is fed back into the sizer in the whole-comparator step.
+At the sizes of commit fc7cf4f the worst simulated delay, 0.598 ns at ss and 175 °C, projected to
+0.777 ns with the assumed extraction ratio of 1.3; at commit 58a16b8 the worst was 0.574 ns at ss and
+-40 °C, where the model read the same. The first drawing of the whole comparator read 1.179 ns after
+extraction, and the ratio measured there, 2.04, is the one that the sizer now holds (document
+Comparator layout). The table gives the present sizing's figures, the extracted ones beside them.
 
 The study's own delay model, before the two changes above, read 32% to 34% short at all nine points
 on the schematic of commit 587c37d (0.458 ns predicted against 0.690 ns simulated at tt and 27 °C,

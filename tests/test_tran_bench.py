@@ -1,4 +1,6 @@
 import os
+import shutil
+import subprocess
 
 import pytest
 from listed import listed_miss
@@ -93,3 +95,21 @@ def test_output_high_before_the_clock_voids_the_figures(tmp_path):
 def test_committed_schematic_meets_the_energy_target_before_layout(tmp_path):
     found = printed("signoff/strongarm.toml", tmp_path / "strongarm", "--samples", "0")
     assert found["energy_fj"] <= 120.0, found
+
+
+# the plan asks the quarter tail to fail the row on the schematic as well as after extraction, where
+# signoff judges the fault; the wider tail that meets the delay after extraction fails it only there
+@listed_miss("quarter_tail_schematic")
+def test_quarter_tail_fails_the_delay_row_on_the_schematic(tmp_path):
+    copy = tmp_path / "copy"
+    for folder in ("runmatch", "cells"):
+        shutil.copytree(os.path.join(ROOT, folder), copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    with open(os.path.join(ROOT, "tests", "faults", "tail_quarter_width.patch")) as handle:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, stdin=handle, check=True, timeout=60)
+    result = signoff("sim", "signoff/strongarm.toml", "tran", "--schematic", "--samples", "0", "-D",
+                     f"strongarm_schematic={copy / 'cells' / 'strongarm.spice'}", "--out", str(tmp_path / "runs"))
+    delays = [float(line.split("delay_ns=")[-1].split(",")[0]) for line in result.stdout.splitlines()
+              if line.startswith("tran ") and "temp=" in line and "delay_ns=" in line]
+    assert len(delays) == 9, result.stdout + result.stderr
+    print(f"quarter tail on the schematic: worst delay {max(delays)} ns")
+    assert max(delays) > 1.0
