@@ -224,7 +224,7 @@ def build_strongarm(spec_path, out, table_path=TABLE, progress=None):
 
     # the whole comparator: tail, pair, latch, reset pfets and inverters in one ring
     from .blocks.comparator import comparator
-    block_cell, block_routing = comparator(prediction.sizes, options["tail"], options["pair"], spec.structure)
+    block_cell, _ = comparator(prediction.sizes, options["tail"], options["pair"], spec.structure)
     block_gds = os.path.join(out, "gds", f"{block_cell.name}.gds")
     block_cell.write_gds(block_gds)
     box = block_cell.bbox()

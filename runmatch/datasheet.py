@@ -1,11 +1,12 @@
 """A block's datasheet in Markdown, with every figure read from the report.json of a `signoff run`."""
 import argparse
 import hashlib
-import json
 import math
 import os
 import re
 import sys
+
+from .study.readers import read_json
 
 GENERATOR = "python -m runmatch.datasheet"
 
@@ -51,13 +52,7 @@ class DatasheetError(Exception):
 # reading the report
 
 def load(path):
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: no such file")
-    try:
-        with open(path) as handle:
-            report = json.load(handle)
-    except (OSError, ValueError) as failure:
-        raise DatasheetError(f"{path}: not a JSON report ({one_line(failure)})") from None
+    report = read_json(path, DatasheetError, "a JSON report")
     if not isinstance(report, dict):
         raise DatasheetError(f"{path}: not a signoff report")
     for key, kind in (("name", str), ("verdict", str), ("figures", dict), ("checks", dict)):

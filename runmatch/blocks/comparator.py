@@ -54,6 +54,14 @@ def _diffusion(row, frame):
     return kdb.Box(frame.x0, bottom, frame.x0 + row.length, top)
 
 
+def _gate_contact(cell, row, frame):
+    """An mcon on a finger's gate pad at its near track; returns the track's y."""
+    pad = row.pads[0]
+    x, y = frame.x0 + pad.centre, frame.y(row.w + row.near_track)
+    cell.box("mcon", x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
+    return y
+
+
 class _Upper:
     """The reset pfets over the latch's pfet ring and an output inverter on either side of the latch,
     drawn into a cell around a latch placed at (dx, dy). The pfets share the latch's n-well, widened
@@ -85,11 +93,7 @@ class _Upper:
                                      column_x, reset_y, False)
                 wells.append(_diffusion(row, frame))
                 resets.append(_diffusion(row, frame))
-                pad = row.pads[0]
-                y = frame.y(row.w + row.near_track)
-                self.gate_y = y
-                cell.box("mcon", frame.x0 + pad.centre - CONTACT // 2, y - CONTACT // 2,
-                         frame.x0 + pad.centre + CONTACT // 2, y + CONTACT // 2)
+                self.gate_y = _gate_contact(cell, row, frame)
                 for index, column in enumerate(columns):
                     x, low, high = _strip(row, frame, index)
                     if column == "vdd":
@@ -107,12 +111,8 @@ class _Upper:
                                  False)
             wells.append(_diffusion(row, frame))
             resets.append(_diffusion(row, frame))
-            pad = row.pads[0]
-            y = frame.y(row.w + row.near_track)
-            cell.box("mcon", frame.x0 + pad.centre - CONTACT // 2, y - CONTACT // 2, frame.x0 + pad.centre + CONTACT // 2,
-                     y + CONTACT // 2)
-            self.gate_y = y
-            bridge_y = y + GATE_TRACK // 2 + R["met2.2"] + VIA_PAD_LONG // 2
+            self.gate_y = _gate_contact(cell, row, frame)
+            bridge_y = self.gate_y + GATE_TRACK // 2 + R["met2.2"] + VIA_PAD_LONG // 2
             for index, net in enumerate(("dp", "dn")):
                 x, low, high = _strip(row, frame, index)
                 middle = (low + high) // 2

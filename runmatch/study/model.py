@@ -1,9 +1,7 @@
 import argparse
-import json
-import os
 import sys
 
-from .readers import read_point, read_rows
+from .readers import read_json, read_point, read_rows
 
 GENERATOR = "python -m runmatch.study.model"
 OFF_SHARE = 0.30                 # a model error over this is written up beside the table
@@ -29,11 +27,8 @@ def read_values(path, netlist="schematic"):
 
 def read_prediction(path):
     """Predicted delay and schematic energy at every point of the sizing report."""
-    if not os.path.isfile(path):
-        raise StudyError(f"{path}: no such file")
+    report = read_json(path, StudyError, "a sizing report")
     try:
-        with open(path) as handle:
-            report = json.load(handle)
         return {(point["corner"], float(point["temp_c"])): (point["delay_ns"], point["schematic_energy_fj"])
                 for point in report["points"]}
     except (ValueError, KeyError, TypeError) as error:

@@ -1,4 +1,5 @@
 import csv
+import json
 import math
 import os
 import tomllib
@@ -17,6 +18,17 @@ def read_toml(path, error=ReadError):
             return tomllib.load(handle)
     except tomllib.TOMLDecodeError as failure:
         raise error(f"{path}: not TOML ({failure})") from None
+
+
+def read_json(path, error=ReadError, kind="JSON"):
+    """The contents of a JSON file, or error naming a missing or garbled file."""
+    if not os.path.isfile(path):
+        raise error(f"{path}: no such file")
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except (OSError, ValueError) as failure:
+        raise error(f"{path}: not {kind} ({' '.join(str(failure).split())})") from None
 
 
 def read_log(path, figure, error=ReadError):
