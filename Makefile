@@ -4,7 +4,7 @@ export PYTHON
 RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: venv gds devtable cells check-layout study mc memory frontier energy candidates candidate-table powerup signoff test
+.PHONY: venv gds devtable cells check-layout study mc offset-corners memory frontier energy candidates candidate-table powerup signoff test
 
 venv:
 	python3 -m venv .venv
@@ -44,7 +44,9 @@ study: gds
 # is then simulated as a schematic; otherwise signoff takes the extracted netlist once there is a layout.
 # BENCHES=offset runs the offset bench alone, and AT passes signoff sim's --at, as
 # BENCHES=offset AT=preceding=0 starts every offset trial from the operating point (signoff refuses an
-# --at on a parameter that a bench's deck never uses, and the transient bench has no preceding period)
+# --at on a parameter that a bench's deck never uses, and the transient bench has no preceding period).
+# CORNER runs every sample at that one corner, as BENCHES=offset CORNER=ff AT=temp=175 runs the offset
+# row's highest point
 BENCHES ?= offset tran
 N ?= 40
 SCHEMATIC ?= cells/strongarm.spice
@@ -60,7 +62,7 @@ endif
 # runs left, and make mc then fails with signoff sim's status
 mc:
 	status=0; \
-	signoff sim signoff/strongarm.toml $(BENCHES) --samples $(N) -j $$(nproc) --out $(MC_OUT) $(if $(AT),--at $(AT)) \
+	signoff sim signoff/strongarm.toml $(BENCHES) --samples $(N) -j $$(nproc) --out $(MC_OUT) $(if $(CORNER),--corner $(CORNER)) $(if $(AT),--at $(AT)) \
 	  -D strongarm_schematic=$(SCHEMATIC) $(if $(filter-out cells/strongarm.spice,$(SCHEMATIC)),--schematic) \
 	  || status=$$?; \
 	if [ $$status -ne 0 ]; then echo "make mc: signoff sim exited with status $$status; the statistics follow" >&2; fi; \
@@ -69,6 +71,19 @@ mc:
 	statistics=$$?; \
 	if [ $$status -eq 0 ]; then status=$$statistics; fi; \
 	exit $$status
+
+# the offset row at OFFSET_POINTS (corner:temperature), N samples each on the extracted comparator, beside
+# the sizer's model in doc/offset_corners.rst; ff and 175 C is the highest of the nine points
+OFFSET_POINTS ?= tt:27 ff:175
+OFFSET_OUT ?= build/offset
+offset-corners: gds
+	for point in $(OFFSET_POINTS); do \
+	  $(MAKE) mc BENCHES=offset N=$(N) CORNER=$${point%%:*} AT=temp=$${point##*:} MC_OUT=$(OFFSET_OUT)/$$point \
+	    || echo "make offset-corners: make mc exited with status $$? at $$point; the table reads what it left"; \
+	done
+	$(RUN) -m runmatch.study.corners --sizing build/sizing/strongarm.json \
+	  $(foreach point,$(OFFSET_POINTS),--point $(OFFSET_OUT)/$(point)) \
+	  --run "make offset-corners N=$(N) at commit $$(git describe --always --dirty)" --out doc/offset_corners.rst
 
 # the memory bench on the schematic at every point of its row, one ngspice thread a run, then the
 # thresholds' table. BRACKET asks for a bracket of at most that many mV (the bench's own is 40 mV / 1024)

@@ -43,7 +43,8 @@ fixed biases in an operating-point run:
      - a w = 1 finger held off, drain at vdd/2
      - drain junction of any drawn finger
    * - ``sigma_vos_mid``, ``sigma_vos_pair``
-     - 256 samples of the kit's tt_mm section at 27 °C, at the mid and the pair bias
+     - the kit's mismatch section of the point's corner (tt_mm, ss_mm, ff_mm), 256 samples at tt
+       and 27 °C and 64 at each other point, at the mid and the pair bias
      - offset of one finger, standard deviation of the current over the mean gm, pooled into one
        law a device (Model, below)
 
@@ -124,14 +125,17 @@ search), and the integration loses its first phase: t_o = (Q_kick + (C_X + C_out
 and ΔV_o = gm·ΔVin·\|V_THP\| / I_bias. The reset pfets, and the equalizing pfet where there is one,
 are counted on the nodes that they touch and on the clock.
 
-The offset sigma is the pair's, sqrt(2 / fingers) times one finger's, and the latch's through the
-pair's gain ΔV_o/ΔVin at tt and 27 °C (same reference, section III.C.3) times ``latch_gain_factor``.
-One finger's sigma comes from a law of its device, σ·sqrt(W·L) = a0 + a1/L + a2/W + a3/(W·L), fitted
-by least squares over every geometry that the table sampled. The table's own figure of one geometry
-is the spread of 256 samples, so it is off by about 4.4% (one σ) of itself, and a sizer that reads
-each geometry's own figure picks the geometries whose draw came out low. The law pools every
-geometry of the device instead, and Pelgrom's area law with terms for the short and narrow edges is
-the form. Over the 120 pair geometries the table's figures scatter about the law by 4.3%, as the
+The offset row binds at all nine points, so the offset sigma is worked out at each of them and the
+highest is the one that the target holds. At each point it is the pair's, sqrt(2 / fingers) times
+one finger's, and the latch's through the pair's gain ΔV_o/ΔVin at that point (same reference,
+section III.C.3) times ``latch_gain_factor``. When hot the pair's gm/I and both thresholds fall, so
+the gain falls and the latch's share grows, and the pair's own current-factor term grows with it.
+One finger's sigma comes from a law of its device at that point, σ·sqrt(W·L) = a0 + a1/L + a2/W +
+a3/(W·L), fitted by least squares over every geometry that the table sampled there. The table's own
+figure of one geometry is the spread of 256 samples at tt and 27 °C (64 at the other points), so it is
+off by about 4.4% (one σ) of itself, and a sizer that reads each geometry's own figure picks the
+geometries whose draw came out low. The law pools every geometry of the device instead, and
+Pelgrom's area law with terms for the short and narrow edges is the form. Over the 120 pair geometries the table's figures scatter about the law by 4.3%, as the
 sampling predicts. At W = 1 um and L = 0.5 um the law gives 7.20 mV, and the kit's own expression
 worked out in ``tests/test_sizing.py`` gives 7.15 mV (``sw_mm_vth0`` of 3.356 mV·um over sqrt(W·L), times its three size
 factors). The first sizing read that geometry's own figure, 6.54 mV, 8.5% low, and the Monte Carlo
@@ -152,7 +156,7 @@ Search
 
 The candidates are every combination of the spec's lists. The sizer minimizes the energy subject to
 three design targets: the worst predicted delay over the nine points times ``extraction_ratio`` at
-most ``delay_ns``, the offset sigma at most ``offset_mv``, and the bounding boxes of the drawn tail,
+most ``delay_ns``, the offset sigma at its highest point at most ``offset_mv``, and the bounding boxes of the drawn tail,
 pair and latch cells at most ``primitives_area_um2``; and the worst predicted delay with a quarter of
 the tail at least ``quarter_tail_ns`` times ``quarter_tail_margin``, so that the planted quarter-tail
 fault breaks the delay row on the schematic (the model read that delay 1.15 and 1.17 times longer than

@@ -213,8 +213,9 @@ def test_voided_delay_sample_explained_only_by_an_offset_beyond_the_input(tmp_pa
 
 @pytest.mark.parametrize("count, verdict", [(299, None), (300, True)])
 def test_margin_is_judged_over_three_hundred_samples(tmp_path, count, verdict):
-    offset = mc.summarize(samples_of(tmp_path / "offset", scaled(3.0, count)))
-    delay = mc.summarize(samples_of(tmp_path / "tran", [0.5, 0.6, 0.55], "tran", "delay_ns"))
+    point = {"corner": "tt", "temp_c": 27.0}
+    offset = {**mc.summarize(samples_of(tmp_path / "offset", scaled(3.0, count))), **point}
+    delay = {**mc.summarize(samples_of(tmp_path / "tran", [0.5, 0.6, 0.55], "tran", "delay_ns")), **point}
     figures = mc.report(offset, delay, mc.read_limits(LIMITS))
     assert figures["offset"]["holds_with_margin"] is verdict
     assert ("judged on the upper bound over 300" in "\n".join(mc.lines(figures))) is (verdict is None)
@@ -267,3 +268,37 @@ def test_without_offset_only_a_missing_transient_bench_fails(tmp_path, capsys):
     runs = write_runs(tmp_path, "offset", [1.0, -1.0, 2.0], "offset_mv")
     assert mc.main(["--runs", runs, "--samples", "3", "--limits", LIMITS]) == 2
     assert "tran: no such folder" in capsys.readouterr().err
+
+
+def test_point_of_samples_run_hot_at_one_corner(tmp_path, capsys):
+    runs = tmp_path / "spec"
+    for seed, value in ((1, 1.5), (2, -0.5), (3, 0.25)):
+        run = runs / "offset" / f"ff_temp_175.0_sample_{seed}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"offset_mv = {value}\n")
+    assert mc.sample_point(str(runs), "offset") == ("ff", 175.0)
+    assert mc.main(["--runs", str(runs), "--samples", "3", "--limits", LIMITS, "--offset-only"]) == 0
+    assert "offset_mv: 3 samples at ff 175 C, seeds 1 to 3" in capsys.readouterr().out
+
+
+def test_point_without_a_temperature_is_the_corners_own(tmp_path):
+    write_runs(tmp_path, "offset", [1.0, 2.0], "offset_mv", corner="ss")
+    assert mc.sample_point(str(tmp_path), "offset") == ("ss", 27.0)
+
+
+@pytest.mark.parametrize("names", [("ff_temp_175.0_sample_1", "ff_temp_-40.0_sample_2"),
+                                   ("ff_temp_-40.0_sample_1", "ff_temp_175.0_sample_2"),
+                                   ("tt_sample_1", "tt_temp_175.0_sample_2")])
+def test_samples_at_two_temperatures_fail(tmp_path, names):
+    for name in names:
+        run = tmp_path / "offset" / name
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("offset_mv = 1.0\n")
+    with pytest.raises(McError, match="samples at 2 points"):
+        mc.sample_point(str(tmp_path), "offset")
+
+
+def test_point_of_no_samples_fails(tmp_path):
+    (tmp_path / "offset").mkdir()
+    with pytest.raises(McError, match="samples at 0 points"):
+        mc.sample_point(str(tmp_path), "offset")

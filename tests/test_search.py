@@ -20,8 +20,8 @@ TABLE = os.path.join(ROOT, "runmatch", "sizing", "devtable.csv")
 
 # a few candidates of every list of the spec, around the committed design: 144 fronts and 32 backs
 LISTS = {("tail", "w"): [0.42, 0.65], ("tail", "l"): [0.15, 0.3], ("tail", "fingers"): [4, 8],
-         ("pair", "l"): [0.35, 0.5, 0.7], ("pair", "w"): [0.84, 1.15, 1.5], ("pair", "fingers"): [4, 8],
-         ("latch", "l"): [0.25, 0.35], ("latch", "fingers"): [1, 2], ("latch", "w_n"): [0.65, 1.0],
+         ("pair", "l"): [0.35, 0.5, 0.7], ("pair", "w"): [0.84, 1.5, 2.0], ("pair", "fingers"): [4, 8],
+         ("latch", "l"): [0.25, 0.35], ("latch", "fingers"): [1, 2], ("latch", "w_n"): [0.65, 1.3],
          ("latch", "w_p"): [0.42, 0.5], ("inverter", "w_n"): [0.42], ("inverter", "w_p"): [0.42, 0.65]}
 
 
@@ -152,7 +152,8 @@ def test_reduced_spec_refuses_by_delay_offset_and_quarter_tail(small, prediction
     assert len(predictions) == 144 * 32
     targets = small[0].targets
     reasons = {reason.split()[0] for prediction in predictions for reason in sizing.refuse(prediction, targets)}
-    assert reasons == {"worst", "offset", "quarter-tail"}
+    # "tail," opens the area's reason
+    assert reasons == {"worst", "offset", "quarter-tail", "tail,"}
     # the least energy candidate of all misses a target
     assert sizing.refuse(min(predictions, key=lambda prediction: prediction.energy), small[0].targets)
 

@@ -229,7 +229,7 @@ def _prediction(delay, offset=2e-3, energy=100e-15, area=200.0, quarter=1.5e-9):
     points = [_point("tt", 27, 0.2e-9), _point("ss", -40, delay)]
     quarters = [_point("tt", 27, 0.4e-9), _point("ss", 175, quarter)]
     energies = {(point.corner, point.temp): energy for point in points}
-    return sizing.Prediction(SIZES, points, quarters, energy, (offset, 0.0), area, RATIO, energies, 0.0)
+    return sizing.Prediction(SIZES, points, quarters, energy, {("tt", 27): (offset, 0.0)}, area, RATIO, energies, 0.0)
 
 
 @pytest.mark.parametrize("changed, reason", [
@@ -303,6 +303,12 @@ def test_table_with_a_missing_point_fails(tmp_path, spec):
         return [line for line in lines if not line.startswith("nfet_01v8,1,0.85,tt,175,")]
     table = devtable.load(_rewrite(tmp_path, drop))
     with pytest.raises(DevTableError, match="of nfet_01v8 w=1 l=0.85 at tt 175"):
+        table.check(spec)
+
+
+def test_table_without_the_mismatch_at_a_hot_point_fails(tmp_path, spec):
+    table = devtable.load(_rewrite(tmp_path, lambda lines: _blank(lines, "nfet_01v8,1.5,0.35,ff,175,", "sigma_vos_pair")))
+    with pytest.raises(DevTableError, match="no sigma_vos_pair of nfet_01v8 w=1.5 l=0.35 at ff 175"):
         table.check(spec)
 
 
@@ -700,17 +706,44 @@ def test_latch_share_falls_with_the_gain_factor(spec, table):
     changed = dict(spec.targets, latch_gain_factor=spec.targets["latch_gain_factor"] / 2)
     halved = sizing.Model(dataclasses.replace(spec, targets=changed), table)
     model = sizing.Model(spec, table)
-    pair = model.pair_offset(SIZES)
-    latch = math.sqrt(model.offset(SIZES) ** 2 - pair ** 2)
-    latch_halved = math.sqrt(halved.offset(SIZES) ** 2 - pair ** 2)
-    assert latch_halved == pytest.approx(2 * latch, rel=1e-9)
+    for point in spec.points:
+        pair, latch = model.offsets(SIZES)[point]
+        assert halved.offsets(SIZES)[point] == pytest.approx((pair, 2 * latch), rel=1e-9)
 
 
 def test_prediction_offset_joins_its_two_parts():
     prediction = _prediction(0.3e-9, offset=3e-3)
     assert prediction.offset == pytest.approx(3e-3)
-    joined = sizing.Prediction(SIZES, [], [], 0.0, (3e-3, 4e-3), 0.0, 1.3, {}, 0.0)
+    joined = sizing.Prediction(SIZES, [], [], 0.0, {("tt", 27): (3e-3, 4e-3)}, 0.0, 1.3, {}, 0.0)
     assert joined.offset == pytest.approx(5e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_prediction_offset_is_its_highest_point_in_either_order(order):
+    parts = list({("tt", 27): (3e-3, 1e-3), ("ff", 175): (3e-3, 2e-3)}.items())[::order]
+    prediction = sizing.Prediction(SIZES, [], [], 0.0, dict(parts), 0.0, 1.3, {}, 0.0)
+    assert prediction.offset_point == ("ff", 175)
+    assert prediction.offset == pytest.approx(math.hypot(3e-3, 2e-3))
+
+
+def test_model_offset_is_the_highest_of_the_nine_points(spec, model):
+    offsets = {point: math.hypot(*parts) for point, parts in model.offsets(SIZES).items()}
+    assert set(offsets) == set(spec.points)
+    assert model.offset(SIZES) == max(offsets.values())
+    # the pair's gm/I and thresholds fall with temperature, so the committed sizing is highest hot
+    assert max(offsets, key=offsets.get)[1] == 175
+
+
+def test_latch_share_grows_as_the_gain_falls_when_hot(spec, model):
+    # the latch's share is its own sigma over the pair's gain, so the ratio of its shares at two
+    # points is the ratio of the gains, inverted, times that of the latch's own sigma
+    front, back = model.front(SIZES), model.back(SIZES)
+    hot, typical = ("ff", 175), ("tt", 27)
+    share = {point: model.offsets(SIZES)[point][1] for point in (hot, typical)}
+    gain = {point: model.gain(front[point], back[point]) for point in (hot, typical)}
+    own = {point: model.latch_offset(SIZES, point) for point in (hot, typical)}
+    assert share[hot] / share[typical] == pytest.approx(own[hot] / own[typical] * gain[typical] / gain[hot], rel=1e-9)
+    assert gain[hot] < gain[typical]
 
 
 def test_table_geometries_of_one_device_and_point(table):

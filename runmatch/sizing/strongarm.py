@@ -494,54 +494,57 @@ class Model:
         clock = back.clock + conditions["clock_route_ff"] * 1e-15 * vdd
         return vdd * (supply + clock)
 
-    def law(self, device, quantity):
-        """The mismatch law of a device, fitted over every geometry that the table sampled."""
-        if (device, quantity) not in self.laws:
-            self.laws[(device, quantity)] = mismatch_law(self.table.geometries(device, *TYPICAL, quantity))
-        return self.laws[(device, quantity)]
+    def law(self, device, quantity, point=TYPICAL):
+        """The mismatch law of a device at one point, fitted over every geometry that the table sampled."""
+        key = (device, quantity, point)
+        if key not in self.laws:
+            self.laws[key] = mismatch_law(self.table.geometries(device, *point, quantity))
+        return self.laws[key]
 
-    def finger_offset(self, role, geometry, quantity):
+    def finger_offset(self, role, geometry, quantity, point=TYPICAL):
         """One finger's threshold mismatch sigma, V, from its device's law."""
         w, l, _ = geometry
-        return law_sigma(self.law(self.spec.roles[role].device, quantity), w, l)
+        return law_sigma(self.law(self.spec.roles[role].device, quantity, point), w, l)
 
-    def pair_offset(self, sizes):
+    def pair_offset(self, sizes, point=TYPICAL):
         """The pair's offset sigma, V: two devices of pair_fingers fingers each."""
         return math.sqrt(2 / sizes.pair_fingers) * self.finger_offset("pair", sizes.geometry("pair"),
-                                                                      "sigma_vos_pair")
+                                                                      "sigma_vos_pair", point)
 
-    def latch_offset(self, sizes):
+    def latch_offset(self, sizes, point=TYPICAL):
         """The latch's offset sigma at its own input, V: its cross-coupled nfets.  The pfets' mismatch
         alone moved the offset bench by 0.02 mV over 200 samples at two sizings, under its 39 uV
         bracket, most likely because they turn on only once the nfets have pulled one output down."""
-        latch_n = self.finger_offset("latch_n", sizes.geometry("latch_n"), "sigma_vos_mid")
+        latch_n = self.finger_offset("latch_n", sizes.geometry("latch_n"), "sigma_vos_mid", point)
         return math.sqrt(2 / sizes.latch_fingers) * latch_n
 
     def gain(self, front, back):
-        """The pair's gain before the latch, output difference over input difference, at tt and 27 C,
-        times the factor that the latch's share measured on the comparator gives; the study's form of
-        the output difference alone refers the latch's mismatch through too much gain."""
-        return self.typical_gain(front[TYPICAL], back[TYPICAL])
-
-    def typical_gain(self, front, back):
-        """gain() of the front's and the back's figures at tt and 27 C."""
+        """The pair's gain before the latch, output difference over input difference, from the front's
+        and the back's figures at one point, times the factor that the latch's share measured on the
+        comparator gives; the study's form of the output difference alone refers the latch's mismatch
+        through too much gain."""
         dvin = self.spec.conditions["dvin"]
         return (output_difference(front.gm, dvin, self.first_phase(back.v_thn), back.v_thp, front.i_bias) / dvin
                 * self.spec.targets["latch_gain_factor"])
 
+    def offsets(self, sizes):
+        """{point: (the pair's sigma, the latch's referred to the input)}, V.  The offset row binds at
+        every point, and when hot the pair's gm/I and thresholds fall, so the latch's share grows."""
+        front, back = self.front(sizes), self.back(sizes)
+        return {point: (self.pair_offset(sizes, point),
+                        self.latch_offset(sizes, point) / self.gain(front[point], back[point]))
+                for point in self.points}
+
     def offset(self, sizes):
-        """Input-referred offset sigma, V: the pair's, and the latch's through the pair's gain."""
-        return joined_offset(self.pair_offset(sizes), self.latch_offset(sizes),
-                             self.gain(self.front(sizes), self.back(sizes)))
+        """Input-referred offset sigma, V, at its highest point."""
+        return max(math.hypot(*parts) for parts in self.offsets(sizes).values())
 
     def predict(self, sizes):
         points = [self.point(sizes, point) for point in self.spec.points]
         quarter = [self.point(sizes, point, quarter=True) for point in self.spec.points]
         route = self.vdd ** 2 * self.spec.conditions["clock_route_ff"] * 1e-15
         energies = {point: self.energy(sizes, point) for point in self.spec.points}
-        pair = self.pair_offset(sizes)
-        latch = self.latch_offset(sizes) / self.gain(self.front(sizes), self.back(sizes))
-        return Prediction(sizes, points, quarter, self.energy(sizes), (pair, latch), self.area(sizes),
+        return Prediction(sizes, points, quarter, self.energy(sizes), self.offsets(sizes), self.area(sizes),
                           self.spec.targets["extraction_ratio"], energies, route)
 
 
@@ -551,15 +554,28 @@ class Prediction:
     points: list
     quarter: list
     energy: float
-    offset_parts: tuple          # the pair's sigma and the latch's referred to the input, V
+    offsets: dict                # {point: (the pair's sigma, the latch's referred to the input)}, V
     area: float
     ratio: float
     energies: dict
     route: float
 
     @property
+    def offset_point(self):
+        """The point of highest offset; the first of equal ones."""
+        found = None
+        for point, parts in self.offsets.items():
+            if found is None or math.hypot(*parts) > math.hypot(*self.offsets[found]):
+                found = point
+        return found
+
+    @property
+    def offset_parts(self):
+        return self.offsets[self.offset_point]
+
+    @property
     def offset(self):
-        """Input-referred offset sigma, V, of the two parts."""
+        """Input-referred offset sigma, V, of the two parts at the highest point."""
         return math.hypot(*self.offset_parts)
 
     @property
@@ -595,6 +611,11 @@ class Prediction:
             "offset_mv": self.offset * 1e3,
             "offset_pair_mv": self.offset_parts[0] * 1e3,
             "offset_latch_mv": self.offset_parts[1] * 1e3,
+            "offset_corner": self.offset_point[0],
+            "offset_temp_c": self.offset_point[1],
+            "offsets": [{"corner": corner, "temp_c": temp, "offset_mv": math.hypot(pair, latch) * 1e3,
+                         "pair_mv": pair * 1e3, "latch_mv": latch * 1e3}
+                        for (corner, temp), (pair, latch) in self.offsets.items()],
             "primitives_area_um2": self.area,
             "quarter_tail": {"points": [times(point) for point in self.quarter],
                              "corner": quarter_point.corner, "temp_c": quarter_point.temp,
@@ -673,7 +694,9 @@ def size(spec, table, progress=None):
     backs_sized = {back: block.Sizes(*front_list[0], *back) for back in back_list}
     back_energy = {back: model.back_energy(sizes) for back, sizes in backs_sized.items()}
     back_area = {back: model.area(sizes) - model.front_area(sizes) for back, sizes in backs_sized.items()}
-    latch_offset = {back: model.latch_offset(sizes) for back, sizes in backs_sized.items()}
+    points = list(spec.points)
+    latch_offset = {back: {point: model.latch_offset(sizes, point) for point in points}
+                    for back, sizes in backs_sized.items()}
     back_list.sort(key=back_energy.get)
     fronts_sized = {front: block.Sizes(*front, *back_list[0]) for front in front_list}
     front_energy = {front: model.front_energy(sizes) for front, sizes in fronts_sized.items()}
@@ -683,19 +706,20 @@ def size(spec, table, progress=None):
     report(f"ranked {len(front_list)} fronts and {len(back_list)} backs by their energy at "
            f"{TYPICAL[0]} {TYPICAL[1]:g} C")
 
-    # backs in energy order, with the latch's offset over its thresholds
+    # backs in energy order, with the latch's offset over its thresholds at every point
     rows = []
     for back in back_list:
         figures = model.back(backs_sized[back])
-        typical = figures[TYPICAL]
-        thresholds = model.first_phase(typical.v_thn) + typical.v_thp
-        ratio = latch_offset[back] / thresholds if thresholds > 0 else -math.inf
-        rows.append((back, back_area[back], latch_offset[back], figures, ratio if ratio == ratio else -math.inf))
+        ratios = {}
+        for point in points:
+            thresholds = model.first_phase(figures[point].v_thn) + figures[point].v_thp
+            ratio = latch_offset[back][point] / thresholds if thresholds > 0 else -math.inf
+            ratios[point] = ratio if ratio == ratio else -math.inf
+        rows.append((back, back_area[back], latch_offset[back], figures, ratios))
     shares = [back_energy[back] for back in back_list]
-    points = list(spec.points)
 
     # the offset ratio's bound is loosened by 1e-9 of the limit squared, far past any rounding, so it
-    # passes every back that the full expression below passes
+    # passes every back that the full expression below passes; the offset is judged at every point
     best, chosen, searched = math.inf, None, 0
     for front in front_list:
         sizes = fronts_sized[front]
@@ -703,21 +727,24 @@ def size(spec, table, progress=None):
         if energy + shares[0] >= best:
             break
         stop = bisect.bisect_left(shares, True, key=lambda share: energy + share >= best)
-        pair_offset, front_area = model.pair_offset(sizes), model.front_area(sizes)
-        if pair_offset > offset_limit or front_area > area_limit:
+        pair_offset = {point: model.pair_offset(sizes, point) for point in points}
+        front_area = model.front_area(sizes)
+        if max(pair_offset.values()) > offset_limit or front_area > area_limit:
             searched += stop
             continue
         front_figures = model.front(sizes)
-        front_typical = front_figures[TYPICAL]
-        scale = front_typical.gm / front_typical.i_bias * targets["latch_gain_factor"]
-        bound = (scale * math.sqrt(offset_limit ** 2 - pair_offset ** 2 + 1e-9 * offset_limit ** 2)
-                 if scale > 0 else math.inf)
+        bound = {}
+        for point in points:
+            scale = front_figures[point].gm / front_figures[point].i_bias * targets["latch_gain_factor"]
+            bound[point] = (scale * math.sqrt(offset_limit ** 2 - pair_offset[point] ** 2 + 1e-9 * offset_limit ** 2)
+                            if scale > 0 else math.inf)
         for index in range(stop):
-            back, area, latch, back_figures, ratio = rows[index]
-            if front_area + area > area_limit or ratio > bound:
+            back, area, latch, back_figures, ratios = rows[index]
+            if front_area + area > area_limit or any(ratios[point] > bound[point] for point in points):
                 continue
-            if joined_offset(pair_offset, latch, model.typical_gain(front_typical, back_figures[TYPICAL])) \
-                    > offset_limit:
+            if any(joined_offset(pair_offset[point], latch[point],
+                                 model.gain(front_figures[point], back_figures[point])) > offset_limit
+                   for point in points):
                 continue
 
             # most candidates miss the delay at one point, so that point is tried first

@@ -21,6 +21,7 @@ LEVEL = 0.95
 CI_SAMPLES = 40                  # the samples that judge the rows in CI
 MARGIN_SAMPLES = 300             # the offset holds with margin when its upper bound over these is under the row
 # signoff names a sample's folder by its corner, each name and value of --at, and the seed
+TEMP = re.compile(r"_temp_(?P<temp>-?[0-9][0-9.e+-]*?)(?:_|$)")
 SAMPLE = re.compile(r"^(?P<corner>[A-Za-z0-9]+)(?:_[A-Za-z][A-Za-z0-9_]*_-?[0-9][0-9.e+-]*)*_sample_(?P<seed>[0-9]+)$")
 
 
@@ -32,6 +33,22 @@ class McError(Exception):
 
 def read_log(path, figure):
     return readers.read_log(path, figure, McError)
+
+
+def sample_point(folder, bench, default_temp=27.0):
+    """(corner, temperature in C) of every sample run of one bench; a run without temp in its name ran at
+    the corner's own temperature, 27 C in the limit file."""
+    runs = os.path.join(folder, bench)
+    points = set()
+    for name in sorted(os.listdir(runs)) if os.path.isdir(runs) else []:
+        match = SAMPLE.match(name)
+        if not match:
+            continue
+        temp = TEMP.search(name)
+        points.add((match["corner"], float(temp["temp"]) if temp else default_temp))
+    if len(points) != 1:
+        raise McError(f"{runs}: samples at {len(points)} points, expected one")
+    return points.pop()
 
 
 def read_samples(folder, bench, figure):
@@ -140,6 +157,11 @@ def summarize(samples):
             "sigma": s, "sigma_lower": lower, "sigma_upper": upper}
 
 
+def point_fields(folder, bench):
+    corner, temp = sample_point(folder, bench)
+    return {"corner": corner, "temp_c": temp}
+
+
 def first_seeds(samples, count=CI_SAMPLES):
     """The samples of seeds 1 to count, the ones that CI judges; None when any is missing."""
     if any(seed not in samples for seed in range(1, count + 1)):
@@ -214,7 +236,7 @@ def lines(figures):
         seeds = summary["voided"]
         return f"{len(seeds)} voided (seeds {', '.join(map(str, seeds))})" if seeds else "none voided"
 
-    text.append(f"offset_mv: {offset['count']} samples at tt, seeds {offset['seeds'][0]} to {offset['seeds'][1]}, "
+    text.append(f"offset_mv: {offset['count']} samples at {offset['corner']} {offset['temp_c']:g} C, seeds {offset['seeds'][0]} to {offset['seeds'][1]}, "
                 f"{voided(offset)}")
     text.append(f"  mean {offset['mean']:+.3f} mV, sigma {offset['sigma']:.3f} mV, {LEVEL:.0%} interval of sigma "
                 f"{offset['sigma_lower']:.3f} to {offset['sigma_upper']:.3f} mV (chi-square, {offset['count'] - 1} "
@@ -235,7 +257,7 @@ def lines(figures):
     if delay is None:
         text.append("delay_ns: the transient bench did not run (--offset-only)")
         return text
-    text.append(f"delay_ns: {delay['count']} samples at tt, seeds {delay['seeds'][0]} to {delay['seeds'][1]}, "
+    text.append(f"delay_ns: {delay['count']} samples at {delay['corner']} {delay['temp_c']:g} C, seeds {delay['seeds'][0]} to {delay['seeds'][1]}, "
                 f"{voided(delay)}")
     for seed, value in delay["beyond_input"].items():
         text.append(f"  seed {seed}: its offset {value:+.3f} mV lies beyond the bench's {limits['dvin_mv']:g} mV input, "
@@ -292,8 +314,9 @@ def main(argv=None):
                 raise McError(f"{args.runs}/{name}: {len(samples)} sample runs, seeds {min(samples)} to "
                               f"{max(samples)}, where seeds 1 to {args.samples} were asked for")
         first = first_seeds(offset_samples) if args.samples > CI_SAMPLES else None
-        figures = report(summarize(offset_samples), None if args.offset_only else summarize(delay_samples), limits,
-                         summarize(first) if first else None, offset_samples)
+        offset = {**summarize(offset_samples), **point_fields(args.runs, "offset")}
+        delay = None if args.offset_only else {**summarize(delay_samples), **point_fields(args.runs, "tran")}
+        figures = report(offset, delay, limits, summarize(first) if first else None, offset_samples)
         computed = signoff_sigma(os.path.join(args.runs, "values.csv"))
         if computed is not None and not figures["offset"]["voided"]:
             if abs(computed - figures["offset"]["sigma"]) > 1e-6 * max(1.0, computed):
