@@ -222,6 +222,8 @@ test:
 	  echo "$$config: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 	done; \
 	echo; echo "the offset and delay samples that signoff ran for strongarm, with the metastability z:"; \
-	$(RUN) -m runmatch.study.mc --runs build/signoff/strongarm/spec --samples 40 \
+	$(RUN) -m runmatch.study.mc --runs build/signoff/strongarm/spec --samples 40 --point tt:27 \
+	  || echo "(the statistics exited with status $$?; signoff's rows above are the gate)"; \
+	$(RUN) -m runmatch.study.mc --runs build/signoff/strongarm/spec --samples 40 --point ff:175 --offset-only \
 	  || echo "(the statistics exited with status $$?; signoff's rows above are the gate)"; \
 	echo; echo "signoff/pending:"; grep -v '^#' signoff/pending | sed '/^$$/d'; exit $$status

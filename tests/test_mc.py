@@ -302,3 +302,73 @@ def test_point_of_no_samples_fails(tmp_path):
     (tmp_path / "offset").mkdir()
     with pytest.raises(McError, match="samples at 0 points"):
         mc.sample_point(str(tmp_path), "offset")
+
+
+def _signoff_folder(tmp_path, typical, hot, values=None):
+    """A spec folder as signoff run leaves it with the offset and offset_hot rows and the delay samples."""
+    runs = tmp_path / "spec"
+    write_runs(runs, "tran", [0.5, 0.6, 0.55], "delay_ns")
+    for seed, (low, high) in enumerate(zip(typical, hot), start=1):
+        for name, value in ((f"tt_sample_{seed}", low), (f"ff_temp_175_sample_{seed}", high)):
+            run = runs / "offset" / name
+            run.mkdir(parents=True)
+            (run / "run.log").write_text(f"offset_mv = {value}\n")
+    if values is not None:
+        (runs / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(values))
+    return str(runs)
+
+
+TYPICAL_SAMPLES, HOT_SAMPLES = [1.0, -1.0, 2.0], [3.0, -3.0, 0.0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_point_of_a_signoff_run_is_read_alone(tmp_path, capsys, order):
+    rows = [f'offset,"tt, sigma of 3 samples",{statistics.stdev(TYPICAL_SAMPLES)},mV,layout\n',
+            f'offset_hot,"ff temp=175, sigma of 3 samples",{statistics.stdev(HOT_SAMPLES)},mV,layout\n'][::order]
+    runs = _signoff_folder(tmp_path, TYPICAL_SAMPLES, HOT_SAMPLES, rows)
+    assert mc.main(["--runs", runs, "--samples", "3", "--limits", LIMITS, "--point", "tt:27"]) == 0
+    out = capsys.readouterr().out
+    assert "offset_mv: 3 samples at tt 27 C" in out and "sigma 1.528 mV" in out and "delay_ns: 3 samples" in out
+    assert mc.main(["--runs", runs, "--samples", "3", "--limits", LIMITS, "--point", "ff:175", "--offset-only"]) == 0
+    out = capsys.readouterr().out
+    assert "offset_mv: 3 samples at ff 175 C" in out and "sigma 3.000 mV" in out
+
+
+def test_signoff_sigma_that_differs_at_the_hot_point_fails(tmp_path, capsys):
+    rows = [f'offset,"tt, sigma of 3 samples",{statistics.stdev(TYPICAL_SAMPLES)},mV,layout\n',
+            'offset_hot,"ff temp=175, sigma of 3 samples",2.9,mV,layout\n']
+    runs = _signoff_folder(tmp_path, TYPICAL_SAMPLES, HOT_SAMPLES, rows)
+    assert mc.main(["--runs", runs, "--samples", "3", "--limits", LIMITS, "--point", "ff:175", "--offset-only"]) == 2
+    assert "signoff's offset sigma 2.9 mV" in capsys.readouterr().err
+
+
+def test_two_points_without_a_point_fail(tmp_path, capsys):
+    runs = _signoff_folder(tmp_path, TYPICAL_SAMPLES, HOT_SAMPLES)
+    assert mc.main(["--runs", runs, "--samples", "3", "--limits", LIMITS]) == 2
+    assert "samples at 2 corners" in capsys.readouterr().err
+
+
+def test_a_point_without_samples_fails(tmp_path, capsys):
+    runs = _signoff_folder(tmp_path, TYPICAL_SAMPLES, HOT_SAMPLES)
+    assert mc.main(["--runs", runs, "--samples", "3", "--limits", LIMITS, "--point", "ss:175", "--offset-only"]) == 2
+    assert "no sample runs at ss 175 C" in capsys.readouterr().err
+
+
+def test_offset_only_refuses_delay_samples_at_its_point(tmp_path, capsys):
+    runs = _signoff_folder(tmp_path, TYPICAL_SAMPLES, HOT_SAMPLES)
+    assert mc.main(["--runs", runs, "--samples", "3", "--limits", LIMITS, "--point", "tt:27", "--offset-only"]) == 2
+    assert "--offset-only would leave it unread" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["ff", "ff:", ":175", "ff:hot", "ff:nan"])
+def test_garbled_point_fails(tmp_path, capsys, text):
+    runs = _signoff_folder(tmp_path, TYPICAL_SAMPLES, HOT_SAMPLES)
+    assert mc.main(["--runs", runs, "--samples", "3", "--limits", LIMITS, "--point", text]) == 2
+    assert "is not CORNER:TEMP" in capsys.readouterr().err
+
+
+def test_signoff_row_without_a_point_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\noffset_hot,"ff warm=175, sigma of 3 samples",3.0,mV,layout\n')
+    with pytest.raises(McError, match="no point in"):
+        mc.signoff_sigma(str(path), ("ff", 175.0))

@@ -35,36 +35,42 @@ def read_log(path, figure):
     return readers.read_log(path, figure, McError)
 
 
-def sample_point(folder, bench, default_temp=27.0):
-    """(corner, temperature in C) of every sample run of one bench; a run without temp in its name ran at
-    the corner's own temperature, 27 C in the limit file."""
+def _point_of(name, default_temp=27.0):
+    """(corner, temperature in C) of a sample run's folder name, or None for another folder; a run without
+    temp in its name ran at the corner's own temperature, 27 C in the limit file."""
+    match = SAMPLE.match(name)
+    if not match:
+        return None
+    temp = TEMP.search(name)
+    return match["corner"], float(temp["temp"]) if temp else default_temp
+
+
+def sample_point(folder, bench, point=None):
+    """(corner, temperature in C) of every sample run of one bench, or of those at point where it is given."""
     runs = os.path.join(folder, bench)
-    points = set()
-    for name in sorted(os.listdir(runs)) if os.path.isdir(runs) else []:
-        match = SAMPLE.match(name)
-        if not match:
-            continue
-        temp = TEMP.search(name)
-        points.add((match["corner"], float(temp["temp"]) if temp else default_temp))
+    points = {_point_of(name) for name in (sorted(os.listdir(runs)) if os.path.isdir(runs) else [])} - {None}
+    if point is not None:
+        points &= {point}
     if len(points) != 1:
         raise McError(f"{runs}: samples at {len(points)} points, expected one")
     return points.pop()
 
 
-def read_samples(folder, bench, figure):
-    """{seed: value or None} of every sample run of one bench under signoff's spec folder."""
+def read_samples(folder, bench, figure, point=None):
+    """{seed: value or None} of every sample run of one bench under signoff's spec folder, or of those at
+    point, a (corner, temperature) pair, where it is given."""
     runs = os.path.join(folder, bench)
     if not os.path.isdir(runs):
         raise McError(f"{runs}: no such folder; did signoff sim run the {bench} bench with samples?")
     found, corners = [], set()
     for name in sorted(os.listdir(runs)):
         match = SAMPLE.match(name)
-        if not match:
+        if not match or (point is not None and _point_of(name) != point):
             continue
         corners.add(match["corner"])
         found.append((int(match["seed"]), name))
     if not found:
-        raise McError(f"{runs}: no sample runs")
+        raise McError(f"{runs}: no sample runs" + (f" at {point[0]} {point[1]:g} C" if point else ""))
     if len(corners) != 1:
         raise McError(f"{runs}: samples at {len(corners)} corners ({', '.join(sorted(corners))}), expected one")
     samples = {}
@@ -157,9 +163,21 @@ def summarize(samples):
             "sigma": s, "sigma_lower": lower, "sigma_upper": upper}
 
 
-def point_fields(folder, bench):
-    corner, temp = sample_point(folder, bench)
+def point_fields(folder, bench, point=None):
+    corner, temp = sample_point(folder, bench, point)
     return {"corner": corner, "temp_c": temp}
+
+
+def read_point(text):
+    """(corner, temperature) of --point CORNER:TEMP."""
+    corner, colon, temp = text.partition(":")
+    try:
+        value = float(temp)
+    except ValueError:
+        value = None
+    if not colon or not corner or value is None or not math.isfinite(value):
+        raise McError(f"--point {text!r} is not CORNER:TEMP, as in ff:175")
+    return corner, value
 
 
 def first_seeds(samples, count=CI_SAMPLES):
@@ -190,12 +208,31 @@ def read_limits(path):
                       f"({error!r})") from None
 
 
-def signoff_sigma(path, row="offset"):
-    """The row's sigma as signoff computed it in values.csv, for the comparison; None without it."""
+OFFSET_ROWS = ("offset", "offset_hot")
+
+
+def signoff_sigma(path, point=None):
+    """The offset's sigma as signoff computed it in values.csv at point (the offset row's own where it is
+    None), for the comparison; None without it."""
     if not os.path.isfile(path):
         return None
-    found = readers.read_rows(path, (row,), McError, netlist=None)
-    return found[0][2] if found else None
+    found = readers.read_rows(path, OFFSET_ROWS if point is not None else ("offset",), McError, netlist=None)
+    if point is None:
+        return found[0][2] if found else None
+    values = set()
+    for row, where, value, number in found:
+        head = where.split(",", 1)[0].split()
+        if not head or len(head) > 2 or (len(head) == 2 and not head[1].startswith("temp=")):
+            raise McError(f"{path}:{number}: no point in {where!r}")
+        try:
+            temp = float(head[1][len("temp="):]) if len(head) == 2 else 27.0
+        except ValueError:
+            raise McError(f"{path}:{number}: no temperature in {where!r}") from None
+        if (head[0], temp) == point:
+            values.add(value)
+    if len(values) > 1:
+        raise McError(f"{path}: the offset rows give {len(values)} sigmas at {point[0]} {point[1]:g} C")
+    return values.pop() if values else None
 
 
 def beyond_input(voided, offsets, dvin_mv):
@@ -290,7 +327,8 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/strongarm.limits.toml")
     parser.add_argument("--json", help="write the figures here as well")
     parser.add_argument("--offset-only", action="store_true",
-                        help="read the offset bench alone, where signoff sim ran no transient bench")
+                        help="read the offset bench alone, where signoff sim ran no transient bench at the point")
+    parser.add_argument("--point", help="read the samples at CORNER:TEMP alone, where the runs hold several points")
     args = parser.parse_args(argv)
     try:
         args.samples = sample_count(args.samples)
@@ -302,10 +340,13 @@ def main(argv=None):
     if args.runs is None:
         parser.error("--runs is needed unless --check is given")
     try:
+        point = read_point(args.point) if args.point is not None else None
         limits = read_limits(args.limits)
-        offset_samples = read_samples(args.runs, "offset", "offset_mv")
-        delay_samples = None if args.offset_only else read_samples(args.runs, "tran", "delay_ns")
-        if args.offset_only and os.path.isdir(os.path.join(args.runs, "tran")):
+        offset_samples = read_samples(args.runs, "offset", "offset_mv", point)
+        delay_samples = None if args.offset_only else read_samples(args.runs, "tran", "delay_ns", point)
+        tran = os.path.join(args.runs, "tran")
+        if args.offset_only and os.path.isdir(tran) and any(
+                _point_of(name) is not None and (point is None or _point_of(name) == point) for name in os.listdir(tran)):
             raise McError(f"{args.runs}/tran: the transient bench ran, and --offset-only would leave it unread")
         for name, samples in (("offset", offset_samples), ("tran", delay_samples or {})):
             if name == "tran" and args.offset_only:
@@ -314,10 +355,10 @@ def main(argv=None):
                 raise McError(f"{args.runs}/{name}: {len(samples)} sample runs, seeds {min(samples)} to "
                               f"{max(samples)}, where seeds 1 to {args.samples} were asked for")
         first = first_seeds(offset_samples) if args.samples > CI_SAMPLES else None
-        offset = {**summarize(offset_samples), **point_fields(args.runs, "offset")}
-        delay = None if args.offset_only else {**summarize(delay_samples), **point_fields(args.runs, "tran")}
+        offset = {**summarize(offset_samples), **point_fields(args.runs, "offset", point)}
+        delay = None if args.offset_only else {**summarize(delay_samples), **point_fields(args.runs, "tran", point)}
         figures = report(offset, delay, limits, summarize(first) if first else None, offset_samples)
-        computed = signoff_sigma(os.path.join(args.runs, "values.csv"))
+        computed = signoff_sigma(os.path.join(args.runs, "values.csv"), point)
         if computed is not None and not figures["offset"]["voided"]:
             if abs(computed - figures["offset"]["sigma"]) > 1e-6 * max(1.0, computed):
                 raise McError(f"signoff's offset sigma {computed:.6g} mV and this count's "
