@@ -43,6 +43,10 @@ deck), and ``signoff sim signoff/strongarm.toml tran --samples 0 --corner tt --a
 44 s with KLU, the extraction included, against the plan's 30 s (document Comparator layout, Simulation
 time). The whole of ``bash .ci/run`` took 2163 s on 8 cores, 36 of the 60 minutes.
 
+The limit file's ``offset_hot`` row, added after that run, judges 40 more offset samples on the extracted
+comparator at ff and 175 °C, as many runs as the ``offset`` row above and so about 54 more
+core-minutes. The table above was not timed again with it.
+
 Schematic
 ---------
 

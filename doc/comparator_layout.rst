@@ -89,22 +89,20 @@ pfets of ``dp`` and ``dn`` and their runs. ``output_reset_equalized`` adds the p
 on the axis of the reset row, and bridges its columns over the gate track on met2 to the runs of ``dp``
 and ``dn`` at ±4.2 um, where the reset pfets of the four-switch structure would stand.
 
-At the committed sizes (tail 4 × 0.65/0.15 um, pair 8 × 1.5/0.35 um, latch nfets 0.84/0.35 um and pfets
-0.42/0.35 um, reset pfets 0.42/0.15 um, inverters 0.42 and 0.65/0.15 um) the block measures
-12.780 × 27.225 um, 347.9 um², under the 400 um² limit and over the 300 um² first target and the
+At the committed sizes (tail 4 × 0.84/0.15 um, pair 8 × 1.68/0.35 um, latch nfets 1.3/0.35 um and pfets
+0.42/0.35 um, reset pfets 0.42/0.15 um, inverters 0.42 and 0.42/0.15 um) the block measures
+12.780 × 28.975 um, 370.3 um², under the 400 um² limit and over the 300 um² first target and the
 250 um² stretch row. Channel 0 holds two tracks (``clk`` above ``tail``), and channel 1 two (``dp``/``dn``
 above ``outp``/``outn``).
 
 Extraction
 ----------
 
-Every figure in this section comes from ``signoff run signoff/strongarm.toml`` in ``bash .ci/run`` on
-a clean clone at commit 38575e0, unless it names another run. Signoff extracts the block with its resistors and
-capacitors, passes DRC, LVS (76 devices and 7 ports) and extraction, and reports 53.52 fF of wiring.
-The capacitors of that netlist, summed by the net of their two ends with a short script that is not part
-of the project, put this much on the switching nets (couplings are counted on both nets). They add up to
-signoff's 53.52 fF, and the project's own table of wiring by net comes with the step that draws the pair
-and the latch for energy.
+Every figure in this section comes from ``make signoff CELL=strongarm`` at commit 37d0e12, unless it names
+another run. Signoff extracts the block with its resistors and capacitors, passes DRC, LVS (76 devices
+and 7 ports) and extraction, and reports 56.18 fF of wiring. The capacitors of that netlist, summed by the
+net of their two ends with a short script that is not part of the project, put this much on the
+switching nets (couplings are counted on both nets). They add up to signoff's 56.18 fF.
 
 .. list-table::
    :header-rows: 1
@@ -114,27 +112,28 @@ and the latch for energy.
      - wiring (fF)
      - largest couplings (fF)
    * - ``clk``
-     - 12.53
-     - ``vss`` 7.49, ``dp`` 1.38, ``dn`` 1.38, ``tail`` 1.14
+     - 12.93
+     - ``vss`` 7.68, ``dp`` 1.46, ``dn`` 1.47, ``tail`` 1.16
    * - ``tail``
-     - 11.99
-     - ``vss`` 3.27, ``dp`` 3.07, ``dn`` 3.08
+     - 13.23
+     - ``vss`` 3.43, ``dp`` 3.49, ``dn`` 3.51
    * - ``dp``, ``dn``
-     - 8.89, 8.92
-     - ``tail`` 3.07, ``vss`` 1.82, ``clk`` 1.38, the input on the pair's side 0.93 and 0.96
+     - 9.72, 9.75
+     - ``tail`` 3.49 and 3.51, ``vss`` 1.86 and 1.87, ``clk`` 1.46 and 1.47, the input on the pair's side 1.03 and 1.06
    * - ``outp``, ``outn``
-     - 6.69, 6.69
-     - ``vss`` 2.53 and 2.10, ``vdd`` 1.47 and 1.89, each other 1.70
+     - 6.99, 6.99
+     - ``vss`` 2.68 and 2.25, ``vdd`` 1.49 and 1.92, each other 1.73
    * - ``inp``, ``inn``
-     - 5.33, 5.19
-     - ``vss`` 1.94 and 1.96, each other 1.42
+     - 5.57, 5.42
+     - ``vss`` 1.96 and 1.98, each other 1.42
    * - ``qp``, ``qn``
-     - 0.73, 0.72
+     - 0.75, 0.75
      -
 
-Each twin carries the same total within 0.4%. ``outp`` and ``outn`` split theirs differently between
+Each twin carries the same total within 0.4% (``inp`` and ``inn`` within 2.8%, the tail's
+couplings to the two inputs differ). ``outp`` and ``outn`` split theirs differently between
 the supplies, because the latch's cross tracks sit at two heights. The clock's spines run beside the
-runs of ``dp`` and ``dn`` over most of the block's height and couple 1.38 fF onto each.
+runs of ``dp`` and ``dn`` over most of the block's height and couple 1.46 fF onto each.
 
 These capacitances cost energy on every net that swings each cycle. The energy row (150 fJ at tt and
 27 °C) stays unmet and is listed in ``signoff/pending`` with its figure. The delay row holds after
@@ -149,38 +148,44 @@ extraction:
      - extracted
      - row
    * - worst delay (ss, -40 °C)
-     - 0.415 ns
-     - 0.805 ns
+     - 0.444 ns
+     - 0.804 ns
      - at most 1 ns
    * - energy (tt, 27 °C)
-     - 162.6 fJ
-     - 291.9 fJ
+     - 185.4 fJ
+     - 320.0 fJ
      - at most 150 fJ
-   * - offset, σ over 40 samples
+   * - offset at tt and 27 °C, σ over 40 samples
      -
-     - 3.59 mV
+     - 3.03 mV
      - at most 4 mV
-   * - offset, σ over 300 samples
-     - 3.875 mV, upper 95% bound 4.213 mV
+   * - offset at tt and 27 °C, σ over 300 samples
      -
+     - 3.36 mV, upper 95% bound 3.66 mV
+     - bound at most 4 mV for the design point
+   * - offset at ff and 175 °C, σ over 40 samples
+     -
+     - 3.24 mV
+     - at most 4 mV
+   * - offset at ff and 175 °C, σ over 300 samples
+     -
+     - 3.62 mV, upper 95% bound 3.94 mV
      - bound at most 4 mV for the design point
    * - memory plus bracket, worst of nine points
      -
      - 0.039 mV
      - at most 0.25 mV
 
-The 300 samples ran on the schematic (``make mc N=300 BENCHES=offset`` on a copy of the committed
-schematic at commit 38575e0, about 10 minutes on 8 cores), where the sizer's model reads 3.66 mV. Their
-upper bound is over 4 mV, so the committed point does not hold the offset with the margin that the plan
-asks of a design point, and the point chosen on the extracted block in the steps that follow must
-(document Design review, row C7). The planted quarter tail reads 1.359 ns at ss and -40 °C after
-extraction and fails the delay row, as it must. On the schematic it reads 0.719 ns at ss and 175 °C,
-under the row, which the plan asks it to fail there as well. That miss is listed in
-``signoff/pending`` (``runmatch:miss:quarter_tail_schematic``).
+The sizer's model puts the offset highest at ff and 175 °C of the nine points, where the pair's gm/I
+and thresholds are lowest. The 300 samples there and at tt and 27 °C ran on the extracted comparator
+(``make offset-corners N=300`` at commit d4f010f), and their upper bounds hold the plan's margin
+(document StrongArm sizing, The nine points). The planted quarter tail reads
+1.287 ns at ss and -40 °C after extraction and fails the delay row, as it must. On the schematic it
+reads 0.706 ns at ss and 175 °C, under the row, which the plan asks it to fail there as well. That miss
+is listed in ``signoff/pending`` (``runmatch:miss:quarter_tail_schematic``).
 
-One of the 40 delay samples (tt, sample 9) decides the -10 mV input as a high in the transient bench's
-second comparator instance, so the bench prints no delay for it and the metastability goal is not
-computed. It stays listed in ``signoff/pending``.
+Every one of the 40 delay samples decides. Their mean is 0.670 ns and their σ 0.0286 ns, so the
+metastability goal reads z = 151.6 at t_avl = 5 ns and P = 0.5·erfc(z/√2) is far under 1e-9.
 
 Ratio of extracted to schematic delay
 -------------------------------------
@@ -212,7 +217,7 @@ measured at three sizings, each drawn by the block command and run with
      - 2.04
      - 144.5, 273.1
      - 316.4
-   * - committed: tail 4 × 0.65/0.15, pair 8 × 1.5/0.35, latch nfets 0.84/0.35
+   * - commit 5c7fecb, the offset held at tt and 27 °C alone: tail 4 × 0.65/0.15, pair 8 × 1.5/0.35, latch nfets 0.84/0.35
      - 2.04
      - 0.415
      - 0.805 (ss, -40 °C)
@@ -226,10 +231,17 @@ measured at three sizings, each drawn by the block command and run with
      - 2.01
      - 159.0, 287.4
      - 378.5
+   * - committed, the offset held at all nine points: tail 4 × 0.84/0.15, pair 8 × 1.68/0.35, latch nfets 1.3/0.35
+     - 2.04
+     - 0.444
+     - 0.804 (ss, -40 °C)
+     - 1.81
+     - 185.4, 320.0
+     - 370.3
 
 A ratio of 1.94 gives a sizing whose own ratio is 2.01 and whose extracted worst delay misses the
 0.8 ns target, so the spec keeps the largest measured ratio, 2.04, and the committed sizing is the one
-it gives. The clock's wiring, 12.5 fF, replaces the spec's 3 fF estimate of the clock route. The sizing
+it gives with the offset held at all nine points. The clock's wiring, 12.5 fF, replaces the spec's 3 fF estimate of the clock route. The sizing
 study (``make study``) puts the extracted figures beside the predicted and schematic ones.
 
 Simulation time

@@ -88,13 +88,13 @@ the placed to the routed core equals the router's report on every layer.
 Figures
 -------
 
-At the sizes committed with the drawn comparator (the pair at 8 × 1.5/0.35 um, the latch nfets at
-0.84/0.35 um and pfets at 0.42/0.35 um, the reset pfets at 0.42/0.15 um) the core measures
-10.610 × 20.650 um, 219.1 um², and carries 37.28 fF of extracted wiring, with LVS matching 54 devices
-and 10 ports (``signoff run signoff/strongarm.toml`` in ``bash .ci/run`` at commit 38575e0). The drawn
-lengths in um of its differential nets, measured on the GDS of ``make gds`` at that commit with
-``python -m runmatch.check --lengths sa_core``, are 6.400 (li), 12.890 (met1), 22.932 (met2) and 1.790
-(met3) on each of ``dp`` and ``dn``, and 2.030, 7.485 and 10.248 on each of ``outp`` and ``outn``. The
+At the committed sizes (the pair at 8 × 1.68/0.35 um, the latch nfets at 1.3/0.35 um and pfets at
+0.42/0.35 um, the reset pfets at 0.42/0.15 um) the core measures 10.610 × 21.830 um, 231.6 um², and
+carries 39.34 fF of extracted wiring, with LVS matching 54 devices and 10 ports (``make signoff
+CELL=strongarm`` at commit 37d0e12). The drawn lengths in um of its differential nets, measured on the
+GDS of ``make gds`` at that commit with ``python -m runmatch.check --lengths sa_core``, are 8.100 (li),
+14.645 (met1), 23.752 (met2) and 1.790 (met3) on each of ``dp`` and ``dn``, and 2.370, 7.895 and
+10.708 on each of ``outp`` and ``outn``. The
 whole comparator (document Comparator layout) draws its reset pfets above the latch instead, so that
 every pfet shares one n-well. The rest of this section gives the figures of the router's step.
 

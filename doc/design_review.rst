@@ -362,8 +362,10 @@ the answer that the sizer and its tests give. The figures are those of the chose
      - The latch term is referred through the gain at tt and 27 °C only, while the gain falls when
        hot.
      - minor
-     - None needed: the offset row is stated at tt and 27 °C only.
-     - The offset row's ``corners`` and reason in the limit file.
+     - Fixed. The offset row binds at all nine points, so the sizer refers the latch through each
+       point's gain, on mismatch measured at every point, and holds the highest, ff and 175 °C, to
+       its target.
+     - ``make offset-corners N=300``; the ``offset_hot`` row in CI.
    * - V7
      - If the kit's drain charge held the gate-drain overlap, the energy would count the overlap
        twice.

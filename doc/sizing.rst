@@ -56,8 +56,9 @@ written only when all runs have succeeded. Each run has its own folder under ``b
 ngspice thread and a fixed seed (``.option seed`` in the deck), and a deck holds at most 600
 instances, since ngspice's set-up time grows as their square. The figures go to
 ``runmatch/sizing/devtable.csv`` in SI units, one row a finger geometry and point, and the curves to
-``devtable_curves.csv`` beside it in uA, uS and fC, one row a curve. ``make devtable`` made 190 runs
-in 2 min 38 s on 8 cores for commit c5cabc6.
+``devtable_curves.csv`` beside it in uA, uS and fC, one row a curve. ``make devtable`` made 500 runs
+in 13 min 42 s with five jobs, while a mismatch run of the offset bench held the 8 cores, for commit
+37d0e12.
 
 Model
 -----
@@ -294,17 +295,13 @@ time, 48.3 s and 8.6 s for the whole run.
 Chosen sizes
 ------------
 
-Run: ``runmatch block strongarm --spec spec/strongarm.toml`` at commit 38575e0, on
-the device table that ``make devtable`` wrote there (the tail's widths from 0.42 to 1.0 um, its
-lengths from 0.15 to 0.5 um and its fingers at 4). The structure is ``four_switch``, the one that holds
-the memory row and the offset with margin among the candidates of the document Energy study. The
-offset target is 3.68 mV, chosen on the frontier's 300-sample runs of commit 58a16b8 (Offset, below),
-and the quarter tail's margin is 1.2. The extraction ratio is 2.04, measured on the first drawing of
-the whole comparator, and the clock route 12.5 fF, its drawn clock wiring (document Comparator
-layout, Ratio of extracted to schematic delay). At the assumed ratio of 1.3 the sizer had kept the tail
-at its least width (4 × 0.42/0.15 um, commit fc7cf4f) with a pair of 4 × 2.0/0.5 um and latch nfets of
-0.65/0.35 um, and that comparator read 1.179 ns after extraction. At the measured ratio it takes a
-wider tail, a pair of eight shorter fingers and wider latch nfets.
+Run: ``runmatch block strongarm --spec spec/strongarm.toml`` at commit 37d0e12, on the device table
+that ``make devtable`` wrote there (the tail's widths from 0.42 to 1.0 um, its lengths from 0.15 to
+0.5 um and its fingers at 4). The structure is ``four_switch``, the one that holds the memory row and
+the offset with margin among the candidates of the document Energy study. The offset target is 3.72 mV
+at the highest of the nine points (Offset, below), and the quarter tail's margin is 1.2. The
+extraction ratio is 2.04, measured on the first drawing of the whole comparator, and the clock route
+12.5 fF, its drawn clock wiring (document Comparator layout, Ratio of extracted to schematic delay).
 
 .. list-table::
    :header-rows: 1
@@ -316,17 +313,17 @@ wider tail, a pair of eight shorter fingers and wider latch nfets.
      - fingers
      - nets
    * - tail
-     - 0.65
+     - 0.84
      - 0.15
      - 4
      - ``clk``, ``tail``, ``vss``
    * - input pair, each device
-     - 1.5
+     - 1.68
      - 0.35
      - 8
      - ``inp``/``inn``, ``dp``/``dn``, ``tail``
    * - latch nfets, each
-     - 0.84
+     - 1.3
      - 0.35
      - 1
      - ``outn``/``outp``, ``outp``/``outn``, ``dp``/``dn``
@@ -346,24 +343,25 @@ wider tail, a pair of eight shorter fingers and wider latch nfets.
      - 1
      - ``outp``/``outn``, ``qp``/``qn``, ``vss``
    * - inverter pfets
-     - 0.65
+     - 0.42
      - 0.15
      - 1
      - ``outp``/``outn``, ``qp``/``qn``, ``vdd``
 
-The worst predicted delay is 0.388 ns at ss and -40 °C, 0.792 ns with the measured extraction ratio of
-2.04, under the 0.8 ns design target. The offset sigma is 3.66 mV: 3.36 mV from the pair and 1.46 mV
-from the latch nfets. The tail, pair and latch cells hold 177 um². With three of the four tail fingers
-removed the worst predicted delay is 0.788 ns at ss and -40 °C, 1.607 ns after extraction, over the
-1.2 ns that the margin asks. The drawn comparator with that fault reads 1.359 ns at ss and -40 °C after
-extraction, over the 1.0 ns row, and the comparator itself reads 0.805 ns there (``signoff run
-signoff/strongarm.toml`` in ``bash .ci/run`` at commit 38575e0; document Comparator layout).
+The worst predicted delay is 0.387 ns at ss and -40 °C, 0.790 ns with the measured extraction ratio of
+2.04, under the 0.8 ns design target. The offset sigma is highest at ff and 175 °C, 3.71 mV: 3.20 mV
+from the pair and 1.88 mV from the latch nfets. At tt and 27 °C it is 3.25 mV (3.08 and 1.05 mV). The
+tail, pair and latch cells hold 189 um². With three of the four tail fingers removed the worst
+predicted delay is 0.731 ns at ss and -40 °C, 1.491 ns after extraction, over the 1.2 ns that the
+margin asks. The drawn comparator with that fault reads 1.287 ns at ss and -40 °C after
+extraction, over the 1.0 ns row, and the comparator itself reads 0.804 ns there (``make signoff
+CELL=strongarm`` at commit 37d0e12; document Comparator layout).
 
 Energy
 ------
 
-The predicted energy at tt and 27 °C is 184.2 fJ, 143.7 fJ without the clock's 40.5 fJ, and the
-schematic reads 162.6 fJ on the transient bench. After extraction the comparator reads 291.9 fJ, over
+The predicted energy at tt and 27 °C is 207.0 fJ, 166.5 fJ without the clock's 40.5 fJ, and the
+schematic reads 185.4 fJ on the transient bench. After extraction the comparator reads 320.0 fJ, over
 the specification's 150 fJ (document Comparator layout, Extraction). Before layout, at the sizes of
 commit fc7cf4f, the prediction was 142.2 fJ, 132.5 fJ without the clock route estimate of 3 fF, and the
 schematic read 144.5 fJ (``make study`` at commit f5fea57), over the 120 fJ that the schematic must
@@ -520,10 +518,13 @@ their geometric mean, 0.67.
 The frontier
 ~~~~~~~~~~~~
 
-``make frontier`` sizes the comparator at every offset target with the mended model, runs ``make mc
-N=300`` at 3.0, 3.5 and 3.68 mV, and runs the committed sizing with the mismatch on the pair alone
+The frontier was last run at commit 58a16b8, where the sizer held the offset at tt and 27 °C alone,
+so its tables and the design point below are that commit's, all at tt and 27 °C (The nine points,
+below, gives the committed sizing). ``make frontier`` sizes the comparator at every offset target with
+the mended model, runs ``make mc N=300`` at 3.0, 3.5 and 3.68 mV, and runs the sizing of that commit
+with the mismatch on the pair alone
 and on the latch alone. ``python -m runmatch.study.frontier`` writes both tables below from its
-runs. The first table sets the model's σ beside s over 300 samples at the committed sizing.
+runs. The first table sets the model's σ beside s over 300 samples at that commit's sizing.
 
 The second table gives the energy and delay on the schematic from the same ``make mc`` runs. The
 energy is also given with the 3 fF clock route estimate, and the worst delay times the assumed
@@ -589,6 +590,34 @@ and exits with status 1 (``make candidates`` at commit fc7cf4f).
 benches, from its first run folder to its statistics, in ``make frontier`` at commit 58a16b8 (43 min
 31 s in all), while a CI run shared the cores at a lower priority.
 
+The nine points
+~~~~~~~~~~~~~~~
+
+The offset row binds at every corner and temperature, and the frontier above was sized and simulated at
+tt and 27 °C alone. When hot the pair's gm/I and both thresholds fall, so the same mismatch reaches the
+input through less gain. The sizer therefore works the offset out at all nine points and holds its
+highest, at ff and 175 °C, to the target, and the device table measures the mismatch at every point.
+The table below sets the model beside ``make offset-corners N=300``, the offset bench over 300 samples on
+the extracted comparator at tt and 27 °C and at ff and 175 °C. Seeds 1 to 40 are the ones that judge the
+``offset`` and ``offset_hot`` rows in CI.
+
+.. include:: offset_corners.rst
+
+At ff and 175 °C the bench reads s = 3.62 mV over 300 samples, against 3.71 mV in the model, and the
+upper 95% bound of 3.94 mV holds the plan's margin at the highest point. At tt and 27 °C it reads
+s = 3.36 mV over 300 samples (upper bound 3.66 mV) against the model's 3.25 mV. The model was checked at ff and 175 °C on the sizing of commit
+5c7fecb as well, sized at tt and 27 °C alone, which it read at 4.34 mV and the bench at 4.17 mV over 300
+samples (95% interval 3.86 to 4.54 mV, ``make mc BENCHES=offset N=300 CORNER=ff AT=temp=175`` on that
+comparator). The other seven points were not simulated over 300 samples. The model puts them between
+2.97 and 3.52 mV. Over seeds 1 to 40 the bench, too, reads ff and 175 °C above tt and 27 °C (3.24
+against 3.03 mV, ``make signoff CELL=strongarm`` at commit c80c3c7).
+
+Of the targets drawn, 3.72 mV is the lowest whose sizing keeps the energy after extraction within
+321 fJ, a tenth over the 291.9 fJ of commit 5c7fecb, while the energy row stays unmet. At 3.68 mV the sizer takes latch pfets and
+inverter pfets of 0.65 um, which read 325.3 fJ at tt and 27 °C after extraction, and at 3.6 mV a pair
+of 8 × 2.0/0.35 um, which reads 338.4 fJ (``signoff sim signoff/strongarm.toml tran --samples 0`` on
+each drawn sizing). At 3.5 mV the block measures 410.3 um², over the area row.
+
 Model against simulation
 ------------------------
 
@@ -599,13 +628,14 @@ schematic's. The predicted energy is the one without the clock route, as the sch
 
 .. include:: sizing_study.rst
 
-At the present sizing the model reads 6% to 19% short on the delay and 11% to 21% short on the energy,
-more at the fast corner and when hot. After extraction the delay is 1.79 to 1.96 times the schematic's
-and the energy 1.73 to 1.84 times (``make study`` at commit 38575e0). At the sizes of commit fc7cf4f the
+At the present sizing the model reads 13% to 24% short on the delay and 9% to 16% short on the
+energy, more at the fast corner and when hot. After extraction the delay is 1.70 to 1.84 times the
+schematic's and the energy 1.65 to 1.77 times (``make study`` at commit d4f010f). At the sizes of commit 38575e0
+the model read 6% to 19% short on the delay and 11% to 21% short on the energy. At the sizes of commit fc7cf4f the
 model read from 4% long to 13% short on the delay and 8% to 13% short
 on the energy (``make study`` at commit f5fea57); at commit 58a16b8 it read 0% to 16% short on the
 delay and 9% to 13% short on the energy. Both errors grow with temperature. At tt and 27 °C the
-energy is 12.0 fJ short now and was 14.4 fJ short then. At the sizing of
+energy is 18.9 fJ short now and was 14.4 fJ short at commit f5fea57. At the sizing of
 commit c5cabc6 it was 14.6 fJ short, of which about 4.6 fJ was the clock pin, which drew 8.1 fC on the
 bench against 5.5 fC of gate charge in the table, and about 3.6 fJ the 2.0 fC that ``vdd`` delivered
 in the last 3.5 ns of the reset phase, when nothing switches (a probe of the same deck with ``meas``

@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "strongarm.limits.toml")
 
 
-def write_run(folder, corner, temp, sigma, count=300, upper_factor=1.087, netlist="extracted", voided=()):
+def write_run(folder, corner, temp, sigma, count=300, upper_factor=1.087, netlist="layout", voided=()):
     folder.mkdir(parents=True)
     offset = {"corner": corner, "temp_c": temp, "count": count, "sigma": sigma, "sigma_lower": sigma * 0.926,
               "sigma_upper": sigma * upper_factor, "voided": list(voided), "first_40": {"sigma": sigma * 0.95}}
@@ -95,6 +95,11 @@ def test_summary_without_a_figure_fails(tmp_path):
         corners.read_run(str(folder))
 
 
+def test_unknown_netlist_fails(tmp_path):
+    with pytest.raises(CornersError, match="unknown netlist 'drawn'"):
+        corners.read_run(write_run(tmp_path / "a", "ff", 175.0, 3.5, netlist="drawn"))
+
+
 def test_missing_values_fail(tmp_path):
     folder = tmp_path / "a"
     write_run(folder, "ff", 175.0, 3.5)
@@ -119,3 +124,33 @@ def test_voided_samples_fail(tmp_path, capsys):
     runs = [write_run(tmp_path / "a", "ff", 175.0, 3.5, voided=[7])]
     status, _ = run_main(tmp_path, runs)
     assert status == 1 and "voided samples [7]" in capsys.readouterr().err
+
+
+# ---- the committed table
+
+def committed_rows():
+    """{point: fields} of the committed doc/offset_corners.rst."""
+    with open(os.path.join(ROOT, "doc", "offset_corners.rst")) as handle:
+        lines = handle.read().splitlines()
+    rows, current = {}, None
+    for line in lines:
+        if line.startswith("   * - "):
+            current = line[len("   * - "):]
+            rows[current] = []
+        elif line.startswith("     - ") and current is not None:
+            rows[current].append(line[len("     - "):])
+    rows.pop("point", None)
+    return rows
+
+
+def test_committed_table_holds_the_highest_point_over_300_samples():
+    rows = committed_rows()
+    assert "ff, 175 °C" in rows
+    netlist, _, samples, sigma, _, _, _ = rows["ff, 175 °C"]
+    assert netlist == "extracted" and int(samples) >= 300
+    assert float(sigma) == max(float(fields[3]) for fields in rows.values())
+    assert float(sigma) <= 4.0
+
+
+def test_committed_table_holds_the_margin_at_the_highest_point():
+    assert committed_rows()["ff, 175 °C"][-1] == "holds with margin"

@@ -7,6 +7,8 @@ import sys
 from . import mc, readers
 
 GENERATOR = "python -m runmatch.study.corners"
+# signoff's netlist column: "layout" is the netlist extracted from the layout
+NETLISTS = {"layout": "extracted", "schematic": "schematic"}
 
 
 class CornersError(Exception):
@@ -38,7 +40,10 @@ def read_run(folder):
                 netlists.add(line.rsplit(",", 1)[1])
     if len(netlists) != 1:
         raise CornersError(f"{values}: the offset rows name {len(netlists)} netlists, expected one")
-    figures["netlist"] = netlists.pop()
+    netlist = netlists.pop()
+    if netlist not in NETLISTS:
+        raise CornersError(f"{values}: unknown netlist {netlist!r}")
+    figures["netlist"] = NETLISTS[netlist]
     return figures
 
 

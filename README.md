@@ -95,11 +95,12 @@ the reset pfets in the router's first floorplan (document Comparator core).
 |---|---|
 | `make venv` | the virtual environment with the package installed in place |
 | `make gds` | every signed-off cell into `build/gds` and `build/spice`, the comparator's schematic and sizing, the drawn comparator `strongarm` and its routed core `sa_core` |
-| `make devtable` | measures every candidate finger in ngspice and writes `runmatch/sizing/devtable.csv` and `devtable_curves.csv` (about 2 minutes on 8 cores) |
+| `make devtable` | measures every candidate finger in ngspice and writes `runmatch/sizing/devtable.csv` and `devtable_curves.csv`, with the mismatch at every point (500 runs, 13 min 42 s with 5 jobs while a mismatch run took 8 cores, at commit 37d0e12) |
 | `make cells` | `make gds`, then copies the netlists into `cells/`, the committed schematics |
 | `make check-layout` | the own layout checks on every GDS under `build/gds` |
 | `make study` | `make gds`, the transient bench at every corner and temperature on `cells/strongarm.spice` and on the extracted comparator, and the model's prediction beside them in `doc/sizing_study.rst` (about 2 minutes on 8 cores) |
-| `make mc N=300` | N mismatch samples of the offset and transient benches and their statistics (Benches, below); about 11 minutes on 8 cores for 300; `BENCHES=offset AT=preceding=0` runs the offset bench alone with every trial started from the operating point |
+| `make mc N=300` | N mismatch samples of the offset and transient benches and their statistics (Benches, below); about 11 minutes on 8 cores for 300; `BENCHES=offset AT=preceding=0` runs the offset bench alone with every trial started from the operating point, and `CORNER=ff AT=temp=175` runs every sample at that point |
+| `make offset-corners N=300` | N samples of the offset bench on the extracted comparator at each of `OFFSET_POINTS` (tt and 27 C, and ff and 175 C, the highest of the nine points), beside the sizer's model, into `doc/offset_corners.rst` (outside CI) |
 | `make memory` | the memory bench on `cells/strongarm.spice` at the nine points of its row and the table of its thresholds (Benches, below); `BRACKET=0.02` asks for a bracket of at most 0.02 mV |
 | `make frontier` | the offset study's energy and offset frontier and the offset of the committed sizing with the mismatch on the pair alone and on the latch alone, into `doc/offset_study.rst` (about 45 minutes on 8 cores, outside CI) |
 | `make energy` | the transient bench's energy at tt and 27 C split by branch and by node, into `doc/energy_study.rst`; `NETLIST=build/spice/FILE` splits a candidate into `build/energy/` and leaves the document alone (about 16 s on 3 cores) |
@@ -343,7 +344,9 @@ judges), the delay's mean and σ, the metastability figure z with P = 0.5·erfc(
 sample. A voided delay sample is printed beside the same seed's offset: where that offset lies beyond
 the transient bench's 10 mV input, one copy decides the wrong way and the two benches agree. It fails
 where an offset sample is voided, where a delay sample is voided without such an offset, where a
-sample run is missing, and where its σ of the offset differs from signoff's. `make mc` with no N runs
+sample run is missing, and where its σ of the offset differs from signoff's. It names the corner and
+temperature of the samples, and `--point CORNER:TEMP` reads one point of a run that holds several, as
+`make test` reads the `offset` row at tt and 27 C and `offset_hot` at ff and 175 C. `make mc` with no N runs
 40. N must be a whole number of at least 2, because σ needs two samples, and any other N stops the
 Makefile with one line before `signoff sim` starts. Where `signoff sim` fails (a missed row or a run
 without a figure), the statistics still read what the runs left and `make mc` then exits with

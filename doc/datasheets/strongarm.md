@@ -22,10 +22,11 @@ The run covers the corners tt, ss, ff. Each row gives the worst figure over the 
 
 | Row | Limit | Worst | Where | Margin | Result |
 |---|---|---|---|---|---|
-| delay | at most 1 ns | 0.80513 ns | ss, -40 C | 0.19487 ns | pass |
-| offset | at most 4 mV | 3.5911 mV | tt, sigma of 40 samples | 0.40889 mV | pass |
-| energy | at most 150 fJ | 291.87 fJ | tt | -141.87 fJ | fail |
-| area | at most 400 um2 | 347.94 um2 | the bounding box of strongarm | 52.065 um2 | pass |
+| delay | at most 1 ns | 0.8042 ns | ss, -40 C | 0.1958 ns | pass |
+| offset | at most 4 mV | 3.0292 mV | tt, sigma of 40 samples | 0.97077 mV | pass |
+| offset_hot | at most 4 mV | 3.2373 mV | ff, 175 C, sigma of 40 samples | 0.76266 mV | pass |
+| energy | at most 150 fJ | 319.98 fJ | tt | -169.98 fJ | fail |
+| area | at most 400 um2 | 370.3 um2 | the bounding box of strongarm | 29.7 um2 | pass |
 | memory | at most 0.25 mV | 0.039062 mV | tt, -40 C | 0.21094 mV | pass |
 
 ## Stretch rows
@@ -34,20 +35,20 @@ These rows are printed and gate nothing.
 
 | Row | Limit | Worst | Where | Margin | Result |
 |---|---|---|---|---|---|
-| area_stretch | at most 250 um2 | 347.94 um2 | the bounding box of strongarm | -97.935 um2 | fail |
+| area_stretch | at most 250 um2 | 370.3 um2 | the bounding box of strongarm | -120.3 um2 | fail |
 | noise |  |  |  |  | not measured: there is no [[bench]] named noise yet |
 | kickback |  |  |  |  | not measured: there is no [[bench]] named kickback yet |
-| delay_mc_mean |  |  |  |  | not measured: 1 of 40 runs gave no value: at tt sample 9, no line 'delay_ns = number' was printed (only: qp_pos_reset, qn_pos_reset, qp_neg_reset, qn_neg_reset, reset_low, qp_pos_max, qn_pos_max, qp_neg_max and 7 more) |
-| delay_mc_sigma |  |  |  |  | not measured: 1 of 40 runs gave no value: at tt sample 9, no line 'delay_ns = number' was printed (only: qp_pos_reset, qn_pos_reset, qp_neg_reset, qn_neg_reset, reset_low, qp_pos_max, qn_pos_max, qp_neg_max and 7 more) |
-| delay_tt_cold | at most 1 ns | 0.66395 ns | tt, -40 C | 0.33605 ns | pass |
-| delay_tt_hot | at most 1 ns | 0.65124 ns | tt, 175 C | 0.34876 ns | pass |
-| energy_corners | at most 150 fJ | 343.85 fJ | ff, 175 C | -193.85 fJ | fail |
+| delay_mc_mean | at most 1 ns | 0.67019 ns | tt, mean of 40 samples | 0.32981 ns | pass |
+| delay_mc_sigma | at most 0.667 ns | 0.028569 ns | tt, sigma of 40 samples | 0.63843 ns | pass |
+| delay_tt_cold | at most 1 ns | 0.66981 ns | tt, -40 C | 0.33019 ns | pass |
+| delay_tt_hot | at most 1 ns | 0.6472 ns | tt, 175 C | 0.3528 ns | pass |
+| energy_corners | at most 150 fJ | 357.84 fJ | ff, 175 C | -207.84 fJ | fail |
 
 ## Goals
 
 | Goal | Bound | Value | Result |
 |---|---|---|---|
-| metastability_z |  |  | not computed: this run measured no figure spec.delay_mc_mean |
+| metastability_z | at least 5.998 | 151.56 | pass |
 
 ## Verdict
 
@@ -60,11 +61,11 @@ The run ended in SIGNOFF OPEN. Every failing item stands in the pending list, an
 | lvs | pass | 18 of 18 |
 | pex | pass | 18 of 18 |
 | lef | n/a | 0 of 0 |
-| spec | open | 5 of 6 |
+| spec | open | 6 of 7 |
 | rebuilt | pass | 18 of 18 |
-| goals | open | 0 of 1 |
+| goals | pass | 1 of 1 |
 | faults | pass | 5 of 5 |
 
 ## Run
 
-Every figure was read from the report that signoff 1.6c wrote in the run `signoff run signoff/strongarm.toml in bash .ci/run (make test) on a clean clone` at commit 38575e0.
+Every figure was read from the report that signoff 1.6c wrote in the run `make signoff CELL=strongarm` at commit c80c3c7.
