@@ -147,11 +147,11 @@ extraction:
      - schematic
      - extracted
      - row
-   * - worst delay (ss, -40 °C)
+   * - worst delay (ss, -40 °C, 5 fF on each output)
      - 0.444 ns
      - 0.804 ns
      - at most 1 ns
-   * - energy (tt, 27 °C)
+   * - energy (tt, 27 °C, 5 fF on each output)
      - 185.4 fJ
      - 320.0 fJ
      - at most 150 fJ

@@ -791,6 +791,12 @@ Faults found in use
      - ``tests/test_faults.py``: every layout fault's patched copy runs the block command, and the
        ring patch still removes only the tap and its contacts. ``signoff run``: fault
        ``guard_ring_deleted``.
+   * - U21
+     - The datasheet gave the delay row without its 5 fF load on outputs from minimum-size inverters,
+       and offset figures without their temperature.
+     - serious
+     - The datasheet names the load, a buffer for more, and every point's temperature.
+     - ``tests/test_datasheet.py``.
 
 Review of the offset change
 ---------------------------
@@ -1012,9 +1018,9 @@ because the own checks name each device by its gate and its drain.
      - minor
      - The area is 347.9 um² (the second sizing's 378.5 um² belongs to the sizing not taken). The
        wiring by net and the nine points are in the documents Comparator layout and StrongArm sizing.
-       Over 300 samples on the schematic σ is 3.875 mV with an upper 95% bound of 4.213 mV, so the
-       committed point does not hold the offset with margin, although CI's 40 extracted samples read
-       3.59 mV. The sizer's model reads 3.66 mV there. At an offset target of 3.45 mV the sizer takes a
+       Over 300 samples on the schematic at tt and 27 °C σ is 3.875 mV with an upper 95% bound of
+       4.213 mV, so the committed point does not hold the offset with margin, although CI's 40
+       extracted samples read 3.59 mV there. The sizer's model reads 3.66 mV there. At an offset target of 3.45 mV the sizer takes a
        pair of 8 × 1.3/0.5 um and a tail of 4 × 0.84/0.15 um (3.41 mV in the model, 0.798 ns after
        extraction at the ratio of 2.04), which was not drawn. The design point chosen on the extracted
        block in the steps that follow must hold the bound.

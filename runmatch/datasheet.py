@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from .study.readers import read_json
+from .study.readers import read_config, read_json
 
 GENERATOR = "python -m runmatch.datasheet"
 
@@ -18,11 +18,19 @@ BLOCKS = {
             "clk": ("in", "clock, evaluation while high and reset while low"),
             "inp": ("in", "differential input, positive side"),
             "inn": ("in", "differential input, negative side"),
-            "qp": ("out", "buffered decision, low during reset, rises when inp is above inn"),
-            "qn": ("out", "buffered decision, low during reset, rises when inn is above inp"),
+            "qp": ("out", "decision from a minimum-size inverter, low during reset, rises when inp is above inn. "
+                          "The delay and energy rows hold for 5 fF on it, and a larger load needs a buffer."),
+            "qn": ("out", "decision from a minimum-size inverter, low during reset, rises when inn is above inp. "
+                          "The delay and energy rows hold for 5 fF on it, and a larger load needs a buffer."),
             "vdd": ("supply", "1.8 V"),
             "vss": ("supply", "ground"),
         },
+        # transient bench rows, by name or name prefix
+        "loads": {"delay": "5 fF on qp and on qn", "energy": "5 fF on qp and on qn"},
+        "notes": ["The delay and energy rows hold for the transient bench's load, 5 fF on each of qp and qn, "
+                  "with the clock from an ideal source with 50 ps edges. qp and qn come from minimum-size "
+                  "inverters, and a larger load on either, such as the inputs of the bit registers or a long "
+                  "route, needs a buffer after it."],
     },
 }
 
@@ -273,26 +281,55 @@ def bound(least, most, unit):
     return ", ".join(parts) or "none"
 
 
-def place(where):
-    """signoff's 'ss temp=175' as 'ss, 175 C'; any other form is left as signoff wrote it."""
+def corner_temps(path):
+    """{corner: its own temperature} from the configuration of the run and the files that it includes."""
+    temps = {}
+    for corner in read_config(path, DatasheetError)["corner"]:
+        name, temp = corner.get("name"), corner.get("temp")
+        if not isinstance(name, str) or isinstance(temp, bool) or not isinstance(temp, (int, float)):
+            raise DatasheetError(f"{path}: the corner {name!r} has no name or no temperature")
+        temps[name] = temp
+    if not temps:
+        raise DatasheetError(f"{path}: names no corner")
+    return temps
+
+
+def place(where, temps):
+    """signoff's 'ss temp=175' as 'ss, 175 C', and 'tt' as 'tt, 27 C' where 27 C is the temperature of the
+    corner tt in temps; any other form is left as signoff wrote it."""
     head, comma, tail = where.partition(", ")
     words = head.split()
     if not words or "=" in words[0]:
         return where
-    parts, rest = [words[0]], words[1:]
+    corner, temp, parts, rest = words[0], None, [], words[1:]
     while rest:
         word = rest.pop(0)
         if word == "sample" and rest:
             parts.append(f"sample {rest.pop(0)}")
         elif "=" in word:
             name, value = word.split("=", 1)
-            parts.append(f"{value} C" if name == "temp" else f"{name} = {value}")
+            if name == "temp":
+                temp = f"{value} C"
+            else:
+                parts.append(f"{name} = {value}")
         else:
             return where
-    return ", ".join(parts + [tail] * bool(comma))
+    if temp is None:
+        if corner not in temps:
+            raise DatasheetError(f"the point {where!r} is at corner {corner}, which the configuration does not name")
+        temp = f"{temps[corner]:g} C"
+    return ", ".join([corner, temp] + parts + [tail] * bool(comma))
 
 
-def spec_table(rows):
+def row_load(name, loads):
+    """The load that the block gives for the row, by its name or the start of its name, or None."""
+    for start, text in loads.items():
+        if name == start or name.startswith(f"{start}_"):
+            return text
+    return None
+
+
+def spec_table(rows, temps, loads):
     lines = []
     for found in rows:
         if not found["measured"]:
@@ -300,8 +337,9 @@ def spec_table(rows):
             continue
         unit, room = found["unit"], found["margin"]
         result = found["result"] + " on the schematic" * found["schematic"]
+        where = ", ".join(filter(None, (place(found["where"], temps), row_load(found["name"], loads))))
         lines.append((found["name"], bound(found["least"], found["most"], unit), amount(found["value"], unit),
-                      place(found["where"]), "" if room is None else amount(room, unit), result))
+                      where, "" if room is None else amount(room, unit), result))
     return table(("Row", "Limit", "Worst", "Where", "Margin", "Result"), lines)
 
 
@@ -316,18 +354,20 @@ def goal_table(found):
     return table(("Goal", "Bound", "Value", "Result"), lines)
 
 
-def datasheet(report, run):
+def datasheet(report, run, config=None):
+    """The datasheet's text; config is the run's configuration, signoff/NAME.toml unless named."""
     name = report["name"]
     block = BLOCKS.get(name, {"summary": f"The {name} block of runmatch-cells on sky130A.", "ports": {}})
     binding, stretch, judged = binding_rows(report), stretch_rows(report), goals(report)
+    temps, loads = corner_temps(config or f"signoff/{name}.toml"), block.get("loads", {})
     lines = [f"<!-- generated by {GENERATOR}; do not edit -->", "", f"# {name} datasheet", "", block["summary"], "",
              "## Ports", ""]
     lines += table(("Port", "Direction", "Description"),
                    [(port, *block["ports"].get(port, ("", ""))) for port in ports(report)])
 
     lines += ["", "## Specification", ""]
-    opening = ("Each row gives the worst figure over the points that it names, and the margin to its limit in the same "
-               "unit. A point that names no temperature is at its corner's own.")
+    opening = ("Each row gives the worst figure over the points that it names, and the margin to its limit in the "
+               "same unit.")
     corners = [item for item in report["checks"]["spec"]["items"] if item["name"] == "corners" and item["status"] == "pass"]
     if corners:
         opening = f"The run covers the corners {corners[0]['text']}. " + opening
@@ -335,10 +375,12 @@ def datasheet(report, run):
         opening += (" A result marked on the schematic was simulated on the schematic netlist, as signoff does for a "
                     "cell with no layout yet, and such a row is not signed off.")
     lines += [opening, ""]
-    lines += spec_table(binding) if binding else ["The run judged no binding row."]
+    lines += spec_table(binding, temps, loads) if binding else ["The run judged no binding row."]
+    for note in block.get("notes", []):
+        lines += ["", note]
     if stretch:
         lines += ["", "## Stretch rows", "", "These rows are printed and gate nothing.", ""]
-        lines += spec_table(stretch)
+        lines += spec_table(stretch, temps, loads)
     if judged:
         lines += ["", "## Goals", ""] + goal_table(judged)
 
@@ -381,6 +423,8 @@ def main(argv=None):
     parser.add_argument("--report", required=True, help="signoff's report, e.g. build/signoff/strongarm/report.json")
     parser.add_argument("--out", required=True, help="the datasheet to write, e.g. doc/datasheets/strongarm.md")
     parser.add_argument("--run", required=True, help="the command and commit of the run that wrote the report")
+    parser.add_argument("--config", help="the run's configuration, whose corners give their own temperatures; "
+                                         "signoff/NAME.toml unless named")
     args = parser.parse_args(argv)
     try:
         report = load(args.report)
@@ -388,7 +432,7 @@ def main(argv=None):
         print(f"datasheet: {one_line(failure)}", file=sys.stderr)
         return 1
     try:
-        write(args.out, datasheet(report, args.run))
+        write(args.out, datasheet(report, args.run, args.config))
     except DatasheetError as failure:
         print(f"datasheet: {args.report}: {one_line(failure)}", file=sys.stderr)
         return 1

@@ -59,3 +59,23 @@ def test_error_class_is_the_callers():
         pass
     with pytest.raises(Mine):
         readers.read_rows("no/such/values.csv", ("delay",), Mine)
+
+
+def test_config_joins_its_includes_and_refuses_garbled_tables(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\ntemp = 27\n[[spec]]\nname = "delay"\n')
+    (tmp_path / "more.toml").write_text('[[corner]]\nname = "ss"\ntemp = 27\n')
+    (tmp_path / "one.toml").write_text('include = "limits.toml"\n[[spec]]\nname = "energy"\n')
+    (tmp_path / "two.toml").write_text('include = ["limits.toml", "more.toml"]\n')
+    one = readers.read_config("one.toml")
+    assert [entry["name"] for entry in one["corner"]] == ["tt"]
+    assert [entry["name"] for entry in one["spec"]] == ["energy", "delay"]
+    assert [entry["name"] for entry in readers.read_config("two.toml")["corner"]] == ["tt", "ss"]
+    for text, words in (('include = "none.toml"\n', "none.toml: no such file"),
+                        ("include = 3\n", "include is 3"),
+                        ('corner = "tt"\n', "corner is not a list"),
+                        ("corner = [1]\n", "corner is not a list"),
+                        ("[[corner]\n", "not TOML")):
+        (tmp_path / "bad.toml").write_text(text)
+        with pytest.raises(ReadError, match=words):
+            readers.read_config("bad.toml")

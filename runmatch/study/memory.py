@@ -29,19 +29,10 @@ class MemoryStudyError(Exception):
 
 # ---- the row and its points
 
-def _load(path):
-    return readers.read_toml(path, MemoryStudyError)
-
-
 def read_row(config):
     """The memory row's limit and its points, [(corner, temp)], from the configuration and its includes."""
-    settings = _load(config)
-    included = settings.get("include", [])
-    corners, rows = list(settings.get("corner", [])), list(settings.get("spec", []))
-    for path in [included] if isinstance(included, str) else included:
-        extra = _load(path)
-        corners += extra.get("corner", [])
-        rows += extra.get("spec", [])
+    settings = readers.read_config(config, MemoryStudyError)
+    corners, rows = settings["corner"], settings["spec"]
     found = [row for row in rows if row.get("name") == ROW]
     if len(found) != 1:
         raise MemoryStudyError(f"{config}: {len(found)} rows named {ROW!r}, expected one")

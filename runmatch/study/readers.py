@@ -20,6 +20,25 @@ def read_toml(path, error=ReadError):
         raise error(f"{path}: not TOML ({failure})") from None
 
 
+def read_config(path, error=ReadError):
+    """The [[corner]] and [[spec]] tables of a signoff configuration and of the files that it includes,
+    as {"corner": [...], "spec": [...]}."""
+    settings = read_toml(path, error)
+    included = settings.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+        raise error(f"{path}: include is {included!r}, not a file or a list of files")
+    found = {"corner": [], "spec": []}
+    for name, tables in [(path, settings)] + [(name, read_toml(name, error)) for name in included]:
+        for key in found:
+            entries = tables.get(key, [])
+            if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+                raise error(f"{name}: {key} is not a list of [[{key}]] tables")
+            found[key] += entries
+    return found
+
+
 def read_json(path, error=ReadError, kind="JSON"):
     """The contents of a JSON file, or error naming a missing or garbled file."""
     if not os.path.isfile(path):

@@ -114,9 +114,13 @@ signoff's `build/signoff/strongarm/report.json` (`python -m runmatch.datasheet`)
 failed, and fails if either step fails. The datasheet holds the ports, every binding and stretch row of
 the specification with its limit, worst figure, the point where that figure was found, margin and
 result, the goals, the verdict, and the command and commit of the run. Every figure is read from the
-report. A row that the run did not measure is printed as not measured with signoff's reason, and a
-report that lacks its spec check or holds a figure that is not a number is refused with one line,
-leaving no datasheet.
+report. Each point names its corner and temperature: where signoff names no temperature, the corner's
+own is read from the configuration (`signoff/CELL.toml` and the files that it includes, or
+`--config FILE`). The rows of the transient bench also name its load of 5 fF on `qp` and on `qn`,
+and the port rows and a note under the table say that a larger load needs a buffer. A row that the run
+did not measure is printed as not measured with signoff's reason. A report that lacks its spec check
+or holds a figure that is not a number, and a configuration that gives no temperature for a point's
+corner, are refused with one line, leaving no datasheet.
 
 ## Library
 

@@ -11,23 +11,25 @@ The strongarm cell is the StrongArm latched comparator of the SAR converter on s
 | clk | in | clock, evaluation while high and reset while low |
 | inp | in | differential input, positive side |
 | inn | in | differential input, negative side |
-| qp | out | buffered decision, low during reset, rises when inp is above inn |
-| qn | out | buffered decision, low during reset, rises when inn is above inp |
+| qp | out | decision from a minimum-size inverter, low during reset, rises when inp is above inn. The delay and energy rows hold for 5 fF on it, and a larger load needs a buffer. |
+| qn | out | decision from a minimum-size inverter, low during reset, rises when inn is above inp. The delay and energy rows hold for 5 fF on it, and a larger load needs a buffer. |
 | vdd | supply | 1.8 V |
 | vss | supply | ground |
 
 ## Specification
 
-The run covers the corners tt, ss, ff. Each row gives the worst figure over the points that it names, and the margin to its limit in the same unit. A point that names no temperature is at its corner's own.
+The run covers the corners tt, ss, ff. Each row gives the worst figure over the points that it names, and the margin to its limit in the same unit.
 
 | Row | Limit | Worst | Where | Margin | Result |
 |---|---|---|---|---|---|
-| delay | at most 1 ns | 0.8042 ns | ss, -40 C | 0.1958 ns | pass |
-| offset | at most 4 mV | 3.0292 mV | tt, sigma of 40 samples | 0.97077 mV | pass |
+| delay | at most 1 ns | 0.8042 ns | ss, -40 C, 5 fF on qp and on qn | 0.1958 ns | pass |
+| offset | at most 4 mV | 3.0292 mV | tt, 27 C, sigma of 40 samples | 0.97077 mV | pass |
 | offset_hot | at most 4 mV | 3.2373 mV | ff, 175 C, sigma of 40 samples | 0.76266 mV | pass |
-| energy | at most 150 fJ | 319.98 fJ | tt | -169.98 fJ | fail |
+| energy | at most 150 fJ | 319.98 fJ | tt, 27 C, 5 fF on qp and on qn | -169.98 fJ | fail |
 | area | at most 400 um2 | 370.3 um2 | the bounding box of strongarm | 29.7 um2 | pass |
 | memory | at most 0.25 mV | 0.039062 mV | tt, -40 C | 0.21094 mV | pass |
+
+The delay and energy rows hold for the transient bench's load, 5 fF on each of qp and qn, with the clock from an ideal source with 50 ps edges. qp and qn come from minimum-size inverters, and a larger load on either, such as the inputs of the bit registers or a long route, needs a buffer after it.
 
 ## Stretch rows
 
@@ -38,11 +40,11 @@ These rows are printed and gate nothing.
 | area_stretch | at most 250 um2 | 370.3 um2 | the bounding box of strongarm | -120.3 um2 | fail |
 | noise |  |  |  |  | not measured: there is no [[bench]] named noise yet |
 | kickback |  |  |  |  | not measured: there is no [[bench]] named kickback yet |
-| delay_mc_mean | at most 1 ns | 0.67019 ns | tt, mean of 40 samples | 0.32981 ns | pass |
-| delay_mc_sigma | at most 0.667 ns | 0.028569 ns | tt, sigma of 40 samples | 0.63843 ns | pass |
-| delay_tt_cold | at most 1 ns | 0.66981 ns | tt, -40 C | 0.33019 ns | pass |
-| delay_tt_hot | at most 1 ns | 0.6472 ns | tt, 175 C | 0.3528 ns | pass |
-| energy_corners | at most 150 fJ | 357.84 fJ | ff, 175 C | -207.84 fJ | fail |
+| delay_mc_mean | at most 1 ns | 0.67019 ns | tt, 27 C, mean of 40 samples, 5 fF on qp and on qn | 0.32981 ns | pass |
+| delay_mc_sigma | at most 0.667 ns | 0.028569 ns | tt, 27 C, sigma of 40 samples, 5 fF on qp and on qn | 0.63843 ns | pass |
+| delay_tt_cold | at most 1 ns | 0.66981 ns | tt, -40 C, 5 fF on qp and on qn | 0.33019 ns | pass |
+| delay_tt_hot | at most 1 ns | 0.6472 ns | tt, 175 C, 5 fF on qp and on qn | 0.3528 ns | pass |
+| energy_corners | at most 150 fJ | 357.84 fJ | ff, 175 C, 5 fF on qp and on qn | -207.84 fJ | fail |
 
 ## Goals
 
@@ -68,4 +70,4 @@ The run ended in SIGNOFF OPEN. Every failing item stands in the pending list, an
 
 ## Run
 
-Every figure was read from the report that signoff 1.6c wrote in the run `make signoff CELL=strongarm` at commit c80c3c7.
+Every figure was read from the report that signoff 1.6c wrote in the run `make signoff CELL=strongarm` at commit cccfa17.
