@@ -21,7 +21,8 @@ output folders and numbers covers, at commit 688cb86, and for rows 20, 21 and 23
 step covers, at commit fbfe9e0, for rows 19, 20 and 22, which the structure step covers, at
 commit cd7e87a, for rows 6 and W5, which the router step covers, at commit 31c9a5c, and for rows C1 to
 C7, which the whole-comparator step covers, at commit 38575e0 (the listed miss of row C1 came with the
-commit after it).
+commit after it), and for row U21, which the datasheet step covers, on the commit after 90cb5df, which adds
+only this clause.
 
 First review
 ------------
