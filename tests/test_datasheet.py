@@ -134,11 +134,12 @@ def test_place_reads_signoff_s_points():
 
 
 def test_load_follows_the_rows_of_the_transient_bench():
-    loads = datasheet.BLOCKS["strongarm"]["loads"]
+    block = datasheet.BLOCKS["strongarm"]
     for name in ("delay", "delay_tt_cold", "delay_mc_sigma", "energy", "energy_corners"):
-        assert datasheet.row_load(name, loads) == "5 fF on qp and on qn", name
+        assert datasheet.row_load(name, block) == "5 fF on qp and on qn", name
     for name in ("offset", "offset_hot", "memory", "area", "delayed"):
-        assert datasheet.row_load(name, loads) is None, name
+        assert datasheet.row_load(name, block) is None, name
+    assert datasheet.row_load("delay", {"summary": "", "ports": {}}) is None
 
 
 def test_outputs_name_the_load_and_the_buffer(write):
@@ -161,5 +162,5 @@ def test_stated_load_and_clock_edge_are_the_transient_bench_s():
     assert sorted(words[1] for words in loads) == sorted(outputs)
     assert {words[2] for words in loads} == {"0"} and {words[3] for words in loads} == {"5f"}
     assert ".param tedge = 50p" in deck
-    for source in ("vclkp", "vclkn"):
-        assert f"{source} " in deck and "pulse(0 {vdd} 0 {tedge} {tedge}" in deck
+    clocks = [line for line in deck.splitlines() if line.split()[:1] in (["vclkp"], ["vclkn"])]
+    assert len(clocks) == 2 and all("pulse(0 {vdd} 0 {tedge} {tedge} " in line for line in clocks)

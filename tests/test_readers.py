@@ -79,3 +79,13 @@ def test_config_joins_its_includes_and_refuses_garbled_tables(tmp_path, monkeypa
         (tmp_path / "bad.toml").write_text(text)
         with pytest.raises(ReadError, match=words):
             readers.read_config("bad.toml")
+
+
+def test_corner_temperatures_and_their_failures():
+    corners = [{"name": "tt", "temp": 27}, {"name": "ss", "temp": -40.5}]
+    assert readers.corner_temps("a.toml", corners) == {"tt": 27.0, "ss": -40.5}
+    for garbled, words in (([], "names no corner"), ([{"name": "tt"}], "'tt' has no name or no temperature"),
+                           ([{"name": "tt", "temp": "hot"}], "no temperature"),
+                           ([{"name": "tt", "temp": True}], "no temperature"), ([{"temp": 27}], "None has no name")):
+        with pytest.raises(ReadError, match=words):
+            readers.corner_temps("a.toml", garbled)

@@ -32,7 +32,7 @@ class MemoryStudyError(Exception):
 def read_row(config):
     """The memory row's limit and its points, [(corner, temp)], from the configuration and its includes."""
     settings = readers.read_config(config, MemoryStudyError)
-    corners, rows = settings["corner"], settings["spec"]
+    temps, rows = readers.corner_temps(config, settings["corner"], MemoryStudyError), settings["spec"]
     found = [row for row in rows if row.get("name") == ROW]
     if len(found) != 1:
         raise MemoryStudyError(f"{config}: {len(found)} rows named {ROW!r}, expected one")
@@ -41,8 +41,7 @@ def read_row(config):
         if row["figure"] != f"{BENCH}.memory_judged_mv":
             raise MemoryStudyError(f"{config}: the {ROW} row judges {row['figure']!r}, not {BENCH}.memory_judged_mv")
         limit = float(row["max"])
-        names = row.get("corners", [corner["name"] for corner in corners])
-        temps = {corner["name"]: float(corner["temp"]) for corner in corners}
+        names = row.get("corners", list(temps))
         points = [(name, float(temp)) for name in names for temp in row.get("at", {}).get("temp", [temps[name]])]
     except (KeyError, TypeError, ValueError) as error:
         raise MemoryStudyError(f"{config}: the {ROW} row has no max, corner or temperature ({error!r})") from None

@@ -39,6 +39,19 @@ def read_config(path, error=ReadError):
     return found
 
 
+def corner_temps(path, corners, error=ReadError):
+    """{corner: its own temperature in C} of the [[corner]] tables that read_config gave for path."""
+    temps = {}
+    for corner in corners:
+        name, temp = corner.get("name"), corner.get("temp")
+        if not isinstance(name, str) or isinstance(temp, bool) or not isinstance(temp, (int, float)):
+            raise error(f"{path}: the corner {name!r} has no name or no temperature")
+        temps[name] = float(temp)
+    if not temps:
+        raise error(f"{path}: names no corner")
+    return temps
+
+
 def read_json(path, error=ReadError, kind="JSON"):
     """The contents of a JSON file, or error naming a missing or garbled file."""
     if not os.path.isfile(path):
